@@ -1,0 +1,278 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# spur.py    reference spur from PFD, pump and filter ripple
+# ------------------------------------------------------------------------------
+"""Reference spur at one corner, run by signoff as the bench spur.
+
+The oscillator is tuned on its own to find the band that puts 16 GHz nearest
+vmid, its gain there and its capacitance at vctrl. PFD, pump and filter then
+run at the static offset, found as in the pfd_cp bench, with that capacitance
+as their load.
+The fref ripple on vctrl and that gain give the sideband as narrowband FM.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from daystar import measure  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Run conditions
+# ------------------------------------------------------------------------------
+
+FREF = 500e6
+TARGET = 32 * FREF
+VMID = 1.2
+KVCO_SPAN = 0.15
+OFFSETS = (-20e-12, 20e-12)
+TUNE_STEPS = 50
+TUNE_STOP = 4e-9
+TUNE_FROM = 2e-9
+HOLD_OPEN = 2.5e-9
+SETTLED_CYCLE = 6
+LOCK_CYCLES = 8
+
+
+def environment():
+    names = ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "VDD12")
+    found = {name: os.environ.get(f"SIGNOFF_{name}") for name in names}
+    if missing := [name for name, value in found.items() if not value]:
+        sys.exit(f"spur: SIGNOFF_{', SIGNOFF_'.join(missing)} not set; run it through signoff sim or signoff run")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+
+def common(env, band, hold_drive):
+    """Supplies, control bits behind 1 kohm of logic output, and the bias block."""
+    high = float(env["VDD12"])
+    bits = {f"band{k}": (band >> k) & 1 for k in range(4)}
+    bits |= {"trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1, "en": 1}
+    lines = [f".include {env['HEADER']}", f".include {env['NETLIST']}",
+             f"vdd25 vdd25 0 {env['VDD']}", f"vdd12 vdd12 0 {env['VDD12']}", "vss vss 0 0"]
+    for name, level in bits.items():
+        lines.append(f"v{name} {name}_drive 0 {high * level:g}")
+        lines.append(f"xr_{name} {name}_drive {name}_in vss rppd w=1u l=3.85u")
+    lines.append(f"vhold hold_drive 0 {hold_drive}")
+    lines.append("xr_hold hold_drive hold_in vss rppd w=1u l=3.85u")
+    for name in ("band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "trim3", "en", "hold"):
+        lines.append(f"xls_{name} {name}_in {name} vdd12 vdd25 vss level_shift")
+    lines.append("xbias en ib_vco ib_buf ib_cp ib_div1 ib_div2 ib_div3 ib_div4 ib_cvt vmid vdd25 vss bias")
+    for name in ("ib_buf", "ib_div1", "ib_div2", "ib_div3", "ib_div4"):
+        lines.append(f"xload_{name} {name} {name} vss vss npn13G2 Nx=1 selft=0")
+    lines.append("xload_ib_cvt ib_cvt ib_cvt vss vss sg13_lv_nmos w=4u l=1u")
+    return "\n".join(lines) + "\n"
+
+
+# The output buffer and the first divider are not cells of this bench, so
+# each tank node carries their inputs as 25 fF of cap_cmim into a biased
+# base-sized node, and 15 fF of routing and pads.
+TANK_LOAD = """xc_rx_p tank_p rx_p cap_cmim w=4.08u l=4.08u
+xc_rx_n tank_n rx_n cap_cmim w=4.08u l=4.08u
+xr_rx_p rx_p vss vss rppd w=1u l=7.7u
+xr_rx_n rx_n vss vss rppd w=1u l=7.7u
+xw_tank_p tank_p vss cparasitic c=15f
+xw_tank_n tank_n vss cparasitic c=15f
+"""
+
+
+def tuning_deck(env, band, volts, save):
+    step = 1 / TARGET / TUNE_STEPS
+    return f"""* oscillator tuning, band {band}, vctrl {volts:g} V, corner {env['CORNER']}
+{common(env, band, 0)}
+xload_ib_cp ib_cp ib_cp vss vss sg13_hv_nmos w=4u l=1u
+vtune tune_drive 0 {volts:g}
+xr_tune tune_drive vctrl vss rppd w=1u l=3.85u
+xvco  tank_p tank_n vctrl band0 band1 band2 band3 ib_vco vdd25 vss vco
+xcoil tank_p tank_n vdd25 vss coil
+{TANK_LOAD}
+* The operating point is balanced, so a 20 ps kick starts the oscillator.
+ikick tank_p tank_n pulse(0 1m 10p 5p 5p 20p 1)
+.options method=trap
+.save v(tank_p) v(tank_n)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step:.4e} {TUNE_STOP:g} 0 {step:.4e}
+let vtank = v(tank_p) - v(tank_n)
+wrdata {save} vtank
+.endc
+.end
+"""
+
+
+def load_deck(env, band, volts):
+    """Small-signal capacitance of the oscillator at vctrl, at its operating point."""
+    return f"""* oscillator load at vctrl, band {band}, vctrl {volts:g} V, corner {env['CORNER']}
+{common(env, band, 0)}
+xload_ib_cp ib_cp ib_cp vss vss sg13_hv_nmos w=4u l=1u
+vtune vctrl 0 dc {volts:g} ac 1
+xvco  tank_p tank_n vctrl band0 band1 band2 band3 ib_vco vdd25 vss vco
+xcoil tank_p tank_n vdd25 vss coil
+{TANK_LOAD}
+.control
+set num_threads=1
+ac lin 1 10e6 10e6
+let load_ff = 1e15 * imag(-i(vtune)) / (2 * pi * 10e6)
+print load_ff
+.endc
+.end
+"""
+
+
+def pump_deck(env, band, vstart, offset, stop, save, load_side):
+    """PFD, pump and filter from a preset vctrl, fb offset from ref.
+
+    The oscillator's small-signal capacitance at vctrl is carried by a square
+    of cap_cmim, because a stopped oscillator in the deck upsets the first time
+    steps at the slow corner and a running one would set a 1 ps step.
+    """
+    high = float(env["VDD12"])
+    return f"""* PFD, pump and filter at fb offset {offset * 1e12:.2f} ps, corner {env['CORNER']}
+{common(env, band, f"pwl(0 {high:g} {HOLD_OPEN - 0.1e-9:.4e} {high:g} {HOLD_OPEN:.4e} 0)")}
+vref ref_drive 0 pulse(0 {high:g} 1n 30p 30p 970p 2n)
+vfb fb_drive 0 pulse(0 {high:g} {1e-9 + offset:.6e} 30p 30p 970p 2n)
+xr_ref ref_drive ref vss rppd w=2u l=1.4u
+xr_fb fb_drive fb vss rppd w=2u l=1.4u
+vpreset preset 0 {vstart:.5f}
+xr_preset preset vmid_preset vss rppd w=1u l=3.5u
+xw_vmid vmid vss cparasitic c=30f
+xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
+xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid_preset ib_cp vdd25 vss charge_pump
+xlf vctrl vss loop_filter
+xload_ib_vco ib_vco ib_vco vss vss npn13G2 Nx=1 selft=0
+xc_vco vctrl vss cap_cmim w={load_side:.2f}u l={load_side:.2f}u
+xw_vctrl vctrl vss cparasitic c=8f
+.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qu_b)={high:g} v(xpfd.qd_b)={high:g} v(xpfd.rst_b)={high:g}
+.nodeset v(xpfd.lun)=0 v(xpfd.ldn)=0 v(xpfd.lun_b)={env['VDD']} v(xpfd.ldn_b)={env['VDD']}
+.options method=trap rshunt=1e12
+.save v(vctrl) v(xlf.zero)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:.6e}
+wrdata {save} v(vctrl) v(xlf.zero)
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "aborted" in line or "failed -" in line]
+    if done.returncode or failed:
+        sys.exit(f"spur: ngspice failed on {name}: {(failed or ['exit ' + str(done.returncode)])[0]}; "
+                 f"see {folder / (name + '.log')}")
+    return log
+
+
+def frequency(env, folder, band, volts):
+    name = f"tune_b{band}_v{volts:.3f}"
+    ngspice(folder, name, tuning_deck(env, band, volts, f"{name}.txt"))
+    wave = measure.read_wrdata(folder / f"{name}.txt")
+    settled = wave["time"] >= TUNE_FROM
+    return measure.frequency(wave["time"][settled], wave["vtank"][settled])
+
+
+def tune(env, folder):
+    """Band with 16 GHz nearest vmid, by bisection on the rising band set, and its gain there."""
+    low, high, seen = 0, 15, {}
+    while low < high:
+        middle = (low + high) // 2
+        seen[middle] = frequency(env, folder, middle, VMID)
+        low, high = (middle + 1, high) if seen[middle] < TARGET else (low, middle)
+    for band in (low - 1, low):
+        if 0 <= band <= 15 and band not in seen:
+            seen[band] = frequency(env, folder, band, VMID)
+    band = min((code for code in (low - 1, low) if code in seen), key=lambda code: abs(seen[code] - TARGET))
+
+    below = frequency(env, folder, band, VMID - KVCO_SPAN)
+    above = frequency(env, folder, band, VMID + KVCO_SPAN)
+    kvco = (above - below) / (2 * KVCO_SPAN)
+    if not kvco > 0:
+        sys.exit(f"spur: band {band} gives {kvco / 1e6:.1f} MHz/V near vmid, not a rising tuning curve")
+    vlock = VMID + (TARGET - seen[band]) / kvco
+    print(f"band {band}: {below / 1e9:.4f}, {seen[band] / 1e9:.4f}, {above / 1e9:.4f} GHz "
+          f"at {VMID - KVCO_SPAN:g}, {VMID:g}, {VMID + KVCO_SPAN:g} V")
+    return band, kvco, vlock
+
+
+def charge_per_cycle(folder, name):
+    """Net charge per reference cycle into the filter, from its drift over the settled cycles."""
+    wave = measure.read_wrdata(folder / name)
+    first = 1e-9 + SETTLED_CYCLE / FREF - 0.1e-9
+    last = first + LOCK_CYCLES / FREF
+    if wave["time"][-1] < last:
+        raise measure.WaveformError(f"{name} ends at {wave['time'][-1]:.4g} s, before {last:.4g} s")
+
+    def charge(at):
+        zero = float(np.interp(at, wave["time"], wave["v(xlf.zero)"]))
+        vctrl = float(np.interp(at, wave["time"], wave["v(vctrl)"]))
+        return 5.1e-12 * zero + 0.45e-12 * vctrl
+
+    return (charge(last) - charge(first)) / LOCK_CYCLES
+
+
+def main():
+    env = environment()
+    folder = Path(env["DIR"])
+    band, kvco, vlock = tune(env, folder)
+    if not 0.6 <= vlock <= 1.8:
+        sys.exit(f"spur: band {band} needs vctrl {vlock:.3f} V for 16 GHz, outside 0.6 to 1.8 V")
+    vstart = vlock
+
+    log = ngspice(folder, "load", load_deck(env, band, vlock))
+    values = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("load_ff")]
+    if len(values) != 1 or not float(values[0]) > 0:
+        sys.exit("spur: no capacitance of the oscillator at vctrl")
+    load = float(values[0]) * 1e-15
+    load_side = (load / 1.5e-15) ** 0.5
+    stop = 1e-9 + (SETTLED_CYCLE + LOCK_CYCLES) / FREF + 0.5e-9
+
+    # static offset from two offsets, as in the pfd_cp bench
+    charges = []
+    for offset in OFFSETS:
+        name = f"offset_{offset * 1e12:+.0f}ps"
+        ngspice(folder, name, pump_deck(env, band, vstart, offset, stop, f"{name}.txt", load_side))
+        charges.append(charge_per_cycle(folder, f"{name}.txt"))
+    if not charges[1] > charges[0]:
+        sys.exit("spur: the net charge does not rise with the fb delay, so the pump does not act")
+    static = OFFSETS[0] - charges[0] * (OFFSETS[1] - OFFSETS[0]) / (charges[1] - charges[0])
+
+    # lock at the static offset
+    ngspice(folder, "lock", pump_deck(env, band, vstart, static, stop, "lock.txt", load_side))
+    wave = measure.read_wrdata(folder / "lock.txt")
+    start = 1e-9 + SETTLED_CYCLE / FREF - 0.1e-9
+    spur = measure.spur_dbc(wave["time"], wave["v(vctrl)"], FREF, kvco, start=start)
+
+    print(f"band {band}, lock voltage {vlock:.4f} V, oscillator load {load * 1e15:.1f} fF at vctrl")
+    print(f"static offset {static * 1e12:.2f} ps")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.WaveformError as error:
+        sys.exit(f"spur: {error}")

@@ -1,0 +1,377 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst    transmit PLL datasheet
+.. ------------------------------------------------------------------------------
+
+===========================
+daystar-clock datasheet
+===========================
+
+1. Overview
+===========
+
+daystar-clock is a 16 GHz integer-N charge-pump PLL on IHP SG13G2. It clocks
+the transmit side of a 32 Gb/s half-rate serializer. A 500 MHz reference
+(487.5 to 512.5 MHz) is multiplied by N = 32, so the output spans 15.6 to
+16.4 GHz.
+
+A cross-coupled npn13G2 LC oscillator with a 4-bit capacitor bank and
+offset-biased varactor slices drives a CML output buffer to the serializer and
+the feedback divider. The divider is four static CML divide-by-2 stages on
+npn13G2 HBTs (div2_first with its input buffer, then three div2_hbt), a
+CML-to-CMOS converter and a CMOS divide-by-2, so N is /2 /2 /2 /2 in CML and
+then /2 in CMOS. The static CML divider, with master and slave latches in
+series and the slave's output crossed back to the master, is the signature
+of the design. A tri-state PFD drives a replica-steered charge pump into a
+passive second-order filter. Two CMOS divide-by-4 stages give ref4 and fb4 for
+the control logic, which is not built yet, so band, trim, hold and enable are
+ports of the macro.
+
+Every block is a hand-written SPICE subcircuit on the kit's devices with
+estimated wire loads. All figures in this datasheet come from schematic
+simulation in ngspice 45, since no block has been drawn yet.
+
+2. Ports
+========
+
+The ports of pll_top are listed below. The 1.2 V control inputs are static
+levels, and each passes through its own level_shift to 2.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 14 54
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - ref
+     - in
+     - 1.2 V CMOS
+     - Reference clock, 487.5 to 512.5 MHz, to the PFD and to the ref4
+       divider
+   * - clk_p, clk_n
+     - out
+     - CML, vdd25
+     - Output clock, 15.6 to 16.4 GHz, at least 400 mVpp differential into
+       100 fF on each side (serializer clock input)
+   * - fb
+     - out
+     - 1.2 V CMOS
+     - Feedback clock, output frequency / 32, also the PFD's fb input
+   * - fb4
+     - out
+     - 1.2 V CMOS
+     - fb / 4, the clock that the band search counts
+   * - ref4
+     - out
+     - 1.2 V CMOS
+     - ref / 4, 125 MHz, the clock of the control logic
+   * - vctrl
+     - analog
+     - 0.6 to 1.8 V
+     - Oscillator control voltage at the loop filter, a port so that
+       testbenches can preset and observe it
+   * - band_in0 to band_in3
+     - in
+     - 1.2 V static
+     - Oscillator band, band_in3 is the MSB and code 15 gives the highest
+       frequency
+   * - trim_in0 to trim_in3
+     - in
+     - 1.2 V static
+     - Pump current trim, trim_in3 is the MSB,
+       Icp = 500 uA x (1 + (trim - 8) / 32)
+   * - hold_in
+     - in
+     - 1.2 V static
+     - High ties vctrl to vmid (1.2 V) and steers both pump currents to the
+       replica node
+   * - en_in
+     - in
+     - 1.2 V static
+     - Bias enable, high is on
+   * - vdd25
+     - supply
+     - 2.5 V
+     - Oscillator, output buffer, bias, charge pump, PFD shifters, level
+       shifters, and the coil's centre tap
+   * - vdd33
+     - supply
+     - 3.3 V
+     - HBT divider chain
+   * - vdd12
+     - supply
+     - 1.2 V
+     - Converter, CMOS dividers, PFD core, level shifter inputs
+   * - vss
+     - supply
+     - 0 V
+     - Ground
+
+3. Supplies and power budget
+============================
+
+Each supply is within 5% of its nominal value, over -40 to 125 C. The corners
+that sign-off runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - res, cap, hbt
+     - vdd25
+     - vdd33
+     - vdd12
+     - Temperature
+   * - typ
+     - tt
+     - typ
+     - 2.5 V
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+   * - slow
+     - ss
+     - wcs
+     - 2.375 V
+     - 3.135 V
+     - 1.14 V
+     - 125 C
+   * - fast
+     - ff
+     - bcs
+     - 2.625 V
+     - 3.465 V
+     - 1.26 V
+     - -40 C
+
+The power budget at the typical corner is listed below. It is a budget, not a
+measurement, and it is held against the specification's limit of 150 mW at
+typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Supply
+     - Budget current
+     - Budget power
+   * - vco
+     - 2.5 V
+     - 5 mA
+     - 12.5 mW
+   * - out_buffer
+     - 2.5 V
+     - 8 mA
+     - 20 mW
+   * - bias, charge_pump, level_shift
+     - 2.5 V
+     - 2.5 mA
+     - 6 mW
+   * - div2_first
+     - 3.3 V
+     - 9 mA
+     - 30 mW
+   * - div2_hbt, stages 2 to 4
+     - 3.3 V
+     - 5, 3.5 and 3.5 mA
+     - 40 mW
+   * - 1.2 V blocks and logic
+     - 1.2 V
+     - 4 mA
+     - 5 mW
+   * - total
+     -
+     -
+     - 113 mW
+
+The divider chain draws 22.3 mA (73.6 mW) at typ with ideal 100 and 143 uA
+references (hand run current.sp), 3.6 mW above its share, because each stage
+carries its own bias overhead. The level shifters hold whichever state they
+reach while vdd12 is absent, so en and hold are undefined until vdd12 is
+present. This was not simulated.
+
+4. Blocks
+=========
+
+The blocks are listed below with the design values read from circuits/. Each
+receiving block scales its own reference current, which the bias block
+delivers into its ib port. The currents of div2_first and div2_hbt were
+measured by the hand run current.sp at typ with ideal 100 and 143 uA
+references.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 16 16 36
+
+   * - Block
+     - Function
+     - Devices
+     - Design current
+     - Key sizes
+   * - bias
+     - PTAT core, temperature-flat voltage across an rppd, two-stage
+       amplifier and npn follower setting a 300 uA reference, cascoded PMOS
+       mirror outputs, vmid buffer, enable switching the internal supply
+     - npn13G2, sg13_hv, rppd, cap_cmim
+     - Seven outputs of 100 uA and one of 143 uA (ib_div2), 3.87 mW at typ
+     - Core ratio 24 (2 x Nx=1 against 6 x Nx=8) over 2.1 kohm, vf about
+       1.04 V across 3.4 kohm, outputs of 7 and 10 units of a 21-unit
+       reference, vmid gain 1.154 then 1.0 kohm, 400 um enable switch
+   * - vco
+     - Cross-coupled LC core with capacitor bank and varactor slices
+     - npn13G2, sg13_hv (rfmode=1), rppd, cap_cmim
+     - 5 mA tail
+     - Core 2 x Nx=4, bases AC-coupled by 97 fF at 0.64 vdd25, tail
+       5 x Nx=10 with 192 ohm, fixed 186 fF a side, bank 12.3, 23.1, 44.7
+       and 88.1 fF a side with 10 um switches a unit, slices 4.4, 8.8, 6.6
+       and 7.7 um biased at 0.611, 0.694, 0.906 and 1.0 vdd25
+   * - coil
+     - Centre-tapped tank coil, pi model
+     - ideal L, R, C
+     - none
+     - 500 pH differential, 5.03 ohm (Q = 10 at 16 GHz), 8 fF oxide and
+       500 ohm substrate at each end
+   * - out_buffer
+     - AC-coupled CML buffer to the serializer
+     - npn13G2, rppd, cap_cmim
+     - 8 mA tail
+     - 25 fF input coupling, pair 2 x Nx=5, 66 ohm loads, tail 8 x Nx=10
+       with 184 ohm
+   * - div2_first
+     - Two-stage input buffer and first static CML divide-by-2
+     - npn13G2, sg13_hv, rppd, cap_cmim
+     - 9.55 mA
+     - 40 fF input coupling (16 fF on each tank node), buffer stages 1.2 and
+       2 mA with 333 and 200 ohm loads, latches 1.2 mA with 250 ohm loads
+       (0.3 V swing), 0.5 V output shift, ballasted sinks at 200 uA a unit
+       of Nx, NMOS beta helper
+   * - div2_hbt
+     - Static CML divide-by-2, stages 2 to 4
+     - npn13G2, sg13_hv, rppd, cap_cmim
+     - 3.76 mA at 100 uA, 5.22 mA at 143 uA (stage 2)
+     - Latches 0.8 mA with 300 ohm loads (0.24 V swing at 100 uA, 0.34 V
+       at 143 uA), followers 0.4 mA, 1 kohm output shift
+   * - cml_to_cmos
+     - AC-coupled self-biased CML to CMOS converter
+     - sg13_lv, rppd, cap_cmim
+     - 500 uA
+     - 150 fF coupling, 21 kohm bias from a replica tapped 20 mV apart
+       (200 ohm), first stage 12u/0.13u pair with 2.5 kohm loads and 200 uA,
+       second stage with PMOS mirror load and 200 uA, 2.5:1 inverter, output
+       inverter with 2x pull-up and 1x pull-down
+   * - div2_cmos
+     - Static CMOS divide-by-2 to fb
+     - sg13_lv
+     - Dynamic only
+     - Transmission-gate master-slave flip-flop with clocked keepers, 1x
+       clock inverters, 2x output, no reset
+   * - div4_cmos
+     - Two static CMOS divide-by-2 stages, ref4 and fb4
+     - sg13_lv
+     - Dynamic only
+     - Two div2_cmos flip-flops, 2x output on the second
+   * - pfd
+     - Tri-state PFD with RC reset delay and matched shifters to 2.5 V
+     - sg13_lv, sg13_hv, rppd, cap_cmim
+     - 10 uA (vcas)
+     - Static flip-flops with data tied high at 2x unit widths, reset RC
+       2.9 kohm and 14 fF, hv pass gates at vcas one threshold above vdd12,
+       hv latch and three inverters to up, up_b, dn and dn_b
+   * - charge_pump
+     - Replica-steered pump with 4-bit trim and hold switch
+     - sg13_hv, cap_cmim
+     - 500 uA pump, 350 uA replica amplifiers, 200 uA reference (code 8)
+     - Itrim = 3.125 uA x (24 + code), source 400u/2u, sink 360u/3u,
+       switches 40u/0.4u PMOS and 14u/0.45u NMOS with dummies on out,
+       complementary replica amplifiers with 2 pF at rep, hold switch
+       14u NMOS and 28u PMOS to vmid
+   * - loop_filter
+     - Passive second-order filter
+     - rppd, cap_cmim
+     - none
+     - R1 rppd 1u x 49.9u, C1 cap_cmim 58.3 um square, C2 cap_cmim 5 um
+       square
+   * - level_shift
+     - Static 1.2 V to 2.5 V shifter, ten instances
+     - sg13_lv, sg13_hv
+     - Leakage only
+     - hv pull-downs 3u/0.45u driven at vdd12, cross-coupled hv PMOS
+       0.5u/0.6u, hv output inverter
+
+5. Loop parameters
+==================
+
+The loop parameters are listed below as planned and as built. The values as
+built name the run that measured them, or the circuit where they are read
+from the device sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Quantity
+     - Plan
+     - As built
+   * - Kvco
+     - 330 MHz/V
+     - 381 MHz/V in band 8 at typ, 402 MHz/V in band 12 at slow and
+       347 MHz/V in band 3 at fast, over vctrl 0.9 to 1.5 V in the band that
+       lands 16 GHz near 1.2 V (hand run kvco5.sp with the real loads).
+       About 400 MHz/V in band 8 at typ over 1.0 to 1.4 V in the loop with
+       all its loads (models/swap.py --tune, typ).
+   * - Icp
+     - 500 uA at code 8
+     - 506 uA at typ, 452 uA at slow, 568 uA at fast, code 8 and vctrl 1.2 V
+       (benches/blocks/charge_pump.sp by hand, with the bias block). Icp
+       follows the rppd corner inversely, so Icp x R1 holds.
+   * - R1
+     - 12.9 kohm
+     - 12.9 kohm at typ (rppd 1u x 49.9u)
+   * - C1
+     - 5.1 pF
+     - 5.1 pF at typ (cap_cmim 58.3 um square)
+   * - C2
+     - 0.32 pF total
+     - About 0.43 pF total, of which 40 fF is the filter's own capacitor,
+       0.26 pF the pump output and 0.10 to 0.12 pF the oscillator, the rest
+       wiring (sum of hand runs cout.py and cvctrl.sp, typ)
+   * - N
+     - 32
+     - 32, as four CML divide-by-2 stages and one CMOS divide-by-2
+   * - zero
+     - 2.4 MHz
+     - 2.4 MHz (1 / (2 pi R1 C1) with the values above)
+   * - third pole
+     - 41 MHz
+     - About 29 MHz with 0.43 pF at vctrl (estimate, not simulated)
+   * - fc
+     - 10 MHz
+     - Not simulated, because the loop model is not built. The first-order
+       estimate Icp R1 Kvco C1 / (2 pi N (C1 + C2)) gives 11.4 MHz with
+       506 uA, 381 MHz/V and 0.43 pF at typ.
+
+Kvco is above the plan because the slope falls at both ends of the window and
+each band must still tune 400 MHz there. The varactor slices hold Kvco within
+5% over 0.9 to 1.5 V at typ, and within 11.8% at slow and 15.7% at fast
+(kvco.sp, band 8), because the top slice cannot be biased above vdd25.
+
+6. Results
+==========
+
+The figures of the sign-off run are listed below, one row for each limit of
+the specification.
+
+.. results table: filled from the sign-off run
+
+======  ======  =====  ======  ===  ======
+Row     Figure  Limit  Corner  Run  Status
+======  ======  =====  ======  ===  ======
+======  ======  =====  ======  ===  ======
+
+7. Open items
+=============
+
+The rows and parts that are not yet met or not yet built are listed in
+signoff/pending, which CI prints after every sign-off run.

@@ -1,0 +1,495 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst    design failures met, with cause and fix
+.. ------------------------------------------------------------------------------
+
+=================
+Design failures
+=================
+
+Each failure met while the blocks and the loop were designed is listed below
+with its symptom, its cause and its fix, grouped by block. Where the run that
+showed it is known, it is named with its corner. Decks under benches/ and
+models/ are in the project, and the other deck names are hand runs outside it.
+Every run is a schematic simulation in ngspice 45.
+
+1. Bias block
+=============
+
+1.1 First design
+----------------
+
+1. The operating point stopped with "The temperature limiting function
+   received NaN", gmin and source stepping failed, and the transient then
+   reported "Timestep too small". The cause was the self-heating thermal node
+   of npn13G2 in an early cut, with every bias node starting at zero.
+   Self-heating is off (selft=0) on the block's own junctions, which carry
+   10 uA and warm by under 0.1 K.
+
+2. A ``dc temp`` sweep gave currents that alternated by about 1 mV from point
+   to point, while separate operating points at each temperature were smooth.
+   benches/blocks/bias.sp therefore steps the temperature with ``set temp`` in
+   a control loop, one transient a temperature.
+
+3. The default reltol of 1e-3 left a 1.3% error in an output current at
+   -40 C (102.1 against 100.77 uA). benches/blocks/bias.sp sets reltol=1e-5.
+
+4. In the first committed cut the reference mirror gate was wired to vg, so
+   every output read zero. The gate was reconnected to pg2.
+
+5. The start-up circuit stayed on. Made stronger for speed, its kick exceeded
+   the core current at -40 C, the core amplifier turned Xn2 off, the detector
+   saw no current and the kick held the outputs at 108.6 uA with vmid at
+   1.292 V. The detector now senses a copy of the mirror current, which
+   includes the kick, and the kick lifts n1 through a follower.
+
+6. The start-up never fired after en rose, because the weak sink was gated by
+   en and s2 floated high while the block was off. The core started by
+   coupling alone. The sink gate now goes to vdd25.
+
+7. The start-up relaxed for 0.8 us. The kick on pg1 was released before the
+   amplifier output n1 had risen, so the core fell back and the kick fired
+   again. The kick now drives n1 itself.
+
+8. The block took 2 us to start and rang afterwards. The 11 pF of output
+   mirror gates were slewed by 10 uA and the core loop had 5 to 14 degrees of
+   phase margin. The core PMOS devices went to l=2u, the voltage-to-current
+   amplifier got a 40 uA tail and the core compensation is 3 pF, which gives
+   67 to 71 degrees.
+
+9. The vmid buffer had 11 to 25 degrees of phase margin into 6 pF through the
+   hold switch. A 1.0 kohm isolation resistor outside the loop and a 3.75 pF
+   Miller capacitor give 60 degrees or more.
+
+10. A full supply step with uic stopped at t = 6 ps at 125 C ("Timestep too
+    small" at xb.qa). The bench ramps the supply from zero, or starts with en
+    low from an operating point.
+
+11. Mismatch gave a vf sigma of 2.3% and output pairs up to 1.6% apart (20
+    seeds, typ). The kit's HBT mismatch is a 10% area sigma for every
+    instance whatever its Nx, and the core amplifier's offset is multiplied by
+    R3/R2. The core ratio went from 8 to 24, qa and vf2 are two instances each,
+    the amplifier pair and loads are 160 um2 and the output units 40 um2,
+    which gives 1.1% and 0.74% (mmstat.py, typ, 20 seeds).
+
+1.2 Failures seen from other benches
+------------------------------------
+
+12. The block is slow to start after a supply ramp. Alone, it needs 200 to
+    400 ns after a 1 ns vdd25 ramp (typ and slow at -40 and 125 C), and in the
+    loop swap runs every output still delivered under 0.13 uA 20 ns after a
+    1 ns or 10 ns ramp, with vmid at 1.50 to 1.55 V. The cause is 11 pF of
+    output mirror gates (64 units of w=20u l=2u) slewed by a 40 uA tail,
+    behind a 3 pF core compensation at 10 uA and a 10 uA cascode bias.
+    benches/div2.sp holds its supplies constant and the swap runs ramp only
+    vdd33, so both start the bias from its operating point.
+
+13. The block has no DC solution at -40 C. benches/div2.sp at typ -40 C and
+    slow -40 C stopped with "Transient op failed, timestep too small" at
+    xdut.xq1a after gmin and source stepping failed, and the bias block alone
+    has none at slow -40 C (biasop.sp). The same fragility showed as single
+    failures in xbias.xq1a in plot_tuning.py (one of 80 runs, typ) and in the
+    swap decks, and as 32 failures in 32 vco_bands runs at the ss -40 C
+    crossing. The cause is many high-gain loops with slow nodes and an off
+    state that Newton finds hard to leave.
+
+1.3 Rework for a DC solution and a fast start
+---------------------------------------------
+
+The entries below were met in a rework of the block that addresses entries
+12 and 13. With it, every point of its hand-run harness converges (typ, slow
+and fast at -40, 27 and 125 C, ff at 2.375 V, and the passive crossings),
+with dynamic gmin stepping running first.
+
+14. A size written as ``w={wc}u`` with a parameter came out in metres, not
+    microns, because ngspice appends the suffix to the printed value. Every
+    size parameter now carries its unit in its value.
+
+15. A PMOS sense of the core current was fooled by the cascode bias. During a
+    1 ns ramp pc charged to vdd - Vth through its diode, the cascodes blocked
+    the core, but an uncascoded sense copy conducted, so no kick fired. A
+    cascoded copy fired 5 ns late, because its detector node had 200 kohm and
+    25 fF. The core npn current itself is now sensed against a small PMOS
+    current and buffered by two inverters, and the kick also pulls pc to
+    ground so that a blocked core always restarts.
+
+16. A weak long-channel pull-up on the detector coupled to en_b through its
+    gate and held the node below ground for 13 ns after en rose. It was
+    removed.
+
+17. A kick device of w=4u made the core overshoot to four times its current
+    and settle with its own 1.5 ns time constant. The kick is w=1u l=0.5u,
+    because weaker kicks (l=1u, 2u) made the start on en slower at every
+    point.
+
+18. An NMOS follower driving the diode-connected output reference needed
+    vg + Vgs with body effect at its gate, 2.2 V at ss -40 C and 2.375 V, so
+    the five-transistor amplifier left saturation (loop gain 3.6 dB, output
+    2.4% low). An npn13G2 follower (Vbe 0.84 V at 200 uA, -40 C) leaves the
+    headroom.
+
+19. A single-stage amplifier gave 34 to 40 dB of gain whatever its lengths,
+    and the output was 1% low. A two-stage amplifier (NMOS pair, PMOS common
+    source) gives 62 to 69 dB.
+
+20. NMOS input pairs at vf (1.04 V) starved at ss -40 C. The tail had 0.17 to
+    0.2 V, so a transistor tail sat in triode and slewed at a quarter of its
+    current. Resistor tails (rppd 5.2 kohm) keep 40 to 64 uA.
+
+21. A scaled-down vf through a divider with PMOS input pairs (vf 0.91 V,
+    divided to 0.6 V) was tried. The PMOS input capacitance coupled the tail
+    step into the 14 kohm tap and the second stage could pull up only with its
+    current source, so it took 27 to 48 ns. The scheme was abandoned.
+
+22. The start on en lagged the start on a supply ramp by several ns at every
+    point, because the internal nodes began at different rails (pg2 at vdd,
+    pc and ng at ground). en now switches the internal supply vddi through a
+    400 um PMOS (Xsw), so that en rising is a fast supply ramp of the core. A
+    100 um switch dropped 107 mV at ss -40 C and pushed the core mirrors into
+    triode, where 400 um drops 26 to 32 mV.
+
+23. With en low and the PMOS n-wells at vdd25, the operating point failed at
+    27 C ("timestep too small" at xq1a). The internal nodes floated on
+    junction leakage (pg2 at 1.42 V). The PMOS bulks are on vddi, so the whole
+    core sits at 0 V when off, and pg2 is pulled down while off.
+
+24. At start-up the compensation capacitor coupled the first-stage output into
+    the follower base (ng at 2.2 V, npn saturated, vg above vf for 8 ns at
+    slow 125 C). The kick now holds ng at ground until the core carries
+    current.
+
+25. In transient the MOS diode loads (ib_cp, ib_cvt) showed about 0.4% of
+    trapezoidal ringing from point to point. The settling measure averages
+    four samples and takes the last 2 ns as the final value.
+
+2. Oscillator, coil and output buffer
+=====================================
+
+1. Kvco fell at the top of the window (kvco.sp, typ, band 8). With four
+   varactor slices 1/3 V apart (gates at 0.6, 0.73, 0.87 and 1.0 vdd25) Kvco
+   was 391 to 450 MHz/V over 0.9 to 1.5 V, because the top slice cannot be
+   biased above vdd25 and the plateau ends near 1.45 V. The single-slice bump
+   and its step position against gate bias were measured, slice offsets and
+   weights were fitted by superposition, and the result is 372 to 406 MHz/V
+   over 0.9 to 1.5 V at typ, within 4.4%.
+
+2. The bank steps were not binary (vco_bands by hand, typ). The step from band
+   7 to 8 was 212 MHz against 147 MHz around it, and the least overlap was
+   53%, because the parasitic capacitance of the equal bias resistor on every
+   switch node weakens the small bits. The unit area is trimmed per bit (x1.09,
+   x1.03, x1.01 and x1.0), so the steps rise smoothly and the least overlap is
+   60% at typ.
+
+3. The first cut ran too high (17.93 GHz at band 15 and vctrl 1.2 V, typ),
+   from the first guess of the fixed capacitance. The fixed cap_cmim was
+   retuned to the 14.6 to 17.5 GHz band set with 5 fF of tank wiring inside
+   the block and 4 fF in the bench, centred between the slow f_high and fast
+   f_low margins.
+
+4. The tail currents were 4.56 mA and 7.05 mA against 5 and 8 mA (opcheck.sp,
+   typ). Base current of the mirror (beta 800 at typ, 267 at slow 125 C, 2780
+   at fast -40 C) and the contact resistance of the 5 um rppd degeneration
+   took the difference. The degeneration was shortened, giving 4.99 mA and
+   7.96 mA at typ. The slow corner still loses about 17% of the reference to
+   base current, because a beta helper would lift the ib node above 1.6 V at
+   -40 C.
+
+5. The operating point of vco_bands failed with the real div2_first at typ in
+   all 32 runs ("Transient op failed, timestep too small", xdiv1.mirror NaN),
+   and rshunt, gmin, gminsteps and srcsteps did not help. vdd33 from zero
+   converged the operating point but stopped the transient at 1e-14 s in
+   xdiv1.xcopy, a ramp of every supply left the bias off, and vdd33 from
+   0.75 of its value failed 3 of 32 runs at fast. benches/vco_bands.sp starts
+   vdd33 at 0.9 of its value and ramps it to full in 0.5 ns, with no failure
+   in 32 runs at each corner.
+
+6. The frequency overshoots by about 35 MHz 0.5 ns after the start kick and
+   settles within 1 MHz by 1.6 ns (ramp33.sp, slow, band 8). It follows an
+   amplitude overshoot of the tank (2.05 Vpp at 0.5 ns, 1.62 Vpp settled) and
+   the tail node moving from 0.81 to 0.74 V, and smaller bias resistors and
+   decoupling did not change it. benches/vco_bands.sp measures from 1.4 ns
+   over 6 cycles.
+
+7. benches/vco_bands.sp took 391 s at typ with the real divider (10 cycles,
+   2.2 ns runs). It now measures 6 cycles in 1.9 ns runs, 5.5 min in signoff.
+   A 1.25 ps step saved only 6% and moved frequencies by 6 to 10 MHz, so the
+   step stays at 1 ps.
+
+8. benches/plot_tuning.py failed once on the bias block's operating point
+   (typ, one of 80 runs, trouble in xbias.xq1a). The script runs each band on
+   its own and retries a failed band with vdd33 starting at 0.92 and 0.88 of
+   its value.
+
+9. At ss -40 C the thermal node of the tail mirrors stopped the transient in
+   its first steps. Self-heating is off in the vco and out_buffer mirrors,
+   which it warms by about 1 K.
+
+3. Divider chain
+================
+
+1. The first divider raced at a slow clock (benches/div2.sp, typ 27 C,
+   fin 2 GHz). The ratio read 0.661, with an 11 ps glitch at every other clock
+   edge, because one input gain stage left the clock within 50 mV of zero for
+   about 40 ps and both latches were transparent together. A second gain stage
+   (about 34 small-signal in all) and common-mode drop resistors in place of
+   shift resistors in the clock path fix it at every corner and temperature.
+
+2. The transient stopped with "Timestep too small" at 2 GHz (typ 27 C,
+   t = 263 ps, in the ib reference HBT). Steps of 10 ps (1/(50 fin)) crossed
+   the first latch toggle with the self-heating network of the model. The
+   maximum step is min(1/(50 fin), 2.5 ps).
+
+3. The operating point failed at 125 C (typ and fast), with every HBT node
+   NaN and "The temperature limiting function received NaN". It failed for
+   div2_first alone with an ideal 100 uA as well. The bench of that time
+   ramped vdd25 and vdd33 from zero over 1 ns, so the operating point was
+   solved at zero supply. Entry 9 gives the bench that replaced it.
+
+4. The bias bus ran away by avalanche (fast 125 C, div2_first alone). The
+   supply drew 26 mA instead of 9.5 mA, the beta helper was cut off and the
+   run stopped. Sinks at 2.4 to 2.7 V Vce and the copy at up to 3.0 V, above
+   BVceo, had their bases on a bus that could only be pulled up, so reversed
+   base current drove it up. An
+   rppd ballast sits in series with every sink collector (Vce 0.4 to 1.8 V),
+   the input reference follower has a 12 kohm load, the copy transistor has a
+   ballast, the bleed is 4 kohm and the helper is an sg13_hv_nmos follower.
+
+5. npn13G2 beta spreads from 210 to 275 at slow 125 C, 470 to 820 at typ
+   27 C and 960 to 2800 at fast -40 C (ft.sp, Nx=1, 30 uA to 3.8 mA). A plain
+   npn mirror from ib would lose about 40% of the tail currents to base
+   current at slow 125 C. The bias runs ib through a diode, a 1:1 copy, a
+   PMOS mirror (x2) and a unit reference with a helper, with every sink at
+   200 uA a unit of Nx at 100 uA in.
+
+6. A 20u/1u PMOS mirror took over 3 ns to settle after the ramp, from its gate
+   capacitance on 1/gm. The mirror is 10u/0.5u.
+
+7. In div2_hbt at 143 uA the copy transistor saturated (slow -40 C, Vce
+   0.07 V) with a 12 kohm ballast, and the stage-2 master follower sinks had
+   0.30 V. The copy ballast is 8 kohm, and the master follower ballasts are
+   2.1 kohm in div2_hbt and 3 kohm in div2_first.
+
+8. The low-frequency amplitude margin was under two (typ, slow and fast at
+   125 C, fin 2 GHz, 150 mVpp). The ratio read 0.70, 1.15 and 0.66 with
+   250 and 150 ohm buffer loads. Buffer loads of 333 and 200 ohm (0.4 V swings)
+   with common-mode drops of 0.75 and 0.45 V pass 150 mVpp at 2 and 20 GHz at
+   all six corner and temperature points, and the least clock-pair Vce falls
+   from 0.46 to 0.39 V (stage 1, fast -40 C).
+
+9. With the project's bias block the supply-ramp bench gave ratio = 31, a
+   stuck output, at typ, 2 and 16 GHz, because the bias needs 200 to 400 ns
+   to start after the ramp (section 1, entry 12). A 400 ns pre-roll stopped
+   in the bias core HBT at 401 ns with a 20 ps step cap, and a 2.5 ps cap made
+   it far too long. benches/div2.sp holds its supplies constant, so the
+   operating point holds the bias settled, and it starts the record at 2 ns.
+   At typ -40 C and slow -40 C it still finds no DC solution (section 1,
+   entry 13).
+
+10. A stuck divider made the post script print inf, and signoff reported "no
+    value" for the ratio instead of a miss (planted fault
+    tests/faults/div2_uncrossed.patch). The script prints the input edge count
+    as a lower bound when the output never toggles, so the fault now reads
+    ratio = 39, or 31 with 32 cycles, and the row is missed.
+
+4. CMOS blocks and level shifter
+================================
+
+1. benches/blocks/level_shift.sp ran the transient twice and every ``let`` on
+   a measure failed, because the .meas lines stood outside the .control block
+   that held ``run``. Every measure is inside .control, with thresholds taken
+   from the measured supply.
+
+2. benches/blocks/div4_cmos.sp printed no figures at fast and at ff, bcs,
+   125 C with low supplies, because the measure window asked for the fifth
+   output rise after 24 ns, beyond the 60 ns run at some output phases. The
+   window starts at 20 ns and the run is 64 ns.
+
+3. The div2_cmos and div4_cmos benches gave a duty cycle of -50%, because the
+   falling edge was found before the rising edge that starts the period. The
+   falling edge is measured after the rising edge.
+
+4. The first cut of cml_to_cmos had its first tail at 0.13 V at ss, wcs,
+   -40 C with low supplies. The 2u/0.5u ib diode gave about 0.3 V of
+   overdrive, and 0.33 V across the loads left too little above the tail. The diode is 4u/0.5u with 8u/0.5u tails and
+   2.5 kohm loads (0.25 V drop), and the tails sit at 0.20 V or more there.
+
+5. cml_to_cmos gave a duty cycle of 53 to 54% at every corner, because the
+   first output inverter (1.5:1) switched below the middle of the second
+   stage's 0.25 to 1.17 V swing. A 2.5:1 inverter (0.4u n, 1u p) gives 48.5
+   to 51.7%.
+
+6. The bias of benches/blocks/cml_to_cmos.sp delivered 60 uA and the duty
+   cycle was 54 to 56%, because the 4u/1u reference PMOS had a Vsg near 1.5 V
+   and left little across its rppd. The reference and output PMOS are 20u/1u
+   with a 1u/50u rppd, giving 100 uA at typ. The duty cycle moves by about +3%
+   at 60% of the nominal ib.
+
+5. PFD, charge pump and loop filter
+===================================
+
+1. The classic cross-coupled level shifter took 410 to 750 ps for its slow
+   edge, far too slow for a 200 ps pulse (ls.py to ls7.py, every corner),
+   because an hv NMOS driven at vdd12 gives 26 uA/um at slow against 114 uA/um
+   for a fully driven hv PMOS. A mirror shifter took 150 to 230 ps and failed
+   at slow. The PFD shifters are lv drivers into hv pass gates biased one
+   threshold above vdd12, with an hv latch precharged to vdd12 and pulled low
+   through 2 V of gate drive.
+
+2. Output pulses were swallowed in the hv chain at slow (t4.py), because the
+   latch node rises slowly and up was taken from the short-pulse node. up and
+   up_b both come from the node that falls at the start, through three
+   inverters, with up_b the complement of up.
+
+3. In the first cut a net named up inside the PFD shorted the shifter to the
+   output port. The shifter nodes are named lu* and ld*.
+
+4. The phase error moved by about 70 ps across vctrl 0.6 to 1.8 V (pe.py, typ).
+   The switch thresholds follow pu and nd, and the channel charge of the out
+   switches grows with vctrl for UP and shrinks for DN (feedthrough of -360 to
+   +860 uA around the edges). Smaller switches and stronger drivers cut it to
+   40 ps, and dummies on out driven by the dump gates cut it to about 10 ps.
+
+5. The UP current fell to 431 uA at vctrl 1.8 V at slow (op.py), with 0.26 V
+   across the switch. The source is 400u/2u and the switches 40u.
+
+6. The pump output capacitance was 0.61 pF (cout.py), mostly the replica
+   amplifier's input pairs. The pairs were cut to 10 and 20 um2, and the
+   output is now 0.26 pF.
+
+7. The operating point of the benches failed, or converged to a state with a
+   flip-flop set, so vctrl was pumped from 0.6 to 0.2 V before the first edge
+   (signoff, pfd_cp typ, sample 4). The flip-flops and latches have several
+   DC states and vctrl floats at DC. The filter is preset through the hold
+   switch instead of an .ic, the idle state is given by .nodeset, and
+   benches/pfd_cp.sp sets rshunt=1e12, with no failure in 30 trial runs over
+   corners and two mismatch seeds (gmin=1e-10 alone failed 14 of 30).
+
+8. alterparam with spaces around the equals sign silently broke the pfd_cp
+   runs (typ). The benches write ``alterparam name=value``.
+
+9. In benches/spur.py a stopped oscillator as the vctrl load broke the first
+   time step at slow, with or without rshunt. The oscillator's vctrl
+   capacitance is measured by an AC run at the lock voltage and carried by a
+   cap_cmim square.
+
+10. In the first cut of benches/spur.py the band and trim shifter inputs were
+    left floating by a naming slip, so every band read 17.64 GHz. The inputs
+    were connected.
+
+6. Measurement code
+===================
+
+1. A waveform file cut mid-line can still hold every field, with its last
+   number shortened (1.92000000e-01 cut to 1.9200000). daystar/measure.py
+   refuses a file whose last line has no newline, since ngspice ends every row
+   with one.
+
+2. A hysteresis rule that needs only a pass of level - h/2 before a rising
+   crossing would count a runt that never reaches level + h/2, and then the
+   next real edge too. crossings() needs the signal to reach the far threshold
+   before an edge counts, as a Schmitt trigger, and times the edge at its last
+   pass through the level.
+
+3. A least-squares linear trend over one or two periods takes part of the
+   sinusoid with it (about 30% of A1 over a single period). spur_dbc takes the
+   trend from the means of whole periods and needs at least two of them.
+
+4. A plain sample mean of power is wrong on ngspice's uneven time grid. Power
+   and period means use exact trapezoid integrals, and a test covers it.
+
+7. Loop
+=======
+
+7.1 Behavioural model
+---------------------
+
+1. The OSDI oscillator stood still in transient, although ``op`` gave the
+   right phase. At the transient's initial solution ngspice's OSDI sets only
+   the tran flag and drops ddt, so the phase node had no equation and settled
+   near 4.7e13. The phase is pinned to phase0 while the time is zero.
+
+2. ngspice ended with a segmentation fault and an empty log in the first deck
+   of models/swap.py, because bench bias currents for absent blocks fed
+   floating nodes. swap.py sources only the currents that a present block
+   receives, and it fails on the exit code.
+
+3. The adc bridges place digital edges on the analog time grid, so the
+   per-cycle error moves in steps of the time step. The step decks use
+   0.25 ps, and swap.py shows 1.25 ps steps at the loop's 50 steps a cycle.
+
+4. At full rate d_fdiv by 32 rises on the first 16 GHz edge, so the first fb
+   edge comes 40 ps after the start, before any ref edge. A full-rate run uses
+   the hold and release scheme, with ref after the second fb edge.
+
+7.2 Block swaps in the loop
+---------------------------
+
+Groups of transistor blocks were swapped into the behavioural loop with
+models/swap.py at typ (Loop bring-up, section 3). Each swap and what it broke
+are listed below.
+
+1. cmos (cml_to_cmos, div2_cmos). The -30 ps step grew to -114 ps by cycle 4
+   and was still +16.8 ps at cycle 40 (swap.py --swap cmos, no settle, ideal
+   bias). The converter's AC coupling and self-bias settle over about 12 ns
+   and move the fb phase by 115 ps. The pump is held for 15 ns before the
+   step, after which the error ends at +1.89 ps.
+
+2. hbt (div2_first, three div2_hbt). The operating point failed with
+   "Timestep too small" in xbias.xq1a, and with bench currents in
+   xdiv1.xreference. With every supply ramped from zero the four stages then
+   stayed balanced with no output, because the bias block had not started
+   (section 1, entry 12). Only vdd33 ramps, and the chain divides without any
+   kick.
+
+3. vco (vco, coil, out_buffer). The tuning runs stopped at their first step
+   (1.25e-14 s, xdiv1.xcopy) at vctrl 1.0 and 1.2 V, because vdd33 from zero
+   left the first divider's mirror in a state that the first step could not
+   leave. vdd33 starts at 75% of its value and ramps to full in 0.5 ns. The
+   swap also showed Kvco about 400 MHz/V in band 8 (plan 330 MHz/V) and a
+   filter C2 of only 0.13 pF at the time, which relies on the varactors' load
+   on vctrl (111 fF at 1.2 V).
+
+4. core (pfd, charge_pump, loop_filter). The transient's initial solution
+   failed ("Timestep too small", xbias.xq1a), although a plain ``op`` of the
+   same deck converged. The pump's hold presets vctrl in place of an .ic and
+   gminsteps is 200, which in turn broke the cmos and hbt deck, so swap.py
+   raises it only with the transistor pump. The loop then settles at +7 to
+   +8 ps against +1.4 ps with the model pump, the static phase error of the
+   PFD and pump.
+
+5. All four groups. Neither the transient's initial solution nor a plain
+   ``op`` converged (xbias.xq1a, xcp.t1 NaN), with more gmin, source and
+   Newton steps, with nodesets from the sub-decks and with bench currents in
+   place of the bias block. Started from zero supplies with no operating point
+   (swap.py --from-zero, 20 ns settle), the loop did not settle in 40 cycles
+   (+337.71 ps worst of the last 10), because the pump is not settled 20 ns,
+   or even 60 ns, after a zero start. Section 7.3 gives the cause and the fix
+   of the operating point.
+
+7.3 Whole transistor loop
+-------------------------
+
+1. The DC operating point of the whole transistor loop did not converge at
+   typ ("The temperature limiting function received NaN", gmin and source
+   stepping failed). With no input, cml_to_cmos rested at its trip point, so
+   div2_cmos and the PFD sat metastable and the flip-flops had many
+   solutions. The converter's replica is tapped so that its inverting input
+   rests 20 mV above the other (200 ohm rppd, about three sigma of pair
+   mismatch), and its output pull-down is 1x to win back the duty cycle.
+   benches/loop.py also starts every flip-flop and level shifter in a set
+   state with .ic.
+
+2. In the decks that hold the oscillator or the model tank, the divider chain
+   has no DC solution at full vdd33 (section 2, entry 5, and section 7.2,
+   entries 2 and 3). benches/loop.py and models/swap.py start vdd33 at three
+   quarters of its value and ramp it to full in 0.5 ns, and
+   benches/vco_bands.sp starts it at 90%.
+
+3. An early cut of benches/loop.py set .ic on xtop.xlf.mid, a node that does
+   not exist, because circuits/loop_filter.spice names it zero. The bench sets
+   .ic on vctrl and xtop.xlf.zero.
+
+4. An early cut of benches/loop.py placed ref 30 ps before fb, so the +20 mV
+   preset cancelled the step and a loop that did not act would have ended
+   near -3 ps. The reference is now stepped 30 ps late, the feedback leads
+   and the preset adds to the step, so a loop that does not act ends near
+   -60 ps.
