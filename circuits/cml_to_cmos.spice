@@ -55,6 +55,7 @@ Xn_n1    o1_p    g_n     t1      vss     sg13_lv_nmos w=12u  l=0.13u ng=6
 Xr_p1    vdd12   o1_n    vss     rppd w=0.5u l=4.5u
 Xr_n1    vdd12   o1_p    vss     rppd w=0.5u l=4.5u
 
+* estimated wire loads, short local nets
 Xw_o1p   o1_p    vss     cparasitic c=2f
 Xw_o1n   o1_n    vss     cparasitic c=2f
 
@@ -68,6 +69,7 @@ Xn_b2    o2      o1_n    t2      vss     sg13_lv_nmos w=4u   l=0.13u ng=2
 Xp_a2    mir     mir     vdd12   vdd12   sg13_lv_pmos w=4u   l=0.13u ng=2
 Xp_b2    o2      mir     vdd12   vdd12   sg13_lv_pmos w=4u   l=0.13u ng=2
 
+* estimated wire loads, short local nets
 Xw_o2    o2      vss     cparasitic c=2f
 
 * ------------------------------------------------------------------------------

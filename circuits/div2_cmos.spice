@@ -15,6 +15,7 @@ Xp_ckb  ckb    in     vdd12  vdd12  sg13_lv_pmos w=1.12u l=0.13u
 Xn_ck   ck     ckb    vss    vss    sg13_lv_nmos w=0.74u l=0.13u
 Xp_ck   ck     ckb    vdd12  vdd12  sg13_lv_pmos w=1.12u l=0.13u
 
+* estimated wire loads, short local nets
 Xw_ckb  ckb    vss    cparasitic c=2f
 Xw_ck   ck     vss    cparasitic c=2f
 
@@ -26,6 +27,7 @@ Xw_ck   ck     vss    cparasitic c=2f
 Xn_tgm  d      ckb    m      vss    sg13_lv_nmos w=0.5u  l=0.13u
 Xp_tgm  d      ck     m      vdd12  sg13_lv_pmos w=0.75u l=0.13u
 
+* latch inverter, same 1.5:1 sizes as the pass gate
 Xn_m    m_b    m      vss    vss    sg13_lv_nmos w=0.5u  l=0.13u
 Xp_m    m_b    m      vdd12  vdd12  sg13_lv_pmos w=0.75u l=0.13u
 
@@ -43,6 +45,7 @@ Xn_kmd  kmn    m_b    vss    vss    sg13_lv_nmos w=0.2u  l=0.13u
 Xn_tgs  m_b    ck     s      vss    sg13_lv_nmos w=0.5u  l=0.13u
 Xp_tgs  m_b    ckb    s      vdd12  sg13_lv_pmos w=0.75u l=0.13u
 
+* latch inverter, same 1.5:1 sizes as the pass gate
 Xn_s    s_b    s      vss    vss    sg13_lv_nmos w=0.5u  l=0.13u
 Xp_s    s_b    s      vdd12  vdd12  sg13_lv_pmos w=0.75u l=0.13u
 

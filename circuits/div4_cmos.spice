@@ -15,6 +15,7 @@ Xp_ckb1   ckb1    in      vdd12   vdd12   sg13_lv_pmos w=1.12u l=0.13u
 Xn_ck1    ck1     ckb1    vss     vss     sg13_lv_nmos w=0.74u l=0.13u
 Xp_ck1    ck1     ckb1    vdd12   vdd12   sg13_lv_pmos w=1.12u l=0.13u
 
+* estimated wire loads, short local nets
 Xw_ckb1   ckb1    vss     cparasitic c=2f
 Xw_ck1    ck1     vss     cparasitic c=2f
 
@@ -26,6 +27,7 @@ Xw_ck1    ck1     vss     cparasitic c=2f
 Xn_tgm1   d1      ckb1    m1      vss     sg13_lv_nmos w=0.5u  l=0.13u
 Xp_tgm1   d1      ck1     m1      vdd12   sg13_lv_pmos w=0.75u l=0.13u
 
+* latch inverter, same 1.5:1 sizes as the pass gate
 Xn_m1     m_b1    m1      vss     vss     sg13_lv_nmos w=0.5u  l=0.13u
 Xp_m1     m_b1    m1      vdd12   vdd12   sg13_lv_pmos w=0.75u l=0.13u
 
@@ -43,6 +45,7 @@ Xn_kmd1   kmn1    m_b1    vss     vss     sg13_lv_nmos w=0.2u  l=0.13u
 Xn_tgs1   m_b1    ck1     s1      vss     sg13_lv_nmos w=0.5u  l=0.13u
 Xp_tgs1   m_b1    ckb1    s1      vdd12   sg13_lv_pmos w=0.75u l=0.13u
 
+* latch inverter, same 1.5:1 sizes as the pass gate
 Xn_s1     s_b1    s1      vss     vss     sg13_lv_nmos w=0.5u  l=0.13u
 Xp_s1     s_b1    s1      vdd12   vdd12   sg13_lv_pmos w=0.75u l=0.13u
 
@@ -72,9 +75,11 @@ Xp_half   half    s_b1    vdd12   vdd12   sg13_lv_pmos w=1.12u l=0.13u
 Xn_ckb2   ckb2    half    vss     vss     sg13_lv_nmos w=0.74u l=0.13u
 Xp_ckb2   ckb2    half    vdd12   vdd12   sg13_lv_pmos w=1.12u l=0.13u
 
+* 1x inverter, four gates of each latch
 Xn_ck2    ck2     ckb2    vss     vss     sg13_lv_nmos w=0.74u l=0.13u
 Xp_ck2    ck2     ckb2    vdd12   vdd12   sg13_lv_pmos w=1.12u l=0.13u
 
+* estimated wire loads, short local nets
 Xw_ckb2   ckb2    vss     cparasitic c=2f
 Xw_ck2    ck2     vss     cparasitic c=2f
 
@@ -86,6 +91,7 @@ Xw_ck2    ck2     vss     cparasitic c=2f
 Xn_tgm2   d2      ckb2    m2      vss     sg13_lv_nmos w=0.5u  l=0.13u
 Xp_tgm2   d2      ck2     m2      vdd12   sg13_lv_pmos w=0.75u l=0.13u
 
+* latch inverter, same 1.5:1 sizes as the pass gate
 Xn_m2     m_b2    m2      vss     vss     sg13_lv_nmos w=0.5u  l=0.13u
 Xp_m2     m_b2    m2      vdd12   vdd12   sg13_lv_pmos w=0.75u l=0.13u
 
@@ -103,6 +109,7 @@ Xn_kmd2   kmn2    m_b2    vss     vss     sg13_lv_nmos w=0.2u  l=0.13u
 Xn_tgs2   m_b2    ck2     s2      vss     sg13_lv_nmos w=0.5u  l=0.13u
 Xp_tgs2   m_b2    ckb2    s2      vdd12   sg13_lv_pmos w=0.75u l=0.13u
 
+* latch inverter, same 1.5:1 sizes as the pass gate
 Xn_s2     s_b2    s2      vss     vss     sg13_lv_nmos w=0.5u  l=0.13u
 Xp_s2     s_b2    s2      vdd12   vdd12   sg13_lv_pmos w=0.75u l=0.13u
 

@@ -493,3 +493,10 @@ are listed below.
    near -3 ps. The reference is now stepped 30 ps late, the feedback leads
    and the preset adds to the step, so a loop that does not act ends near
    -60 ps.
+
+5. The run with the pump held off (benches/loop.py --pump-open, typ, run
+   outside CI) stopped at the settling run's initial solution with "Transient
+   op failed, timestep too small". With the pump's output left open, vctrl
+   and the filter have no DC path, so the operating point is undefined. Not
+   fixed yet. A pump held off by its own controls, not an open output, is
+   the fix to try, and the run stays listed in signoff/pending.
