@@ -4,12 +4,6 @@ hold testbench: vctrl held at vmid while the PFD and pump run
 * hold.sp    vctrl pull and hold switch resistance under hold
 * ------------------------------------------------------------------------------
 
-.include ../circuits/bias.spice
-.include ../circuits/level_shift.spice
-.include ../circuits/pfd.spice
-.include ../circuits/charge_pump.spice
-.include ../circuits/loop_filter.spice
-
 * hold is high from the start, and the clocks are 1 ns apart, so the PFD
 * gives pulses of full width. UP runs with ref_delay 1 ns and fb_delay 2 ns,
 * and DN the other way round.
@@ -84,6 +78,10 @@ Iprobe     vss   vctrl  dc 0 ac 1
 .nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qu_b)={vdd12} v(xpfd.qd_b)={vdd12} v(xpfd.rst_b)={vdd12}
 .nodeset v(xpfd.lun)=0 v(xpfd.ldn)=0 v(xpfd.lun_b)={vdd} v(xpfd.ldn_b)={vdd}
 .nodeset v(up)=0 v(dn)=0 v(up_b)={vdd} v(dn_b)={vdd}
+
+* The bias loops, closed on the filter through the hold switch, missed the
+* operating point at slow without these hints.
+.nodeset v(xbias.pg1)=1.56 v(xbias.pg2)=1.53 v(xbias.o1)=1.55 v(xbias.o3)=1.43 v(xbias.vmo)=1.2
 
 * ------------------------------------------------------------------------------
 * Runs and figures

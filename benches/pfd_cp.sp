@@ -4,11 +4,10 @@ pfd_cp testbench: static phase error of PFD, pump and filter
 * pfd_cp.sp    static phase error before trim, at three vctrl
 * ------------------------------------------------------------------------------
 
-* The hold switch presets the filter to vctrl0 and opens at 2.5 ns. The pump
-* then runs into the filter with fb 20 ps early and 20 ps late. The net charge
-* per reference cycle at each offset is read from the drift of the filter, and
-* the offset of zero charge is found by linear interpolation. It is positive
-* when fb lags ref.
+* The filter starts at vctrl0 and the pump runs into it with fb 20 ps early
+* and 20 ps late. The net charge per reference cycle at each offset is read
+* from the drift of the filter, and the offset of zero charge is found by
+* linear interpolation. It is positive when fb lags ref.
 
 .param vctrl0  = 1.2
 .param dt_fb   = 0
@@ -34,17 +33,16 @@ Xw_ref     ref       vss  cparasitic c=5f
 Xw_fb      fb        vss  cparasitic c=5f
 
 * ------------------------------------------------------------------------------
-* Control bits, trim code 8, hold for the preset, bias enabled
+* Control bits, trim code 8, hold low, bias enabled
 * ------------------------------------------------------------------------------
 
 Vlogic_lo  logic_lo  0  0
 Vlogic_hi  logic_hi  0  {vdd12}
-Vhold_in   hold_in   0  pwl(0 {vdd12} 2.4n {vdd12} 2.5n 0)
 Xls_t0     logic_lo  trim0  vdd12 vdd25 vss  level_shift
 Xls_t1     logic_lo  trim1  vdd12 vdd25 vss  level_shift
 Xls_t2     logic_lo  trim2  vdd12 vdd25 vss  level_shift
 Xls_t3     logic_hi  trim3  vdd12 vdd25 vss  level_shift
-Xls_hold   hold_in   hold   vdd12 vdd25 vss  level_shift
+Xls_hold   logic_lo  hold   vdd12 vdd25 vss  level_shift
 Xls_en     logic_hi  en     vdd12 vdd25 vss  level_shift
 
 * ------------------------------------------------------------------------------
@@ -64,24 +62,21 @@ Xload_cvt  ib_cvt  ib_cvt  vss vss  sg13_lv_nmos w=10u l=0.5u
 * PFD, pump and filter
 * ------------------------------------------------------------------------------
 
-* The preset comes in at the vmid port, so the filter starts at vctrl0 and
-* not at the bias block's 1.2 V.
-Vpreset    preset    0  {vctrl0}
-Xpreset_r  preset    vmid_preset  vss  rppd w=1u l=3.5u
-Xw_vmid    vmid      vss  cparasitic c=30f
-
 Xpfd       ref fb up up_b dn dn_b vdd12 vdd25 vss  pfd
-Xcp        up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid_preset ib_cp vdd25 vss  charge_pump
+Xcp        up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss  charge_pump
 Xlf        vctrl vss  loop_filter
 
-* The flip-flops and latches have several DC states, and the operating point
-* often failed to converge here. The hints give the idle state, and a 1 Tohm
-* shunt at every node lets the Newton steps settle. The shunt moves under
-* 1 pA, far below the 0.5 fC per ps that the figure rests on.
-.options rshunt=1e12
-.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qu_b)={vdd12} v(xpfd.qd_b)={vdd12} v(xpfd.rst_b)={vdd12}
-.nodeset v(xpfd.lun)=0 v(xpfd.ldn)=0 v(xpfd.lun_b)={vdd} v(xpfd.ldn_b)={vdd}
-.nodeset v(up)=0 v(dn)=0 v(up_b)={vdd} v(dn_b)={vdd}
+* The initial solution failed in 9 of 24 runs with the hold switch presetting
+* the filter (NaN in the bias core after gmin and source stepping). The filter,
+* every flip-flop and latch and every level shifter start from .ic instead,
+* as in the loop bench, and hold stays low.
+.ic v(vctrl)={vctrl0} v(xlf.zero)={vctrl0}
+.ic v(xpfd.mu_b)=0 v(xpfd.mu)={vdd12} v(xpfd.qu_b)={vdd12} v(xpfd.qu)=0
+.ic v(xpfd.md_b)=0 v(xpfd.md)={vdd12} v(xpfd.qd_b)={vdd12} v(xpfd.qd)=0
+.ic v(xpfd.lun)=0 v(xpfd.lun_b)={vdd} v(xpfd.ldn)=0 v(xpfd.ldn_b)={vdd}
+.ic v(xls_t0.hi)=0 v(xls_t0.hi_b)={vdd} v(xls_t1.hi)=0 v(xls_t1.hi_b)={vdd}
+.ic v(xls_t2.hi)=0 v(xls_t2.hi_b)={vdd} v(xls_t3.hi)={vdd} v(xls_t3.hi_b)=0
+.ic v(xls_hold.hi)=0 v(xls_hold.hi_b)={vdd} v(xls_en.hi)={vdd} v(xls_en.hi_b)=0
 
 * about 0.1 pF of varactor gate at the oscillator end of vctrl
 Xvaractor  vss vctrl vss vss  sg13_hv_nmos w=10u l=2u
@@ -90,6 +85,8 @@ Xw_vctrl   vctrl vss  cparasitic c=8f
 * ------------------------------------------------------------------------------
 * Runs and figures
 * ------------------------------------------------------------------------------
+
+.options klu
 
 .control
 set num_threads=1

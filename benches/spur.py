@@ -35,7 +35,6 @@ OFFSETS = (-20e-12, 20e-12)
 TUNE_STEPS = 50
 TUNE_STOP = 4e-9
 TUNE_FROM = 2e-9
-HOLD_OPEN = 2.5e-9
 SETTLED_CYCLE = 6
 LOCK_CYCLES = 8
 
@@ -52,19 +51,19 @@ def environment():
 # Deck text
 # ------------------------------------------------------------------------------
 
-def common(env, band, hold_drive):
+def control_levels(band, hold):
+    levels = {f"band{k}": (band >> k) & 1 for k in range(4)}
+    return levels | {"trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1, "en": 1, "hold": hold}
+
+
+def common(env, band, hold):
     """Supplies, control bits behind 1 kohm of logic output, and the bias block."""
     high = float(env["VDD12"])
-    bits = {f"band{k}": (band >> k) & 1 for k in range(4)}
-    bits |= {"trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1, "en": 1}
     lines = [f".include {env['HEADER']}", f".include {env['NETLIST']}",
              f"vdd25 vdd25 0 {env['VDD']}", f"vdd12 vdd12 0 {env['VDD12']}", "vss vss 0 0"]
-    for name, level in bits.items():
+    for name, level in control_levels(band, hold).items():
         lines.append(f"v{name} {name}_drive 0 {high * level:g}")
         lines.append(f"xr_{name} {name}_drive {name}_in vss rppd w=1u l=3.85u")
-    lines.append(f"vhold hold_drive 0 {hold_drive}")
-    lines.append("xr_hold hold_drive hold_in vss rppd w=1u l=3.85u")
-    for name in ("band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "trim3", "en", "hold"):
         lines.append(f"xls_{name} {name}_in {name} vdd12 vdd25 vss level_shift")
     lines.append("xbias en ib_vco ib_buf ib_cp ib_div1 ib_div2 ib_div3 ib_div4 ib_cvt vmid vdd25 vss bias")
     for name in ("ib_buf", "ib_div1", "ib_div2", "ib_div3", "ib_div4"):
@@ -139,23 +138,18 @@ def pump_deck(env, band, vstart, offset, stop, save, load_side):
     """
     high = float(env["VDD12"])
     return f"""* PFD, pump and filter at fb offset {offset * 1e12:.2f} ps, corner {env['CORNER']}
-{common(env, band, f"pwl(0 {high:g} {HOLD_OPEN - 0.1e-9:.4e} {high:g} {HOLD_OPEN:.4e} 0)")}
+{common(env, band, 0)}
 vref ref_drive 0 pulse(0 {high:g} 1n 30p 30p 970p 2n)
 vfb fb_drive 0 pulse(0 {high:g} {1e-9 + offset:.6e} 30p 30p 970p 2n)
 xr_ref ref_drive ref vss rppd w=2u l=1.4u
 xr_fb fb_drive fb vss rppd w=2u l=1.4u
-vpreset preset 0 {vstart:.5f}
-xr_preset preset vmid_preset vss rppd w=1u l=3.5u
-xw_vmid vmid vss cparasitic c=30f
 xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
-xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid_preset ib_cp vdd25 vss charge_pump
+xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 xlf vctrl vss loop_filter
 xload_ib_vco ib_vco ib_vco vss vss npn13G2 Nx=1 selft=0
 xc_vco vctrl vss cap_cmim w={load_side:.2f}u l={load_side:.2f}u
 xw_vctrl vctrl vss cparasitic c=8f
-.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qu_b)={high:g} v(xpfd.qd_b)={high:g} v(xpfd.rst_b)={high:g}
-.nodeset v(xpfd.lun)=0 v(xpfd.ldn)=0 v(xpfd.lun_b)={env['VDD']} v(xpfd.ldn_b)={env['VDD']}
-.options method=trap rshunt=1e12
+{initial_states(env, band, vstart)}.options method=trap klu
 .save v(vctrl) v(xlf.zero)
 .control
 set num_threads=1
@@ -166,6 +160,23 @@ wrdata {save} v(vctrl) v(xlf.zero)
 .endc
 .end
 """
+
+
+# The initial solution with the hold switch presetting the filter failed at
+# typ (NaN in the bias core). The filter, the PFD's flip-flops and latches and
+# the level shifters start from .ic instead, as in the loop bench.
+PFD_IDLE = (("mu_b", 0), ("mu", "core"), ("qu_b", "core"), ("qu", 0), ("md_b", 0), ("md", "core"),
+            ("qd_b", "core"), ("qd", 0), ("lun", 0), ("lun_b", "io"), ("ldn", 0), ("ldn_b", "io"))
+
+
+def initial_states(env, band, vstart):
+    rail = {0: 0.0, "core": float(env["VDD12"]), "io": float(env["VDD"])}
+    states = [(f"xpfd.{node}", rail[level]) for node, level in PFD_IDLE]
+    for name, bit in control_levels(band, hold=0).items():
+        states += [(f"xls_{name}.hi", rail["io"] if bit else 0.0), (f"xls_{name}.hi_b", 0.0 if bit else rail["io"])]
+    items = [f"v(vctrl)={vstart:.5f}", f"v(xlf.zero)={vstart:.5f}"]
+    items += [f"v({node})={volts:g}" for node, volts in states]
+    return "".join(".ic " + " ".join(items[k:k + 6]) + "\n" for k in range(0, len(items), 6))
 
 
 # ------------------------------------------------------------------------------

@@ -108,4 +108,9 @@ was written into that part's description.
      - high
      - While hold is high both pump currents are steered to the replica
        node. The hold switch is at most 1 kohm and vmid at most 2 kohm.
-     - charge_pump and bias, with the hold bench on transistors.
+     - Project row hold_pull (hold bench, at most 10 mV): 8.44, 7.73 and
+       9.53 mV at typ, slow and fast, hold switch 373, 745 and 197 ohm, vmid
+       1044, 1176 and 932 ohm (``signoff sim -j 1 signoff/pll.toml hold``
+       at each corner). The peak is edge feedthrough of about 100 ps, and
+       the mean offset is under 0.2 mV. Pending: the cold-start model that
+       takes these resistances.

@@ -500,3 +500,19 @@ are listed below.
    and the filter have no DC path, so the operating point is undefined. Not
    fixed yet. A pump held off by its own controls, not an open output, is
    the fix to try, and the run stays listed in signoff/pending.
+
+6. With the reworked bias block, the initial solution of the pfd_cp bench
+   failed in 9 of its 24 runs and that of the spur bench at every corner
+   ("Transient op failed, timestep too small", NaN in the bias core after gmin
+   and source stepping). Both decks preset the filter through the hold switch
+   and the pump's vmid port. The pump alone, the PFD and pump alone, and the
+   whole deck without the PFD each converged, so no single block is at fault,
+   and nodesets on every bias node did not help. The filter, the PFD's
+   flip-flops and latches and the level shifters now start from .ic, hold
+   stays low and the pump's vmid port takes the bias block's vmid, as in the
+   loop bench. The spur bench then gave -44.7 dBc at typ
+   (``signoff sim -j 1 signoff/pll.toml spur --corner typ``).
+
+7. The hold bench's initial solution failed at slow, with the bias block's
+   vmid buffer closed on the filter through the hold switch. Nodesets on
+   five bias nodes (pg1, pg2, o1, o3, vmo) at their typ values fixed it.
