@@ -6,12 +6,14 @@
 
 The oscillator is tuned on its own first, to find the band that puts the
 target nearest vmid and the lock voltage in it. A settling run of the whole
-loop then starts with vctrl 20 mV above the lock voltage and the reference
-input tied to the feedback clock, so the pump sees no phase error while the
-AC-coupled stages settle. The main run repeats it with the reference drawn
-from those feedback edges, and then steps the reference 30 ps late and holds
-it at 500 MHz for 40 cycles. The feedback then leads by 30 ps and the preset
-keeps it gaining, so a loop that does not act ends near -60 ps.
+loop from 20 mV above that voltage, with the reference input copied from the
+feedback clock so the pump sees no phase error, gives the oscillator's
+frequency in the loop and so the loop's own lock voltage. A second settling
+run starts 20 mV above that one while the AC-coupled stages settle. The main
+run repeats it with the reference drawn from those feedback edges, and then
+steps the reference 30 ps late and holds it at 500 MHz for 40 cycles. The
+feedback then leads by 30 ps and the preset keeps it gaining, so a loop that
+does not act ends near -60 ps.
 """
 
 import argparse
@@ -128,7 +130,7 @@ xw_div2_p div2_p vss cparasitic c=3f
 xw_div2_n div2_n vss cparasitic c=3f
 {SERIALIZER}
 {KICK.format(p="tank_p", n="tank_n")}
-.options method=trap klu
+{bias_hints("xbias")}.options method=trap klu
 .save v(tank_p) v(tank_n)
 .control
 set num_threads=1
@@ -164,6 +166,20 @@ STORAGE += [(f"xtop.xpfd.{node}", level) for node, level in
              ("qd_b", "core"), ("qd", 0), ("lun", 0), ("lun_b", "io"), ("ldn", 0), ("ldn_b", "io"))]
 
 
+# The bias block's start-up loop leaves the initial solution of the tuning
+# decks to chance (NaN at xbias.xq1a at fast, after gmin and source
+# stepping), so its nodes get their typ operating point as hints.
+BIAS_HINTS = {"nbase": 0.731, "pg1": 1.548, "pg2": 1.526, "pc": 0.909, "np": 1.396, "nt": 0.747,
+              "qe": 0.089, "s": 0.011, "sb": 2.47, "kick": 0, "vf": 1.042, "vf2": 0.731,
+              "o1": 1.555, "ng": 1.833, "vg": 1.043, "d2": 1.423, "t2": 0.262, "sp": 2.42,
+              "boost": 0, "vddi": 2.47, "o3": 1.43, "vmo": 1.2}
+
+
+def bias_hints(instance):
+    items = [f"v({instance}.{node})={volts:g}" for node, volts in BIAS_HINTS.items()]
+    return "".join(".nodeset " + " ".join(items[k:k + 6]) + "\n" for k in range(0, len(items), 6))
+
+
 def initial_states(env, band, trim):
     """.ic lines for the storage nodes and for the level shifters at their static inputs."""
     rail = {0: 0.0, "core": float(env["VDD12"]), "io": float(env["VDD"])}
@@ -177,12 +193,12 @@ def initial_states(env, band, trim):
     return ".ic " + "\n+ ".join(" ".join(items[k:k + 6]) for k in range(0, len(items), 6)) + "\n"
 
 
-def loop_deck(env, band, vstart, reference, stop, save, pump_open=False):
+def loop_deck(env, band, vstart, reference, stop, save, pump_off=False, hints=""):
     step = 1 / (FREF * DIVIDE) / STEPS_PER_CYCLE
-    top = ROOT / "circuits" / "pll_top.spice"
-    if pump_open:
-        top = Path(env["DIR"]) / "pll_top_pump_open.spice"
-    return f"""* transistor loop, corner {env['CORNER']}
+    top, title = ROOT / "circuits" / "pll_top.spice", ""
+    if pump_off:
+        top, title = Path(env["DIR"]) / "pll_top_pump_off.spice", ", pump held off"
+    return f"""* transistor loop, corner {env['CORNER']}{title}
 .include {env['HEADER']}
 .include {env['NETLIST']}
 .include {top}
@@ -194,7 +210,7 @@ xtop ref clk_p clk_n fb fb4 ref4 vctrl band_in0 band_in1 band_in2 band_in3
 {SERIALIZER}
 {KICK.format(p="xtop.tank_p", n="xtop.tank_n")}
 .ic v(vctrl)={vstart:.5f} v({FILTER_ZERO})={vstart:.5f}
-{initial_states(env, band, TRIM)}.options method=trap klu
+{initial_states(env, band, TRIM)}{hints}.options method=trap klu
 .save v(ref) v(fb) v(vctrl) i(vdd25) i(vdd33) i(vdd12)
 .control
 set num_threads=1
@@ -256,40 +272,97 @@ def tune(env, folder):
     sys.exit(f"loop: band {band} spans {curve[0][1] / 1e9:.3f} to {curve[-1][1] / 1e9:.3f} GHz near vmid, short of the target")
 
 
-def pump_open_top(env):
-    """A copy of the top level with the pump's output left open, for the run with the pump held off."""
+def pump_off_top(env):
+    """A copy of the top level whose pump inputs rest at their idle levels.
+
+    The pump stays on vctrl with both out switches off, as between pulses in
+    lock. An open output would float between those switches, and the
+    settling run would find no operating point."""
     text = (ROOT / "circuits" / "pll_top.spice").read_text()
     line = next(line for line in text.splitlines() if line.startswith("xcp "))
-    (Path(env["DIR"]) / "pll_top_pump_open.spice").write_text(text.replace(line, line.replace(" vctrl ", " pump_open ")))
+    idle = line.replace(" up up_b dn dn_b vctrl ", " vss vdd25 vss vdd25 vctrl ")
+    if idle == line:
+        sys.exit("loop: the pump instance in pll_top.spice no longer reads up up_b dn dn_b vctrl")
+    (Path(env["DIR"]) / "pll_top_pump_off.spice").write_text(text.replace(line, idle))
+
+
+COPIED = "bref ref_drive 0 v=v(fb)\nxr_ref ref_drive ref vss rppd w=4u l=0.51u\n"
+
+
+def operating_point(env, folder, band, vstart, reference, pump_off):
+    """Every node at the initial solution of a loop deck, as .nodeset lines.
+
+    The whole loop's initial solution converged at every corner from the
+    tuned lock voltage, but failed at fast from 45 mV higher, with every
+    other line the same. Decks that start elsewhere take this solution as
+    hints, so Newton starts next to it.
+    """
+    text = loop_deck(env, band, vstart, reference, 2 / (FREF * DIVIDE * STEPS_PER_CYCLE), "probe.txt", pump_off)
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(".save"))
+    text = text.replace("wrdata probe.txt v(ref) v(fb) v(vctrl) i(vdd25) i(vdd33) i(vdd12)", "wrdata probe.txt all")
+    ngspice(folder, "probe", text)
+    # "all" repeats some vector names, so the first row is read here
+    lines = (folder / "probe.txt").read_text().splitlines()
+    names, values = lines[0].split(), lines[1].split() if len(lines) > 1 else []
+    if len(names) != len(values):
+        sys.exit(f"loop: the probe run wrote {len(names)} names and {len(values)} values")
+    wave = {}
+    for name, value in zip(names, values):
+        wave.setdefault(name, [float(value)])
+    preset = {"vctrl", FILTER_ZERO} | {item.split("(")[1].split(")")[0] for item in initial_states(env, band, TRIM).split() if item.startswith("v(")}
+    # KLU takes a nodeset only where the matrix has a diagonal entry, which
+    # the junctions' unused thermal nodes, bench nodes and the two nodes that
+    # join only rppd terminals lack, so those are left out
+    preset |= {"xtop.xdiv1.input_top", "xtop.xdiv1.buffer_top"}
+    nodes = [name for name in wave if name.startswith("xtop.") and "#" not in name
+             and not name.endswith(".t") and name not in preset]
+    if len(nodes) < 100:
+        sys.exit(f"loop: the probe run gave {len(nodes)} node voltages")
+    items = [f"v({name})={float(wave[name][0]):.5g}" for name in nodes]
+    return "".join(".nodeset " + " ".join(items[k:k + 6]) + "\n" for k in range(0, len(items), 6))
+
+
+def settle(env, folder, band, vstart, name, pump_off, hints=""):
+    """Settling run with the reference copied from the feedback clock, so the pump sees no step."""
+    _, seconds = ngspice(folder, name, loop_deck(env, band, vstart, COPIED, SETTLE + 2 / FREF, f"{name}.txt", pump_off, hints))
+    wave = measure.read_wrdata(folder / f"{name}.txt")
+    edges = measure.crossings(wave["time"], wave["v(fb)"], float(env["VDD12"]) / 2, "rise")
+    before = [edge for edge in edges if edge < SETTLE]
+    after = [edge for edge in edges if edge >= SETTLE]
+    if len(before) < 5 or not after:
+        sys.exit(f"loop: the settling run {name} gave {len(edges)} feedback edges")
+
+    # oscillator frequency and mean vctrl over the last four feedback cycles
+    window = (wave["time"] >= before[-5]) & (wave["time"] <= before[-1])
+    running = DIVIDE / measure.periods(before[-5:]).mean()
+    return before, after, running, float(wave["v(vctrl)"][window].mean()), seconds
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--pump-open", action="store_true", help="leave the pump output open, to show a loop that does not act")
+    parser.add_argument("--pump-off", action="store_true", help="hold the pump's inputs idle, to show a loop that does not act")
     args = parser.parse_args()
     env = environment()
     folder = Path(env["DIR"])
     half = float(env["VDD12"]) / 2
-    if args.pump_open:
-        pump_open_top(env)
+    if args.pump_off:
+        pump_off_top(env)
 
-    band, vlock, kvco = tune(env, folder)
+    band, vtuned, kvco = tune(env, folder)
+
+    # The loop runs a few MHz off the tuning deck's frequency, so a first
+    # settling run finds the lock voltage in the loop itself.
+    _, _, running, vrunning, first_seconds = settle(env, folder, band, vtuned + PRESET, "settle_tuned", args.pump_off)
+    vlock = vrunning - (running - FREF * DIVIDE) / kvco
     vstart = vlock + PRESET
-
-    # settling run, reference tied to the feedback clock
-    tied = "vtie fb ref 0\n"
-    _, settle_seconds = ngspice(folder, "settle", loop_deck(env, band, vstart, tied, SETTLE + 2 / FREF, "settle.txt", args.pump_open))
-    early = measure.read_wrdata(folder / "settle.txt")
-    fb_edges = measure.crossings(early["time"], early["v(fb)"], half, "rise")
-    before = [edge for edge in fb_edges if edge < SETTLE]
-    after = [edge for edge in fb_edges if edge >= SETTLE]
-    if len(before) < 4 or not after:
-        sys.exit(f"loop: the settling run gave {len(fb_edges)} feedback edges")
+    hints = operating_point(env, folder, band, vtuned + PRESET, COPIED, args.pump_off)
+    before, after, _, _, second_seconds = settle(env, folder, band, vstart, "settle", args.pump_off, hints)
+    settle_seconds = first_seconds + second_seconds
     step_edge = after[0] + STEP
     edges = before + [step_edge + cycle / FREF for cycle in range(CYCLES + 1)]
     stop = step_edge + (CYCLES + 0.5) / FREF
 
-    _, seconds = ngspice(folder, "loop", loop_deck(env, band, vstart, reference_pwl(env, edges), stop, "loop.txt", args.pump_open))
+    _, seconds = ngspice(folder, "loop", loop_deck(env, band, vstart, reference_pwl(env, edges), stop, "loop.txt", args.pump_off, hints))
     wave = measure.read_wrdata(folder / "loop.txt")
     ref_edges = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
     fb_edges = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
@@ -301,7 +374,8 @@ def main():
     power = measure.supply_power(wave["time"], {name: wave[name] for name in volts}, volts, ref_edges[CYCLES - LAST], ref_edges[-1])
 
     settled = measure.periods(before[-4:]).mean()
-    print(f"band {band}, trim {TRIM}, kvco {kvco / 1e6:.1f} MHz/V, lock voltage {vlock:.4f} V, vctrl start {vstart:.4f} V")
+    print(f"band {band}, trim {TRIM}, kvco {kvco / 1e6:.1f} MHz/V, lock voltage {vtuned:.4f} V in the tuning deck")
+    print(f"oscillator at {running / 1e9:.5f} GHz with vctrl {vrunning:.4f} V in the loop, so lock voltage {vlock:.4f} V, vctrl start {vstart:.4f} V")
     print(f"feedback period before the step {settled * 1e12:.2f} ps, so the oscillator ran {(DIVIDE / settled - FREF * DIVIDE) / 1e6:+.2f} MHz from the target")
     for cycle, error in enumerate(errors, 1):
         print(f"cycle {cycle:2d}  phase error {error * 1e12:8.2f} ps")

@@ -4,10 +4,10 @@
 # ------------------------------------------------------------------------------
 """Reference spur at one corner, run by signoff as the bench spur.
 
-The oscillator is tuned on its own to find the band that puts 16 GHz nearest
-vmid, its gain there and its capacitance at vctrl. PFD, pump and filter then
-run at the static offset, found as in the pfd_cp bench, with that capacitance
-as their load.
+The oscillator is tuned as in the loop bench, with the loads it has in the
+loop, to find the band that puts 16 GHz nearest vmid, its gain there and its
+capacitance at vctrl. PFD, pump and filter then run at the static offset,
+found as in the pfd_cp bench, with that capacitance as their load.
 The fref ripple on vctrl and that gain give the sideband as narrowband FM.
 """
 
@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
+from benches import loop  # noqa: E402
 from daystar import measure  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -29,18 +30,13 @@ from daystar import measure  # noqa: E402
 
 FREF = 500e6
 TARGET = 32 * FREF
-VMID = 1.2
-KVCO_SPAN = 0.15
 OFFSETS = (-20e-12, 20e-12)
-TUNE_STEPS = 50
-TUNE_STOP = 4e-9
-TUNE_FROM = 2e-9
 SETTLED_CYCLE = 6
 LOCK_CYCLES = 8
 
 
 def environment():
-    names = ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "VDD12")
+    names = ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "VDD33", "VDD12")
     found = {name: os.environ.get(f"SIGNOFF_{name}") for name in names}
     if missing := [name for name, value in found.items() if not value]:
         sys.exit(f"spur: SIGNOFF_{', SIGNOFF_'.join(missing)} not set; run it through signoff sim or signoff run")
@@ -69,64 +65,23 @@ def common(env, band, hold):
     for name in ("ib_buf", "ib_div1", "ib_div2", "ib_div3", "ib_div4"):
         lines.append(f"xload_{name} {name} {name} vss vss npn13G2 Nx=1 selft=0")
     lines.append("xload_ib_cvt ib_cvt ib_cvt vss vss sg13_lv_nmos w=4u l=1u")
-    return "\n".join(lines) + "\n"
-
-
-# The output buffer and the first divider are not cells of this bench, so
-# each tank node carries their inputs as 25 fF of cap_cmim into a biased
-# base-sized node, and 15 fF of routing and pads.
-TANK_LOAD = """xc_rx_p tank_p rx_p cap_cmim w=4.08u l=4.08u
-xc_rx_n tank_n rx_n cap_cmim w=4.08u l=4.08u
-xr_rx_p rx_p vss vss rppd w=1u l=7.7u
-xr_rx_n rx_n vss vss rppd w=1u l=7.7u
-xw_tank_p tank_p vss cparasitic c=15f
-xw_tank_n tank_n vss cparasitic c=15f
-"""
-
-
-def tuning_deck(env, band, volts, save):
-    step = 1 / TARGET / TUNE_STEPS
-    return f"""* oscillator tuning, band {band}, vctrl {volts:g} V, corner {env['CORNER']}
-{common(env, band, 0)}
-xload_ib_cp ib_cp ib_cp vss vss sg13_hv_nmos w=4u l=1u
-vtune tune_drive 0 {volts:g}
-xr_tune tune_drive vctrl vss rppd w=1u l=3.85u
-xvco  tank_p tank_n vctrl band0 band1 band2 band3 ib_vco vdd25 vss vco
-xcoil tank_p tank_n vdd25 vss coil
-{TANK_LOAD}
-* The operating point is balanced, so a 20 ps kick starts the oscillator.
-ikick tank_p tank_n pulse(0 1m 10p 5p 5p 20p 1)
-.options method=trap
-.save v(tank_p) v(tank_n)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran {step:.4e} {TUNE_STOP:g} 0 {step:.4e}
-let vtank = v(tank_p) - v(tank_n)
-wrdata {save} vtank
-.endc
-.end
-"""
+    return "\n".join(lines) + "\n" + loop.bias_hints("xbias")
 
 
 def load_deck(env, band, volts):
-    """Small-signal capacitance of the oscillator at vctrl, at its operating point."""
-    return f"""* oscillator load at vctrl, band {band}, vctrl {volts:g} V, corner {env['CORNER']}
-{common(env, band, 0)}
-xload_ib_cp ib_cp ib_cp vss vss sg13_hv_nmos w=4u l=1u
-vtune vctrl 0 dc {volts:g} ac 1
-xvco  tank_p tank_n vctrl band0 band1 band2 band3 ib_vco vdd25 vss vco
-xcoil tank_p tank_n vdd25 vss coil
-{TANK_LOAD}
-.control
+    """Small-signal capacitance of the oscillator at vctrl, in the loop bench's tuning deck."""
+    text = loop.tuning_deck(env, band, volts)
+    source = f"vtune tune_drive 0 {volts:g}\nxr_tune tune_drive vctrl vss rppd w=1u l=3.85u\n"
+    control = text[text.index(".control"):text.index(".endc")]
+    if source not in text:
+        sys.exit("spur: the loop bench's tuning deck no longer drives vctrl through xr_tune")
+    text = text.replace(source, f"vtune vctrl 0 dc {volts:g} ac 1\n").replace(".save v(tank_p) v(tank_n)", ".save i(vtune)")
+    return text.replace(control, """.control
 set num_threads=1
 ac lin 1 10e6 10e6
 let load_ff = 1e15 * imag(-i(vtune)) / (2 * pi * 10e6)
 print load_ff
-.endc
-.end
-"""
+""")
 
 
 def pump_deck(env, band, vstart, offset, stop, save, load_side):
@@ -197,37 +152,6 @@ def ngspice(folder, name, text):
     return log
 
 
-def frequency(env, folder, band, volts):
-    name = f"tune_b{band}_v{volts:.3f}"
-    ngspice(folder, name, tuning_deck(env, band, volts, f"{name}.txt"))
-    wave = measure.read_wrdata(folder / f"{name}.txt")
-    settled = wave["time"] >= TUNE_FROM
-    return measure.frequency(wave["time"][settled], wave["vtank"][settled])
-
-
-def tune(env, folder):
-    """Band with 16 GHz nearest vmid, by bisection on the rising band set, and its gain there."""
-    low, high, seen = 0, 15, {}
-    while low < high:
-        middle = (low + high) // 2
-        seen[middle] = frequency(env, folder, middle, VMID)
-        low, high = (middle + 1, high) if seen[middle] < TARGET else (low, middle)
-    for band in (low - 1, low):
-        if 0 <= band <= 15 and band not in seen:
-            seen[band] = frequency(env, folder, band, VMID)
-    band = min((code for code in (low - 1, low) if code in seen), key=lambda code: abs(seen[code] - TARGET))
-
-    below = frequency(env, folder, band, VMID - KVCO_SPAN)
-    above = frequency(env, folder, band, VMID + KVCO_SPAN)
-    kvco = (above - below) / (2 * KVCO_SPAN)
-    if not kvco > 0:
-        sys.exit(f"spur: band {band} gives {kvco / 1e6:.1f} MHz/V near vmid, not a rising tuning curve")
-    vlock = VMID + (TARGET - seen[band]) / kvco
-    print(f"band {band}: {below / 1e9:.4f}, {seen[band] / 1e9:.4f}, {above / 1e9:.4f} GHz "
-          f"at {VMID - KVCO_SPAN:g}, {VMID:g}, {VMID + KVCO_SPAN:g} V")
-    return band, kvco, vlock
-
-
 def charge_per_cycle(folder, name):
     """Net charge per reference cycle into the filter, from its drift over the settled cycles."""
     wave = measure.read_wrdata(folder / name)
@@ -247,7 +171,7 @@ def charge_per_cycle(folder, name):
 def main():
     env = environment()
     folder = Path(env["DIR"])
-    band, kvco, vlock = tune(env, folder)
+    band, vlock, kvco = loop.tune(env, folder)
     if not 0.6 <= vlock <= 1.8:
         sys.exit(f"spur: band {band} needs vctrl {vlock:.3f} V for 16 GHz, outside 0.6 to 1.8 V")
     vstart = vlock

@@ -496,12 +496,34 @@ are listed below.
 
 5. The run with the pump held off (benches/loop.py --pump-open, typ, run
    outside CI) stopped at the settling run's initial solution with "Transient
-   op failed, timestep too small". With the pump's output left open, vctrl
-   and the filter have no DC path, so the operating point is undefined. Not
-   fixed yet. A pump held off by its own controls, not an open output, is
-   the fix to try, and the run stays listed in signoff/pending.
+   op failed, timestep too small". vctrl and the filter zero were held by the
+   .ic, but with its output left open the pump's own output node floated
+   between two off switches and the replica amplifier's gates. An .ic on that
+   node let the operating point converge, which confirmed the cause. The
+   bench's option is now --pump-off, which holds the pump's up and dn inputs
+   at their idle levels and leaves its output on vctrl.
 
-6. With the reworked bias block, the initial solution of the pfd_cp bench
+6. That pump-off run (signoff sim -j 1 signoff/pll.toml loop --corner typ,
+   with the bench command given --pump-off) gave lock_error_ps 39.22,
+   shrinking from
+   -48.75 ps at cycle 1 to -36.10 ps at cycle 40 instead of growing towards
+   -60 ps. Two faults of the bench caused it. The settling run tied ref to fb
+   with a 0 V source, so fb carried the reference input's load there and not
+   in the main run, and its edges came 18.0 to 18.4 ps later. The step was
+   therefore about 48.7 ps and not 30 ps. The oscillator also ran 2.6 MHz
+   below the target at the preset, because its lock voltage in the loop is
+   about 26 mV above that of the tuning deck, so the preset sat below lock
+   and the error shrank. The settling run now copies fb onto the reference
+   source through the reference's own resistor, and a first settling run
+   measures the oscillator's frequency and mean vctrl in the loop and
+   corrects the lock voltage before the preset is added. The pump-off run
+   then started at -30.67 ps and grew by 1.17 ps a cycle to -76.95 ps at
+   cycle 40 (lock_error_ps 76.955), and the normal run found the same lock
+   voltage within 0.7 mV (1.3468 V against 1.3475 V, band 8). Both runs are
+   ``signoff sim -j 1 signoff/pll.toml loop --corner typ``, the first with
+   the bench command given --pump-off.
+
+7. With the reworked bias block, the initial solution of the pfd_cp bench
    failed in 9 of its 24 runs and that of the spur bench at every corner
    ("Transient op failed, timestep too small", NaN in the bias core after gmin
    and source stepping). Both decks preset the filter through the hold switch
@@ -513,6 +535,16 @@ are listed below.
    loop bench. The spur bench then gave -44.7 dBc at typ
    (``signoff sim -j 1 signoff/pll.toml spur --corner typ``).
 
-7. The hold bench's initial solution failed at slow, with the bias block's
+8. The hold bench's initial solution failed at slow, with the bias block's
    vmid buffer closed on the filter through the hold switch. Nodesets on
    five bias nodes (pg1, pg2, o1, o3, vmo) at their typ values fixed it.
+
+9. With the lock voltage correction, the second settling run of the loop
+   bench failed its initial solution at fast ("Transient op failed,
+   timestep too small", trouble at xtop.xbias.xq1a), although the first one
+   had converged 45 mV lower. The spur bench's tuning deck failed in the
+   same way at fast, in band 7 and then in band 2. The bias block's start-up
+   loop (sense npn, two inverters and the kick devices) leaves Newton's path
+   to chance. Hints on every bias node at its typ operating point
+   (benches/loop.py, BIAS_HINTS) made the failing deck converge, and the
+   spur bench now tunes with the loop bench's own tuning deck.
