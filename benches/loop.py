@@ -297,7 +297,8 @@ def operating_point(env, folder, band, vstart, reference, pump_off):
     other line the same. Decks that start elsewhere take this solution as
     hints, so Newton starts next to it.
     """
-    text = loop_deck(env, band, vstart, reference, 2 / (FREF * DIVIDE * STEPS_PER_CYCLE), "probe.txt", pump_off)
+    # 16 steps, because a stop time of two steps failed its first step
+    text = loop_deck(env, band, vstart, reference, 16 / (FREF * DIVIDE * STEPS_PER_CYCLE), "probe.txt", pump_off)
     text = "\n".join(line for line in text.splitlines() if not line.startswith(".save"))
     text = text.replace("wrdata probe.txt v(ref) v(fb) v(vctrl) i(vdd25) i(vdd33) i(vdd12)", "wrdata probe.txt all")
     ngspice(folder, "probe", text)

@@ -231,6 +231,43 @@ whole loop has therefore not yet been run from a settled pump. A run from zero
 would need a settle of some hundreds of nanoseconds at about 12 s of CPU time
 a simulated nanosecond, and it was not run.
 
+The whole transistor loop is now the bench loop (benches/loop.py), which
+starts from an operating point as failures section 7.3 describes. It finds
+the lock voltage in the loop itself, which at typ lies 30 mV above the
+tuning deck's (1.3468 V against 1.3167 V in band 8). Two runs of it at the
+typical corner are listed below, the second with the pump's inputs held at
+their idle levels (--pump-off), so the loop does not act.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cycle 1 (ps)
+     - Cycle 40 (ps)
+     - lock_error_ps
+     - CPU time
+   * - signoff sim -j 1 signoff/pll.toml loop --corner typ
+     - -46.46
+     - -16.75
+     - 16.753
+     - 417 s settling, 1091 s main run
+   * - the same, bench command given --pump-off
+     - -30.67
+     - -76.95
+     - 76.955
+     - 417 s settling, 1086 s main run
+
+With the pump held off the error grows by 1.17 ps a cycle, as the 20 mV
+preset (about 8 MHz) predicts, so the lock row fails on a loop that does
+not act. The closed loop's first cycle shows -46.46 ps rather than the 30
+ps step, because its pump acts on the static phase error before the step.
+The feedback edges of its main run before the step have not yet been
+compared with those of the settling run. The settling and main runs took
+1508 s of CPU time at typ. The tuning runs took about 93 s in an earlier
+run of the bench (1394.6 s in all, less 219.6 s of settling and 1082 s of
+main run), so one run takes about 27 minutes, under 30, and the
+specification's two-run method is not needed there.
+
 4. Faults found during bring-up
 ===============================
 

@@ -71,7 +71,8 @@ that covers it, and whether that cover exists yet.
      - A 30 ps step with vctrl 20 mV above the lock voltage found at the
        corner. The run time is measured at the first lock.
      - lock_typ and lock_corners on the loop bench, its recorded CPU time,
-       and one run with the pump held off.
+       and one run with the pump held off (lock_error_ps 76.955 at typ,
+       against 16.753 with the pump acting; Loop bring-up, section 3).
 
 2. Findings of the second review
 ================================

@@ -542,9 +542,32 @@ are listed below.
 9. With the lock voltage correction, the second settling run of the loop
    bench failed its initial solution at fast ("Transient op failed,
    timestep too small", trouble at xtop.xbias.xq1a), although the first one
-   had converged 45 mV lower. The spur bench's tuning deck failed in the
-   same way at fast, in band 7 and then in band 2. The bias block's start-up
-   loop (sense npn, two inverters and the kick devices) leaves Newton's path
-   to chance. Hints on every bias node at its typ operating point
-   (benches/loop.py, BIAS_HINTS) made the failing deck converge, and the
-   spur bench now tunes with the loop bench's own tuning deck.
+   had converged 45 mV lower with every other line the same. The spur
+   bench's tuning deck failed in the same way at fast, in band 7 and then in
+   band 2. Hints on every bias node at its typ operating point fixed the
+   tuning decks at every corner, but in the whole loop they only moved the
+   failure from one vctrl to another (3 of 6 start voltages failed at fast).
+   The loop bench now runs a two-step probe of the first settling deck,
+   which converges, writes every node and gives those values as .nodeset
+   to the second settling run and the main run. At fast this converged at
+   1.137, 1.15 and 1.2 V. At 1.10 V the initial solution converged but the
+   first time step failed (xtop.xbias.xqs), which is not yet understood.
+   KLU takes a nodeset only on a node with a diagonal entry, so the thermal
+   nodes, the bench nodes and the two nodes of div2_first that join only
+   rppd terminals are left out.
+
+10. The static phase error of sample 4 (-33.6 ps at vctrl 0.6 V, typ) was
+    traced by setting the mismatch of one group of devices to zero at a
+    time, keeping the sample's other random values (the deck of
+    ``signoff sim -j 1 signoff/pll.toml pfd_cp --corner typ``, sample 4,
+    run by hand at vctrl 0.6 V only). The PFD dominates: UP
+    is 17.4 ps wider than DN at the pump inputs, against 0.7 ps nominal,
+    while the flip-flop outputs are equal, and a nominal PFD core or a
+    nominal PFD level shifter alone brings the error to -6.3 or -3.3 ps. The
+    pump's switches, sources and drivers add about 6, 6 and 2 ps. At vctrl
+    0.6 V the nominal error of -10.8 ps comes from a net 1.8 fC per cycle
+    read through a charge slope of 0.20 fC/ps, less than half of its 0.45
+    fC/ps at 1.2 V. The DN sink node was seen to fall from 0.55 to 0.22 V
+    at each pulse, but no run has isolated it as the cause. Wider devices in the PFD level shifter and a stronger DN
+    dump drive are the proposed fixes, not yet simulated, and the row stays
+    pending.
