@@ -547,9 +547,10 @@ are listed below.
    band 2. Hints on every bias node at its typ operating point fixed the
    tuning decks at every corner, but in the whole loop they only moved the
    failure from one vctrl to another (3 of 6 start voltages failed at fast).
-   The loop bench now runs a two-step probe of the first settling deck,
-   which converges, writes every node and gives those values as .nodeset
-   to the second settling run and the main run. At fast this converged at
+   The loop bench now runs a probe of 16 time steps of the first settling
+   deck, which converges, writes every node and gives those values as
+   .nodeset to the second settling run and the main run. A probe of two
+   steps failed its first step at typ and slow. At fast this converged at
    1.137, 1.15 and 1.2 V. At 1.10 V the initial solution converged but the
    first time step failed (xtop.xbias.xqs), which is not yet understood.
    KLU takes a nodeset only on a node with a diagonal entry, so the thermal

@@ -12,6 +12,7 @@ and RUN NAME says which run it was, for the table's introduction.
 
 import csv
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -87,8 +88,9 @@ def main():
         sys.exit("results_table: the datasheet has no results table markers")
     head, rest = text.split(START, 1)
     tail = rest[rest.index(END):]
-    intro = [START, "", f"The table below was made by {run}. Where gives the corner or sample of",
-             "the worst figure, and rows not met stand in signoff/pending.", ""]
+    sentence = (f"The table below was made by {run}. Where gives the corner or sample of the "
+                "worst figure, and rows not met stand in signoff/pending.")
+    intro = [START, ""] + textwrap.wrap(sentence, 78) + [""]
     DATASHEET.write_text(head + "\n".join(intro + table(folder)) + "\n\n" + tail)
 
 

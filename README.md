@@ -24,18 +24,30 @@ connects them with the coil. The control logic is not built yet.
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/pll.toml loop --corner typ`
-on the schematics of circuits/ (netlist circuits/pll_top.spice with every block
-as transistors), run outside CI. The whole `signoff run` figures are printed by
-CI; the open rows are in `signoff/pending`.
+The figures below come from the clean-clone CI run of commit 02bdc24
+(`signoff run signoff/pll.toml`, on the schematics of circuits/ with every
+block as transistors), unless the Run column names another. Rows not met stand
+in `signoff/pending`, and doc/datasheet.rst lists every row.
 
-| Row | Figure | Limit | Corner | Run |
-|-----|--------|-------|--------|-----|
-| lock_typ | 13.81 ps | at most 25 ps | typ | signoff sim loop, benches/loop.py (schematic) |
-| power | 116.9 mW | at most 150 mW | typ | signoff sim loop, benches/loop.py (schematic) |
-| loop CPU time | 1395 s (23.2 min) | under 30 min for one run | typ | signoff sim loop, /usr/bin/time |
+| Row | Worst figure | Limit | Where | Run | Status |
+|-----|--------------|-------|-------|-----|--------|
+| lock_typ | 16.753 ps | at most 25 ps | typ | CI, bench loop | met |
+| lock_corners | 29.891 ps (fast 4.057 ps) | at most 25 ps | slow | CI, bench loop | pending |
+| power | 116.92 mW | at most 150 mW | typ | CI, bench loop | met |
+| bands_low | 15.322 GHz | at most 15.6 GHz | fast | CI, bench vco_bands | met |
+| bands_high | 16.73 GHz | at least 16.4 GHz | slow | CI, bench vco_bands | met |
+| bands_overlap | 55.376 % | at least 30 % | slow | CI, bench vco_bands | met |
+| output_swing | 709.42 mV | at least 400 mV | slow | CI, bench vco_bands | met |
+| div2_range | 2 at every point | 1.99 to 2.01 | all points | CI, bench div2 | met |
+| ref_spur | -41.93 dBc | at most -42 dBc | slow | CI, bench spur | pending |
+| static_phase | -35.884 ps | -20 to 20 ps | slow sample 4 | CI, bench pfd_cp | pending |
+| hold_pull (project) | 9.5331 mV | at most 10 mV | fast | CI, bench hold | met |
+| loop with the pump held off | 76.955 ps | fails lock_typ | typ | `signoff sim -j 1 signoff/pll.toml loop --corner typ`, command given `--pump-off` | shows the row can fail |
+| loop CPU time | 1581.5 s of settling and main run, about 28 min with tuning | under 30 min for one run | typ | CI, bench loop | met |
 
-The lock transient of that run is in doc/plots/lock_typ.png (benches/plot_loop.py).
+The uncrossed-feedback fault of the first divider is caught by div2_range in
+the same CI run. The lock transient of the CI run at typ is in
+doc/plots/lock_typ.png (benches/plot_loop.py).
 
 ## 3. Set-up
 
