@@ -155,15 +155,17 @@ def reference_pwl(env, edges):
     return "vref ref_drive 0 pwl(" + " ".join(points) + ")\nxr_ref ref_drive ref vss rppd w=4u l=0.51u\n"
 
 
+# PFD flip-flops and latches in their idle state, ref and fb low
+PFD_IDLE = (("mu_b", 0), ("mu", "core"), ("qu_b", "core"), ("qu", 0), ("md_b", 0), ("md", "core"),
+            ("qd_b", "core"), ("qd", 0), ("lun", 0), ("lun_b", "io"), ("ldn", 0), ("ldn_b", "io"))
+
 # Flip-flops and latches start in a set state: with every storage node free the
 # whole loop's operating point has many solutions and Newton finds none of them.
 # Entries are (node, level): 0 for ground, "core" for vdd12, "io" for vdd25.
 STORAGE = [(f"xtop.{flop}.{node}{k}", level) for flop in ("xref4", "xfb4") for k in (1, 2)
            for node, level in (("m", 0), ("m_b", "core"), ("s", 0), ("s_b", "core"))]
 STORAGE += [(f"xtop.xdivc.{node}", level) for node, level in (("m", 0), ("m_b", "core"), ("s", 0), ("s_b", "core"))]
-STORAGE += [(f"xtop.xpfd.{node}", level) for node, level in
-            (("mu_b", 0), ("mu", "core"), ("qu_b", "core"), ("qu", 0), ("md_b", 0), ("md", "core"),
-             ("qd_b", "core"), ("qd", 0), ("lun", 0), ("lun_b", "io"), ("ldn", 0), ("ldn_b", "io"))]
+STORAGE += [(f"xtop.xpfd.{node}", level) for node, level in PFD_IDLE]
 
 
 # The bias block's start-up loop leaves the initial solution of the tuning
@@ -175,9 +177,13 @@ BIAS_HINTS = {"nbase": 0.731, "pg1": 1.548, "pg2": 1.526, "pc": 0.909, "np": 1.3
               "boost": 0, "vddi": 2.47, "o3": 1.43, "vmo": 1.2}
 
 
+def directives(keyword, items):
+    """Items six to a line, each line opened by the keyword (.ic or .nodeset)."""
+    return "".join(f"{keyword} " + " ".join(items[k:k + 6]) + "\n" for k in range(0, len(items), 6))
+
+
 def bias_hints(instance):
-    items = [f"v({instance}.{node})={volts:g}" for node, volts in BIAS_HINTS.items()]
-    return "".join(".nodeset " + " ".join(items[k:k + 6]) + "\n" for k in range(0, len(items), 6))
+    return directives(".nodeset", [f"v({instance}.{node})={volts:g}" for node, volts in BIAS_HINTS.items()])
 
 
 def initial_states(env, band, trim):
@@ -307,20 +313,19 @@ def operating_point(env, folder, band, vstart, reference, pump_off):
     names, values = lines[0].split(), lines[1].split() if len(lines) > 1 else []
     if len(names) != len(values):
         sys.exit(f"loop: the probe run wrote {len(names)} names and {len(values)} values")
-    wave = {}
+    first = {}
     for name, value in zip(names, values):
-        wave.setdefault(name, [float(value)])
+        first.setdefault(name, float(value))
     preset = {"vctrl", FILTER_ZERO} | {item.split("(")[1].split(")")[0] for item in initial_states(env, band, TRIM).split() if item.startswith("v(")}
     # KLU takes a nodeset only where the matrix has a diagonal entry, which
     # the junctions' unused thermal nodes, bench nodes and the two nodes that
     # join only rppd terminals lack, so those are left out
     preset |= {"xtop.xdiv1.input_top", "xtop.xdiv1.buffer_top"}
-    nodes = [name for name in wave if name.startswith("xtop.") and "#" not in name
+    nodes = [name for name in first if name.startswith("xtop.") and "#" not in name
              and not name.endswith(".t") and name not in preset]
     if len(nodes) < 100:
         sys.exit(f"loop: the probe run gave {len(nodes)} node voltages")
-    items = [f"v({name})={float(wave[name][0]):.5g}" for name in nodes]
-    return "".join(".nodeset " + " ".join(items[k:k + 6]) + "\n" for k in range(0, len(items), 6))
+    return directives(".nodeset", [f"v({name})={first[name]:.5g}" for name in nodes])
 
 
 def settle(env, folder, band, vstart, name, pump_off, hints=""):

@@ -120,18 +120,14 @@ wrdata {save} v(vctrl) v(xlf.zero)
 # The initial solution with the hold switch presetting the filter failed at
 # typ (NaN in the bias core). The filter, the PFD's flip-flops and latches and
 # the level shifters start from .ic instead, as in the loop bench.
-PFD_IDLE = (("mu_b", 0), ("mu", "core"), ("qu_b", "core"), ("qu", 0), ("md_b", 0), ("md", "core"),
-            ("qd_b", "core"), ("qd", 0), ("lun", 0), ("lun_b", "io"), ("ldn", 0), ("ldn_b", "io"))
-
-
 def initial_states(env, band, vstart):
     rail = {0: 0.0, "core": float(env["VDD12"]), "io": float(env["VDD"])}
-    states = [(f"xpfd.{node}", rail[level]) for node, level in PFD_IDLE]
+    states = [(f"xpfd.{node}", rail[level]) for node, level in loop.PFD_IDLE]
     for name, bit in control_levels(band, hold=0).items():
         states += [(f"xls_{name}.hi", rail["io"] if bit else 0.0), (f"xls_{name}.hi_b", 0.0 if bit else rail["io"])]
     items = [f"v(vctrl)={vstart:.5f}", f"v(xlf.zero)={vstart:.5f}"]
     items += [f"v({node})={volts:g}" for node, volts in states]
-    return "".join(".ic " + " ".join(items[k:k + 6]) + "\n" for k in range(0, len(items), 6))
+    return loop.directives(".ic", items)
 
 
 # ------------------------------------------------------------------------------
