@@ -42,7 +42,7 @@ in `signoff/pending`, and doc/datasheet.rst lists every row.
 | ref_spur | -41.93 dBc | at most -42 dBc | slow | CI, bench spur | pending |
 | static_phase | -35.884 ps | -20 to 20 ps | slow sample 4 | CI, bench pfd_cp | pending |
 | hold_pull (project) | 9.5331 mV | at most 10 mV | fast | CI, bench hold | met |
-| loop with the pump held off | 76.955 ps | fails lock_typ | typ | `signoff sim -j 1 signoff/pll.toml loop --corner typ`, command given `--pump-off` | shows the row can fail |
+| loop with the pump held off | 76.955 ps | fails lock_typ | typ | `signoff sim -j 1 signoff/pll.toml loop --corner typ`, command given `--pump-off` (schematic) | shows the row can fail |
 | loop CPU time | 1581.5 s of settling and main run, about 28 min with tuning | under 30 min for one run | typ | CI, bench loop | met |
 
 The uncrossed-feedback fault of the first divider is caught by div2_range in
