@@ -43,6 +43,7 @@ TUNE_STEP       = 0.15
 BAND_START      = 8
 BAND_STEP       = 165e6
 EDGE            = 30e-12
+COPY_SPAN       = 0.15
 STEPS_PER_CYCLE = 50
 SETTLE          = 16e-9
 END_SLACK       = 1e-12
@@ -158,6 +159,18 @@ print frequency
 """
 
 
+def copy_of_fb(env):
+    """fb's crossings with the reference's own edge.
+
+    fb leaves the CMOS divider with edges three times slower than the
+    reference's, and the PFD answers a slow edge later than a fast one. A
+    plain copy of fb would hold the PFD at its offset for equal edges, not at
+    the loop's own offset, so the copy squares fb about half swing.
+    """
+    half = float(env["VDD12"]) / 2
+    return f"{half:g} * (1 + tanh((v(fb) - {half:g}) / {COPY_SPAN:g}))"
+
+
 def stepped_reference(env, fref):
     """Reference input of the main run, through the reference's own resistor.
 
@@ -181,7 +194,7 @@ def stepped_reference(env, fref):
                    for name, condition in latches.items())
     return text + f"""bclock clock 0 v = pwl(v(phase) * 1e-9 - {STEP:.6e},
 {lines}
-bref ref_drive 0 v = v(clock) + (v(fb) - v(clock)) * max(0, 1 - 10 * v(armed))
+bref ref_drive 0 v = v(clock) + ({copy_of_fb(env)} - v(clock)) * max(0, 1 - 10 * v(armed))
 xr_ref ref_drive ref vss rppd w=4u l=0.51u
 """
 
@@ -415,7 +428,9 @@ def pump_off_top(folder):
     return top
 
 
-COPIED = "bref ref_drive 0 v=v(fb)\nxr_ref ref_drive ref vss rppd w=4u l=0.51u\n"
+def copied(env):
+    """Reference copied from the feedback clock, with the edge of a reference source."""
+    return f"bref ref_drive 0 v={copy_of_fb(env)}\nxr_ref ref_drive ref vss rppd w=4u l=0.51u\n"
 
 
 def hints_from(env, folder, band, name):
@@ -458,7 +473,7 @@ def initial_seconds(log, name):
 def settle(env, folder, band, vstart, name, fref, top, stop, hints=""):
     """Settling run with the reference copied from the feedback clock, so the pump sees no step."""
     snapshot = ("stop after 2\n", f"wrnodev {name}.ic\nrusage time\ndelete all\nresume\n")
-    text = loop_deck(env, band, vstart, COPIED, stop, f"{name}.txt", fref, top, hints, snapshot)
+    text = loop_deck(env, band, vstart, copied(env), stop, f"{name}.txt", fref, top, hints, snapshot)
     log, seconds = ngspice(folder, name, text, end_time(stop, 1 / (fref * DIVIDE) / STEPS_PER_CYCLE))
     wave = measure.read_wrdata(folder / f"{name}.txt")
     edges = measure.crossings(wave["time"], wave["v(fb)"], float(env["VDD12"]) / 2, "rise")

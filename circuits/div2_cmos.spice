@@ -64,8 +64,15 @@ Xn_ksd  ksn    s_b    vss    vss    sg13_lv_nmos w=0.2u  l=0.13u
 Xn_d    d      s_b    vss    vss    sg13_lv_nmos w=0.3u  l=0.13u
 Xp_d    d      s_b    vdd12  vdd12  sg13_lv_pmos w=0.45u l=0.13u
 
-* 2x inverter drive for the PFD and div4_cmos inputs
-Xn_out  out    s_b    vss    vss    sg13_lv_nmos w=1.48u l=0.13u ng=2
-Xp_out  out    s_b    vdd12  vdd12  sg13_lv_pmos w=2.24u l=0.13u ng=2
+* fb driver, three stages tapered by 1.5 and 2
+* fb must reach the PFD with the reference's edge. The PFD answers a slow
+* edge later than a fast one, and a single 2x inverter gave 90 ps edges,
+* which put 9 to 18 ps more offset into the locked loop.
+Xn_pre  pre    s_b    vss    vss    sg13_lv_nmos w=1.48u l=0.13u ng=2   $ the former output stage, same load on s_b
+Xp_pre  pre    s_b    vdd12  vdd12  sg13_lv_pmos w=2.24u l=0.13u ng=2
+Xn_mid  mid    pre    vss    vss    sg13_lv_nmos w=2.2u  l=0.13u ng=2
+Xp_mid  mid    pre    vdd12  vdd12  sg13_lv_pmos w=3.4u  l=0.13u ng=2
+Xn_out  out    mid    vss    vss    sg13_lv_nmos w=4.4u  l=0.13u ng=4   $ halves the fb edge, 65 ps against 125 ps at ss
+Xp_out  out    mid    vdd12  vdd12  sg13_lv_pmos w=6.7u  l=0.13u ng=4
 
 .ends div2_cmos

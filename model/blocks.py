@@ -45,6 +45,8 @@ SETTLE_CYCLES = 3
 MEASURED_CYCLES = 3
 SAMPLE_BEFORE = 100e-12
 PUMP_STEP = 20e-12
+CMOS_DELAY = 200e-12      # first guess of the CMOS divider's delay; the pump run reads the true fb edges
+PLACE = 5e-12
 AC_FREQUENCY = 10e6
 
 CHAIN_STOP = 2.2e-9
@@ -628,12 +630,46 @@ def preset(volts, charge, fref, r1, c1, c_vctrl):
     return vctrl, vctrl - lag
 
 
-def pump_gain_deck(env, parts, start, trim, fref, side, gates, offset):
+def feedback_clock(high, ref, offset, fref, cmos_delay):
+    """fb as the loop makes it: a CMOS divider by 2 from a clock at 2 fref.
+
+    The divider's output rises on every other rising edge of its input, the
+    first of them, so each of those edges comes cmos_delay before the wanted fb
+    edge. fb and ref carry the loads that they have in the loop (the fb4 and
+    ref4 dividers, the fb wire), so that their edges and the crossings that
+    define the phase error are those of the loop.
+    """
+    half = 1 / (2 * fref)
+    edges = [edge + offset - cmos_delay + k * half for edge in ref[:-1] for k in (0, 1)]
+    return (f"{clock_pwl('cmos1', high, edges, half)}xdivc cmos1 fb vdd12 vss div2_cmos\n"
+            f"xw_fb fb vss cparasitic c=5f\nxfb4 fb fb4 vdd12 vss div4_cmos\n")
+
+
+def reference_clock(high, ref, period):
+    """ref through the loop bench's reference resistor, with the ref4 divider as its load."""
+    points = ["0 0"]
+    for edge in ref[:-1]:
+        fall = edge + period / 2
+        points += [f"{edge - EDGE / 2:.6e} 0", f"{edge + EDGE / 2:.6e} {high:g}",
+                   f"{fall - EDGE / 2:.6e} {high:g}", f"{fall + EDGE / 2:.6e} 0"]
+    return (f"vref ref_drive 0 pwl(" + " ".join(points) + ")\n"
+            f"xr_ref ref_drive ref vss rppd w=4u l=0.51u\nxref4 ref ref4 vdd12 vss div4_cmos\n")
+
+
+def divider_states(env):
+    """.ic lines of the fb and ref dividers, in the states that the loop bench gives them."""
+    rail = {0: 0.0, "core": float(env["VDD12"]), "io": float(env["VDD"])}
+    items = [f"v({node.replace('xtop.', '')})={rail[level]:g}" for node, level in loop.STORAGE
+             if node.startswith(("xtop.xdivc.", "xtop.xfb4.", "xtop.xref4."))]
+    return loop.directives(".ic", items)
+
+
+def pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, cmos_delay=CMOS_DELAY):
     period, ref, samples = pump_timing(fref)
-    fb = [edge + offset for edge in ref]
     stop = samples[-1] + 50e-12
     levels = pump_levels(trim)
-    rail = {0: 0.0, "core": float(env["VDD12"]), "io": float(env["VDD"])}
+    high = float(env["VDD12"])
+    rail = {0: 0.0, "core": high, "io": float(env["VDD"])}
     items = [f"v(vctrl)={start[0]:.5f}", f"v(xlf.{parts['zero']})={start[1]:.5f}"]
     items += [f"v(xpfd.{node})={rail[level]:g}" for node, level in loop.PFD_IDLE]
     items += shifter_states(env, levels)
@@ -643,12 +679,12 @@ def pump_gain_deck(env, parts, start, trim, fref, side, gates, offset):
 .include {env['HEADER']}
 .include {env['NETLIST']}
 {supplies(env)}{control(env, levels)}{BIAS}{bias_loads({'ib_cp'})}
-{clock_pwl('ref', float(env['VDD12']), ref[:-1], period)}{clock_pwl('fb', float(env['VDD12']), fb[:-1], period)}
+{reference_clock(high, ref, period)}{feedback_clock(high, ref, offset, fref, cmos_delay)}
 xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
 xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 xlf vctrl vss loop_filter
 xstandin vctrl vss cap_cmim w={side:.3f}u l={side:.3f}u
-{top_wires(parts)}{loop.bias_hints('xbias')}{loop.directives('.ic', items)}.options method=trap klu
+{top_wires(parts)}{loop.bias_hints('xbias')}{loop.directives('.ic', items)}{divider_states(env)}.options method=trap klu
 .save {vectors}
 .control
 set num_threads=1
@@ -693,7 +729,7 @@ def block_figures(time, ref, fb, vctrl, zero, gate_up, gate_down, fref, c1, c_vc
     fb_edges = measure.crossings(time, fb, high12 / 2, "rise")
     ups = pulses(time, gate_up, high25 / 2, active_low=True)
     downs = pulses(time, gate_down, high25 / 2, active_low=False)
-    overlaps, delays = [], []
+    overlaps, delays, phases = [], [], []
     for cycle in counted:
         start, end = samples[cycle], samples[cycle + 1]
         up = [pulse for pulse in ups if start <= pulse[0] < end]
@@ -705,40 +741,60 @@ def block_figures(time, ref, fb, vctrl, zero, gate_up, gate_down, fref, c1, c_vc
                                         f"{ref_edge.size} ref and {fb_edge.size} fb edges, one of each expected")
         overlaps.append(max(0.0, min(up[0][1], down[0][1]) - max(up[0][0], down[0][0])))
         delays += [up[0][0] - ref_edge[0], down[0][0] - fb_edge[0]]
-    return {"charge": float(np.mean(per_cycle)), "per_cycle": per_cycle, "overlaps": overlaps, "delays": delays}
+        phases.append(fb_edge[0] - ref_edge[0])
+    return {"charge": float(np.mean(per_cycle)), "per_cycle": per_cycle, "overlaps": overlaps, "delays": delays,
+            "phase": float(np.mean(phases))}
 
 
 def gain_figures(early, late):
-    """Pump gain, static offset, reset overlap and PFD delay from the early and late blocks."""
+    """Pump gain, static offset, reset overlap and PFD delay from the early and late blocks.
+
+    Each block's phase is fb less ref at half swing of the PFD's inputs, as the
+    loop bench reads its phase error, so the offset is the loop's.
+    """
+    span = late["phase"] - early["phase"]
+    if not span > 0:
+        raise measure.WaveformError(f"fb is {early['phase'] * 1e12:+.1f} ps from ref in the early block and "
+                                    f"{late['phase'] * 1e12:+.1f} ps in the late one, so the blocks are not apart")
     if not late["charge"] > early["charge"]:
         raise measure.WaveformError(f"the net charge does not rise with the fb delay ({early['charge']:.4g} C early, "
                                     f"{late['charge']:.4g} C late), so the pump does not act")
-    gain = (late["charge"] - early["charge"]) / (2 * OFFSET)
-    return {"icp": gain, "offset": -OFFSET - early["charge"] / gain,
+    gain = (late["charge"] - early["charge"]) / span
+    return {"icp": gain, "offset": early["phase"] - early["charge"] / gain,
             "reset": float(np.mean(early["overlaps"] + late["overlaps"])),
             "pfd_delay": float(np.mean(early["delays"] + late["delays"])),
-            "q_early": early["charge"], "q_late": late["charge"]}
+            "q_early": early["charge"], "q_late": late["charge"],
+            "phase_early": early["phase"], "phase_late": late["phase"]}
 
 
 def pump_gain(env, folder, parts, volts, trim, fref, side, filter_found, c_vctrl, current, name):
-    """Gain and offset of PFD and pump at the lock voltage, fb 20 ps early and 20 ps late."""
+    """Gain and offset of PFD and pump at the lock voltage, fb about 20 ps early and 20 ps late.
+
+    fb comes from the CMOS divider, whose delay is first guessed. Where the
+    early block lands more than PLACE from its wanted phase, it runs again
+    with the delay that it showed, and the late block uses that delay too.
+    """
     folder = Path(folder)
     gates = pump_switches(env)
     up, down = gates
-    blocks = []
-    charge = -current * OFFSET
-    for offset in (-OFFSET, OFFSET):
+
+    def block(label, offset, delay, charge):
         start = preset(volts, charge, fref, filter_found["r1"], filter_found["c1"], c_vctrl)
-        label = f"{name}_{'early' if offset < 0 else 'late'}"
-        run(folder, label, pump_gain_deck(env, parts, start, trim, fref, side, gates, offset))
+        run(folder, label, pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, delay))
         (folder / "pump.txt").replace(folder / f"{label}.txt")
         wave = measure.read_wrdata(folder / f"{label}.txt")
-        blocks.append(block_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(vctrl)"],
-                                    wave[f"v(xlf.{parts['zero']})"], wave[f"v(xcp.{up})"], wave[f"v(xcp.{down})"],
-                                    fref, filter_found["c1"], c_vctrl, float(env["VDD12"]), float(env["VDD"])))
-        # the late block starts from what the early one moved, plus the DC current over 40 ps
-        charge = blocks[0]["charge"] + current * 2 * OFFSET
-    return gain_figures(*blocks)
+        return block_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(vctrl)"],
+                             wave[f"v(xlf.{parts['zero']})"], wave[f"v(xcp.{up})"], wave[f"v(xcp.{down})"],
+                             fref, filter_found["c1"], c_vctrl, float(env["VDD12"]), float(env["VDD"]))
+
+    early = block(f"{name}_early", -OFFSET, CMOS_DELAY, -current * OFFSET)
+    delay = CMOS_DELAY + early["phase"] + OFFSET
+    if abs(early["phase"] + OFFSET) > PLACE:
+        early = block(f"{name}_early", -OFFSET, delay, -current * OFFSET)
+
+    # the late block starts from what the early one moved, plus the DC current over 40 ps
+    late = block(f"{name}_late", OFFSET, delay, early["charge"] + current * 2 * OFFSET)
+    return gain_figures(early, late)
 
 
 # ------------------------------------------------------------------------------

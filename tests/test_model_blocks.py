@@ -99,25 +99,38 @@ def test_short_sweep_fails():
 # Gain and delay
 # ------------------------------------------------------------------------------
 
-def block(charge):
-    return {"charge": charge, "overlaps": [250e-12], "delays": [300e-12]}
+def block(charge, phase=-20e-12):
+    return {"charge": charge, "overlaps": [250e-12], "delays": [300e-12], "phase": phase}
 
 
 def test_gain_and_offset_from_two_blocks():
     icp, offset = 500e-6, 3e-12
-    found = blocks.gain_figures(block(icp * (-20e-12 - offset)), block(icp * (20e-12 - offset)))
+    found = blocks.gain_figures(block(icp * (-20e-12 - offset)), block(icp * (20e-12 - offset), 20e-12))
     assert found["icp"] == pytest.approx(icp)
     assert found["offset"] == pytest.approx(offset)
 
 
+def test_gain_and_offset_from_the_phases_read():
+    icp, offset = 500e-6, -17e-12
+    early, late = -31e-12, 12e-12
+    found = blocks.gain_figures(block(icp * (early - offset), early), block(icp * (late - offset), late))
+    assert found["icp"] == pytest.approx(icp)
+    assert found["offset"] == pytest.approx(offset)
+
+
+def test_blocks_at_one_phase_fail():
+    with pytest.raises(WaveformError):
+        blocks.gain_figures(block(-5e-15, 4e-12), block(5e-15, 4e-12))
+
+
 def test_pump_that_does_not_act_fails():
     with pytest.raises(WaveformError):
-        blocks.gain_figures(block(1e-15), block(1e-15))
+        blocks.gain_figures(block(1e-15), block(1e-15, 20e-12))
 
 
 def test_swapped_blocks_fail():
     with pytest.raises(WaveformError):
-        blocks.gain_figures(block(10e-15), block(-10e-15))
+        blocks.gain_figures(block(10e-15), block(-10e-15, 20e-12))
 
 
 def test_stage_delay_is_taken_from_the_latest_input_edge():
