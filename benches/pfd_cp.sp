@@ -146,6 +146,10 @@ foreach vc 0.6 1.2 1.8
       let moved = back
     end
 
+    * lowest drain voltage of the sink and of the source within the cycle
+    let sink_low   = vecmin(v(xcp.nd) + 10 * (1 - win))
+    let source_low = vecmin(v(vdd25) - v(xcp.pu) + 10 * (1 - win))
+
     if $dt < 0
       set q_lead = "$&q"
       set lead_up_w = "$&up_w"
@@ -153,6 +157,8 @@ foreach vc 0.6 1.2 1.8
       set lead_up_at = "$&up_at"
       set lead_dn_at = "$&dn_at"
       set lead_moved = "$&moved"
+      set lead_sink = "$&sink_low"
+      set lead_source = "$&source_low"
     end
   end
   let q_lag  = q
@@ -186,6 +192,15 @@ foreach vc 0.6 1.2 1.8
     echo vctrl $vc V gates: UP $&w1 ps / DN $&w2 ps wide at fb -20 ps and UP $&w3 ps / DN $&w4 ps at +20 ps
     echo vctrl $vc V gates: UP arrives $&up_arr ps / DN $&dn_arr ps after ref / skew $&skew_ps ps
     echo vctrl $vc V pump: gain $&gain_ua uA / charge moved and returned $&moved_fc fC per edge
+    let sink_mv   = 1e3 * sink_low
+    let source_mv = 1e3 * source_low
+    if $lead_sink < sink_low
+      let sink_mv = 1e3 * $lead_sink
+    end
+    if $lead_source < source_low
+      let source_mv = 1e3 * $lead_source
+    end
+    echo vctrl $vc V headroom: sink drain down to $&sink_mv mV / source drain down to $&source_mv mV below vdd25
     let d1 = w1 - w2
     let d2 = w3 - w4
     if d2 > d1

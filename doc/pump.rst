@@ -24,7 +24,8 @@ in series with C1 (cap_cmim, 5.1 pF), with a 40 fF cap_cmim as C2.
 
 The circuits described here are those of the first landing. The three
 attempts to repair the drive (section 5) did not work at slow, so the rows
-they were to close are still missed.
+they were to close are still missed. Three attempts to widen the window over
+which the gain holds (section 6) were not kept either.
 
 1. Switch drive
 ===============
@@ -237,7 +238,8 @@ The rows below are missed with the circuits as built.
    * - Pump gain
      - +-10% over 0.6 to 1.8 V
      - 192 to 241 uA at 0.6 V at every corner against 413 to 580 uA at
-       1.2 V, and 682 to 724 uA at 1.8 V at fast (section 3)
+       1.2 V, and 682 to 724 uA at 1.8 V at fast (section 3), with three
+       recorded attempts (section 6)
    * - Charge per edge
      - 12 fC
      - 33 to 111 fC (section 3)
@@ -282,3 +284,391 @@ improved on the circuits as built, which were kept.
      - One stage per gate gave +45.5, +75.0 and +69.1 ps, since dn_b is one
        inverter behind dn. Doubled shifters left the mismatch sample 4
        offset at -20.7 ps at 1.2 V against -19.7 ps as built.
+
+6. Gain over the tuning window
+==============================
+
+At each end of the window one out switch is deep in triode, and the gain
+falls there. At vctrl 0.6 V the DN out switch has its gate at vdd25 and its
+source (nd) close to vctrl, and at 1.8 V the UP out switch and pu are in the
+same state. A switch in triode passes a current set by its drain voltage,
+which gives two losses. During the make-before-break overlap at the leading
+edge, the current divides between out and the replica node by their
+voltages, and vctrl at that moment depends on how long the other side has
+already been on. The node between the output device and its switches (nd or
+pu, about 0.23 pF) also follows vctrl while the switch is on and is returned
+to the replica node afterwards, so the charge it takes from out grows with
+vctrl at the end of the pulse. Both losses oppose the phase error and so lower the
+gain. At 1.8 V at fast the gain rises by 26% instead, and the runs below do
+not separate the cause.
+
+The output devices leave saturation only for short times, except the source
+at 1.8 V at slow. The margins below were read from the device operating
+points (vds against vdsat) in the pfd_cp transient with nominal devices,
+taking the lower of the runs at fb 20 ps early and late. "Cycle" is the least
+margin over the reference cycle and "pulse" the least while the out switch
+carries the current, and the switch columns give the out switch's median
+margin while it conducts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 15 15 15 15 9 9
+
+   * - Corner
+     - vctrl
+     - Sink, cycle
+     - Sink, pulse
+     - Source, cycle
+     - Source, pulse
+     - DN out
+     - UP out
+   * - typ
+     - 0.6 V
+     - -0.04 V
+     - +0.21 V
+     - +0.20 V
+     - +0.63 V
+     - -0.71 V
+     - +0.44 V
+   * - typ
+     - 1.2 V
+     - +0.28 V
+     - +0.67 V
+     - +0.15 V
+     - +0.58 V
+     - -0.34 V
+     - -0.17 V
+   * - typ
+     - 1.8 V
+     - +0.44 V
+     - +0.82 V
+     - -0.03 V
+     - +0.05 V
+     - +0.25 V
+     - -0.70 V
+   * - slow
+     - 0.6 V
+     - -0.08 V
+     - +0.16 V
+     - +0.02 V
+     - +0.45 V
+     - -0.64 V
+     - +0.38 V
+   * - slow
+     - 1.2 V
+     - +0.09 V
+     - +0.52 V
+     - -0.01 V
+     - +0.39 V
+     - -0.21 V
+     - -0.23 V
+   * - slow
+     - 1.8 V
+     - +0.16 V
+     - +0.59 V
+     - -0.09 V
+     - -0.03 V
+     - +0.36 V
+     - -0.71 V
+   * - fast
+     - 0.6 V
+     - -0.02 V
+     - +0.22 V
+     - +0.37 V
+     - +0.80 V
+     - -0.77 V
+     - +0.45 V
+   * - fast
+     - 1.2 V
+     - +0.39 V
+     - +0.74 V
+     - +0.32 V
+     - +0.75 V
+     - -0.45 V
+     - -0.15 V
+   * - fast
+     - 1.8 V
+     - +0.67 V
+     - +1.01 V
+     - +0.04 V
+     - +0.17 V
+     - +0.10 V
+     - -0.73 V
+
+The sink's vdsat is 0.24 to 0.30 V and the source's 0.26 to 0.34 V over the
+corners. The pfd_cp bench prints, at each vctrl, the lowest drain voltage of
+the sink and the lowest drain voltage of the source below vdd25 within the
+cycle, to be read against these figures. The sink's worst margin falls in the gap after the DN out switch
+turns off, when both DN switches are open for about one stage and nd
+discharges. Two design runs at typ and 0.6 V separate the losses. With an
+ideal 500 uA source and 200 fF in place of the sink the gain rose from 218
+to 236 uA,
+and with nd's capacitance also cut to 20 fF it rose to 329 uA. The loss of
+saturation therefore accounts for less than a tenth of the shortfall at
+0.6 V, and the switches in triode for the rest. At 1.8 V at slow the source
+is below vdsat during the pulse as well.
+
+Every figure below is from the pfd_cp deck without mismatch, as run by
+``signoff sim -j 1 signoff/pll.toml pfd_cp --corner C --samples 0``. The
+attempts were design runs of the same deck outside signoff with the variant
+in place of the charge_pump subcircuit, which give the built circuit's
+figures to the last digit. The attempts are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 40 14
+
+   * - #
+     - Change
+     - Result
+     - Run
+   * - 0
+     - Circuit as built.
+     - 0.6 V at -50 to -63% of the vmid gain at every corner, 1.8 V at -38%
+       at slow and +26% at fast.
+     - signoff sim, each corner
+   * - 1a
+     - Source and sink at half length (1 um and 1.5 um) with their
+       reference devices, for about 30% less vdsat.
+     - 1.8 V at slow improved to -21%, 0.6 V unchanged, 1.8 V at fast
+       +36%, offsets to -22.3 ps.
+     - design deck, each corner
+   * - 1b
+     - Source and sink at a third of their width with W/L kept (140 um by
+       0.7 um, 120 um by 1 um), so that pu and nd carry a third of the
+       drain capacitance.
+     - 0.6 V at -50 to -69%, gain at vmid up by 16 to 19%.
+     - design deck, each corner
+   * - 2a
+     - Out, dump and dummy switches at half width (UP 20 um, DN 7 um, dummies
+       20 um and 10 um), for less conductance in triode.
+     - 0.6 V improved to -43 to -45%, 1.8 V at slow fell to -45% with a
+       +43.5 ps offset.
+     - design deck, each corner
+   * - 2b
+     - 2a with the output devices of 1a.
+     - 0.6 V at -42 to -46%, 1.8 V at slow -29% with a +28.8 ps offset.
+     - design deck, each corner
+   * - 3a
+     - Gate swing limited so that the on switch works in saturation. A
+       series clamp in each final driver stage (an NMOS in the DN gates'
+       pull-ups, a PMOS in the UP gates' pull-downs) takes its gate from a
+       diode stack fed by a copy of the trim current.
+     - Gain within -10.4 to +3.0% at every corner, but the clamps leave gd
+       at about 1.1 V and gu_b at 1.4 V within the pulse. nd falls to
+       0.1 V, the sink and source run in triode at 320 to 360 uA, the gain
+       at vmid drops to 278 to 470 uA and the offset is +40 to +71 ps.
+     - design deck, each corner
+   * - 3b
+     - Final driver stages of the DN gates from a rail at gate high and of
+       the UP gates from a rail at gate low (1.6 V and 0.8 V at typ, 1.75 V
+       and 0.65 V at slow, 1.5 V and 0.85 V at fast), held by ideal sources
+       to test the idea before building their bias.
+     - The gate pulses narrow, and the gain at vmid doubles (997 uA at typ,
+       707 uA at slow, 1,105 uA at fast) with offsets to +61 ps. With the
+       DN rail drivers at four times the width there was no crossing at
+       0.6 and 1.2 V at typ.
+     - design deck, each corner, and typ for the wide drivers
+
+The gain and the static offset of each attempt are listed below, with the
+gain's deviation from its value at 1.2 V in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 15 11 15 11 11 11
+
+   * - #
+     - Corner
+     - Gain, 0.6 V
+     - Gain, 1.2 V
+     - Gain, 1.8 V
+     - Offset, 0.6 V
+     - Offset, 1.2 V
+     - Offset, 1.8 V
+   * - 0
+     - typ
+     - 218 uA (-56.1%)
+     - 498 uA
+     - 475 uA (-4.6%)
+     - -10.8 ps
+     - +2.2 ps
+     - -5.6 ps
+   * - 0
+     - slow
+     - 212 uA (-50.4%)
+     - 427 uA
+     - 265 uA (-37.8%)
+     - -12.6 ps
+     - +0.6 ps
+     - +7.9 ps
+   * - 0
+     - fast
+     - 208 uA (-63.0%)
+     - 562 uA
+     - 706 uA (+25.7%)
+     - -12.1 ps
+     - +4.7 ps
+     - -5.6 ps
+   * - 1a
+     - typ
+     - 205 uA (-55.7%)
+     - 462 uA
+     - 502 uA (+8.6%)
+     - -17.6 ps
+     - +8.2 ps
+     - +6.0 ps
+   * - 1a
+     - slow
+     - 203 uA (-50.3%)
+     - 409 uA
+     - 322 uA (-21.3%)
+     - -15.2 ps
+     - +5.4 ps
+     - +8.3 ps
+   * - 1a
+     - fast
+     - 194 uA (-62.0%)
+     - 510 uA
+     - 695 uA (+36.3%)
+     - -22.3 ps
+     - +11.7 ps
+     - +7.9 ps
+   * - 1b
+     - typ
+     - 236 uA (-59.6%)
+     - 583 uA
+     - 500 uA (-14.2%)
+     - -13.2 ps
+     - +1.1 ps
+     - -8.2 ps
+   * - 1b
+     - slow
+     - 251 uA (-50.5%)
+     - 508 uA
+     - 304 uA (-40.2%)
+     - -21.4 ps
+     - -4.6 ps
+     - +3.0 ps
+   * - 1b
+     - fast
+     - 204 uA (-68.7%)
+     - 653 uA
+     - 752 uA (+15.3%)
+     - -4.9 ps
+     - +7.7 ps
+     - -7.5 ps
+   * - 2a
+     - typ
+     - 309 uA (-45.3%)
+     - 565 uA
+     - 487 uA (-13.8%)
+     - -3.3 ps
+     - +2.6 ps
+     - +8.3 ps
+   * - 2a
+     - slow
+     - 260 uA (-43.3%)
+     - 459 uA
+     - 251 uA (-45.4%)
+     - -8.3 ps
+     - +2.1 ps
+     - +43.5 ps
+   * - 2a
+     - fast
+     - 345 uA (-45.2%)
+     - 628 uA
+     - 692 uA (+10.1%)
+     - -2.3 ps
+     - +4.4 ps
+     - +4.3 ps
+   * - 2b
+     - typ
+     - 290 uA (-45.7%)
+     - 534 uA
+     - 514 uA (-3.9%)
+     - -8.2 ps
+     - +7.0 ps
+     - +14.4 ps
+   * - 2b
+     - slow
+     - 260 uA (-41.8%)
+     - 446 uA
+     - 316 uA (-29.2%)
+     - -10.5 ps
+     - +5.3 ps
+     - +28.8 ps
+   * - 2b
+     - fast
+     - 318 uA (-45.7%)
+     - 585 uA
+     - 671 uA (+14.8%)
+     - -8.0 ps
+     - +9.8 ps
+     - +14.1 ps
+   * - 3a
+     - typ
+     - 334 uA (-8.3%)
+     - 365 uA
+     - 373 uA (+2.2%)
+     - +40.1 ps
+     - +50.5 ps
+     - +59.8 ps
+   * - 3a
+     - slow
+     - 249 uA (-10.4%)
+     - 278 uA
+     - 280 uA (+0.7%)
+     - +42.1 ps
+     - +56.0 ps
+     - +70.7 ps
+   * - 3a
+     - fast
+     - 430 uA (-8.5%)
+     - 470 uA
+     - 484 uA (+3.0%)
+     - +39.7 ps
+     - +47.2 ps
+     - +53.2 ps
+   * - 3b
+     - typ
+     - 641 uA (-35.7%)
+     - 997 uA
+     - 896 uA (-10.1%)
+     - +12.5 ps
+     - +21.7 ps
+     - +32.7 ps
+   * - 3b
+     - slow
+     - 308 uA (-56.4%)
+     - 707 uA
+     - 770 uA (+8.8%)
+     - +51.8 ps
+     - +54.8 ps
+     - +61.0 ps
+   * - 3b
+     - fast
+     - 1029 uA (-6.8%)
+     - 1105 uA
+     - 844 uA (-23.6%)
+     - -19.2 ps
+     - -12.4 ps
+     - -2.9 ps
+
+Attempt 3a comes closest, within -10.4 to +3.0% at every corner, but it does
+so by giving up the current source. Its gain is set by the clamped gate
+levels, the gain at vmid is 65 to 84% of the built circuit's, and its offset
+is several times the budget. It did cut the charge moved and returned to 16
+to 27 fC per edge, against 34 to 106 fC as built. No attempt was kept, and
+the pump is left as built.
+
+The pump can hold the gain only where the out switch and its output device
+are both saturated over the whole pulse. On the DN side that takes the
+sink's vdsat (0.24 to 0.30 V) and the switch's (0.38 to 0.49 V at 500 uA)
+above vss, which is more than 0.6 V even before the ripple, and within the
+pulse vctrl falls to 0.36 to 0.44 V. The UP side needs 0.70 to 0.83 V below
+vdd25, while vctrl comes within 0.46 to 0.59 V of vdd25 at 1.8 V. Switches
+with the vdsat that would fit would be about ten times (DN) and four times
+(UP) as wide, and their drains would add about 0.3 pF at vctrl. The window
+over which the gain holds therefore stays at 1.1 to 1.4 V (section 3), and
+the cover left is a narrower window with the window comparator of the
+architecture (tuning budget).
