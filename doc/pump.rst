@@ -288,19 +288,19 @@ improved on the circuits as built, which were kept.
 6. Gain over the tuning window
 ==============================
 
-At each end of the window one out switch is deep in triode, and the gain
-falls there. At vctrl 0.6 V the DN out switch has its gate at vdd25 and its
-source (nd) close to vctrl, and at 1.8 V the UP out switch and pu are in the
-same state. A switch in triode passes a current set by its drain voltage,
-which gives two losses. During the make-before-break overlap at the leading
-edge, the current divides between out and the replica node by their
-voltages, and vctrl at that moment depends on how long the other side has
-already been on. The node between the output device and its switches (nd or
-pu, about 0.23 pF) also follows vctrl while the switch is on and is returned
-to the replica node afterwards, so the charge it takes from out grows with
-vctrl at the end of the pulse. Both losses oppose the phase error and so lower the
-gain. At 1.8 V at fast the gain rises by 26% instead, and the runs below do
-not separate the cause.
+At each end of the window one out switch is deep in triode, and the gain falls
+there. At vctrl 0.6 V the DN out switch has its gate at vdd25 and its source
+(nd) close to vctrl, and at 1.8 V the UP out switch and pu are in the same
+state. A switch in triode passes a current set by its drain voltage, which
+gives two losses. During the make-before-break overlap at the leading edge,
+the current divides between out and the replica node by their voltages, and
+vctrl at that moment depends on how long the other side has already been on.
+The node between the output device and its switches (nd or pu, about 0.23 pF)
+also follows vctrl while the switch is on and is returned to the replica node
+afterwards, so the charge it takes from out grows with vctrl at the end of the
+pulse. Both losses oppose the phase error and so lower the gain. At 1.8 V at
+fast the gain rises by 26% instead, and the runs below do not separate the
+cause.
 
 The output devices leave saturation only for short times, except the source
 at 1.8 V at slow. The margins below were read from the device operating
@@ -398,15 +398,14 @@ margin while it conducts.
 The sink's vdsat is 0.24 to 0.30 V and the source's 0.26 to 0.34 V over the
 corners. The pfd_cp bench prints, at each vctrl, the lowest drain voltage of
 the sink and the lowest drain voltage of the source below vdd25 within the
-cycle, to be read against these figures. The sink's worst margin falls in the gap after the DN out switch
-turns off, when both DN switches are open for about one stage and nd
-discharges. Two design runs at typ and 0.6 V separate the losses. With an
-ideal 500 uA source and 200 fF in place of the sink the gain rose from 218
-to 236 uA,
-and with nd's capacitance also cut to 20 fF it rose to 329 uA. The loss of
-saturation therefore accounts for less than a tenth of the shortfall at
-0.6 V, and the switches in triode for the rest. At 1.8 V at slow the source
-is below vdsat during the pulse as well.
+cycle, to be read against these figures. The sink's worst margin falls in the
+gap after the DN out switch turns off, when both DN switches are open for
+about one stage and nd discharges. Two design runs at typ and 0.6 V separate
+the losses. With an ideal 500 uA source and 200 fF in place of the sink the
+gain rose from 218 to 236 uA, and with nd's capacitance also cut to 20 fF it
+rose to 329 uA. The loss of saturation therefore accounts for less than a
+tenth of the shortfall at 0.6 V, and the switches in triode for the rest. At
+1.8 V at slow the source is below vdsat during the pulse as well.
 
 Every figure below is from the pfd_cp deck without mismatch, as run by
 ``signoff sim -j 1 signoff/pll.toml pfd_cp --corner C --samples 0``. The
@@ -429,7 +428,7 @@ figures to the last digit. The attempts are listed below.
      - signoff sim, each corner
    * - 1a
      - Source and sink at half length (1 um and 1.5 um) with their
-       reference devices, for about 30% less vdsat.
+       reference devices, to lower their vdsat.
      - 1.8 V at slow improved to -21%, 0.6 V unchanged, 1.8 V at fast
        +36%, offsets to -22.3 ps.
      - design deck, each corner
@@ -456,8 +455,9 @@ figures to the last digit. The attempts are listed below.
        diode stack fed by a copy of the trim current.
      - Gain within -10.4 to +3.0% at every corner, but the clamps leave gd
        at about 1.1 V and gu_b at 1.4 V within the pulse. nd falls to
-       0.1 V, the sink and source run in triode at 320 to 360 uA, the gain
-       at vmid drops to 278 to 470 uA and the offset is +40 to +71 ps.
+       0.1 V, the sink and source run in triode at 320 to 360 uA at typ,
+       the gain at vmid drops to 278 to 470 uA and the offset is +40 to
+       +71 ps.
      - design deck, each corner
    * - 3b
      - Final driver stages of the DN gates from a rail at gate high and of
@@ -653,6 +653,11 @@ gain's deviation from its value at 1.2 V in parentheses.
      - -19.2 ps
      - -12.4 ps
      - -2.9 ps
+
+The pump's output capacitance with both switches off, from the model bench's
+static pump deck at typ and vctrl 0.6, 1.2 and 1.8 V, is 192 to 252 fF as
+built and in 1a and 1b, and 144 to 173 fF in 2a and 2b. That deck found no
+operating point for 3a and 3b.
 
 Attempt 3a comes closest, within -10.4 to +3.0% at every corner, but it does
 so by giving up the current source. Its gain is set by the clamped gate
