@@ -12,7 +12,6 @@ The fref ripple on vctrl and that gain give the sideband as narrowband FM.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -22,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from benches import loop  # noqa: E402
-from daystar import measure  # noqa: E402
+from daystar import measure, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run conditions
@@ -135,15 +134,9 @@ def initial_states(env, band, vstart):
 # ------------------------------------------------------------------------------
 
 def ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "aborted" in line or "failed -" in line]
-    if done.returncode or failed:
-        sys.exit(f"spur: ngspice failed on {name}: {(failed or ['exit ' + str(done.returncode)])[0]}; "
+    log, code, _, failed = spice.run(folder, name, text, ("failed -",))
+    if code or failed:
+        sys.exit(f"spur: ngspice failed on {name}: {(failed or ['exit ' + str(code)])[0]}; "
                  f"see {folder / (name + '.log')}")
     return log
 

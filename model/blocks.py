@@ -4,7 +4,6 @@
 
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import loop  # noqa: E402
-from daystar import measure  # noqa: E402
+from daystar import measure, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Conditions
@@ -71,16 +70,9 @@ def cpu_seconds():
 
 def run(folder, name, text):
     """Run one deck in folder and return its log. Any error line or exit code raises."""
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    failed = [line.strip() for line in log.splitlines()
-              if re.match(r"\s*(error|fatal)\b", line, re.I) or "aborted" in line
-              or "Timestep too small" in line or "failed -" in line]
-    if done.returncode or failed:
-        raise SimulationError(f"ngspice failed on {name}: {(failed or ['exit ' + str(done.returncode)])[0]}; "
+    log, code, _, failed = spice.run(folder, name, text, ("Timestep too small", "failed -"))
+    if code or failed:
+        raise SimulationError(f"ngspice failed on {name}: {(failed or ['exit ' + str(code)])[0]}; "
                               f"see {Path(folder) / (name + '.log')}")
     return log
 
@@ -801,6 +793,21 @@ def pump_gain(env, folder, parts, volts, trim, fref, side, filter_found, c_vctrl
 # Divider chain delay
 # ------------------------------------------------------------------------------
 
+# The divider chain behind div2 up to the converter, as in the loop. The CMOS
+# divider is left out and its 3 fF clock input kept as a load on cmos1,
+# because with it the tuning deck found no initial solution at fast, so the
+# converter run times the rest.
+CHAIN_STAGES = """xdiv3 div2_p div2_n div3_p div3_n ib_div3 vdd33 vss div2_hbt
+xdiv4 div3_p div3_n div4_p div4_n ib_div4 vdd33 vss div2_hbt
+xcvt  div4_p div4_n cmos1 ib_cvt vdd12 vss cml_to_cmos
+xw_div3_p div3_p vss cparasitic c=3f
+xw_div3_n div3_n vss cparasitic c=3f
+xw_div4_p div4_p vss cparasitic c=5f
+xw_div4_n div4_n vss cparasitic c=5f
+xw_cmos1  cmos1  vss cparasitic c=6f
+"""
+
+
 def chain_deck(env, band, volts):
     """The tuning deck with the rest of the divider chain behind div2, as in the loop."""
     text = loop.tuning_deck(env, band, volts)
@@ -810,19 +817,7 @@ def chain_deck(env, band, volts):
         if line not in text:
             raise SimulationError(f"the loop bench's tuning deck no longer holds {line.strip()!r}")
         text = text.replace(line, "")
-    # The CMOS divider is left out and its 3 fF clock input kept as a load,
-    # because with it this deck found no initial solution at fast. Only the
-    # HBT stages are timed here, and the converter run times the rest.
-    stages = """xdiv3 div2_p div2_n div3_p div3_n ib_div3 vdd33 vss div2_hbt
-xdiv4 div3_p div3_n div4_p div4_n ib_div4 vdd33 vss div2_hbt
-xcvt  div4_p div4_n cmos1 ib_cvt vdd12 vss cml_to_cmos
-xw_div3_p div3_p vss cparasitic c=3f
-xw_div3_n div3_n vss cparasitic c=3f
-xw_div4_p div4_p vss cparasitic c=5f
-xw_div4_n div4_n vss cparasitic c=5f
-xw_cmos1  cmos1  vss cparasitic c=6f
-"""
-    text = text.replace(".options", stages + ".options", 1)
+    text = text.replace(".options", CHAIN_STAGES + ".options", 1)
     vectors = "v(tank_p) v(tank_n) v(div1_p) v(div1_n) v(div2_p) v(div2_n) v(div3_p) v(div3_n) v(div4_p) v(div4_n)"
     text = text.replace(".save v(tank_p) v(tank_n)", f".save {vectors}")
     control_block = text[text.index(".control"):text.index(".endc")]

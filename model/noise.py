@@ -11,8 +11,6 @@ reference is left out.
 import argparse
 import importlib.util
 import math
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from daystar import measure  # noqa: E402
+from daystar import measure, spice  # noqa: E402
 from model import blocks  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -73,19 +71,11 @@ def loop_bench():
 
 def ngspice(folder, name, text):
     """Run one deck in folder; returns the log and the CPU seconds it took."""
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "aborted" in line]
-    if done.returncode or failed:
-        reason = (failed or [f"exit {done.returncode}"])[0]
-        raise NoiseError(f"ngspice failed on {name}: {reason}; see {folder / (name + '.log')}")
-    return log, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    log, code, seconds, failed = spice.run(folder, name, text)
+    if code or failed:
+        reason = (failed or [f"exit {code}"])[0]
+        raise NoiseError(f"ngspice failed on {name}: {reason}; see {Path(folder) / (name + '.log')}")
+    return log, seconds
 
 
 def read_raw(path):
@@ -542,18 +532,7 @@ def edge_jitter(frequencies, densities, slope, floor):
 # Oscillator and dividers
 # ------------------------------------------------------------------------------
 
-# The CMOS divider is left out and its clock input kept as 3 fF on cmos1,
-# because with it the oscillator deck found no initial solution at fast.
-CHAIN = """* rest of the divider chain, as in the loop up to the CMOS divider
-xdiv3 div2_p div2_n div3_p div3_n ib_div3 vdd33 vss div2_hbt
-xdiv4 div3_p div3_n div4_p div4_n ib_div4 vdd33 vss div2_hbt
-xcvt  div4_p div4_n cmos1 ib_cvt vdd12 vss cml_to_cmos
-xw_div3_p div3_p vss cparasitic c=3f
-xw_div3_n div3_n vss cparasitic c=3f
-xw_div4_p div4_p vss cparasitic c=5f
-xw_div4_n div4_n vss cparasitic c=5f
-xw_cmos1  cmos1  vss cparasitic c=6f
-"""
+CHAIN = "* rest of the divider chain, as in the loop up to the CMOS divider\n" + blocks.CHAIN_STAGES
 
 # loads in the tuning deck that stand in for the stages above
 STAND_INS = ("xload_div3 ", "xload_div4 ", "xload_cvt ")

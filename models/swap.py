@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from daystar import measure  # noqa: E402
+from daystar import measure, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Blocks and run conditions
@@ -362,15 +361,11 @@ def prepare(folder):
 
 
 def ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or "simulation(s) aborted" in log or "\nError" in log or log.startswith("Error"):
-        sys.exit(f"swap: ngspice failed on {name}; see {folder / (name + '.log')}")
-    return log, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    log, code, seconds, failed = spice.run(folder, name, text)
+    if code or failed:
+        sys.exit(f"swap: ngspice failed on {name}: {(failed or ['exit ' + str(code)])[0]}; "
+                 f"see {folder / (name + '.log')}")
+    return log, seconds
 
 
 def figure(log, name):
