@@ -7,8 +7,12 @@
 * Zero branch
 * ------------------------------------------------------------------------------
 
-Xr1    vctrl  zero   vss    rppd w=1u l=49.9u                      $ R1 12.9 kohm at typ
-Xc1    zero   vss    cap_cmim w=58.3u l=58.3u                      $ C1 5.1 pF
+* C1 is twice the size that a 10 MHz loop with 0.4 pF at vctrl needs for
+* 55 degrees without delay, to buy back the 9 degrees that 2.5 ns of loop
+* delay and sampling cost at slow.
+Xr1    vctrl  zero   vss    rppd w=1u l=42.5u                      $ R1 11.0 kohm at typ
+Xc1a   zero   vss    cap_cmim w=58.3u l=58.3u                      $ C1 10.2 pF, two 5.1 pF units
+Xc1b   zero   vss    cap_cmim w=58.3u l=58.3u
 
 * ------------------------------------------------------------------------------
 * Shunt capacitor

@@ -712,3 +712,31 @@ are listed below.
 
 3. With 38 um rppd the threshold was 181, 214 and 151 ps at typ, slow and
    fast, close to the fast limit. 41 um gives 196, 233 and 165 ps.
+
+14. Feedback edge and the loop's offset
+=======================================
+
+1. The locked transistor loop settled at -16.8 ps at typ and -29.7 ps at
+   slow, while the pump's zero-charge offset with equal 30 ps edges on ref
+   and fb was +4 ps at typ. fb left div2_cmos through one 2x inverter with
+   a 91 ps edge (10% to 90%, typ) against 24 ps on the reference, and the
+   PFD's input inverters answer a slow edge later than a fast one, so the
+   PFD balanced with fb's half-swing crossing well ahead of ref's. Run with
+   fb from div2_cmos and the loads of the loop (the model's pump-gain deck at
+   the lock points of the c2ac232 loop runs), the offset was -16.8, -27.7 and
+   -8.5 ps at typ, slow and fast. A driver of three tapered stages halves
+   the edge and gives -2.4, -9.3 and +0.8 ps in the same deck.
+
+2. The model took the pump's offset from a deck with equal edges on ref and
+   fb, +4 ps at typ against the loop's -16.8 ps, so the behavioural loop
+   settled the other way after the step and model_error_pct read 75.6% at
+   typ and 113.5% at slow. The pump-gain deck now drives fb from div2_cmos
+   with the fb4 and ref4 dividers as loads, and reads each block's phase at
+   half swing of the PFD inputs as the loop bench does.
+
+3. The loop bench's settling copied fb onto the reference as it was, slow
+   edge included. With equal edges the PFD sat near its +4 ps offset, while
+   the behavioural loop, whose copy reads zero error, was pushed by the whole
+   -17 ps during the copy. It started the step with a frequency error of its
+   own and fell 6 ps further before it turned. The copy now squares fb about
+   half swing, so the reference keeps its own edge until the step.

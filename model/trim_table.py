@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -242,12 +243,14 @@ def main():
 
     points, commands = [], []
     try:
-        for index, corner in enumerate(CORNERS):
-            if args.logs:
-                text = args.logs[index].read_text()
-                command = f"signoff sim -j 1 {CONFIG} model --corner {corner}"
-            else:
-                text, command = corner_log(corner, args.folder.resolve())
+        if args.logs:
+            logs = [(path.read_text(), f"signoff sim -j 1 {CONFIG} model --corner {corner}")
+                    for path, corner in zip(args.logs, CORNERS)]
+        else:
+            # one single-threaded signoff run a corner, side by side
+            with ThreadPoolExecutor(len(CORNERS)) as pool:
+                logs = list(pool.map(lambda corner: corner_log(corner, args.folder.resolve()), CORNERS))
+        for corner, (text, command) in zip(CORNERS, logs):
             commands.append(command)
             found = read_points(text, corner)
             for point in found:
