@@ -299,7 +299,7 @@ The node between the output device and its switches (nd or pu, about 0.23 pF)
 also follows vctrl while the switch is on and is returned to the replica node
 afterwards, so the charge it takes from out grows with vctrl at the end of the
 pulse. Both losses oppose the phase error and so lower the gain. At 1.8 V at
-fast the gain rises by 26% instead, and the runs below do not separate the
+fast the gain rises by 25% instead, and the runs below do not separate the
 cause.
 
 The output devices leave saturation only for short times, except the source
@@ -333,19 +333,19 @@ margin while it conducts.
    * - typ
      - 1.2 V
      - +0.28 V
-     - +0.67 V
+     - +0.68 V
      - +0.15 V
      - +0.58 V
-     - -0.34 V
-     - -0.17 V
+     - -0.33 V
+     - -0.16 V
    * - typ
      - 1.8 V
      - +0.44 V
      - +0.82 V
      - -0.03 V
-     - +0.05 V
+     - +0.06 V
      - +0.25 V
-     - -0.70 V
+     - -0.69 V
    * - slow
      - 0.6 V
      - -0.08 V
@@ -360,8 +360,8 @@ margin while it conducts.
      - +0.52 V
      - -0.01 V
      - +0.39 V
-     - -0.21 V
-     - -0.23 V
+     - -0.20 V
+     - -0.22 V
    * - slow
      - 1.8 V
      - +0.16 V
@@ -369,7 +369,7 @@ margin while it conducts.
      - -0.09 V
      - -0.03 V
      - +0.36 V
-     - -0.71 V
+     - -0.70 V
    * - fast
      - 0.6 V
      - -0.02 V
@@ -380,12 +380,12 @@ margin while it conducts.
      - +0.45 V
    * - fast
      - 1.2 V
-     - +0.39 V
+     - +0.40 V
      - +0.74 V
      - +0.32 V
      - +0.75 V
-     - -0.45 V
-     - -0.15 V
+     - -0.44 V
+     - -0.14 V
    * - fast
      - 1.8 V
      - +0.67 V
@@ -393,7 +393,7 @@ margin while it conducts.
      - +0.04 V
      - +0.17 V
      - +0.10 V
-     - -0.73 V
+     - -0.72 V
 
 The sink's vdsat is 0.24 to 0.30 V and the source's 0.26 to 0.34 V over the
 corners. The pfd_cp bench prints, at each vctrl, the lowest drain voltage of
@@ -402,8 +402,8 @@ cycle, to be read against these figures. The sink's worst margin falls in the
 gap after the DN out switch turns off, when both DN switches are open for
 about one stage and nd discharges. Two design runs at typ and 0.6 V separate
 the losses. With an ideal 500 uA source and 200 fF in place of the sink the
-gain rose from 218 to 236 uA, and with nd's capacitance also cut to 20 fF it
-rose to 329 uA. The loss of saturation therefore accounts for less than a
+gain rose from 232 to 247 uA, and with nd's capacitance also cut to 20 fF it
+rose to 341 uA. The loss of saturation therefore accounts for less than a
 tenth of the shortfall at 0.6 V, and the switches in triode for the rest. At
 1.8 V at slow the source is below vdsat during the pulse as well.
 
@@ -423,51 +423,51 @@ figures to the last digit. The attempts are listed below.
      - Run
    * - 0
      - Circuit as built.
-     - 0.6 V at -50 to -63% of the vmid gain at every corner, 1.8 V at -38%
-       at slow and +26% at fast.
+     - 0.6 V at -49 to -62% of the vmid gain at every corner, 1.8 V at -36%
+       at slow and +25% at fast.
      - signoff sim, each corner
    * - 1a
      - Source and sink at half length (1 um and 1.5 um) with their
        reference devices, to lower their vdsat.
-     - 1.8 V at slow improved to -21%, 0.6 V unchanged, 1.8 V at fast
-       +36%, offsets to -22.3 ps.
+     - 1.8 V at slow improved to -20%, 0.6 V unchanged, 1.8 V at fast
+       +34%, offsets to -22.6 ps.
      - design deck, each corner
    * - 1b
      - Source and sink at a third of their width with W/L kept (140 um by
        0.7 um, 120 um by 1 um), so that pu and nd carry a third of the
        drain capacitance.
-     - 0.6 V at -50 to -69%, gain at vmid up by 16 to 19%.
+     - 0.6 V at -49 to -67%, gain at vmid up by 15 to 17%.
      - design deck, each corner
    * - 2a
      - Out, dump and dummy switches at half width (UP 20 um, DN 7 um, dummies
        20 um and 10 um), for less conductance in triode.
-     - 0.6 V improved to -43 to -45%, 1.8 V at slow fell to -45% with a
-       +43.5 ps offset.
+     - 0.6 V improved to -41 to -43%, 1.8 V at slow fell to -44% with a
+       +44.4 ps offset.
      - design deck, each corner
    * - 2b
      - 2a with the output devices of 1a.
-     - 0.6 V at -42 to -46%, 1.8 V at slow -29% with a +28.8 ps offset.
+     - 0.6 V at -40 to -44%, 1.8 V at slow -28% with a +28.8 ps offset.
      - design deck, each corner
    * - 3a
      - Gate swing limited so that the on switch works in saturation. A
        series clamp in each final driver stage (an NMOS in the DN gates'
        pull-ups, a PMOS in the UP gates' pull-downs) takes its gate from a
        diode stack fed by a copy of the trim current.
-     - Gain within -10.4 to +3.0% at every corner, but the clamps leave gd
+     - Gain within -9.3 to +2.6% at every corner, but the clamps leave gd
        at about 1.1 V and gu_b at 1.4 V within the pulse. nd falls to
-       0.1 V, the sink and source run in triode at 320 to 360 uA at typ,
-       the gain at vmid drops to 278 to 470 uA and the offset is +40 to
-       +71 ps.
+       0.1 V at typ, and the sink and source run in triode with 320 to
+       360 uA through the dump switches and less within the pulse. The gain
+       at vmid drops to 274 to 467 uA and the offset is +39 to +71 ps.
      - design deck, each corner
    * - 3b
      - Final driver stages of the DN gates from a rail at gate high and of
        the UP gates from a rail at gate low (1.6 V and 0.8 V at typ, 1.75 V
        and 0.65 V at slow, 1.5 V and 0.85 V at fast), held by ideal sources
        to test the idea before building their bias.
-     - The gate pulses narrow, and the gain at vmid doubles (997 uA at typ,
-       707 uA at slow, 1,105 uA at fast) with offsets to +61 ps. With the
-       DN rail drivers at four times the width there was no crossing at
-       0.6 and 1.2 V at typ.
+     - No crossing at typ, and at slow at 1.8 V. Where there is one, the
+       gain at vmid is 742 uA (slow) and 1,101 uA (fast) with offsets to
+       +53 ps. With the rail drivers at four times the width there was no
+       crossing at 0.6 and 1.2 V at typ.
      - design deck, each corner, and typ for the wide drivers
 
 The gain and the static offset of each attempt are listed below, with the
@@ -487,193 +487,195 @@ gain's deviation from its value at 1.2 V in parentheses.
      - Offset, 1.8 V
    * - 0
      - typ
-     - 218 uA (-56.1%)
-     - 498 uA
-     - 475 uA (-4.6%)
+     - 232 uA (-54.7%)
+     - 512 uA
+     - 497 uA (-2.9%)
      - -10.8 ps
-     - +2.2 ps
-     - -5.6 ps
+     - +2.3 ps
+     - -5.7 ps
    * - 0
      - slow
-     - 212 uA (-50.4%)
-     - 427 uA
-     - 265 uA (-37.8%)
-     - -12.6 ps
+     - 225 uA (-48.9%)
+     - 440 uA
+     - 283 uA (-35.5%)
+     - -12.5 ps
      - +0.6 ps
-     - +7.9 ps
+     - +7.6 ps
    * - 0
      - fast
-     - 208 uA (-63.0%)
-     - 562 uA
-     - 706 uA (+25.7%)
-     - -12.1 ps
-     - +4.7 ps
-     - -5.6 ps
+     - 222 uA (-61.7%)
+     - 579 uA
+     - 724 uA (+25.0%)
+     - -12.2 ps
+     - +4.8 ps
+     - -5.7 ps
    * - 1a
      - typ
-     - 205 uA (-55.7%)
-     - 462 uA
-     - 502 uA (+8.6%)
-     - -17.6 ps
+     - 218 uA (-54.4%)
+     - 480 uA
+     - 520 uA (+8.5%)
+     - -17.7 ps
      - +8.2 ps
-     - +6.0 ps
+     - +5.8 ps
    * - 1a
      - slow
-     - 203 uA (-50.3%)
-     - 409 uA
-     - 322 uA (-21.3%)
-     - -15.2 ps
-     - +5.4 ps
-     - +8.3 ps
+     - 216 uA (-48.9%)
+     - 424 uA
+     - 339 uA (-20.1%)
+     - -15.1 ps
+     - +5.5 ps
+     - +8.1 ps
    * - 1a
      - fast
-     - 194 uA (-62.0%)
-     - 510 uA
-     - 695 uA (+36.3%)
-     - -22.3 ps
+     - 207 uA (-61.0%)
+     - 531 uA
+     - 711 uA (+33.9%)
+     - -22.6 ps
      - +11.7 ps
      - +7.9 ps
    * - 1b
      - typ
-     - 236 uA (-59.6%)
-     - 583 uA
-     - 500 uA (-14.2%)
-     - -13.2 ps
-     - +1.1 ps
-     - -8.2 ps
+     - 249 uA (-57.9%)
+     - 591 uA
+     - 524 uA (-11.3%)
+     - -13.1 ps
+     - +1.2 ps
+     - -8.3 ps
    * - 1b
      - slow
-     - 251 uA (-50.5%)
-     - 508 uA
-     - 304 uA (-40.2%)
+     - 262 uA (-49.0%)
+     - 514 uA
+     - 323 uA (-37.2%)
      - -21.4 ps
      - -4.6 ps
-     - +3.0 ps
+     - +2.6 ps
    * - 1b
      - fast
-     - 204 uA (-68.7%)
-     - 653 uA
-     - 752 uA (+15.3%)
+     - 217 uA (-67.3%)
+     - 664 uA
+     - 770 uA (+16.0%)
      - -4.9 ps
-     - +7.7 ps
-     - -7.5 ps
+     - +7.8 ps
+     - -7.7 ps
    * - 2a
      - typ
-     - 309 uA (-45.3%)
-     - 565 uA
-     - 487 uA (-13.8%)
-     - -3.3 ps
-     - +2.6 ps
-     - +8.3 ps
+     - 324 uA (-43.2%)
+     - 571 uA
+     - 501 uA (-12.2%)
+     - -3.2 ps
+     - +2.7 ps
+     - +8.1 ps
    * - 2a
      - slow
-     - 260 uA (-43.3%)
-     - 459 uA
-     - 251 uA (-45.4%)
-     - -8.3 ps
-     - +2.1 ps
-     - +43.5 ps
+     - 273 uA (-41.4%)
+     - 466 uA
+     - 262 uA (-43.8%)
+     - -8.2 ps
+     - +2.0 ps
+     - +44.4 ps
    * - 2a
      - fast
-     - 345 uA (-45.2%)
-     - 628 uA
-     - 692 uA (+10.1%)
-     - -2.3 ps
+     - 362 uA (-43.4%)
+     - 640 uA
+     - 703 uA (+9.8%)
+     - -2.2 ps
      - +4.4 ps
-     - +4.3 ps
+     - +4.2 ps
    * - 2b
      - typ
-     - 290 uA (-45.7%)
-     - 534 uA
-     - 514 uA (-3.9%)
-     - -8.2 ps
-     - +7.0 ps
-     - +14.4 ps
+     - 305 uA (-43.8%)
+     - 543 uA
+     - 525 uA (-3.4%)
+     - -8.1 ps
+     - +7.1 ps
+     - +14.3 ps
    * - 2b
      - slow
-     - 260 uA (-41.8%)
-     - 446 uA
-     - 316 uA (-29.2%)
-     - -10.5 ps
+     - 273 uA (-39.9%)
+     - 454 uA
+     - 328 uA (-27.9%)
+     - -10.4 ps
      - +5.3 ps
      - +28.8 ps
    * - 2b
      - fast
-     - 318 uA (-45.7%)
-     - 585 uA
-     - 671 uA (+14.8%)
+     - 336 uA (-44.1%)
+     - 601 uA
+     - 684 uA (+13.7%)
      - -8.0 ps
-     - +9.8 ps
+     - +9.9 ps
      - +14.1 ps
    * - 3a
      - typ
-     - 334 uA (-8.3%)
-     - 365 uA
-     - 373 uA (+2.2%)
-     - +40.1 ps
-     - +50.5 ps
-     - +59.8 ps
+     - 334 uA (-7.7%)
+     - 361 uA
+     - 368 uA (+1.9%)
+     - +39.9 ps
+     - +50.4 ps
+     - +59.7 ps
    * - 3a
      - slow
-     - 249 uA (-10.4%)
-     - 278 uA
-     - 280 uA (+0.7%)
-     - +42.1 ps
-     - +56.0 ps
-     - +70.7 ps
+     - 248 uA (-9.3%)
+     - 274 uA
+     - 275 uA (+0.5%)
+     - +42.0 ps
+     - +55.9 ps
+     - +70.6 ps
    * - 3a
      - fast
-     - 430 uA (-8.5%)
-     - 470 uA
-     - 484 uA (+3.0%)
-     - +39.7 ps
-     - +47.2 ps
+     - 432 uA (-7.7%)
+     - 467 uA
+     - 480 uA (+2.6%)
+     - +39.3 ps
+     - +47.1 ps
      - +53.2 ps
    * - 3b
      - typ
-     - 641 uA (-35.7%)
-     - 997 uA
-     - 896 uA (-10.1%)
-     - +12.5 ps
-     - +21.7 ps
-     - +32.7 ps
+     - no crossing
+     - no crossing
+     - no crossing
+     - no crossing
+     - no crossing
+     - no crossing
    * - 3b
      - slow
-     - 308 uA (-56.4%)
-     - 707 uA
-     - 770 uA (+8.8%)
-     - +51.8 ps
-     - +54.8 ps
-     - +61.0 ps
+     - 351 uA (-52.8%)
+     - 742 uA
+     - no crossing
+     - +49.6 ps
+     - +52.9 ps
+     - no crossing
    * - 3b
      - fast
-     - 1029 uA (-6.8%)
-     - 1105 uA
-     - 844 uA (-23.6%)
+     - 1020 uA (-7.3%)
+     - 1101 uA
+     - 871 uA (-20.9%)
      - -19.2 ps
      - -12.4 ps
-     - -2.9 ps
+     - -3.2 ps
 
 The pump's output capacitance with both switches off, from the model bench's
 static pump deck at typ and vctrl 0.6, 1.2 and 1.8 V, is 192 to 252 fF as
 built and in 1a and 1b, and 144 to 173 fF in 2a and 2b. That deck found no
 operating point for 3a and 3b.
 
-Attempt 3a comes closest, within -10.4 to +3.0% at every corner, but it does
-so by giving up the current source. Its gain is set by the clamped gate
-levels, the gain at vmid is 65 to 84% of the built circuit's, and its offset
-is several times the budget. It did cut the charge moved and returned to 16
-to 27 fC per edge, against 34 to 106 fC as built. No attempt was kept, and
-the pump is left as built.
+Attempt 3a holds the window at every corner (-9.3 to +2.6%), but it does so
+by giving up the current source. Its gain is set by the clamped gate levels
+and is 62 to 81% of the built circuit's at vmid, and its offset of +39 to
++71 ps without mismatch would make the static_phase row, already missed,
+worse. It did cut the charge moved and returned to 16.5 to 27.0 fC per edge,
+against 34.5 to 105.9 fC as built. No attempt was kept, and the pump is left
+as built.
 
 The pump can hold the gain only where the out switch and its output device
 are both saturated over the whole pulse. On the DN side that takes the
 sink's vdsat (0.24 to 0.30 V) and the switch's (0.38 to 0.49 V at 500 uA)
 above vss, which is more than 0.6 V even before the ripple, and within the
 pulse vctrl falls to 0.36 to 0.44 V. The UP side needs 0.70 to 0.83 V below
-vdd25, while vctrl comes within 0.46 to 0.59 V of vdd25 at 1.8 V. Switches
-with the vdsat that would fit would be about ten times (DN) and four times
-(UP) as wide, and their drains would add about 0.3 pF at vctrl. The window
+vdd25, while vctrl comes within 0.46 to 0.60 V of vdd25 at 1.8 V. Switches
+with a vdsat that fits at slow would be at least 12 (DN) and 15 (UP) times as
+wide by the square law, and their drains would add about 0.8 pF at vctrl,
+twice the 0.4 pF held there. The window
 over which the gain holds therefore stays at 1.1 to 1.4 V (section 3), and
 the cover left is a narrower window with the window comparator of the
 architecture (tuning budget).
