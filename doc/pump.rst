@@ -302,13 +302,13 @@ pulse. Both losses oppose the phase error and so lower the gain. At 1.8 V at
 fast the gain rises by 25% instead, and the runs below do not separate the
 cause.
 
-The output devices leave saturation only for short times, except the source
-at 1.8 V at slow. The margins below were read from the device operating
-points (vds against vdsat) in the pfd_cp transient with nominal devices,
-taking the lower of the runs at fb 20 ps early and late. "Cycle" is the least
-margin over the reference cycle and "pulse" the least while the out switch
-carries the current, and the switch columns give the out switch's median
-margin while it conducts.
+The output devices leave saturation only for short times, except the source at
+1.8 V at slow. The margins below were read from the device operating points
+(vds against vdsat) in design runs of the pfd_cp transient with nominal
+devices, taking the lower of the runs at fb 20 ps early and late. "Cycle" is
+the least margin over the reference cycle and "pulse" the least while the out
+switch carries the current, and the switch columns give the out switch's
+median margin while it conducts.
 
 .. list-table::
    :header-rows: 1
