@@ -110,7 +110,7 @@ foreach vc 0.6 1.2 1.8
     meas tran vb find v(vctrl)    at=19.9n
     meas tran z0 find v(xlf.zero) at=8.8n
     meas tran v0 find v(vctrl)    at=8.8n
-    let q = (10.2e-12*(zb - za) + 0.45e-12*(vb - va)) / 6
+    let q = (15.3e-12*(zb - za) + 0.45e-12*(vb - va)) / 6
 
     * Pulses at the switch gates around the ref edge at 9 ns, from the time
     * each gate spends past half supply, so a missing pulse reads as zero
@@ -139,7 +139,7 @@ foreach vc 0.6 1.2 1.8
     end
 
     * charge moved and returned within the cycle, net drift removed
-    let q_t   = 10.2e-12*(v(xlf.zero) - z0) + 0.45e-12*(v(vctrl) - v0) - q * (time - 8.8n) / 2n
+    let q_t   = 15.3e-12*(v(xlf.zero) - z0) + 0.45e-12*(v(vctrl) - v0) - q * (time - 8.8n) / 2n
     let moved = vecmax(win * q_t)
     let back  = vecmax(-1 * win * q_t)
     if back > moved

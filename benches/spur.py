@@ -152,7 +152,7 @@ def charge_per_cycle(folder, name):
     def charge(at):
         zero = float(np.interp(at, wave["time"], wave["v(xlf.zero)"]))
         vctrl = float(np.interp(at, wave["time"], wave["v(vctrl)"]))
-        return 10.2e-12 * zero + 0.45e-12 * vctrl
+        return 15.3e-12 * zero + 0.45e-12 * vctrl
 
     return (charge(last) - charge(first)) / LOCK_CYCLES
 

@@ -7,12 +7,14 @@
 * Zero branch
 * ------------------------------------------------------------------------------
 
-* C1 is twice the size that a 10 MHz loop with 0.4 pF at vctrl needs for
-* 55 degrees without delay, to buy back the 9 degrees that 2.5 ns of loop
-* delay and sampling cost at slow.
-Xr1    vctrl  zero   vss    rppd w=1u l=42.5u                      $ R1 11.0 kohm at typ
-Xc1a   zero   vss    cap_cmim w=58.3u l=58.3u                      $ C1 10.2 pF, two 5.1 pF units
+* C1 is three times the size that a 10 MHz loop with 0.4 pF at vctrl needs
+* for 55 degrees without delay, to buy back the 9 degrees that 2.5 ns of loop
+* delay and sampling cost at slow. R1 shorter than 46 um left the whole loop
+* with no initial solution at fast.
+Xr1    vctrl  zero   vss    rppd w=1u l=46u                        $ R1 11.9 kohm at typ
+Xc1a   zero   vss    cap_cmim w=58.3u l=58.3u                      $ C1 15.3 pF, three 5.1 pF units
 Xc1b   zero   vss    cap_cmim w=58.3u l=58.3u
+Xc1c   zero   vss    cap_cmim w=58.3u l=58.3u
 
 * ------------------------------------------------------------------------------
 * Shunt capacitor

@@ -375,6 +375,16 @@ with dynamic gmin stepping running first.
     left floating by a naming slip, so every band read 17.64 GHz. The inputs
     were connected.
 
+11. The pump's gain fell by half at vctrl 0.6 V (and by a third at 1.8 V at
+    slow). The out switch that conducts is deep in triode at the ends of the
+    window, so during the make-before-break overlap the current divides
+    between vctrl and the replica node, and the node between the current
+    device and its switches (about 0.23 pF) follows vctrl. Shorter or
+    narrower current devices, half-width switches and clamped gate swings
+    were tried (PFD and charge pump, section 6), and none held the gain over
+    the window without losing gain at vmid or adding offset. The pump is
+    left as built.
+
 6. Measurement code
 ===================
 
@@ -740,3 +750,30 @@ are listed below.
    -17 ps during the copy. It started the step with a frequency error of its
    own and fell 6 ps further before it turned. The copy now squares fb about
    half swing, so the reference keeps its own edge until the step.
+
+15. Loop filter
+===============
+
+1. The phase margin was 50.4 degrees at slow against 55 (model bench on
+   c2ac232), with C1 at 5.1 pF and R1 at 12.9 kohm. The filter had been
+   placed for 55 degrees without delay, and the 1.5 ns from the tank to the
+   pump's switches plus half a reference period of sampling cost about 9
+   degrees at 10 MHz. The pump's 0.26 pF at vctrl leaves no room to shrink C2,
+   so the zero is moved down. With C1 at 10.2 pF and R1 at 11.0 kohm, and the
+   trim table regenerated, the model bench at slow gave 56.3 to 57.3 degrees
+   at 10.0 to 10.2 MHz (signoff sim -j 1 signoff/pll.toml model --corner slow
+   on 812f0dc).
+
+2. With R1 at 11.0 kohm (rppd 1u x 42.5u) the whole loop's initial solution
+   failed at fast, in the bias block's xq1a, while typ and slow ran. The
+   settling deck of that run, cut to 3 ps, failed with R1 drawn 40, 42.5 and
+   43 um long and converged with 46, 48 and 49.9 um, with every other line
+   the same. Starting vctrl 10 or 20 mV either side, stronger gmin and source
+   stepping, a 1 Tohm shunt, the sparse solver and hints from the tuning
+   deck's own operating point all failed as well. R1 is drawn 46 um long
+   (11.9 kohm). With it and two C1 units the trim table's lock points at slow
+   came to 55.6 degrees, since slow already takes the lowest trim code, so
+   C1 is three units (15.3 pF). The same cut deck converged with that filter
+   at typ, slow and fast. The whole loop's initial solution at fast stays
+   fragile, which the bias block's start-up loop makes so (Crossings of the
+   ranges, section 4).

@@ -19,8 +19,8 @@ and a replica node, which a unity-gain amplifier with complementary input
 pairs holds at vctrl. A 4-bit trim sets Icp = 500 uA x (1 + (trim - 8) / 32)
 from the bias block's temperature-flat current, which is a voltage across an
 rppd of the filter's kind. hold steers both currents to the replica node and
-ties vctrl to vmid through a CMOS switch. The filter is R1 (rppd, 11.0 kohm)
-in series with C1 (two cap_cmim of 5.1 pF), with a 40 fF cap_cmim as C2.
+ties vctrl to vmid through a CMOS switch. The filter is R1 (rppd, 11.9 kohm)
+in series with C1 (three cap_cmim of 5.1 pF), with a 40 fF cap_cmim as C2.
 
 The circuits described here are those of the first landing. The three
 attempts to repair the drive (section 5) did not work at slow, so the rows

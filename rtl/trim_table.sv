@@ -11,23 +11,23 @@
 // Bands that no point lands on (0, 15) take the code of the nearest band.
 //
 //   corner  GHz       band  trim   bw (MHz)  pm (deg)
-//   typ     15.60      6     7       9.73     59.15   measured
-//   typ     15.80      7     6      10.08     58.59   inferred
-//   typ     16.00      8     4      10.06     58.60   measured
-//   typ     16.13      9     4      10.01     59.15   inferred
-//   typ     16.27     10     4       9.96     59.71   inferred
-//   typ     16.40     11     3       9.58     60.69   measured
-//   slow    15.60     10     4      10.11     56.52   measured
-//   slow    15.80     11     3      10.22     56.44   inferred
-//   slow    16.00     12     1       9.95     57.11   measured
-//   slow    16.20     13     2      10.13     56.94   inferred
-//   slow    16.40     14     2       9.96     57.45   measured
-//   fast    15.60      1    15       9.79     59.65   measured
-//   fast    15.73      2    15       9.79     59.87   inferred
-//   fast    15.87      3    15       9.79     60.10   inferred
-//   fast    16.00      4    15       9.80     60.33   measured
-//   fast    16.20      5    10      10.03     59.49   inferred
-//   fast    16.40      6     7      10.50     58.80   measured
+//   typ     15.60      6     4       9.59     61.20   measured
+//   typ     15.80      7     3       9.89     60.58   inferred
+//   typ     16.00      8     2      10.15     60.06   measured
+//   typ     16.13      9     2      10.11     60.67   inferred
+//   typ     16.27     10     2      10.07     61.28   inferred
+//   typ     16.40     11     1       9.67     62.50   measured
+//   slow    15.60     10     2      10.20     57.26   measured
+//   slow    15.80     11     1      10.28     57.22   inferred
+//   slow    16.00     12     0      10.33     57.25   measured
+//   slow    16.20     13     0      10.16     57.83   inferred
+//   slow    16.40     14     0       9.99     58.41   measured
+//   fast    15.60      1    12      10.05     61.87   measured
+//   fast    15.73      2    12       9.99     62.21   inferred
+//   fast    15.87      3    12       9.94     62.55   inferred
+//   fast    16.00      4    12       9.88     62.88   measured
+//   fast    16.20      5     7       9.97     62.17   inferred
+//   fast    16.40      6     4      10.33     61.32   measured
 //
 // Runs: signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner typ
 //       signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner slow
@@ -39,23 +39,23 @@ module trim_table (
 
     always_comb
         case (band)
-            4'd0:     trim = 4'd15;
-            4'd1:     trim = 4'd15;
-            4'd2:     trim = 4'd15;
-            4'd3:     trim = 4'd15;
-            4'd4:     trim = 4'd15;
-            4'd5:     trim = 4'd10;
-            4'd6:     trim = 4'd7;
-            4'd7:     trim = 4'd6;
-            4'd8:     trim = 4'd4;
-            4'd9:     trim = 4'd4;
-            4'd10:    trim = 4'd4;
-            4'd11:    trim = 4'd3;
-            4'd12:    trim = 4'd1;
-            4'd13:    trim = 4'd2;
-            4'd14:    trim = 4'd2;
-            4'd15:    trim = 4'd2;
-            default: trim = 4'd2;
+            4'd0:     trim = 4'd12;
+            4'd1:     trim = 4'd12;
+            4'd2:     trim = 4'd12;
+            4'd3:     trim = 4'd12;
+            4'd4:     trim = 4'd12;
+            4'd5:     trim = 4'd7;
+            4'd6:     trim = 4'd4;
+            4'd7:     trim = 4'd3;
+            4'd8:     trim = 4'd2;
+            4'd9:     trim = 4'd2;
+            4'd10:    trim = 4'd2;
+            4'd11:    trim = 4'd1;
+            4'd12:    trim = 4'd0;
+            4'd13:    trim = 4'd0;
+            4'd14:    trim = 4'd0;
+            4'd15:    trim = 4'd0;
+            default: trim = 4'd0;
         endcase
 
 endmodule
