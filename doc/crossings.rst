@@ -106,36 +106,143 @@ code, not the corner, so the pump current moves by the same share.
 4.1 Oscillator bench at slow_cold
 ---------------------------------
 
-vco_bands printed no figure at slow_cold. 13 of its 32 runs (band and vctrl
-end) stopped at 1.5 ps with a time step too small in the start-up sense
-transistor Xqs of the bias block, so the bench withheld its figures. The 19
-runs that finished spanned 14.57 GHz (band 0 at 0.6 V) to 17.38 GHz (band 15 at
-1.8 V) with 1.03 to 1.11 V of differential output, so the oscillator itself
-covers the range there.
+On commit 812f0dc, vco_bands printed no figure at slow_cold. 13 of its 32 runs
+(band and vctrl end) stopped between 1.5 and 7.8 ps with a time step too small,
+12 of them naming the start-up sense transistor Xqs of the bias block and one
+the core junction Xq1a, so the bench withheld its figures
+(``signoff sim -j 1 sweeps/crossings.toml vco_bands --corner slow_cold``,
+308 s CPU). The runs stop before the 10 ps start kick, and the bias block's
+operating point is the same to four digits in all 32 runs.
 
-With ss MOS at -40 C the sense node (s) sits at 10 mV, so Xqs is deeply
-saturated at the operating point, which is the likely cause. A copy of one
-failing run (band 0 at 1.8 V) also failed with the HBT corner typical, and ran
-with tt MOS at -40 C and with ss MOS at -30 C. The sign-off corners never pair
-ss with -40 C, so CI does not see it. The bias bench, which starts from uic,
-ran at slow_cold.
+The operating points of the bias block were compared with an operating-point
+deck of the block alone, at constant supply with the receiving diodes of
+benches/blocks/bias.sp, run outside the repository. Every MOS device is in
+saturation at every point in the table below, except the supply switch, the
+start-up and slew-boost inverters and the slew-sense copy of pg2, which sit at
+a rail as intended. Two npn junctions are forward biased, as listed.
 
-A clamp that held s at 0.41 V there left 5 of the 32 runs failing, now in the
-bias follower Xqn (collector-base junction forward by 0.61 V), and copies that
-lifted Xqn then failed in the output buffer's tails and the oscillator core.
-The clamp also cost the whole loop its operating point at fast, so it was
-taken out (Design failures, section 9). The crossing needs collector headroom
-in the bias follower, the output buffer and the oscillator at ss and -40 C.
-That is not yet designed, so bands_low, bands_high, bands_overlap and
-output_swing stay unmeasured at slow_cold, and the case is listed in
-signoff/pending.
+============================= ======= ======= ======= ========== ========= =========
+Collector-base bias (V)       typ     slow    fast    slow_cold  tt, -40 C ss, -30 C
+============================= ======= ======= ======= ========== ========= =========
+Xqs (start-up sense)          0.734   0.638   0.797   0.809      0.802     0.800
+Xqn (output follower)         0.335   0.357   0.246   0.631      0.550     0.619
+pg2, Xqn collector (V)        1.526   1.421   1.668   1.305      1.370     1.309
+ng, Xqn base (V)              1.846   1.762   1.899   1.919      1.905     1.911
+============================= ======= ======= ======= ========== ========= =========
 
-4.2 Hold bench at slow_cold
+Xqs is deeply saturated at every corner, because it sinks more than its Xsu
+reference once the core runs and pulls s to 10 mV. Xqn has its base at
+vf + Vbe and its collector at vddi less the Vsg of the reference mirror Xpr.
+At -40 C the Vbe and the PMOS threshold both rise, and ss raises the threshold
+further (Vsg 1.04 V at slow_cold against 0.94 V at typ), so the junction is
+most forward where ss meets -40 C. In the whole vco_bands deck at slow_cold
+the tail mirrors of the output buffer (0.55 V) and the oscillator (0.48 V) are
+forward biased as well, against 0.33 V and less at typ.
+
+These junctions fail only because the transient does not start at rest. The
+varactor slices and bank switches were instances of sg13_hv_nmos with
+rfmode=1, which turns on the NQS states of the kit's PSP model. Copies of the
+deck were cut to 3 ps (band 0 at 0.6 V, with the s clamp of attempts 1 and 2
+so that they pass their first step). At slow_cold the NQS states moved by up
+to 3 in their own units from the initial solution, and at typ and slow_cold
+alike the band lines fell by 33 to 35 mV and the tank and vctrl moved at 1.4e9
+to 2.0e9 V/s. The likely path into the bias core is ib_vco and the cascode
+gate pc, which the core shares with the output cascodes. At ss and -40 C,
+with VT at 20 mV, the runs stop in the forward-biased junctions, while the
+sign-off corners and the other crossings run through the same kick.
+
+4.2 Attempts
+------------
+
+Three changes were run on a copy of the tree, each with
+``signoff sim -j 1 sweeps/crossings.toml vco_bands --corner slow_cold``. The
+first two are variants of the same idea and are listed with both their
+variants.
+
+======= ========================================================= ====================================
+Attempt Change                                                    vco_bands at slow_cold
+======= ========================================================= ====================================
+1a      s clamped by an NMOS follower from np (w=20u l=0.5u), Xqn 8 of 32 stopped, 6 in Xqn and 2 in
+        as four Nx=8 devices, tail emitter resistors of the       Xq1a
+        oscillator and output buffer at half value
+1b      as 1a, with every PMOS unit of the output mirror at       6 of 32 stopped, in a level shifter,
+        w=20u (Xqn forward by 0.46 V)                             the bank switch gates, Xq1a, the
+                                                                  oscillator core and a tail
+2a      s clamped as in 1a, Xqn replaced by an NMOS follower      8 of 32 stopped, 6 in the output
+        (w=200u l=0.5u ng=20), so that no follower junction       buffer's tails and 2 in Xq1a
+        conducts
+2b      as 2a, with the tail emitter resistors at half value      6 of 32 stopped, in a level shifter,
+                                                                  the bank switch gates, the
+                                                                  oscillator core and its mirror
+3       varactor slices and bank switches at rfmode=0, bias       all 32 finished, every figure
+        block unchanged                                           printed
+======= ========================================================= ====================================
+
+Attempts 1 and 2 took every junction of the bias block out of deep
+saturation, but the stops only moved on to the next stiff device, so they were
+not kept. Attempt 3 removes the start-up kick itself and is kept in
+circuits/vco.spice. The quasi-static card leaves out more than the NQS states
+in those devices. The kit's rfmode=1 card also adds gate resistance, a
+substrate resistor network and offsets of the charge geometry, so the
+tuning curve moves a little (section 4.3) and the tank losses of the slices
+and switches are no longer modelled. The Kvco linearization and the bank unit
+areas were trimmed with rfmode=1 and were not trimmed again.
+
+Xqs is still deeply saturated with the kept change. A copy of the deck cut to
+3 ps, whose first steps are shorter, still stopped at its first step in Xqs at
+slow_cold, while the full bench ran. The clamp of attempt 1a passes that copy
+at typ and slow_cold. It is left for a later change together with the bias
+hints of the loop bench, which start s at 10 mV.
+
+4.3 Benches on the kept change
+------------------------------
+
+The benches below were run with the circuits of commit 43fca29 (attempt 3).
+The hold bench holds no oscillator, so its run on 812f0dc stands for the
+change.
+
+======================================================================= ===================================== =======
+Run                                                                     Figures                               CPU (s)
+======================================================================= ===================================== =======
+``signoff sim -j 1 sweeps/crossings.toml vco_bands --corner slow_cold`` 14.60 GHz, 17.49 GHz, 58.2 %, 1030 mV 369
+``signoff sim -j 1 signoff/pll.toml vco_bands --corner slow``           13.95 GHz, 16.83 GHz, 57.1 %, 710 mV  281
+``signoff sim -j 1 signoff/pll.toml vco_bands --corner fast``           15.36 GHz, 18.18 GHz, 61.7 %, 1235 mV 416
+``signoff sim -j 1 signoff/pll.toml vco_bands --corner typ``            14.61 GHz, 17.55 GHz, 59.7 %, 1014 mV 315
+``signoff sim -j 1 sweeps/crossings.toml hold --corner slow_cold``      vctrl_pull_mv 7.30 (commit 812f0dc)   232
+======================================================================= ===================================== =======
+
+The vco_bands figures are f_low_ghz, f_high_ghz, overlap_min_pct and
+out_swing_mv in that order. Before the change the sign-off runs gave
+16.73 GHz, 55.4 % and 709 mV at slow, and 15.32 GHz for f_low at fast
+(Datasheet, section 6), so every row stays met with about the same margin.
+
+The tuning curve moves with the card. A copy of the vco_bands deck at band 8
+and typ, with vctrl at 0.9, 1.05, 1.2, 1.35 and 1.5 V, gave the frequencies
+below with each card.
+
+======== ============ ============ ================================
+Card     f at 1.2 V   f at 0.9 V   Kvco from 0.9 to 1.5 V, 0.15 V
+         (GHz)        to 1.5 V     steps (MHz/V)
+======== ============ ============ ================================
+rfmode=1 15.944       15.833 to    361, 383, 405, 374
+                      16.061
+rfmode=0 16.003       15.888 to    366, 401, 423, 384
+                      16.124
+======== ============ ============ ================================
+
+The band moves up by about 59 MHz, which is 0.15 V of vctrl at the lock
+point, and Kvco rises by 1 to 5 %. Anything tuned from the oscillator's
+frequencies (the trim table, the model's lock points) must be taken again
+from the new card. The whole transistor loop's main deck at fast, taken
+from an earlier loop run with the current cells and cut to a 20 ps transient,
+reached its operating point and its end with the change, as it did without
+it. The bias block is unchanged, so its currents at typ, slow and fast are too.
+
+4.4 Hold bench at slow_cold
 ---------------------------
 
-hold printed no figure at slow_cold, because ngspice found no operating point
-(dynamic gmin, true gmin and source stepping all failed). The bench holds the
-bias, level shifters, PFD, pump and filter. Like the oscillator bench it fails
-only where ss MOS meets -40 C, and the cause was not traced further. The bias
-block is the first suspect, since its start-up sense transistor is the device
-that stops the oscillator bench at the same crossing.
+hold no longer fails at slow_cold. On commit 812f0dc it found its operating
+point and printed vctrl_pull_mv = 7.30 mV against a limit of 10 mV
+(``signoff sim -j 1 sweeps/crossings.toml hold --corner slow_cold``). On
+commit 125d5ec it had found no operating point. Which of the later pump and
+hint commits cured it was not traced.
