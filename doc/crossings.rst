@@ -201,20 +201,25 @@ The benches below were run with the circuits of commit 43fca29 (attempt 3).
 The hold bench holds no oscillator, so its run on 812f0dc stands for the
 change.
 
-======================================================================= ===================================== =======
-Run                                                                     Figures                               CPU (s)
-======================================================================= ===================================== =======
-``signoff sim -j 1 sweeps/crossings.toml vco_bands --corner slow_cold`` 14.60 GHz, 17.49 GHz, 58.2 %, 1030 mV 369
-``signoff sim -j 1 signoff/pll.toml vco_bands --corner slow``           13.95 GHz, 16.83 GHz, 57.1 %, 710 mV  281
-``signoff sim -j 1 signoff/pll.toml vco_bands --corner fast``           15.36 GHz, 18.18 GHz, 61.7 %, 1235 mV 416
-``signoff sim -j 1 signoff/pll.toml vco_bands --corner typ``            14.61 GHz, 17.55 GHz, 59.7 %, 1014 mV 315
-``signoff sim -j 1 sweeps/crossings.toml hold --corner slow_cold``      vctrl_pull_mv 7.30 (commit 812f0dc)   232
-======================================================================= ===================================== =======
+================================================================================ ===================================== =======
+Run                                                                              Figures                               CPU (s)
+================================================================================ ===================================== =======
+``signoff sim -j 1 sweeps/crossings.toml vco_bands --corner slow_cold``          14.60 GHz, 17.49 GHz, 58.2 %, 1030 mV 369
+``signoff sim -j 1 signoff/pll.toml vco_bands --corner slow``                    13.95 GHz, 16.83 GHz, 57.1 %, 710 mV  281
+``signoff sim -j 1 signoff/pll.toml vco_bands --corner fast``                    15.36 GHz, 18.18 GHz, 61.7 %, 1235 mV 416
+``signoff sim -j 1 signoff/pll.toml vco_bands --corner typ``                     14.61 GHz, 17.55 GHz, 59.7 %, 1014 mV 315
+``signoff sim -j 1 sweeps/crossings.toml vco_bands --corner fast_hot``           14.65 GHz, 17.61 GHz, 62.7 %, 994 mV  248
+``signoff sim -j 1 sweeps/crossings.toml vco_bands --corner fast_slow_passives`` 14.09 GHz, 17.11 GHz, 56.7 %, 1079 mV 352
+``signoff sim -j 1 sweeps/crossings.toml vco_bands --corner slow_fast_passives`` 15.19 GHz, 18.02 GHz, 62.3 %, 816 mV  308
+``signoff sim -j 1 sweeps/crossings.toml hold --corner slow_cold``               vctrl_pull_mv 7.30 (commit 812f0dc)   232
+================================================================================ ===================================== =======
 
 The vco_bands figures are f_low_ghz, f_high_ghz, overlap_min_pct and
 out_swing_mv in that order. Before the change the sign-off runs gave
 16.73 GHz, 55.4 % and 709 mV at slow, and 15.32 GHz for f_low at fast
 (Datasheet, section 6), so every row stays met with about the same margin.
+The three other crossings moved by under 0.12 GHz and 2.1 points of overlap
+from section 2, and their swing by under 1 mV.
 
 The tuning curve moves with the card. A copy of the vco_bands deck at band 8
 and typ, with vctrl at 0.9, 1.05, 1.2, 1.35 and 1.5 V, gave the frequencies
