@@ -777,3 +777,18 @@ are listed below.
    at typ, slow and fast. The whole loop's initial solution at fast stays
    fragile, which the bias block's start-up loop makes so (Crossings of the
    ranges, section 4).
+
+16. Crossing at ss and -40 C
+============================
+
+1. vco_bands stopped in 13 of 32 runs at slow_cold within 8 ps, before the
+   start kick. The rfmode=1 varactor slices and bank switches carry the PSP
+   model's NQS states, which are not at rest at the transient's initial
+   solution. They kick the band lines by about 34 mV and the tank and vctrl
+   at up to 2e9 V/s in the first 3 ps, and at ss and -40 C the
+   forward-biased junctions of the bias block (Xqs, Xqn) and of the tails
+   cannot follow. Clamping the start-up sense node, a larger or an NMOS
+   follower and lower tail degeneration each moved the stop to the next
+   stiff device. The quasi-static card (rfmode=0) ran every case, but it
+   also drops the RF card's gate resistance and substrate network from the
+   tank, so it is not taken (Crossings of the ranges, section 4).
