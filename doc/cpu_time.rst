@@ -63,11 +63,23 @@ spur           212     178     245     tuning and one transient
 logic          15      none    none    Icarus testbench and reset test
 ============== ======= ======= ======= ==========================================
 
-The loop must stay under 30 minutes (1800 s) at each corner. At typ and slow
-the figure is the signoff call's 1419 and 1339 s plus the 83 and 89 s of the
-lock point and the behavioural step, run again on the saved waveforms
-(README, note 1). At fast it is the loop bench alone on commit 8616648
-(Transistor loop runs, section 3), and with the model's part of about 90 s it
-comes to about 1825 s, over the 30 minutes. The two-run method of the
-specification is not built for fast, and the item stands in
-signoff/pending.
+The loop must stay under 30 minutes (1800 s) at each corner, its tuning and
+settling run included. The runs of the loop bench on commit 0b95f41 (the fb
+driver and the loop filter as built now), made side by side with up to nine
+simulations on the eight cores, are listed below in seconds.
+
+======  ======  ========  ========  ==========  ============
+Corner  Tuning  Settling  Main run  Transistor  Model's part
+                run                 loop
+======  ======  ========  ========  ==========  ============
+typ     61      181       1089      1332        78
+slow    69      173       997       1239        71
+fast    123     251       1406      1780        116
+======  ======  ========  ========  ==========  ============
+
+The model's part is that of the current revision, run again on the saved
+transistor runs.
+
+At fast the transistor loop is 20 s inside the limit, and on eb6a039, under
+heavier load, the same loop took 2314 s. The two-run method of the
+specification is not built, so the fast corner stands in signoff/pending.

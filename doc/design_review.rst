@@ -144,8 +144,11 @@ PFD and charge pump, section 5, records the repair attempts of the pump.
        drive schemes were tried and none worked at slow, so the first
        landing's drive stands.
      - pfd_cp prints the widths, arrival and skew at the switch gates (skew
-       -87 to -38 ps over the corners). static_phase and lock_corners stay
-       pending with their best figures.
+       -87 to -38 ps over the corners). static_phase stays pending. The
+       locked loop's own offset came mostly from fb's slow edge, which a
+       three-stage fb driver removed (Design failures, section 14), and
+       lock_corners is met (3.9, 9.2 and 4.4 ps at typ, slow and fast,
+       signoff sim -j 1 signoff/pll.toml loop on 0b95f41).
    * - D2
      - The shifted pulses reached the switches about 550 ps after the edge,
        lasted about 450 ps and were skewed by tens of picoseconds, and about
@@ -163,9 +166,12 @@ PFD and charge pump, section 5, records the repair attempts of the pump.
      - Gain within +-10% of its vmid value where the loop can sit. It holds
        over 1.1 to 1.4 V at every corner only, and the window comparator
        that would restart the search outside it is not built.
-     - pfd_cp prints the gain at 0.6, 1.2 and 1.8 V. The model measures the
-       gain at each lock point from the netlist. The narrowed window is an
-       open item.
+     - pfd_cp prints the gain and the sink and source headroom at 0.6, 1.2
+       and 1.8 V. The cause (out switches in triode at the window ends) and
+       three attempts are in PFD and charge pump, section 6. A window
+       comparator at 1.1 and 1.4 V would restart the search at lock points
+       that the search itself picks, so it is not built, and the item is
+       open.
    * - D4
      - The tank swing spreads from 1.24 V at slow to 2.82 V at fast.
      - medium
@@ -188,8 +194,9 @@ PFD and charge pump, section 5, records the repair attempts of the pump.
      - medium
      - One settling run instead of two, its node voltages as hints for the
        main run, and the step placed inside the main run.
-     - CPU time of every bench at every corner (Bench CPU time). The loop
-       bench at fast stays over 30 minutes with the model's part, and the
+     - CPU time of every bench at every corner (Bench CPU time). The
+       transistor loop at fast took 1780 s of CPU on 0b95f41, within the 30
+       minutes by 20 s, and the bench adds 116 s for the model. The
        two-run method is not built, so it is an open item.
    * - E1
      - Where the gain falls the loop stays locked at 4.8 or 13 MHz and no
@@ -197,8 +204,10 @@ PFD and charge pump, section 5, records the repair attempts of the pump.
      - high
      - As D3. The trim table is chosen over the nine lock points with the
        gain measured at each, so bandwidth holds at the lock points.
-     - bandwidth met at every corner. phase_margin misses at every corner
-       (50.4 degrees worst) and stays pending.
+     - bandwidth met at every corner. phase_margin is met after the loop
+       filter moved its zero down (C1 15.3 pF, R1 11.9 kohm, Design
+       failures, section 15), 57.24 degrees worst at slow (signoff sim -j 1
+       signoff/pll.toml model --corner slow on 0b95f41).
    * - E2
      - A larger C2 cannot buy the spur margin, since at 1 pF the phase
        margin falls to 42 degrees.
@@ -206,8 +215,8 @@ PFD and charge pump, section 5, records the repair attempts of the pump.
      - Total capacitance at vctrl at most 0.4 pF and at most 12 fC moved at
        each edge. The model measures about 0.41 pF, of which the pump's
        output is 0.21 to 0.26 pF.
-     - The model prints every capacitance at vctrl. ref_spur and
-       phase_margin stay pending.
+     - The model prints every capacitance at vctrl. ref_spur stays pending
+       (-41.94 dBc at slow).
    * - E3
      - 12.5 ps of offset was budgeted and -36 ps measured.
      - high
@@ -223,4 +232,6 @@ PFD and charge pump, section 5, records the repair attempts of the pump.
        in the cycle before the step. The cold start and the jitter estimate
        are benches of their own.
      - model_agreement on the loop bench at every corner, and the CPU time
-       record. The time is open as under D6.
+       record. The model's pump offset is read with the loop's own fb edge,
+       which took the row from 113.5% to 19.4% at slow, and it misses at fast
+       by 1.3 points (Loop model, section 6). The time is open as under D6.

@@ -81,12 +81,15 @@ oscillator carries the loads it has in the loop.
        pump alone with its output held at vlock) and the oscillator's
        varactors (AC run of the oscillator deck at vlock)
    * - icp, offset
-     - PFD, pump and filter with the oscillator's capacitance at vctrl,
-       driven by reference and feedback clocks through rppd with fb 20 ps
-       early and then 20 ps late. After three cycles the charge on C1 and
-       on vctrl is read 100 ps before each of three reference edges. The
-       gain is the change of charge per cycle over the 40 ps between the
-       two runs, and the offset is the fb delay that would give no charge.
+     - PFD, pump and filter with the oscillator's capacitance at vctrl. The
+       reference comes through the loop bench's own resistor, and fb from
+       div2_cmos clocked at twice fref, with the fb4 and ref4 dividers as
+       loads, so both edges are those of the loop. fb is placed about 30 ps
+       early and then 30 ps late, the size of the loop bench's step. After
+       three cycles the charge on C1 and on vctrl is read 100 ps before each
+       of three reference edges. The gain is the change of charge per cycle
+       over the change of phase read at half swing of the PFD inputs, and
+       the offset is the phase that would give no charge.
    * - icp_per_code
      - The gain at the table's code scaled by the pump's DC current (UP and
        DN mean) at each code, from a DC sweep of the code at vlock
@@ -246,31 +249,56 @@ slow    14.402     13.698     376
 fast    14.402     13.698     572
 ======  =========  =========  =======
 
-The agreement of the loop bench is listed below. The transistor runs of
-signoff sim -j 1 signoff/pll.toml loop at typ and slow on commit c2ac232
-reached their stop time and then failed on one more step of about 1e-24 s,
-so the bench of the next commit, which takes such a run as complete, was run
-again on their saved waveforms (Design failures, section 12).
+The agreement of the loop bench and its repair are listed below, as
+model_error_pct at typ, slow and fast. Each run is the loop bench, ``signoff
+sim -j 1 signoff/pll.toml loop --corner C`` on the commit named, except where
+the model's part was run again on the saved transistor runs of an earlier
+commit with its decks unchanged.
 
-======  ==========  ==============  ===============  ===============
-Corner  model_      Transistor,     Transistor,      Model, cycle 40
-        error_pct   before step     cycle 40         (relative)
-                    (ps)            (relative, ps)   (ps)
-======  ==========  ==============  ===============  ===============
-typ     75.63       -0.65           -16.17           +4.81
-slow    113.50      -0.64           -28.86           +1.08
-======  ==========  ==============  ===============  ===============
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 14 26
 
-The row is far outside its 20%, and the cause is in the comparison rather
-than in either loop. The transistor bench copies the feedback clock onto the
-reference until the step, so its error before the step is zero by
-construction, not its static offset. After the step it settles to the
-offset (-16.8 ps at typ), which the relative error then counts as a
-response. The behavioural loop, with the measured offset, settles back to its
-own start with a small overshoot. A comparison that starts the transistor
-loop at its offset needs a settling run long enough to reach it, which does
-not fit the loop's 30 minutes. This is not yet resolved, and model_agreement
-stands in signoff/pending.
+   * - Step
+     - Change
+     - typ / slow / fast (%)
+     - Run
+   * - As built
+     - Pump offset read with equal 30 ps edges on ref and fb, 20 ps either
+       side
+     - 75.63 / 113.50 / 37.73
+     - c2ac232 (fast from the CI run of cff5ba8)
+   * - 1
+     - Pump gain and offset read with fb from div2_cmos and the loop's
+       loads, phases read at half swing of the PFD inputs
+     - 32.74 / 60.85 / 40.37
+     - the model's part of eb6a039 on the transistor runs of c2ac232
+   * - 2
+     - As 1, with the three-stage fb driver and the squared copy of fb in
+       the transistor bench (Design failures, section 14)
+     - 15.07 / 22.52 / 18.96
+     - eb6a039
+   * - (filter)
+     - Loop filter of C1 15.3 pF and R1 11.9 kohm for the phase margin,
+       not a repair of the model
+     - 12.57 / 22.89 / 22.62
+     - 0b95f41
+   * - 3
+     - Pump gain and offset read 30 ps either side, the span of the step
+     - 13.90 / 19.40 / 21.33
+     - the model's part of this revision on the transistor runs of 0b95f41
+
+Before step 1 the model's offset (+4 ps at typ) was that of equal edges,
+while the locked loop settled at -16.8 ps, so the two settled apart. After
+step 2 both loops leave the cycle before the step with the same error and
+agree within 2 ps for about 12 cycles. After that the transistor loop comes
+back faster, and at fast it passes its offset by 3.4 ps, while the model
+approaches its own from below. The difference peaks at 5 to 7 ps between
+cycles 19 and 31. The model holds Kvco as the secant at the lock point and
+the pump's gain as one straight line, while the oscillator's Kvco varies by
+up to 15.7% over vmid +-0.3 V at fast, but the remaining difference was not
+traced further. model_agreement stands in signoff/pending where it misses
+after these three recorded steps.
 
 7. Planted fault
 ================
@@ -292,8 +320,8 @@ every corner, so it costs CI about three model runs.
 The model rests on the following approximations.
 
 * The PFD's sampling is taken as half a reference period of delay.
-* The gain is measured over 40 ps about the zero-charge point, so it is the
-  small-signal gain of the loop in lock. A larger phase error meets a gain
+* The gain is measured over 60 ps about zero phase, the span of the loop
+  bench's step, so it is the gain of the loop in lock and after that step. A larger phase error meets a gain
   that the linear model does not hold.
 * The gain at codes other than the table's is scaled by the DC current.
   The model bench measures each lock point at its own code, so only the

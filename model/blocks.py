@@ -37,7 +37,7 @@ SPAN_FLOOR = 0.05
 CENTRE_TOLERANCE = 0.03
 RETRY_STEP = 0.02
 
-OFFSET = 20e-12
+OFFSET = 30e-12            # fb early and late by the loop step, so the gain is that of the step's own span
 EDGE = 30e-12
 PUMP_START = 1e-9
 SETTLE_CYCLES = 3
@@ -760,7 +760,7 @@ def gain_figures(early, late):
 
 
 def pump_gain(env, folder, parts, volts, trim, fref, side, filter_found, c_vctrl, current, name):
-    """Gain and offset of PFD and pump at the lock voltage, fb about 20 ps early and 20 ps late.
+    """Gain and offset of PFD and pump at the lock voltage, fb about 30 ps early and 30 ps late.
 
     fb comes from the CMOS divider, whose delay is first guessed. Where the
     early block lands more than PLACE from its wanted phase, it runs again
@@ -784,7 +784,7 @@ def pump_gain(env, folder, parts, volts, trim, fref, side, filter_found, c_vctrl
     if abs(early["phase"] + OFFSET) > PLACE:
         early = block(f"{name}_early", -OFFSET, delay, -current * OFFSET)
 
-    # the late block starts from what the early one moved, plus the DC current over 40 ps
+    # the late block starts from what the early one moved, plus the DC current over 2 OFFSET
     late = block(f"{name}_late", OFFSET, delay, early["charge"] + current * 2 * OFFSET)
     return gain_figures(early, late)
 

@@ -11,23 +11,23 @@
 // Bands that no point lands on (0, 15) take the code of the nearest band.
 //
 //   corner  GHz       band  trim   bw (MHz)  pm (deg)
-//   typ     15.60      6     4       9.59     61.20   measured
-//   typ     15.80      7     3       9.89     60.58   inferred
-//   typ     16.00      8     2      10.15     60.06   measured
-//   typ     16.13      9     2      10.11     60.67   inferred
-//   typ     16.27     10     2      10.07     61.28   inferred
-//   typ     16.40     11     1       9.67     62.50   measured
-//   slow    15.60     10     2      10.20     57.26   measured
-//   slow    15.80     11     1      10.28     57.22   inferred
-//   slow    16.00     12     0      10.33     57.25   measured
+//   typ     15.60      6     4       9.60     61.20   measured
+//   typ     15.80      7     4      10.15     60.11   inferred
+//   typ     16.00      8     2      10.01     60.34   measured
+//   typ     16.13      9     2       9.95     60.98   inferred
+//   typ     16.27     10     2       9.88     61.62   inferred
+//   typ     16.40     11     2       9.82     62.26   measured
+//   slow    15.60     10     2      10.00     57.70   measured
+//   slow    15.80     11     2      10.50     56.72   inferred
+//   slow    16.00     12     0      10.25     57.45   measured
 //   slow    16.20     13     0      10.16     57.83   inferred
-//   slow    16.40     14     0       9.99     58.41   measured
-//   fast    15.60      1    12      10.05     61.87   measured
-//   fast    15.73      2    12       9.99     62.21   inferred
-//   fast    15.87      3    12       9.94     62.55   inferred
-//   fast    16.00      4    12       9.88     62.88   measured
-//   fast    16.20      5     7       9.97     62.17   inferred
-//   fast    16.40      6     4      10.33     61.32   measured
+//   slow    16.40     14     0      10.08     58.21   measured
+//   fast    15.60      1    12      10.06     61.86   measured
+//   fast    15.73      2    12      10.05     62.14   inferred
+//   fast    15.87      3    12      10.04     62.41   inferred
+//   fast    16.00      4    12      10.02     62.68   measured
+//   fast    16.20      5     7       9.90     62.30   inferred
+//   fast    16.40      6     4      10.09     61.69   measured
 //
 // Runs: signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner typ
 //       signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner slow
@@ -46,11 +46,11 @@ module trim_table (
             4'd4:     trim = 4'd12;
             4'd5:     trim = 4'd7;
             4'd6:     trim = 4'd4;
-            4'd7:     trim = 4'd3;
+            4'd7:     trim = 4'd4;
             4'd8:     trim = 4'd2;
             4'd9:     trim = 4'd2;
             4'd10:    trim = 4'd2;
-            4'd11:    trim = 4'd1;
+            4'd11:    trim = 4'd2;
             4'd12:    trim = 4'd0;
             4'd13:    trim = 4'd0;
             4'd14:    trim = 4'd0;
