@@ -13,7 +13,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -22,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from daystar import measure  # noqa: E402
+from daystar import measure, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run conditions
@@ -284,13 +283,7 @@ def cpu():
 
 
 def ngspice(folder, name, text, stop=None):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    started = cpu()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    log, code, seconds, failed = spice.run(folder, name, text)
 
     # A transient that has reached its stop time can still fail on one more
     # step of about 1e-24 s in a VBIC transistor, after every point has been
@@ -302,10 +295,10 @@ def ngspice(folder, name, text, stop=None):
     if complete and failed and all(any(text in line for text in after_abort) for line in failed):
         print(f"loop: {name} stopped with a time step too small at {ended:.6e} s, "
               f"within {END_SLACK * 1e12:g} ps of its stop time, and is taken as complete")
-        return log, cpu() - started
-    if done.returncode or failed:
-        sys.exit(f"loop: ngspice failed on {name}: {(failed or ['exit ' + str(done.returncode)])[0]}; see {folder / (name + '.log')}")
-    return log, cpu() - started
+        return log, seconds
+    if code or failed:
+        sys.exit(f"loop: ngspice failed on {name}: {(failed or ['exit ' + str(code)])[0]}; see {folder / (name + '.log')}")
+    return log, seconds
 
 
 def stopped_at(log):

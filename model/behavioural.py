@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import loop as transistor_loop  # noqa: E402
+from daystar import spice  # noqa: E402
 from daystar.measure import WaveformError, phase_errors  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -77,19 +78,11 @@ def cpu_seconds():
 
 def ngspice(folder, name, text):
     """Run a deck in folder; the log and the CPU time it took."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    started = cpu_seconds()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "aborted" in line
-              or "timestep too small" in line.lower()]
-    if done.returncode or failed:
-        reason = (failed or [f"exit {done.returncode}"])[0]
+    log, code, seconds, failed = spice.run(folder, name, text, ("Timestep too small", "timestep too small"))
+    if code or failed:
+        reason = (failed or [f"exit {code}"])[0]
         raise ModelError(f"ngspice failed on {name}: {reason}; see {folder / (name + '.log')}")
-    return log, cpu_seconds() - started
+    return log, seconds
 
 
 def printed(log, name):

@@ -590,13 +590,18 @@ def pump_static(env, folder, volts, side, name):
 # Pump gain and offset, with the PFD driving it
 # ------------------------------------------------------------------------------
 
-def clock_pwl(name, high, edges, period):
+def clock_source(name, high, edges, period):
+    """A PWL source at node name_drive, rising at each edge with EDGE ramps and half a period high."""
     points = ["0 0"]
     for edge in edges:
         fall = edge + period / 2
         points += [f"{edge - EDGE / 2:.6e} 0", f"{edge + EDGE / 2:.6e} {high:g}",
                    f"{fall - EDGE / 2:.6e} {high:g}", f"{fall + EDGE / 2:.6e} 0"]
-    return (f"v{name} {name}_drive 0 pwl(" + " ".join(points) + ")\n"
+    return f"v{name} {name}_drive 0 pwl(" + " ".join(points) + ")\n"
+
+
+def clock_pwl(name, high, edges, period):
+    return (clock_source(name, high, edges, period) +
             f"xr_{name} {name}_drive {name} vss rppd w=2u l=1.4u\nxw_{name} {name} vss cparasitic c=5f\n")
 
 
@@ -639,13 +644,8 @@ def feedback_clock(high, ref, offset, fref, cmos_delay):
 
 def reference_clock(high, ref, period):
     """ref through the loop bench's reference resistor, with the ref4 divider as its load."""
-    points = ["0 0"]
-    for edge in ref[:-1]:
-        fall = edge + period / 2
-        points += [f"{edge - EDGE / 2:.6e} 0", f"{edge + EDGE / 2:.6e} {high:g}",
-                   f"{fall - EDGE / 2:.6e} {high:g}", f"{fall + EDGE / 2:.6e} 0"]
-    return (f"vref ref_drive 0 pwl(" + " ".join(points) + ")\n"
-            f"xr_ref ref_drive ref vss rppd w=4u l=0.51u\nxref4 ref ref4 vdd12 vss div4_cmos\n")
+    return (clock_source("ref", high, ref[:-1], period) +
+            "xr_ref ref_drive ref vss rppd w=4u l=0.51u\nxref4 ref ref4 vdd12 vss div4_cmos\n")
 
 
 def divider_states(env):
