@@ -80,8 +80,13 @@ Iprobe     vss   vctrl  dc 0 ac 1
 .nodeset v(up)=0 v(dn)=0 v(up_b)={vdd} v(dn_b)={vdd}
 
 * The bias loops, closed on the filter through the hold switch, missed the
-* operating point at slow without these hints.
-.nodeset v(xbias.pg1)=1.56 v(xbias.pg2)=1.53 v(xbias.o1)=1.55 v(xbias.o3)=1.43 v(xbias.vmo)=1.2
+* operating point at slow without hints. Every node of the bias block gets
+* its typ value, as in the loop bench, since five of them were not enough
+* once C1 grew to 15.3 pF.
+.nodeset v(xbias.nbase)=0.731 v(xbias.pg1)=1.548 v(xbias.pg2)=1.526 v(xbias.pc)=0.909 v(xbias.np)=1.396 v(xbias.nt)=0.747
+.nodeset v(xbias.qe)=0.089 v(xbias.s)=0.011 v(xbias.sb)=2.47 v(xbias.kick)=0 v(xbias.vf)=1.042 v(xbias.vf2)=0.731
+.nodeset v(xbias.o1)=1.555 v(xbias.ng)=1.833 v(xbias.vg)=1.043 v(xbias.d2)=1.423 v(xbias.t2)=0.262 v(xbias.sp)=2.42
+.nodeset v(xbias.boost)=0 v(xbias.vddi)=2.47 v(xbias.o3)=1.43 v(xbias.vmo)=1.2
 
 * ------------------------------------------------------------------------------
 * Runs and figures

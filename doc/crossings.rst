@@ -54,8 +54,11 @@ output_swing (mV)         at least 400    no figure   994       1079       816
 div2_range (ratio)        1.99 to 2.01    2 (all 5)   2 (all 5) 2 (all 5)  2 (all 5)
 monitor_threshold (ps)    140 to 260      231.4       190.4     215.8      174.8
 static_phase (ps)         -20 to 20       -16.85      6.03      -10.39     17.52
-hold_pull (mV)            at most 10      no figure   8.65      8.78       8.47
+hold_pull (mV)            at most 10      7.30 (1)    8.65      8.78       8.47
 ========================= =============== =========== ========= ========== ==========
+
+(1) On commit 812f0dc (section 4.4). On 125d5ec hold found no operating
+point there.
 
 static_phase is one nominal run at each crossing, with no mismatch samples.
 pfd_cp and hold ran on the PFD and pump of commit 199145e, which are the

@@ -270,7 +270,8 @@ references.
      - sg13_lv
      - Dynamic only
      - Transmission-gate master-slave flip-flop with clocked keepers, 1x
-       clock inverters, 2x output, no reset
+       clock inverters, fb driven by three inverters tapered 2x, 3x and 6x,
+       no reset
    * - div4_cmos
      - Two static CMOS divide-by-2 stages, ref4 and fb4
      - sg13_lv
@@ -295,8 +296,8 @@ references.
      - Passive second-order filter
      - rppd, cap_cmim
      - none
-     - R1 rppd 1u x 49.9u, C1 cap_cmim 58.3 um square, C2 cap_cmim 5 um
-       square
+     - R1 rppd 1u x 46u, C1 three cap_cmim 58.3 um square, C2 cap_cmim
+       5 um square
    * - level_shift
      - Static 1.2 V to 2.5 V shifter, ten instances
      - sg13_lv, sg13_hv

@@ -385,6 +385,13 @@ with dynamic gmin stepping running first.
     the window without losing gain at vmid or adding offset. The pump is
     left as built.
 
+12. With C1 at 15.3 pF the hold bench found no operating point at slow
+    (xq1a of the bias block), in the clean-clone CI run of b1966df, and the
+    cold start's hold deck, which reuses its netlist, failed with it. Five
+    bias nodes had hints. Every bias node now gets its typ value as a hint,
+    as in the loop bench, and hold ran at typ, slow, fast and the four
+    crossings (8.44, 7.72 and 9.54 mV, and 7.29 to 8.79 mV).
+
 6. Measurement code
 ===================
 
