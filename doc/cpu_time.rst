@@ -80,6 +80,9 @@ fast    123     251       1406      1780        116
 The model's part is that of the current revision, run again on the saved
 transistor runs.
 
-At fast the transistor loop is 20 s inside the limit, and on eb6a039, under
-heavier load, the same loop took 2314 s. The two-run method of the
+At fast the transistor loop is 20 s inside the limit there, and on eb6a039,
+under heavier load, the same loop took 2314 s. In the clean-clone CI run of
+b6823f7 the transistor loop took 1378, 1271 and 1971 s of CPU at typ, slow
+and fast, and the loop bench at fast about 36 minutes of wall time, with a
+few runs outside CI on the same cores during it. The two-run method of the
 specification is not built, so the fast corner stands in signoff/pending.

@@ -34,7 +34,8 @@ slow_fast_passives   ss    bcs         wcs   125 C  2.375, 3.135, 1.14 V
 from one call of the form
 ``signoff sim -j 1 sweeps/crossings.toml BENCH --corner CROSSING``, on the
 schematics, one corner a call. The runs were made on commit 125d5ec (the
-phase monitor on top of the control logic).
+phase monitor on top of the control logic), and those of the blocks changed
+since then were made again on b6823f7, as the notes below the tables say.
 
 2. Results against the rows
 ===========================
@@ -53,16 +54,14 @@ bands_overlap (%)         at least 30     no figure   61.2      57.2       60.2
 output_swing (mV)         at least 400    no figure   994       1079       816
 div2_range (ratio)        1.99 to 2.01    2 (all 5)   2 (all 5) 2 (all 5)  2 (all 5)
 monitor_threshold (ps)    140 to 260      231.4       190.4     215.8      174.8
-static_phase (ps)         -20 to 20       -16.85      6.03      -10.39     17.52
-hold_pull (mV)            at most 10      7.30 (1)    8.65      8.78       8.47
+static_phase (ps)         -20 to 20       -16.83      5.77      -10.29     17.35
+hold_pull (mV)            at most 10      7.29        8.65      8.79       8.47
 ========================= =============== =========== ========= ========== ==========
 
-(1) On commit 812f0dc (section 4.4). On 125d5ec hold found no operating
-point there.
-
 static_phase is one nominal run at each crossing, with no mismatch samples.
-pfd_cp and hold ran on the PFD and pump of commit 199145e, which are the
-circuits as built.
+pfd_cp and hold were run again on commit b6823f7 (the loop filter of
+C1 15.3 pF and R1 11.9 kohm, and every bias node hinted in hold), and
+pfd_cp moved by under 0.3 ps.
 
 The phase monitor printed the same threshold for fb late and for fb early at
 every crossing, because its two halves and the two bench sources are mirror
@@ -88,8 +87,8 @@ level_shift delay_rise_ps 667         588       387        839
 level_shift delay_fall_ps 964         1044      630        1347
 level_shift static_na     0.004       14.4      0.09       0.45
 div2_cmos ratio           2           2         2          2
-div2_cmos duty_pct        51.2        50.8      50.7       51.0
-div2_cmos delay_rise_ps   271         185       151        274
+div2_cmos duty_pct        51.4        50.9      50.8       51.2
+div2_cmos delay_rise_ps   332         225       183        337
 div4_cmos ratio           4           4         4          4
 div4_cmos duty_pct        50.3        50.2      50.2       50.3
 div4_cmos delay_rise_ps   506         340       275        515
@@ -98,6 +97,9 @@ cml_to_cmos duty_pct      47.9        50.3      49.2       47.5
 cml_to_cmos delay_ps      241         184       168        251
 cml_to_cmos current_ua    418         490       537        456
 ========================= =========== ========= ========== ==========
+
+div2_cmos and div4_cmos were run again on commit b6823f7, with the
+three-stage fb driver, which adds 30 to 60 ps to the divider's delay.
 
 The bias currents follow the rppd corner (91 uA at res wcs and 110 uA at res
 bcs), as a voltage across a resistor must. The pump trim is set from the band

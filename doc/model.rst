@@ -286,7 +286,8 @@ commit with its decks unchanged.
    * - 3
      - Pump gain and offset read 30 ps either side, the span of the step
      - 13.90 / 19.40 / 21.33
-     - the model's part of this revision on the transistor runs of 0b95f41
+     - the model's part of b1966df on the transistor runs of 0b95f41, and
+       the clean-clone CI run of b6823f7
 
 Before step 1 the model's offset (+4 ps at typ) was that of equal edges,
 while the locked loop settled at -16.8 ps, so the two settled apart. After

@@ -25,63 +25,54 @@ connects them with the coil. The control logic is synthesisable SystemVerilog in
 
 ## 2. Results
 
-Every figure below is from a schematic simulation with every analog block as
-transistors, except the model rows, which come from the loop model fitted to
-block simulations at the same corner (doc/model.rst), and the logic rows,
-which come from Icarus. Rows not met stand in `signoff/pending` with their
-reasons. A run named `sim BENCH` is `signoff sim -j 1 signoff/pll.toml BENCH
---corner C` at each corner C on the sources of commit c2ac232, and `CI
-02bdc24` is the clean-clone CI run of commit 02bdc24, whose circuits for those
-rows are unchanged.
+Every figure below is from the clean-clone CI run of commit b6823f7 (`.ci/run`
+with an empty HOME, which runs `signoff run signoff/pll.toml` whole). The
+loop rows come from the transistor loop with every analog block as
+transistors, the model rows from the loop model fitted to block simulations
+at the same corner (doc/model.rst), and the logic rows from Icarus. Every
+netlist is a schematic. Rows not met stand in `signoff/pending` with their
+reasons.
 
 | Row | Worst figure | Limit | Where | Run | Status |
 |-----|--------------|-------|-------|-----|--------|
-| lock_typ | 16.823 ps | at most 25 ps | typ | sim loop (1) | met |
-| lock_corners | 29.731 ps (typ 16.823, fast 5.07) | at most 25 ps | slow | sim loop (1), fast (2) | pending |
-| model_agreement | 113.50 % (typ 75.63, fast 37.73) | at most 20 % | slow | sim loop (1), fast (3) | pending |
-| power | 116.915 mW | at most 150 mW | typ | sim loop (1) | met |
-| bandwidth | 9.292 to 10.413 MHz | 8 to 12 MHz | typ, 16.4 GHz (low end) | sim model | met |
-| phase_margin | 50.41 deg (typ 51.65, fast 50.82) | at least 55 deg | slow | sim model | pending |
-| jitter (estimate) | 0.288 ps rms (typ 0.246, fast 0.210) | at most 1.5 ps | slow | sim model | met |
-| jitter_stretch (estimate) | 0.288 ps rms | at most 1.2 ps | slow | sim model | met (stretch) |
-| cold_start | 14.402 us at every corner | at most 20 us | 487.5 MHz | sim cold_start | met |
-| static_phase | -35.884 ps (typ -33.59, fast -35.68) | -20 to 20 ps | slow sample 4 | sim pfd_cp, before ad27d02 | pending |
-| ref_spur | -41.93 dBc (typ -48.2, fast -44.49) | at most -42 dBc | slow | sim spur, on bb84413 | pending |
-| bands_low | 15.322 GHz | at most 15.6 GHz | fast | CI 02bdc24 | met |
-| bands_high | 16.73 GHz | at least 16.4 GHz | slow | CI 02bdc24 | met |
-| bands_overlap | 55.376 % | at least 30 % | slow | CI 02bdc24 | met |
-| output_swing | 709.42 mV | at least 400 mV | slow | CI 02bdc24 | met |
-| div2_range | 2 at every point | 1.99 to 2.01 | all points | CI 02bdc24 | met |
-| logic_bench | 0 failures | at most 0 | Icarus | sim logic | met |
-| logic_cases | 19 cases | at least 6 | Icarus | sim logic | met |
-| reset_unknowns | 0 | at most 0 | Icarus | sim logic | met |
-| hold_pull (project) | 9.5331 mV | at most 10 mV | fast | CI 02bdc24 | met |
-| monitor_threshold (project) | 165.0 ps (typ 196.3, slow 233.4) | 140 to 260 ps | fast | sim phase_monitor, on 125d5ec | met |
+| lock_typ | 3.887 ps | at most 25 ps | typ | CI b6823f7 | met |
+| lock_corners | 9.234 ps (3.887 to 9.234) | at most 25 ps | slow | CI b6823f7 | met |
+| model_agreement | 21.33 % (13.9 to 21.33) | at most 20 % | fast | CI b6823f7 | pending |
+| power | 116.94 mW | at most 150 mW | typ | CI b6823f7 | met |
+| bandwidth | 9.596 MHz (9.596 to 10.246) | 8 to 12 MHz | typ | CI b6823f7 | met |
+| phase_margin | 57.44 deg (57.44 to 62.69) | at least 55 deg | slow | CI b6823f7 | met |
+| jitter (estimate) | 0.2555 ps (0.1732 to 0.2555) | at most 1.5 ps | slow | CI b6823f7 | met |
+| jitter_stretch (estimate) | 0.2555 ps (0.1732 to 0.2555) | at most 1.2 ps | slow | CI b6823f7 | met (stretch) |
+| cold_start | 14.402 us (13.698 to 14.402) | at most 20 us | typ | CI b6823f7 | met |
+| logic_bench | 0 | at most 0 | typ | CI b6823f7 | met |
+| logic_cases | 19 | at least 6 | typ | CI b6823f7 | met |
+| reset_unknowns | 0 | at most 0 | typ | CI b6823f7 | met |
 | setup_slack, hold_slack, route_violations | not run | flow | | | pending |
+| bands_low | 15.322 GHz (13.915 to 15.322) | at most 15.6 GHz | fast | CI b6823f7 | met |
+| bands_high | 16.73 GHz (16.73 to 18.089) | at least 16.4 GHz | slow | CI b6823f7 | met |
+| bands_overlap | 55.376 % (55.376 to 60.507) | at least 30 % | slow | CI b6823f7 | met |
+| output_swing | 709.42 mV (709.42 to 1234.1) | at least 400 mV | slow | CI b6823f7 | met |
+| div2_range | 2 at every point | 1.99 to 2.01 | every point | CI b6823f7 | met |
+| ref_spur | -41.94 dBc (-47.91 to -41.94) | at most -42 dBc | slow | CI b6823f7 | pending |
+| static_phase | -36.053 ps (-36.053 to 16.229) | -20 to 20 ps | slow sample 4 | CI b6823f7 | pending |
+| hold_pull (project) | 9.5411 mV (7.7245 to 9.5411) | at most 10 mV | fast | CI b6823f7 | met |
+| monitor_threshold (project) | 165.04 ps (165.04 to 233.4) | 140 to 260 ps | fast | CI b6823f7 | met |
 
-(1) The transistor runs of `sim loop` at typ and slow on c2ac232 reached
-their stop time and then failed on one further step of about 1e-24 s. The
-bench of the next commit, which takes such a run as complete and says so
-(doc/failures.rst, section 12), was run again on their saved logs and
-waveforms and made the figures. (2) The fast figure is the loop bench alone
-on commit 8616648 (doc/loop_runs.rst), without the model comparison. (3) The
-clean-clone CI run of commit cff5ba8, whose figures are in doc/datasheet.rst,
-section 6.
-model_agreement is far outside its row because the transistor loop starts
-from a reference copied from its own feedback, 16 ps (typ) away from its
-static offset, and settles to the offset after the step, while the model
-settles back to its own start (doc/model.rst, section 6).
+The locked loop's offset comes mostly from the PFD and pump at the loop's
+own edges. fb is driven by a three-stage driver in div2_cmos, since a slow fb
+edge had added 9 to 18 ps (doc/failures.rst, section 14). static_phase is
+the pfd_cp bench with mismatch, where sample 4 misses at 0.6 V at every
+corner (doc/pump.rst). model_agreement misses at fast by 1.3 points after
+three recorded steps (doc/model.rst, section 6).
 
 The jitter figures are estimates from .noise and the oscillator's impulse
 sensitivity, 10 kHz to 100 MHz with the reference left out; ngspice has no
-periodic noise analysis (doc/noise.rst). The logic figures are from
-`signoff sim -j 1 signoff/pll.toml logic` with the generated trim table. Where
-the Run column names an earlier commit, the command ran there on the same
-circuits of that block as this revision (the PFD and pump as built,
-doc/pump.rst, and the phase monitor). The three planted faults (uncrossed divider feedback,
-wrong-way band search, halved pump output mirror) are checked by every
-`signoff run`. The CPU time of every bench at every corner is in
-doc/cpu_time.rst, and the lock transient at typ in doc/plots/lock_typ.png.
+periodic noise analysis (doc/noise.rst). The logic figures use the generated
+trim table. The three planted faults (uncrossed divider feedback, wrong-way
+band search, halved pump output mirror) are checked by every `signoff run`.
+The CPU time of every bench at every corner is in doc/cpu_time.rst, and the
+lock transient at typ in doc/plots/lock_typ.png (the loop bench at typ on
+0b95f41, whose transistor circuits are those of b6823f7).
 
 ## 3. Set-up
 
