@@ -12,7 +12,6 @@ ends near -60 ps.
 import argparse
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -276,12 +275,6 @@ set wr_vecnames
 # Runs
 # ------------------------------------------------------------------------------
 
-def cpu():
-    """CPU seconds of every finished child process, user and system."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def ngspice(folder, name, text, stop=None):
     log, code, seconds, failed = spice.run(folder, name, text)
 
@@ -518,9 +511,9 @@ def run(env, folder, fref=FREF, pump_off=False):
     target = fref * DIVIDE
     top = pump_off_top(folder) if pump_off else ROOT / "circuits" / "pll_top.spice"
 
-    started, tuned = cpu(), {}
+    started, tuned = spice.cpu_seconds(), {}
     band, vtuned, kvco = tune(env, folder, fref, tuned)
-    tuning = cpu() - started
+    tuning = spice.cpu_seconds() - started
 
     # The loop runs a few MHz off the tuning deck's frequency, so a settling
     # run finds the lock voltage in the loop itself. Only its edges before
