@@ -91,8 +91,8 @@ Xw_vctrl   vctrl vss  cparasitic c=8f
 .control
 set num_threads=1
 
-* Charge is read as C1 v(zero) + C2 v(vctrl), sampled 100 ps before the ref
-* edges of cycles 4 and 10, once the pump and the replica node have settled.
+* Charge is read as C1 v(zero) + C2 v(vctrl) at 7.9 and 13.9 ns, between ref
+* edges, over the three cycles after the pump and the replica node settle.
 * Results are kept in variables, because every run opens a new plot.
 set worst = 0
 set done  = 0
@@ -103,14 +103,14 @@ foreach vc 0.6 1.2 1.8
   foreach dt -20 20
     alterparam dt_fb=$dt
     reset
-    tran 5p 20n
+    tran 5p 14n
     meas tran za find v(xlf.zero) at=7.9n
     meas tran va find v(vctrl)    at=7.9n
-    meas tran zb find v(xlf.zero) at=19.9n
-    meas tran vb find v(vctrl)    at=19.9n
+    meas tran zb find v(xlf.zero) at=13.9n
+    meas tran vb find v(vctrl)    at=13.9n
     meas tran z0 find v(xlf.zero) at=8.8n
     meas tran v0 find v(vctrl)    at=8.8n
-    let q = (15.3e-12*(zb - za) + 0.45e-12*(vb - va)) / 6
+    let q = (15.3e-12*(zb - za) + 0.45e-12*(vb - va)) / 3
 
     * Pulses at the switch gates around the ref edge at 9 ns, from the time
     * each gate spends past half supply, so a missing pulse reads as zero

@@ -2,8 +2,10 @@
 # spice.py    batch ngspice runs and their failed lines
 # ------------------------------------------------------------------------------
 
+import os
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 
@@ -22,11 +24,39 @@ def run(folder, name, text, marks=()):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    started = cpu_seconds()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    streams = [folder / f"{name}.stdout", folder / f"{name}.stderr"]
+
+    # The run's own usage comes from wait4, so runs side by side keep their
+    # own CPU time. The two streams go to separate files, because stderr
+    # written into one file would land inside buffered stdout lines.
+    with open(streams[0], "w") as out, open(streams[1], "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
+    log = "".join(stream.read_text(errors="replace") for stream in streams)
+    for stream in streams:
+        stream.unlink()
     (folder / f"{name}.log").write_text(log)
     failed = [line.strip() for line in log.splitlines()
               if line.strip().lower().startswith(("error", "fatal")) or "aborted" in line
               or any(mark in line for mark in marks)]
-    return log, done.returncode, cpu_seconds() - started, failed
+    return log, code, usage.ru_utime + usage.ru_stime, failed
+
+
+def side_by_side(calls, workers=None):
+    """Results of the calls, in their order, each run in its own thread.
+
+    Every call runs to its end before the first exception, in the calls'
+    order, is raised, so no simulation is left running behind a failure.
+    """
+    calls = list(calls)
+    if not calls:
+        return []
+    with ThreadPoolExecutor(max_workers=workers or len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+    errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]

@@ -5,7 +5,10 @@
 import re
 import resource
 import sys
+import threading
+from concurrent.futures import Future
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -322,17 +325,49 @@ def top_wires(parts, node="vctrl"):
 # Oscillator
 # ------------------------------------------------------------------------------
 
-class Tuner:
-    """Tuning-deck frequencies of the bands at vmid and near their lock voltages."""
+class TuningRuns:
+    """Tuning runs shared by searches side by side, each point run once."""
 
-    def __init__(self, env, folder):
+    def __init__(self):
+        self.lock, self.runs = threading.Lock(), {}
+
+    def frequency(self, env, folder, band, volts):
+        key = (band, round(volts, 4))
+        with self.lock:
+            future, owner = self.runs.get(key), key not in self.runs
+            if owner:
+                future = self.runs[key] = Future()
+        if owner:
+            try:
+                log = run(folder, f"tune_b{band}_v{volts:.3f}", loop.tuning_deck(env, band, volts))
+                future.set_result(printed(log, "frequency"))
+            except Exception as error:
+                future.set_exception(error)
+        return future.result()
+
+    def at_vmid(self):
+        """Band frequencies at vmid of every run that gave one."""
+        with self.lock:
+            done = sorted((key, future) for key, future in self.runs.items() if key[1] == VMID)
+        return {band: future.result() for (band, _), future in done if future.exception() is None}
+
+
+class Tuner:
+    """Tuning-deck frequencies of the bands at vmid and near their lock voltages.
+
+    Each tuner's search sees only the points that it asked for, so searches
+    side by side give what each would give alone, and runs asked for twice
+    are made once.
+    """
+
+    def __init__(self, env, folder, runs=None):
         self.env, self.folder, self.points = env, Path(folder), {}
+        self.runs = runs or TuningRuns()
 
     def frequency(self, band, volts):
         key = (band, round(volts, 4))
         if key not in self.points:
-            log = run(self.folder, f"tune_b{band}_v{volts:.3f}", loop.tuning_deck(self.env, band, volts))
-            self.points[key] = printed(log, "frequency")
+            self.points[key] = self.runs.frequency(self.env, self.folder, band, volts)
         return self.points[key]
 
     def point(self, band, volts):
@@ -388,25 +423,18 @@ class Tuner:
             self.middle(guess)
         raise SimulationError(f"the band search for {target / 1e9:.3f} GHz did not end in {BANDS} runs")
 
-    def lock(self, band, target, estimate=None):
+    def lock(self, band, target):
         """Lock voltage and Kvco of a band at the target.
 
         Kvco is the secant through two points placed either side of the lock
         voltage, which is the slope at their midpoint to second order. The
-        first point is vmid, and the second mirrors it about the expected lock
-        voltage. A third point is run when the lock voltage lands off the
-        middle of the secant.
+        first points are vmid and SIDE from it towards the target, and a new
+        pair is run about the lock voltage when it lands off the middle of
+        the secant.
         """
         middle = self.middle(band)
         sign = 1 if target > middle else -1
-        if estimate:
-            expected = VMID + (target - middle) / estimate
-            other = 2 * expected - VMID
-            if abs(other - VMID) < 2 * SPAN_FLOOR:
-                other = VMID + sign * 2 * SPAN_FLOOR
-        else:
-            other = VMID + sign * SIDE
-        points = [(VMID, middle), self.point(band, other)]
+        points = [(VMID, middle), self.point(band, VMID + sign * SIDE)]
 
         for _ in range(3):
             (v0, f0), (v1, f1) = sorted(points)[:1] + sorted(points)[-1:]
@@ -656,7 +684,7 @@ def divider_states(env):
     return loop.directives(".ic", items)
 
 
-def pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, cmos_delay=CMOS_DELAY):
+def pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, cmos_delay=CMOS_DELAY, data="pump.txt"):
     period, ref, samples = pump_timing(fref)
     stop = samples[-1] + 50e-12
     levels = pump_levels(trim)
@@ -683,7 +711,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {PUMP_STEP:.3e} {stop:.6e} 0 {PUMP_STEP:.3e}
-wrdata pump.txt {vectors}
+wrdata {data} {vectors}
 .endc
 .end
 """
@@ -772,8 +800,7 @@ def pump_gain(env, folder, parts, volts, trim, fref, side, filter_found, c_vctrl
 
     def block(label, offset, delay, charge):
         start = preset(volts, charge, fref, filter_found["r1"], filter_found["c1"], c_vctrl)
-        run(folder, label, pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, delay))
-        (folder / "pump.txt").replace(folder / f"{label}.txt")
+        run(folder, label, pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, delay, f"{label}.txt"))
         wave = measure.read_wrdata(folder / f"{label}.txt")
         return block_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(vctrl)"],
                              wave[f"v(xlf.{parts['zero']})"], wave[f"v(xcp.{up})"], wave[f"v(xcp.{down})"],
@@ -961,19 +988,16 @@ def filter_and_wires(env, folder):
     return parts, filter_values(env, folder, parts)
 
 
-def measure_point(env, folder, parts, found, band, vlock, kvco, target, trim, clock):
+def measure_point(env, folder, parts, found, band, vlock, kvco, target, trim):
     """Pump, oscillator load and the capacitance at vctrl at one lock point, as the contract's dict."""
     fref = target / DIVIDE
     c_osc = oscillator_load(env, folder, band, vlock)
     side = standin_side(c_osc)
-    clock.mark("oscillator load")
     static = pump_static(env, folder, vlock, side, f"pump_static_b{band}")
-    clock.mark("pump at DC")
     wires = found["c2"] + found["wire"] + found["top"]
     current = (static["up"][trim] + static["dn"][trim]) / 2
     gain = pump_gain(env, folder, parts, vlock, trim, fref, side, found, wires + static["c_out"] + static["c_standin"],
                      current, f"pump_gain_b{band}")
-    clock.mark("pump gain")
 
     # gain at every code, scaled by the DC current
     total = static["up"][trim] + static["dn"][trim]
@@ -986,11 +1010,8 @@ def measure_point(env, folder, parts, found, band, vlock, kvco, target, trim, cl
             "icp_per_code": per_code, "dc_current": current}
 
 
-def add_delay(results, env, folder, clock, at=None):
-    """The divider chain's delay, run once at the point nearest 16 GHz, added to each point's PFD delay."""
-    chosen = min(results, key=lambda item: abs(item["target"] - (at or DIVIDE * 500e6)))
-    chain = divider_delay(env, folder, chosen["band"], chosen["vlock"])
-    clock.mark("divider delay")
+def add_delay(results, chain):
+    """The divider chain's delay added to each point's PFD delay."""
     for item in results:
         item["chain"] = chain
         item["delay"] = chain["hbt"] + chain["converter"] + chain["cmos"] + item["pfd_delay"]
@@ -1004,21 +1025,32 @@ def measure_targets(env, folder, targets, table=None, clock=None):
     parts, found = filter_and_wires(env, folder)
     clock.mark("filter")
 
-    tuner, points, estimate = Tuner(env, folder), [], None
-    for target in sorted(targets, key=lambda value: abs(value - DIVIDE * 500e6)):
+    # one band search and lock voltage a frequency, side by side
+    runs = TuningRuns()
+
+    def search(target):
+        tuner = Tuner(env, folder, runs)
         band = tuner.band(target)
-        # Kvco at a fixed output frequency goes as f cubed, which places the next band's points
-        guess = estimate[1] * (target / estimate[0]) ** 3 if estimate else None
-        vlock, kvco = tuner.lock(band, target, guess)
-        estimate = (target, kvco)
-        points.append((target, band, vlock, kvco))
+        return (target, band, *tuner.lock(band, target))
+
+    points = spice.side_by_side([partial(search, target) for target in targets])
     clock.mark("tuning")
 
-    results = [measure_point(env, folder, parts, found, band, vlock, kvco, target, table[band], clock)
-               for target, band, vlock, kvco in sorted(points)]
+    # lock points and divider chain side by side, the chain at the point nearest 16 GHz
+    points = sorted(points)
+    bands = [band for _, band, _, _ in points]
+    if len(set(bands)) != len(bands):
+        raise SimulationError(f"two output frequencies fall in one band ({bands}), so their runs would share names")
+    _, chain_band, chain_volts, _ = min(points, key=lambda point: abs(point[0] - DIVIDE * 500e6))
+    calls = [partial(measure_point, env, folder, parts, found, band, vlock, kvco, target, table[band])
+             for target, band, vlock, kvco in points]
+    calls.append(partial(divider_delay, env, folder, chain_band, chain_volts))
+    *results, chain = spice.side_by_side(calls)
+    clock.mark("lock points and divider delay")
+    tuning = runs.at_vmid()
     for item in results:
-        item["tuning"] = {band: value for (band, volts), value in tuner.points.items() if volts == VMID}
-    return add_delay(results, env, folder, clock)
+        item["tuning"] = dict(tuning)
+    return add_delay(results, chain)
 
 
 def measure_lock(env, folder, band, vlock, target, trim, clock=None):
@@ -1032,4 +1064,8 @@ def measure_lock(env, folder, band, vlock, target, trim, clock=None):
     if not kvco > 0:
         raise SimulationError(f"band {band} does not tune up with vctrl about {vlock:.3f} V")
     clock.mark("tuning")
-    return add_delay([measure_point(env, folder, parts, found, band, vlock, kvco, target, trim, clock)], env, folder, clock)[0]
+    point = measure_point(env, folder, parts, found, band, vlock, kvco, target, trim)
+    clock.mark("lock point")
+    chain = divider_delay(env, folder, band, vlock)
+    clock.mark("divider delay")
+    return add_delay([point], chain)[0]

@@ -12,6 +12,7 @@ import argparse
 import importlib.util
 import math
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -761,8 +762,7 @@ def estimate(env, folder, params):
             raise NoiseError(f"lock point lacks {key}")
     carrier, fref = float(params["target"]), float(params["fref"])
 
-    tank = oscillator(env, folder, params)
-    pump = front(env, folder, params)
+    tank, pump = spice.side_by_side([partial(oscillator, env, folder, params), partial(front, env, folder, params)])
     offsets = tank["offsets"]
     shape = transfers(params, offsets)
 

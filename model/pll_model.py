@@ -5,6 +5,7 @@
 
 import argparse
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import loop  # noqa: E402
-from daystar import measure  # noqa: E402
+from daystar import measure, spice  # noqa: E402
 from model import behavioural, blocks, linear, noise  # noqa: E402
 
 TARGETS = (15.6e9, 16.0e9, 16.4e9)
@@ -101,12 +102,15 @@ def bench_model(env, folder):
         print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
         print(f"phase_margin_deg = {margin:.2f}")
 
-    for params in points:
-        try:
-            result = noise.estimate(env, place(folder, f"noise_{params['target'] / 1e9:.1f}"), params)
-        except noise.NoiseError as error:
-            sys.exit(f"model: the jitter estimate at {params['target'] / 1e9:.1f} GHz failed ({error})")
-        clock.mark(f"noise {params['target'] / 1e9:.1f} GHz")
+    # the three estimates side by side
+    calls = [partial(noise.estimate, env, place(folder, f"noise_{params['target'] / 1e9:.1f}"), params)
+             for params in points]
+    try:
+        results = spice.side_by_side(calls)
+    except noise.NoiseError as error:
+        sys.exit(f"model: a jitter estimate failed ({error})")
+    clock.mark("noise at the lock points")
+    for params, result in zip(points, results):
         print(f"lock point {params['target'] / 1e9:.1f} GHz, jitter by source:")
         for line in noise.report(result):
             print(f"  {line}" if " = " not in line else line)

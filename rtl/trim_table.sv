@@ -14,20 +14,20 @@
 //   typ     15.60      6     4       9.60     61.20   measured
 //   typ     15.80      7     4      10.15     60.11   inferred
 //   typ     16.00      8     2      10.01     60.34   measured
-//   typ     16.13      9     2       9.95     60.98   inferred
-//   typ     16.27     10     2       9.88     61.62   inferred
-//   typ     16.40     11     2       9.82     62.26   measured
-//   slow    15.60     10     2      10.00     57.70   measured
-//   slow    15.80     11     2      10.50     56.72   inferred
+//   typ     16.13      9     2       9.96     60.96   inferred
+//   typ     16.27     10     2       9.90     61.58   inferred
+//   typ     16.40     11     1       9.50     62.80   measured
+//   slow    15.60     10     2      10.11     57.46   measured
+//   slow    15.80     11     1      10.19     57.42   inferred
 //   slow    16.00     12     0      10.25     57.45   measured
-//   slow    16.20     13     0      10.16     57.83   inferred
-//   slow    16.40     14     0      10.08     58.21   measured
+//   slow    16.20     13     0      10.11     57.94   inferred
+//   slow    16.40     14     0       9.98     58.43   measured
 //   fast    15.60      1    12      10.06     61.86   measured
-//   fast    15.73      2    12      10.05     62.14   inferred
+//   fast    15.73      2    12      10.05     62.13   inferred
 //   fast    15.87      3    12      10.04     62.41   inferred
 //   fast    16.00      4    12      10.02     62.68   measured
-//   fast    16.20      5     7       9.90     62.30   inferred
-//   fast    16.40      6     4      10.09     61.69   measured
+//   fast    16.20      5     7       9.93     62.26   inferred
+//   fast    16.40      6     4      10.14     61.61   measured
 //
 // Runs: signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner typ
 //       signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner slow
@@ -50,7 +50,7 @@ module trim_table (
             4'd8:     trim = 4'd2;
             4'd9:     trim = 4'd2;
             4'd10:    trim = 4'd2;
-            4'd11:    trim = 4'd2;
+            4'd11:    trim = 4'd1;
             4'd12:    trim = 4'd0;
             4'd13:    trim = 4'd0;
             4'd14:    trim = 4'd0;

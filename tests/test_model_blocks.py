@@ -142,3 +142,56 @@ def test_stage_delay_is_taken_from_the_latest_input_edge():
 def test_stage_without_edges_fails():
     with pytest.raises(WaveformError):
         blocks.stage_delays(0, np.arange(0, 1e-9, 50e-12), np.array([0.2e-9]), 0.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Tuning runs side by side
+# ------------------------------------------------------------------------------
+
+class FakeTuning:
+    """Tuning runs with bands 165 MHz apart and 400 MHz/V, counted by point."""
+
+    def __init__(self, monkeypatch, fails=()):
+        self.made, self.fails = [], set(fails)
+        monkeypatch.setattr(blocks.loop, "tuning_deck", lambda env, band, volts: f"{band} {volts:.4f}")
+        monkeypatch.setattr(blocks, "run", self.run)
+
+    def run(self, folder, name, text):
+        band, volts = int(text.split()[0]), float(text.split()[1])
+        self.made.append((band, round(volts, 4)))
+        if (band, round(volts, 4)) in self.fails:
+            raise blocks.SimulationError(f"{name} failed")
+        return f"frequency = {15.2e9 + 165e6 * band + 400e6 * (volts - blocks.VMID):.6e}\n"
+
+
+def test_searches_side_by_side_share_each_run(monkeypatch, tmp_path):
+    fake = FakeTuning(monkeypatch)
+    runs = blocks.TuningRuns()
+    alone = blocks.Tuner({}, tmp_path).band(16.0e9)
+    made_alone = len(fake.made)
+
+    def search(target):
+        return blocks.Tuner({}, tmp_path, runs).band(target)
+
+    bands = blocks.spice.side_by_side([lambda target=target: search(target) for target in (16.0e9, 16.0e9, 15.6e9)])
+    assert bands[0] == bands[1] == alone == 5
+    assert bands[2] == 2
+    assert len(set(fake.made[made_alone:])) == len(fake.made[made_alone:])
+    assert set(runs.at_vmid()) >= {5, 2, 8}
+
+
+def test_failed_run_reaches_every_search_and_is_left_out(monkeypatch, tmp_path):
+    FakeTuning(monkeypatch, fails=[(8, blocks.VMID)])
+    runs = blocks.TuningRuns()
+    with pytest.raises(blocks.SimulationError):
+        blocks.Tuner({}, tmp_path, runs).middle(8)
+    with pytest.raises(blocks.SimulationError):
+        blocks.Tuner({}, tmp_path, runs).middle(8)
+    assert runs.at_vmid() == {}
+
+
+def test_lock_voltage_and_kvco_of_a_straight_band(monkeypatch, tmp_path):
+    FakeTuning(monkeypatch)
+    vlock, kvco = blocks.Tuner({}, tmp_path).lock(5, 16.1e9)
+    assert vlock == pytest.approx(blocks.VMID + (16.1e9 - 15.2e9 - 5 * 165e6) / 400e6)
+    assert kvco == pytest.approx(400e6)

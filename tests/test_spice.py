@@ -38,3 +38,69 @@ def test_marks_are_failed_lines(tmp_path):
     _, _, _, failed = spice.run(tmp_path, "marked", GOOD.replace("print v(b)", "echo plainly failed - here"),
                                 ("failed -",))
     assert failed == ["plainly failed - here"]
+
+
+LONG = """* RC charging, long enough to take some CPU
+v1 a 0 pulse(0 1 0 1n 1n 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.control
+tran 1p 400n
+.endc
+.end
+"""
+
+
+def test_side_by_side_keeps_order_and_each_cpu(tmp_path):
+    alone = spice.run(tmp_path, "alone", LONG)[2]
+    calls = [lambda name=name: spice.run(tmp_path, name, LONG if name != "short" else GOOD)
+             for name in ("first", "short", "second")]
+    results = spice.side_by_side(calls)
+    assert [(tmp_path / f"{name}.log").exists() for name in ("first", "short", "second")] == [True] * 3
+    assert "v(b) = 7.500000e-01" in results[1][0]
+    assert results[1][2] < alone / 3
+    for log, code, seconds, failed in (results[0], results[2]):
+        assert code == 0 and failed == []
+        assert alone / 3 < seconds < alone * 3
+
+
+def test_side_by_side_raises_first_failure_after_all_ran(tmp_path):
+    finished = []
+
+    def fails(message):
+        raise ValueError(message)
+
+    def slow():
+        spice.run(tmp_path, "slow", LONG)
+        finished.append("slow")
+
+    try:
+        spice.side_by_side([lambda: fails("first"), slow, lambda: fails("second")])
+    except ValueError as error:
+        assert str(error) == "first"
+    else:
+        raise AssertionError("no failure raised")
+    assert finished == ["slow"]
+    assert spice.side_by_side([]) == []
+
+
+NOISY = """* many printed lines beside warnings
+v1 a 0 1
+r1 a 0 1k
+.control
+let k = 0
+while k < 2000
+  print k
+  print nosuchvector
+  let k = k + 1
+end
+.endc
+.end
+"""
+
+
+def test_printed_lines_stay_whole_beside_stderr(tmp_path):
+    log = spice.run(tmp_path, "noisy", NOISY)[0]
+    printed = [float(line.split(" = ")[1]) for line in log.splitlines() if line.startswith("k = ")]
+    assert printed == [float(k) for k in range(2000)]
+    assert sum(line.startswith("Warning from checkvalid") for line in log.splitlines()) == 2000
