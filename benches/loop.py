@@ -52,6 +52,12 @@ TUNE_FROM       = 2e-9
 STEP_TOLERANCE  = 2e-12
 FILTER_ZERO     = "xtop.xlf.zero"
 
+# two-run method
+COUNTED         = 10
+LATE            = 10e-12
+PERIOD_LIMIT    = 0.005
+MOVE_FLOOR      = 0.1e-3
+
 
 def environment():
     names = ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "VDD33", "VDD12")
@@ -171,18 +177,18 @@ def copy_of_fb(env):
     return f"{half:g} * (1 + tanh((v(fb) - {half:g}) / {COPY_SPAN:g}))"
 
 
-def stepped_reference(env, fref):
+def stepped_reference(env, fref, step=STEP, cycles=CYCLES):
     """Reference input of the main run, through the reference's own resistor.
 
     It copies the feedback clock until fb has risen and fallen after SETTLE.
     It then holds low until the next rising feedback crossing, and from there
-    it is a clock at fref whose first rising edge comes STEP later. Three
+    it is a clock at fref whose first rising edge comes step later. Three
     latches hold these events, each a capacitor charged at 1 V/ns once its
     condition has been met, and node phase counts nanoseconds from that edge."""
     high, period = float(env["VDD12"]), 1 / fref
     half, low = high / 2, 0.05 * high
     points = [(-1.0, 0.0)]
-    for cycle in range(CYCLES + 2):
+    for cycle in range(cycles + 2):
         rise, fall = cycle * period, (cycle + 0.5) * period
         points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, high), (fall - EDGE / 2, high), (fall + EDGE / 2, 0.0)]
     pairs = [f"{time:.6e}, {volts:g}" for time, volts in points]
@@ -192,9 +198,41 @@ def stepped_reference(env, fref):
                "phase": f"v(armed) > 0.1 && v(fb) > {half:g}"}
     text = "".join(f"c{name} {name} 0 1p\nr{name} {name} 0 1e12\nb{name} 0 {name} i = ({condition}) || v({name}) > 1e-6 ? 1e-3 : 0\n"
                    for name, condition in latches.items())
-    return text + f"""bclock clock 0 v = pwl(v(phase) * 1e-9 - {STEP:.6e},
+    return text + f"""bclock clock 0 v = pwl(v(phase) * 1e-9 - {step:.6e},
 {lines}
 bref ref_drive 0 v = v(clock) + ({copy_of_fb(env)} - v(clock)) * max(0, 1 - 10 * v(armed))
+xr_ref ref_drive ref vss rppd w=4u l=0.51u
+"""
+
+
+def placed_reference(env, fref, delay, cycles=COUNTED):
+    """Reference input of the ten-cycle run, through the reference's own resistor.
+
+    It copies the feedback clock through the first rising feedback crossing
+    after fb has risen and fallen after SETTLE, and a quarter period later,
+    with both high, it hands over to a clock at fref. That clock's first
+    rising edge comes one period plus delay after the crossing, so delay can
+    place the reference either side of fb. The latches are those of
+    stepped_reference."""
+    high, period = float(env["VDD12"]), 1 / fref
+    if not abs(delay) < period / 4 - 0.1e-9 - EDGE:
+        sys.exit(f"loop: a reference placed {delay * 1e12:.1f} ps from fb leaves no room for the hand-over")
+    half, low = high / 2, 0.05 * high
+    points = [(-2 * period, 0.0)]
+    for cycle in range(-1, cycles + 2):
+        rise, fall = cycle * period, (cycle + 0.5) * period
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, high), (fall - EDGE / 2, high), (fall + EDGE / 2, 0.0)]
+    pairs = [f"{time:.6e}, {volts:g}" for time, volts in points]
+    lines = "\n".join("+ " + ", ".join(pairs[k:k + 6]) + ("," if k + 6 < len(pairs) else ")") for k in range(0, len(pairs), 6))
+    latches = {"risen": f"time > {SETTLE:.6e} && v(fb) > {half:g}",
+               "armed": f"v(risen) > 0.1 && v(fb) < {low:g}",
+               "phase": f"v(armed) > 0.1 && v(fb) > {half:g}"}
+    text = "".join(f"c{name} {name} 0 1p\nr{name} {name} 0 1e12\nb{name} 0 {name} i = ({condition}) || v({name}) > 1e-6 ? 1e-3 : 0\n"
+                   for name, condition in latches.items())
+    handover = period / 4 * 1e9
+    return text + f"""bclock clock 0 v = pwl(v(phase) * 1e-9 - {period + delay:.6e},
+{lines}
+bref ref_drive 0 v = v(clock) + ({copy_of_fb(env)} - v(clock)) * min(1, max(0, 1 - 10 * (v(phase) - {handover:g})))
 xr_ref ref_drive ref vss rppd w=4u l=0.51u
 """
 
@@ -428,6 +466,38 @@ def pump_off_top(folder):
     return top
 
 
+# Blocks of pll_top that the settling run replaces by the behavioural
+# oscillator and divider chain, and the bias outputs that they took
+BEHAVIOURAL_BLOCKS = ("xvco", "xcoil", "xbuf", "xdiv1", "xdiv2", "xdiv3", "xdiv4", "xw_tank_p", "xw_tank_n",
+                      "xw_div1_p", "xw_div1_n", "xw_div2_p", "xw_div2_n", "xw_div3_p", "xw_div3_n")
+FREED_BIAS = ("ib_vco", "ib_buf", "ib_div1", "ib_div2", "ib_div3", "ib_div4")
+
+
+def settling_top(folder):
+    """A copy of the top level from the CML-to-CMOS converter on.
+
+    The converter's inputs div4_p and div4_n take the place of the ports
+    clk_p and clk_n, and the freed bias outputs end in diode receivers."""
+    text = (ROOT / "circuits" / "pll_top.spice").read_text()
+    header = ".subckt pll_top ref clk_p clk_n fb fb4 ref4 vctrl"
+    if header not in text or ".ends pll_top" not in text:
+        sys.exit("loop: pll_top.spice no longer opens with the ports ref clk_p clk_n fb fb4 ref4 vctrl")
+    lines, removed = [], set()
+    for line in text.replace(header, ".subckt pll_settle ref div4_p div4_n fb fb4 ref4 vctrl").splitlines():
+        name = line.split()[0] if line.split() else ""
+        if name in BEHAVIOURAL_BLOCKS:
+            removed.add(name)
+            continue
+        lines.append(line)
+    if missing := sorted(set(BEHAVIOURAL_BLOCKS) - removed):
+        sys.exit(f"loop: pll_top.spice no longer holds {', '.join(missing)}")
+    loads = "".join(f"xload_{name} {name} {name} vss vss npn13G2 Nx=1 selft=0\n" for name in FREED_BIAS)
+    body = "\n".join(lines).replace(".ends pll_top", f"* freed bias outputs\n{loads}\n.ends pll_settle")
+    top = folder / "pll_settle.spice"
+    top.write_text(body + "\n")
+    return top
+
+
 def copied(env):
     """Reference copied from the feedback clock, with the edge of a reference source."""
     return f"bref ref_drive 0 v={copy_of_fb(env)}\nxr_ref ref_drive ref vss rppd w=4u l=0.51u\n"
@@ -565,6 +635,193 @@ def run(env, folder, fref=FREF, pump_off=False):
 
 
 # ------------------------------------------------------------------------------
+# Two-run method
+# ------------------------------------------------------------------------------
+
+def window_mean(time, signal, start, stop):
+    """Time average of a sampled signal between start and stop."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.size < 2 or time.size != signal.size or not np.all(np.isfinite(signal)):
+        raise measure.WaveformError(f"{time.size} time points for {signal.size} samples")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise measure.WaveformError(f"the window {start:.6g} to {stop:.6g} s lies outside the record "
+                                    f"{time[0]:.6g} to {time[-1]:.6g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def count_check(ref_edges, fb_edges, fref, count=COUNTED, tolerance=PERIOD_LIMIT):
+    """Feedback edges and periods over count reference cycles.
+
+    fb must rise exactly count times from half a period before the first
+    reference edge to half a period after the last, and every feedback period
+    in between must lie within tolerance of 1/fref."""
+    reference = np.asarray(ref_edges, dtype=float)
+    feedback = np.asarray(fb_edges, dtype=float)
+    if reference.size != count:
+        raise measure.WaveformError(f"{reference.size} reference edges, {count} wanted")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
+        raise measure.WaveformError("edges are not in increasing time order")
+    period = 1 / fref
+    inside = feedback[(feedback > reference[0] - period / 2) & (feedback < reference[-1] + period / 2)]
+    spans = np.diff(inside)
+    worst = float(spans[np.argmax(np.abs(spans - period))]) if spans.size else float("nan")
+    deviation = abs(worst - period) * fref if spans.size else float("inf")
+    return {"ref_edges": int(reference.size), "fb_edges": int(inside.size), "worst_period": worst,
+            "deviation": deviation, "passed": bool(inside.size == count and deviation <= tolerance)}
+
+
+def sign_check(errors, locked, time, vctrl, ref_edges, fref):
+    """Whether the pump's charge over the cycles moves vctrl and the phase
+    error towards the locked offset.
+
+    A feedback edge early on the locked offset (negative deviation) must
+    lower vctrl, since the oscillator's gain is positive, and the deviation
+    must shrink: the slope of a line through it is of the other sign, and the
+    last deviation is smaller than the first. vctrl's mean over the cycles is
+    compared with its mean over the reference period before them, and must
+    move by MOVE_FLOOR at least."""
+    deviation = np.asarray(errors, dtype=float) - locked
+    reference = np.asarray(ref_edges, dtype=float)
+    if deviation.size < 3 or deviation.size != reference.size:
+        raise measure.WaveformError(f"{deviation.size} phase errors for {reference.size} reference edges")
+    period = 1 / fref
+    start = window_mean(time, vctrl, reference[0] - period, reference[0])
+    mean = window_mean(time, vctrl, reference[0], reference[-1] + period)
+    moved = mean - start
+    finite = bool(np.all(np.isfinite(deviation)))
+    trend = float(np.polyfit(np.arange(deviation.size), deviation, 1)[0]) if finite else float("nan")
+    first, last = float(deviation[0]), float(deviation[-1])
+    passed = (finite and first != 0 and moved * first > 0 and abs(moved) >= MOVE_FLOOR
+              and trend * first < 0 and abs(last) < abs(first))
+    return {"first": first, "last": last, "trend": trend, "vctrl_start": start, "vctrl_mean": mean,
+            "moved": moved, "passed": bool(passed)}
+
+
+def copy_error(path, env):
+    """Mean phase error of the copied reference over the last four cycles before SETTLE."""
+    half = float(env["VDD12"]) / 2
+    wave = measure.read_wrdata(path, ["v(ref)", "v(fb)"])
+    ref_edges = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+    fb_edges = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
+    early = ref_edges[ref_edges < SETTLE][-4:]
+    if early.size < 4:
+        raise measure.WaveformError(f"{path.name}: {early.size} reference edges before {SETTLE:g} s")
+    return float(measure.phase_errors(early, fb_edges).mean())
+
+
+def locked_cycles(path, env, fref, start, locked):
+    """The count and sign checks and the power over the reference cycles that
+    follow start, and the phase errors at their edges."""
+    half = float(env["VDD12"]) / 2
+    volts = {"i(vdd25)": float(env["VDD"]), "i(vdd33)": float(env["VDD33"]), "i(vdd12)": float(env["VDD12"])}
+    wave = measure.read_wrdata(path, ["v(ref)", "v(fb)", "v(vctrl)", *volts])
+    ref_edges = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+    fb_edges = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
+    placed = ref_edges[ref_edges > start + 1 / (2 * fref)][:COUNTED]
+    if placed.size < COUNTED or placed[-1] + 1 / fref > wave["time"][-1]:
+        raise measure.WaveformError(f"{path.name}: {placed.size} whole reference cycles after the hand-over, "
+                                    f"{COUNTED} wanted")
+    count = count_check(placed, fb_edges, fref)
+    errors = nearest_errors(placed, fb_edges)
+    sign = sign_check(errors, locked, wave["time"], wave["v(vctrl)"], placed, fref)
+    power = measure.supply_power(wave["time"], {name: wave[name] for name in volts}, volts,
+                                 placed[0], placed[-1] + 1 / fref)
+    return {"edges": placed, "errors": errors, "count": count, "sign": sign, "power": power}
+
+
+def nearest_errors(ref_edges, fb_edges):
+    """t_fb - t_ref of the nearest feedback edge, NaN where none lies within half a period."""
+    reference, feedback = np.asarray(ref_edges, dtype=float), np.asarray(fb_edges, dtype=float)
+    half_period = np.median(np.diff(reference)) / 2
+    errors = np.full(reference.size, np.nan)
+    for index, edge in enumerate(reference):
+        if feedback.size:
+            nearest = feedback[np.argmin(np.abs(feedback - edge))] - edge
+            if abs(nearest) < half_period:
+                errors[index] = nearest
+    return errors
+
+
+def two_run(env, folder, fref=FREF):
+    """The specification's two-run method: a settling run with behavioural
+    oscillator and HBT dividers, then ten reference cycles on the whole
+    transistor loop, started in lock."""
+    from model import behavioural, blocks
+
+    folder = Path(folder)
+    target = fref * DIVIDE
+    top = ROOT / "circuits" / "pll_top.spice"
+    time_step = 1 / (fref * DIVIDE) / STEPS_PER_CYCLE
+
+    started, tuned = cpu(), {}
+    band, vtuned, kvco = tune(env, folder, fref, tuned)
+    tuning = cpu() - started
+
+    # Settling run, the oscillator fitted to the tuning deck at its lock point
+    started = cpu()
+    chain_folder = folder / "chain"
+    chain_folder.mkdir(exist_ok=True)
+    try:
+        chain = blocks.divider_delay(env, chain_folder, band, vtuned)
+    except blocks.SimulationError as error:
+        sys.exit(f"loop: {error}")
+    chain_wave = measure.read_wrdata(chain_folder / "chain.txt", ["v(div4_p)", "v(div4_n)"])
+    window = chain_wave["time"] > blocks.CHAIN_FROM
+    common = float(np.mean((chain_wave["v(div4_p)"] + chain_wave["v(div4_n)"])[window] / 2))
+    source = {"f0": target, "kvco": kvco, "v0": vtuned, "swing": chain["div4_swing"], "common": common,
+              "edge": chain["div4_edge"], "delay": chain["hbt"]}
+    try:
+        osdi = behavioural.compile_model(folder, "vco_behav")
+        vstart = vtuned + PRESET
+        stop = SETTLE + (CYCLES + 3) / fref
+        text = behavioural.settling_deck(env, band, vstart, stepped_reference(env, fref), stop, "settling.txt",
+                                         fref, settling_top(folder), source, osdi)
+    except behavioural.ModelError as error:
+        sys.exit(f"loop: {error}")
+    ngspice(folder, "settling", text, end_time(stop, time_step))
+    step_time = step_start(folder / "settling.txt") + STEP
+    response = step_response(folder / "settling.txt", step_time, env)
+    errors = response["errors"]
+    step = errors[BEFORE - 1] - errors[BEFORE]
+    if abs(step - STEP) > STEP_TOLERANCE:
+        sys.exit(f"loop: the settling run's step came out {step * 1e12:.2f} ps, not {STEP * 1e12:g} ps")
+    settling = cpu() - started
+    locked = float(errors[-1])
+
+    # The lock voltage in the transistor loop, as run() finds it. The
+    # ten-cycle run starts that far from the settling run's start, so it
+    # passes the lock voltage where the settling run was measured.
+    first = settle(env, folder, band, vtuned + PRESET, "settle", fref, top, SETTLE + 0.1e-9)
+    vlock = first["vctrl"] - (first["running"] - target) / kvco
+    vcycles = vtuned + PRESET + vlock - first["vctrl"]
+
+    # Ten cycles, the reference placed LATE past the locked offset
+    delay = copy_error(folder / "settle.txt", env) - locked + LATE
+    hints = hints_from(env, folder, band, "settle.ic")
+    stop = SETTLE + (COUNTED + 3) / fref
+    text = loop_deck(env, band, vcycles, placed_reference(env, fref, delay), stop, "cycles.txt", fref, top, hints)
+    _, seconds = ngspice(folder, "cycles", text, end_time(stop, time_step))
+    cycles = locked_cycles(folder / "cycles.txt", env, fref, step_start(folder / "cycles.txt"), locked)
+
+    return {
+        "fref": fref, "band": band, "trim": TRIM, "vtuned": vtuned, "kvco": kvco,
+        "bands": tuned["bands"], "curves": tuned["curves"], "locks": tuned["locks"],
+        "vlock": vtuned, "vstart": vstart, "source": source, "chain": chain,
+        "settled_period": response["period"], "step": step, "step_time": step_time,
+        "errors": errors, "step_index": BEFORE, "lock_error": response["lock_error"], "locked": locked,
+        "running": first["running"], "vrunning": first["vctrl"], "vlock_loop": vlock, "vstart_cycles": vcycles,
+        "delay": delay, "cycles": cycles, "power": cycles["power"],
+        "passed": cycles["count"]["passed"] and cycles["sign"]["passed"],
+        "tuning_runs": tuned["runs"], "cpu_tune": tuning, "cpu_settling": settling,
+        "cpu_settle": first["seconds"], "cpu_initial": first["initial"], "cpu_loop": seconds,
+        "cpu_cycles": first["seconds"] + seconds, "cpu_total": tuning + settling + first["seconds"] + seconds,
+    }
+
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
@@ -595,15 +852,69 @@ def report(result):
     print(f"power_mw = {result['power'] * 1e3:.3f}")
 
 
+def report_two_run(result):
+    """Figures of the two runs, each line naming the run that made it."""
+    target = result["fref"] * DIVIDE
+    source, chain = result["source"], result["chain"]
+    print(f"reference {result['fref'] / 1e6:g} MHz, target {target / 1e9:.4f} GHz, two-run method")
+    print(f"band {result['band']}, trim {result['trim']}, kvco {result['kvco'] / 1e6:.1f} MHz/V, "
+          f"lock voltage {result['vtuned']:.4f} V in the tuning deck")
+    print(f"settling run: behavioural oscillator at {source['f0'] / 1e9:.4f} GHz at {source['v0']:.4f} V, "
+          f"HBT dividers behavioural, {chain['hbt'] * 1e12:.1f} ps delay, div4 swing {source['swing'] * 1e3:.0f} mV "
+          f"about {source['common']:.3f} V, edge {source['edge'] * 1e12:.1f} ps")
+    print(f"settling run: vctrl start {result['vstart']:.4f} V, step {result['step'] * 1e12:.2f} ps "
+          f"at {result['step_time'] * 1e9:.4f} ns")
+    for index, error in enumerate(result["errors"]):
+        cycle = index - result["step_index"] + (index >= result["step_index"])
+        print(f"settling run cycle {cycle:3d}  phase error {error * 1e12:8.2f} ps")
+    print(f"settling run: locked offset {result['locked'] * 1e12:.2f} ps at cycle {CYCLES}")
+
+    cycles, count, sign = result["cycles"], result["cycles"]["count"], result["cycles"]["sign"]
+    print(f"ten-cycle run: oscillator at {result['running'] / 1e9:.5f} GHz with vctrl {result['vrunning']:.4f} V "
+          f"in the settle run, so lock voltage {result['vlock_loop']:.4f} V, vctrl start {result['vstart_cycles']:.4f} V")
+    print(f"ten-cycle run: reference placed {result['delay'] * 1e12:.2f} ps after the copied edge, "
+          f"{LATE * 1e12:g} ps late on the locked offset")
+    for index, error in enumerate(cycles["errors"]):
+        print(f"ten-cycle run cycle {index + 1:3d}  phase error {error * 1e12:8.2f} ps  "
+              f"from the locked offset {(error - result['locked']) * 1e12:8.2f} ps")
+    print(f"count check {'passed' if count['passed'] else 'FAILED'}: {count['fb_edges']} fb rising edges for "
+          f"{count['ref_edges']} reference edges, worst fb period {count['worst_period'] * 1e12:.2f} ps, "
+          f"{count['deviation'] * 100:.3f} % from 1/fref (limit {PERIOD_LIMIT * 100:g} %)")
+    print(f"sign check {'passed' if sign['passed'] else 'FAILED'}: error from the locked offset "
+          f"{sign['first'] * 1e12:+.2f} ps to {sign['last'] * 1e12:+.2f} ps, trend {sign['trend'] * 1e12:+.3f} ps a cycle, "
+          f"vctrl mean {sign['vctrl_mean']:.5f} V against {sign['vctrl_start']:.5f} V before, "
+          f"moved {sign['moved'] * 1e3:+.3f} mV")
+    print(f"tuning took {result['tuning_runs']} runs")
+    print(f"cpu_tune_s = {result['cpu_tune']:.1f}")
+    print(f"cpu_settling_run_s = {result['cpu_settling']:.1f}")
+    print(f"cpu_settle_s = {result['cpu_settle']:.1f}")
+    print(f"cpu_loop_s = {result['cpu_loop']:.1f}")
+    print(f"cpu_ten_cycle_run_s = {result['cpu_cycles']:.1f}")
+    print(f"cpu_total_s = {result['cpu_total']:.1f}")
+    print("lock_error_ps is from the settling run (behavioural oscillator and HBT dividers)")
+    print(f"lock_error_ps = {result['lock_error'] * 1e12:.3f}")
+    print("power_mw is from the ten-cycle run (whole transistor loop)")
+    print(f"power_mw = {result['power'] * 1e3:.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--fref", type=float, default=FREF, help="reference frequency in Hz, 487.5e6 to 512.5e6")
     parser.add_argument("--pump-off", action="store_true", help="hold the pump's inputs idle, to show a loop that does not act")
+    parser.add_argument("--two-run", action="store_true", help="the settling run and ten transistor cycles instead of the whole loop")
     args = parser.parse_args()
     if not FREF_RANGE[0] <= args.fref <= FREF_RANGE[1]:
         sys.exit(f"loop: --fref {args.fref:g} is outside {FREF_RANGE[0]:g} to {FREF_RANGE[1]:g} Hz")
+    if args.two_run and args.pump_off:
+        sys.exit("loop: --pump-off holds for the whole loop only")
     env = environment()
     try:
+        if args.two_run:
+            result = two_run(env, Path(env["DIR"]), args.fref)
+            report_two_run(result)
+            if not result["passed"]:
+                sys.exit("loop: the ten-cycle run failed its count or sign check")
+            return
         result = run(env, Path(env["DIR"]), args.fref, args.pump_off)
     except measure.WaveformError as error:
         sys.exit(f"loop: {error}")

@@ -424,6 +424,89 @@ def phase_step(env, folder, params, preset, step, cycles):
 
 
 # ------------------------------------------------------------------------------
+# Settling run of the two-run method
+# ------------------------------------------------------------------------------
+
+def edge_gain(edge, frequency):
+    """Gain g of the shaped divider output tanh(g sin(2 pi f t)) / tanh(g)
+    whose crossings of -0.3 and +0.3 of full swing lie 0.6 edge apart, as
+    model/blocks.py times the edge of div4."""
+    if not (edge > 0 and frequency > 0):
+        raise ModelError(f"an edge of {edge!r} s at {frequency!r} Hz gives no shape")
+    span = 0.6 * edge * frequency * math.pi
+
+    def width(gain):
+        return math.asin(min(1.0, math.atanh(0.6 * math.tanh(gain)) / gain))
+
+    if width(1e-3) <= span:
+        raise ModelError(f"an edge of {edge * 1e12:.1f} ps is slower than a sine at {frequency / 1e9:g} GHz")
+    low, high = 1e-3, 1e3
+    if width(high) > span:
+        raise ModelError(f"an edge of {edge * 1e15:.1f} fs is too fast to shape")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if width(middle) > span else (low, middle)
+    return math.sqrt(low * high)
+
+
+def settling_deck(env, band, vstart, reference, stop, save, fref, top, source, osdi):
+    """The loop from the CML-to-CMOS converter on as transistors, behind the
+    behavioural oscillator and HBT divider chain of source.
+
+    source holds f0, kvco and v0 of the oscillator, and the swing, common
+    mode, edge and delay of the divider chain's output."""
+    loop = transistor_loop
+    step = 1 / (fref * loop.DIVIDE) / loop.STEPS_PER_CYCLE
+    gain = edge_gain(source["edge"], source["f0"] / DIVIDE)
+    shape = f"{source['swing'] / 4:.6g} * tanh({gain:.6g} * (v(osc_p) - v(osc_n))) / {math.tanh(gain):.9g}"
+    saved = " v(phase)" if "bphase" in reference else ""
+    return f"""* loop settling run, behavioural oscillator and HBT dividers, corner {env['CORNER']}
+.include {env['HEADER']}
+.include {env['NETLIST']}
+.include {top}
+{loop.supplies(env)}
+{loop.control_bits(env, band, loop.TRIM)}
+{reference}
+xtop ref div4_p div4_n fb fb4 ref4 vctrl band_in0 band_in1 band_in2 band_in3
++ trim_in0 trim_in1 trim_in2 trim_in3 hold_in en_in vdd25 vdd33 vdd12 vss pll_settle
+
+* ------------------------------------------------------------------------------
+* Oscillator and HBT dividers, behavioural
+* ------------------------------------------------------------------------------
+
+* The chain's delay is placed on the oscillator's control input through a
+* matched line, which delays the divided phase by the same time.
+bcontrol control_drive 0 v = 2 * v(vctrl)
+rcontrol control_drive control_line 50
+tcontrol control_line 0 control 0 z0=50 td={source['delay']:.6g}
+rterminate control 0 50
+
+.model osc vco_behav f0={source['f0']:.9e} kvco={source['kvco']:.6e} v0={source['v0']:.6f} divide={DIVIDE}
++ amplitude=2 vcm=0 rout=100 phase0=0
+Nosc control osc_p osc_n osc
+
+* div4 output, source impedance as in the converter's block deck
+bdiv4_p div4_drive_p 0 v = {source['common']:.6g} + {shape}
+bdiv4_n div4_drive_n 0 v = {source['common']:.6g} - {shape}
+xr_div4_p div4_drive_p div4_p vss rppd w=1u l=2u
+xr_div4_n div4_drive_n div4_n vss rppd w=1u l=2u
+
+.ic v(vctrl)={vstart:.5f} v({loop.FILTER_ZERO})={vstart:.5f}
+{loop.initial_states(env, band, loop.TRIM)}.options method=trap klu
+.save v(ref) v(fb) v(vctrl) i(vdd25) i(vdd33) i(vdd12){saved}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+pre_osdi {osdi}
+tran {step:.4e} {loop.end_time(stop, step):.9e} 0 {step:.4e}
+wrdata {save} v(ref) v(fb) v(vctrl) i(vdd25) i(vdd33) i(vdd12){saved}
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
 # Oscillator fit
 # ------------------------------------------------------------------------------
 

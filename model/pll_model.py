@@ -134,16 +134,20 @@ def bench_cold_start(env, folder):
 
 
 def bench_loop(env, folder):
+    """The two-run method at every corner, since the whole transistor loop
+    takes over 30 minutes of CPU at each corner in CI."""
     clock = blocks.Clock()
-    transistor = loop.run(env, folder)
-    clock.mark("transistor loop")
-    loop.report(transistor)
+    result = loop.two_run(env, folder)
+    clock.mark("two-run method")
+    loop.report_two_run(result)
 
-    params = blocks.measure_lock(env, place(folder, "blocks"), transistor["band"], transistor["vlock"],
-                                 transistor["fref"] * blocks.DIVIDE, transistor["trim"], clock=clock)
+    # The settling run's oscillator locks at the tuning deck's lock voltage,
+    # so the block parameters are measured there.
+    params = blocks.measure_lock(env, place(folder, "blocks"), result["band"], result["vlock"],
+                                 result["fref"] * blocks.DIVIDE, result["trim"], clock=clock)
     describe(params)
     try:
-        model = behavioural.phase_step(env, place(folder, "behavioural"), params, transistor["vstart"] - transistor["vlock"],
+        model = behavioural.phase_step(env, place(folder, "behavioural"), params, result["vstart"] - result["vlock"],
                                        STEP, CYCLES)
     except behavioural.ModelError as error:
         sys.exit(f"loop: {error}")
@@ -151,8 +155,11 @@ def bench_loop(env, folder):
     before = behavioural.BEFORE_STEP
     for index, error in enumerate(model):
         print(f"model cycle {index - before + (index >= before):3d}  phase error {error * 1e12:8.2f} ps")
-    print(f"model_error_pct = {model_error_pct(transistor['errors'], transistor['step_index'], model, before):.2f}")
+    print("model_error_pct compares the behavioural loop with the settling run")
+    print(f"model_error_pct = {model_error_pct(result['errors'], result['step_index'], model, before):.2f}")
     print_cpu(clock, "loop")
+    if not result["passed"]:
+        sys.exit("loop: the ten-cycle run failed its count or sign check")
 
 
 BENCHES = {"model": bench_model, "cold_start": bench_cold_start, "loop": bench_loop}

@@ -1,0 +1,232 @@
+# ------------------------------------------------------------------------------
+# test_loop_two_run.py    count and sign checks of the two-run method
+# ------------------------------------------------------------------------------
+
+import re
+
+import numpy as np
+import pytest
+
+from benches import loop
+from daystar.measure import WaveformError, crossings
+from model import behavioural
+
+ENV    = {"VDD": "2.5", "VDD33": "3.3", "VDD12": "1.2"}
+FREF   = 500e6
+PERIOD = 1 / FREF
+FIRST  = 20e-9
+LOCKED = -5e-12
+
+
+def reference_edges(count=loop.COUNTED):
+    return FIRST + PERIOD * np.arange(count)
+
+
+def feedback_edges(deviations, extra_before=2, extra_after=2):
+    """fb edges at the locked offset plus the given deviation at each reference
+    edge, with steady edges before and after the cycles."""
+    ref = reference_edges(len(deviations))
+    fb = list(ref + LOCKED + np.asarray(deviations))
+    early = [FIRST - k * PERIOD + LOCKED for k in range(extra_before, 0, -1)]
+    late = [ref[-1] + k * PERIOD + LOCKED + deviations[-1] for k in range(1, extra_after + 1)]
+    return np.array(early + fb + late)
+
+
+def shrinking(first=-10e-12, ratio=0.85):
+    return [first * ratio ** k for k in range(loop.COUNTED)]
+
+
+def vctrl_trace(moved, start=1.1, points=4001):
+    """vctrl flat before the first reference edge, then ramping so that its mean
+    over the cycles lies moved from its start."""
+    time = np.linspace(FIRST - 2 * PERIOD, FIRST + (loop.COUNTED + 1) * PERIOD, points)
+    span = loop.COUNTED * PERIOD
+    ramp = np.clip((time - FIRST) / span, 0, None)
+    return time, start + 2 * moved * ramp
+
+
+# ------------------------------------------------------------------------------
+# Count check
+# ------------------------------------------------------------------------------
+
+def test_ten_edges_at_the_reference_period_pass():
+    result = loop.count_check(reference_edges(), feedback_edges(shrinking()), FREF)
+    assert result["passed"]
+    assert result["fb_edges"] == loop.COUNTED
+    assert result["deviation"] == pytest.approx(1.5e-12 * FREF, rel=0.01)
+
+
+def test_a_missing_feedback_edge_fails():
+    fb = np.delete(feedback_edges(shrinking()), 6)
+    result = loop.count_check(reference_edges(), fb, FREF)
+    assert not result["passed"]
+    assert result["fb_edges"] == loop.COUNTED - 1
+    assert result["worst_period"] == pytest.approx(2 * PERIOD, rel=0.01)
+
+
+def test_an_extra_feedback_edge_fails():
+    fb = np.sort(np.append(feedback_edges(shrinking()), FIRST + 4.5 * PERIOD))
+    result = loop.count_check(reference_edges(), fb, FREF)
+    assert not result["passed"]
+    assert result["fb_edges"] == loop.COUNTED + 1
+
+
+@pytest.mark.parametrize("ratio", [31, 33])
+def test_a_wrong_division_ratio_fails(ratio):
+    """fb from a divide-by-31 or 33 keeps ten edges but misses the period."""
+    ref = reference_edges()
+    fb = FIRST + LOCKED + 32 / ratio * PERIOD * np.arange(-2, loop.COUNTED + 2)
+    result = loop.count_check(ref, fb, FREF)
+    assert not result["passed"]
+    assert result["deviation"] == pytest.approx(abs(32 / ratio - 1), rel=0.01)
+
+
+def test_the_worst_period_is_found_in_either_order():
+    """A 12 ps long period and an 8 ps short one, placed both ways round."""
+    deviations = np.zeros(loop.COUNTED)
+    deviations[3:] += 12e-12
+    deviations[7:] -= 20e-12
+    forward = loop.count_check(reference_edges(), feedback_edges(list(deviations)), FREF)
+    backward = loop.count_check(reference_edges(), feedback_edges(list(-deviations)), FREF)
+    assert forward["worst_period"] == pytest.approx(PERIOD - 20e-12, abs=0.01e-12)
+    assert backward["worst_period"] == pytest.approx(PERIOD + 20e-12, abs=0.01e-12)
+    assert not forward["passed"] and not backward["passed"]
+
+
+def test_too_few_reference_edges_fail():
+    with pytest.raises(WaveformError, match="wanted"):
+        loop.count_check(reference_edges(loop.COUNTED - 1), feedback_edges(shrinking()), FREF)
+
+
+def test_unordered_edges_fail():
+    fb = feedback_edges(shrinking())[::-1]
+    with pytest.raises(WaveformError, match="order"):
+        loop.count_check(reference_edges(), fb, FREF)
+
+
+# ------------------------------------------------------------------------------
+# Sign check
+# ------------------------------------------------------------------------------
+
+def test_early_feedback_corrected_by_a_falling_vctrl_passes():
+    time, vctrl = vctrl_trace(-4e-3)
+    errors = LOCKED + np.array(shrinking())
+    result = loop.sign_check(errors, LOCKED, time, vctrl, reference_edges(), FREF)
+    assert result["passed"]
+    assert result["first"] == pytest.approx(-10e-12)
+    assert result["moved"] == pytest.approx(-4e-3, rel=0.01)
+    assert result["trend"] > 0
+
+
+def test_late_feedback_corrected_by_a_rising_vctrl_passes():
+    time, vctrl = vctrl_trace(3e-3)
+    errors = LOCKED + np.array(shrinking(first=8e-12))
+    result = loop.sign_check(errors, LOCKED, time, vctrl, reference_edges(), FREF)
+    assert result["passed"]
+    assert result["trend"] < 0
+
+
+def test_vctrl_moving_the_wrong_way_fails():
+    time, vctrl = vctrl_trace(4e-3)
+    errors = LOCKED + np.array(shrinking())
+    result = loop.sign_check(errors, LOCKED, time, vctrl, reference_edges(), FREF)
+    assert not result["passed"]
+    assert result["moved"] == pytest.approx(4e-3, rel=0.01)
+
+
+def test_a_growing_error_fails():
+    time, vctrl = vctrl_trace(-4e-3)
+    errors = LOCKED + np.array(shrinking(ratio=1.1))
+    assert not loop.sign_check(errors, LOCKED, time, vctrl, reference_edges(), FREF)["passed"]
+
+
+@pytest.mark.parametrize("moved", [0.0, -0.05e-3])
+def test_a_still_vctrl_fails(moved):
+    time, vctrl = vctrl_trace(moved)
+    errors = LOCKED + np.array(shrinking())
+    assert not loop.sign_check(errors, LOCKED, time, vctrl, reference_edges(), FREF)["passed"]
+
+
+def test_a_missing_phase_error_fails():
+    time, vctrl = vctrl_trace(-4e-3)
+    errors = LOCKED + np.array(shrinking())
+    errors[4] = np.nan
+    assert not loop.sign_check(errors, LOCKED, time, vctrl, reference_edges(), FREF)["passed"]
+
+
+def test_a_vctrl_record_short_of_the_cycles_fails():
+    time, vctrl = vctrl_trace(-4e-3)
+    keep = time < FIRST + 5 * PERIOD
+    with pytest.raises(WaveformError, match="outside the record"):
+        loop.sign_check(LOCKED + np.array(shrinking()), LOCKED, time[keep], vctrl[keep], reference_edges(), FREF)
+
+
+def test_nearest_errors_mark_a_missing_edge():
+    fb = np.delete(feedback_edges(shrinking()), 5)
+    errors = loop.nearest_errors(reference_edges(), fb)
+    assert np.isnan(errors[3])
+    assert errors[0] == pytest.approx(LOCKED - 10e-12)
+
+
+# ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 1e-9, 11)
+    assert loop.window_mean(time, time * 1e9, 0.25e-9, 0.75e-9) == pytest.approx(0.5)
+    assert loop.window_mean(time, np.where(time < 0.5e-9, 1.0, 3.0), 0.0, 1e-9) == pytest.approx(2.0, abs=0.11)
+
+
+@pytest.mark.parametrize("delay", [-30e-12, 25e-12])
+def test_placed_reference_rises_a_period_and_the_delay_after_the_phase_starts(delay):
+    text = loop.placed_reference(ENV, FREF, delay)
+    body = text[text.index("pwl(") + 4:text.index(")\nbref")]
+    numbers = [float(item) for item in re.sub(r"(?m)^\+ ", "", body).split(",")[1:]]
+    times, volts = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(times) > 0)
+    shift = float(re.search(r"pwl\(v\(phase\) \* 1e-9 - (\S+),", text).group(1))
+    assert shift == pytest.approx(PERIOD + delay)
+
+    # clock against the time since the latch, and high through the hand-over
+    since = np.linspace(0, 12 * PERIOD, 480001)
+    wave = np.interp(since - shift, times, volts)
+    rises = crossings(since, wave, 0.6, "rise")
+    placed = rises[rises > PERIOD / 2]
+    assert placed[0] == pytest.approx(PERIOD + delay, abs=0.05e-12)
+    assert np.diff(placed[:loop.COUNTED]) == pytest.approx(np.full(loop.COUNTED - 1, PERIOD), abs=0.05e-12)
+    handover = (since >= PERIOD / 4) & (since <= PERIOD / 4 + 0.1e-9)
+    assert np.all(wave[handover] == pytest.approx(1.2))
+
+
+def test_placed_reference_refuses_a_delay_past_the_hand_over():
+    with pytest.raises(SystemExit):
+        loop.placed_reference(ENV, FREF, 0.45e-9)
+
+
+def test_settling_top_drops_the_oscillator_and_hbt_dividers(tmp_path):
+    text = loop.settling_top(tmp_path).read_text()
+    names = {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith(("*", "+"))}
+    assert not names & set(loop.BEHAVIOURAL_BLOCKS)
+    for kept in ("xcvt", "xdivc", "xpfd", "xcp", "xlf", "xbias", "xref4", "xfb4", "xw_fb", "xw_vctrl",
+                 "xw_div4_p", "xw_div4_n", "xls_trim0"):
+        assert kept in names
+    assert ".subckt pll_settle ref div4_p div4_n fb fb4 ref4 vctrl" in text
+    assert text.count("xload_ib_") == len(loop.FREED_BIAS)
+    assert "clk_p" not in text
+
+
+@pytest.mark.parametrize("edge", [40e-12, 125e-12])
+def test_edge_gain_gives_the_measured_edge(edge):
+    frequency = 1e9
+    gain = behavioural.edge_gain(edge, frequency)
+    time = np.linspace(-0.25e-9, 0.25e-9, 200001)
+    shape = np.tanh(gain * np.sin(2 * np.pi * frequency * time)) / np.tanh(gain)
+    low = crossings(time, shape, -0.6, "rise")[0]
+    high = crossings(time, shape, 0.6, "rise")[0]
+    assert (high - low) / 0.6 == pytest.approx(edge, rel=1e-3)
+
+
+def test_edge_gain_refuses_an_edge_slower_than_a_sine():
+    with pytest.raises(behavioural.ModelError, match="slower than a sine"):
+        behavioural.edge_gain(400e-12, 1e9)
