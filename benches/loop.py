@@ -791,9 +791,9 @@ def two_run(env, folder, fref=FREF):
     settling = cpu() - started
     locked = float(errors[-1])
 
-    # The lock voltage in the transistor loop, as run() finds it. The
-    # ten-cycle run starts that far from the settling run's start, so it
-    # passes the lock voltage where the settling run was measured.
+    # Lock voltage in the transistor loop, from the lock-voltage run that
+    # run() makes. The ten-cycle run starts that far from this run's start,
+    # so that vctrl passes the lock voltage where this run measured it.
     first = settle(env, folder, band, vtuned + PRESET, "settle", fref, top, SETTLE + 0.1e-9)
     vlock = first["vctrl"] - (first["running"] - target) / kvco
     vcycles = vtuned + PRESET + vlock - first["vctrl"]
@@ -871,7 +871,7 @@ def report_two_run(result):
 
     cycles, count, sign = result["cycles"], result["cycles"]["count"], result["cycles"]["sign"]
     print(f"ten-cycle run: oscillator at {result['running'] / 1e9:.5f} GHz with vctrl {result['vrunning']:.4f} V "
-          f"in the settle run, so lock voltage {result['vlock_loop']:.4f} V, vctrl start {result['vstart_cycles']:.4f} V")
+          f"in the lock-voltage run, so lock voltage {result['vlock_loop']:.4f} V, vctrl start {result['vstart_cycles']:.4f} V")
     print(f"ten-cycle run: reference placed {result['delay'] * 1e12:.2f} ps after the copied edge, "
           f"{LATE * 1e12:g} ps late on the locked offset")
     for index, error in enumerate(cycles["errors"]):

@@ -148,6 +148,13 @@ it at fref. The phase errors of the two cycles before the step and of the
 cycles after it are returned. The run uses a 2 ps maximum step and takes
 about 1 s of CPU.
 
+The settling run of the loop bench's two-run method (Transistor loop runs,
+section 5) uses the same oscillator model at f/16 in front of the transistor
+blocks from the CML-to-CMOS converter on. settling_deck builds that deck.
+The oscillator's sine is shaped into the div4 output by tanh(g sin) / tanh(g),
+where edge_gain chooses g so that the crossings of -30% and +30% of the
+swing lie as far apart as those that the divider-chain deck measures on div4.
+
 5. Cold start
 =============
 
