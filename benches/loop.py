@@ -884,13 +884,12 @@ def report_two_run(result):
           f"{sign['first'] * 1e12:+.2f} ps to {sign['last'] * 1e12:+.2f} ps, trend {sign['trend'] * 1e12:+.3f} ps a cycle, "
           f"vctrl mean {sign['vctrl_mean']:.5f} V against {sign['vctrl_start']:.5f} V before, "
           f"moved {sign['moved'] * 1e3:+.3f} mV")
-    print(f"tuning took {result['tuning_runs']} runs")
+    print(f"tuning took {result['tuning_runs']} runs, the ten-cycle run {result['cpu_settle']:.1f} s of CPU "
+          f"in its lock-voltage run and {result['cpu_loop']:.1f} s in its cycles")
     print(f"cpu_tune_s = {result['cpu_tune']:.1f}")
     print(f"cpu_settling_run_s = {result['cpu_settling']:.1f}")
-    print(f"cpu_settle_s = {result['cpu_settle']:.1f}")
-    print(f"cpu_loop_s = {result['cpu_loop']:.1f}")
     print(f"cpu_ten_cycle_run_s = {result['cpu_cycles']:.1f}")
-    print(f"cpu_total_s = {result['cpu_total']:.1f}")
+    print(f"cpu_two_run_s = {result['cpu_total']:.1f}")
     print("lock_error_ps is from the settling run (behavioural oscillator and HBT dividers)")
     print(f"lock_error_ps = {result['lock_error'] * 1e12:.3f}")
     print("power_mw is from the ten-cycle run (whole transistor loop)")
