@@ -2,11 +2,12 @@
 # ------------------------------------------------------------------------------
 # loop.py    transistor loop, phase step from near lock
 # ------------------------------------------------------------------------------
-"""Closed transistor loop at one corner, run by signoff as the bench loop.
+"""Closed transistor loop at one corner, whole or by the two-run method.
 
 The reference is stepped 30 ps late with vctrl preset 20 mV above lock, so
 the feedback leads and the preset adds to the step. A loop that does not act
-ends near -60 ps.
+ends near -60 ps. The bench loop takes the two-run method (--two-run) at
+every corner, and the whole loop runs outside CI.
 """
 
 import argparse

@@ -182,3 +182,175 @@ its fix.
    latch that starts the clock fires at the first time point past the
    feedback crossing, so the step comes out up to one time step (1.2 ps)
    short, and it is measured in every run.
+
+5. Two-run method
+-----------------
+
+5.1 Settling run
+^^^^^^^^^^^^^^^^
+
+The settling run holds every block from the CML-to-CMOS converter on as
+transistors. These are the converter, the CMOS divide-by-2, the div4_cmos
+dividers of fb4 and ref4, the PFD, the charge pump, the loop filter, the bias,
+the level shifters and the top level's wires at fb and vctrl. The top level
+is copied from circuits/pll_top.spice at run time without the oscillator, the
+coil, the output buffer and the four HBT divide-by-2 stages, and the bias
+outputs that those blocks took end in diode receivers.
+
+In their place the OpenVAF oscillator vco_behav emits the phase of f/16. It
+runs at 32 times the reference at the tuning deck's lock voltage, with the
+Kvco that the tuning measures there. Its sine is shaped into the div4 output
+with the swing, common mode and edge that the loop model's divider-chain deck
+measures on div4 at that band and voltage, and it drives the converter
+through the rppd of the converter's own block deck. The delay of the HBT
+chain (54 to 69 ps) is placed on the oscillator's control input through a
+matched line, which delays the divided phase by the same time.
+
+The run starts 20 mV above the lock voltage with the reference copied from
+fb, and the latches of the whole-loop run step the reference 30 ps late
+after 16 ns. It runs the same 40 cycles with the same 1.25 ps maximum time
+step. lock_error_ps is taken from it, and the behavioural loop of the model
+is compared with it for model_error_pct.
+
+5.2 Ten-cycle run
+^^^^^^^^^^^^^^^^^
+
+The ten-cycle run is the whole transistor deck of section 1. It shares the
+tuning with the settling run, and a lock-voltage run (the settling run of
+section 1) finds the loop's own lock voltage. The ten-cycle run then starts
+that far from the lock-voltage run's start, so that vctrl passes the lock
+voltage where it was measured. The copied reference pumps a net charge every
+cycle, because the PFD's inputs are not at the locked offset, so vctrl
+drifts by about 1 mV a cycle while it is copied.
+
+The reference is copied from fb until fb has risen and fallen after 16 ns.
+It is copied on through the next rising feedback crossing, and a quarter
+period later, with both high, it is handed over to a clock at the reference
+frequency. The clock's first rising edge is placed on fb at the locked offset
+with which the settling run ended, 10 ps late, so that the feedback leads
+its locked position by 10 ps. power_mw is the power of the three supplies
+over the ten cycles that follow.
+
+5.3 Checks
+^^^^^^^^^^
+
+The ten cycles must pass both checks below, and the bench prints each with
+its figures and exits non-zero if either fails.
+
+======  ====================================================================
+Check   Passes when
+======  ====================================================================
+count   fb rises exactly ten times from half a period before the first placed
+        reference edge to half a period after the last, and every fb period
+        in between lies within 0.5% of 1/fref
+sign    the error's deviation from the locked offset and vctrl's move have
+        the same sign, so that an early fb lowers vctrl, vctrl's mean over
+        the ten cycles lies at least 0.1 mV from its mean over the period
+        before them, the slope of a line through the deviations has the
+        other sign, and the last deviation is smaller than the first
+======  ====================================================================
+
+vctrl's mean over a cycle carries R1 times the pump's mean current, so it
+moves with the net charge from the first cycle on.
+
+5.4 Results
+^^^^^^^^^^^
+
+Each figure of the bench names the run that made it, as listed below.
+
+===============  ==========================================================
+Figure           Run
+===============  ==========================================================
+lock_error_ps    settling run, largest error over the last 10 of 40 cycles
+model_error_pct  settling run against the behavioural loop from the same
+                 preset and step
+power_mw         ten-cycle run, whole transistor loop
+===============  ==========================================================
+
+The runs were made with ``signoff sim -j 1 signoff/pll.toml loop --corner C
+--out /work/runs/tworun/C`` for each corner C, on commit 52c9d88 at fast and
+typ and on 8053ee1 at slow, which differ only in the wording of the report.
+Their figures are listed below.
+
+=================================  ==============  ==============  ==============
+Quantity                           typ             slow            fast
+=================================  ==============  ==============  ==============
+Band                               8               12              4
+Lock voltage, tuning deck          1.3167 V        1.2657 V        1.0723 V
+Kvco, tuning deck                  415.5 MHz/V     414.2 MHz/V     343.9 MHz/V
+HBT chain delay                    69.0 ps         87.7 ps         54.0 ps
+div4 swing                         432 mV          404 mV          445 mV
+div4 edge                          145.1 ps        153.9 ps        125.4 ps
+Step, settling run                 30.25 ps        30.31 ps        30.39 ps
+Error at cycle 40, settling run    +1.16 ps        -7.60 ps        +1.89 ps
+lock_error_ps                      2.024           7.652           1.892
+model_error_pct                    18.85           17.77           14.81
+Lock voltage in the loop           1.3484 V        1.2708 V        1.1205 V
+Deviation at cycle 1               -10.55 ps       -10.62 ps       -9.89 ps
+Deviation at cycle 10              -2.15 ps        +5.05 ps        +1.53 ps
+fb edges for 10 reference edges    10              10              10
+Worst fb period                    2001.24 ps      2002.24 ps      2001.46 ps
+vctrl move over the cycles         -26.50 mV       -35.92 mV       -17.80 mV
+Count and sign checks              passed          passed          passed
+power_mw                           116.765         94.399          141.691
+=================================  ==============  ==============  ==============
+
+The deviation is the phase error less the settling run's error at cycle 40.
+Every run placed the reference late, and every loop lowered vctrl and
+brought the error back towards the locked offset.
+
+Runs of the whole transistor loop on commit eb6a039, made with ``signoff sim
+-j 1 signoff/pll.toml loop --corner C`` before the bench took the two-run
+method, gave the figures below for comparison.
+
+===============  ==============  ==============  ==============
+Figure           typ             slow            fast
+===============  ==============  ==============  ==============
+lock_error_ps    0.839           7.966           8.821
+power_mw         116.949         94.484          142.027
+model_error_pct  15.07           22.52           18.96
+===============  ==============  ==============  ==============
+
+The power of the ten cycles lies within 0.4 mW of the whole loop's at every
+corner. The lock errors differ by up to 7 ps. The whole loop's main run ran
+8 to 20 MHz above the target before its step, because its lock voltage is
+estimated from the lock-voltage run, while the settling run's oscillator
+starts 20 mV above the tuning deck's lock voltage on that deck's own curve,
+so the two runs do not start from the same frequency error.
+
+5.5 CPU time
+^^^^^^^^^^^^
+
+The CPU time of each part of the bench is listed below in seconds, from the
+same runs. The machine was shared with up to ten other simulations.
+
+===================================  ========  ========  ========
+Part                                 typ       slow      fast
+===================================  ========  ========  ========
+Tuning                               81.5      83.4      136.6
+Settling run, with the chain decks   799.6     703.3     772.1
+Lock-voltage run                     213.0     170.5     295.9
+Ten cycles                           540.3     439.3     745.6
+Two runs in all                      1634.4    1396.6    1950.2
+Bench, with the model's part         1735.3    1474.6    2089.8
+Whole-loop bench on eb6a039          1712.6    1630.3    2477.4
+===================================  ========  ========  ========
+
+The settling run keeps the whole loop's 1.25 ps maximum step, and the
+transistor blocks that it holds cost about half as much a time step as the
+whole loop, so it takes as long as 40 to 60 ns of the whole loop's main run.
+The bench takes 16% less CPU than the whole-loop bench at fast, 10% less at
+slow and 1% more at typ.
+
+A copy of the fast settling deck with a 5 ps maximum step, run by ngspice
+alone, took 201 s instead of 772 s. Every phase error of its 44 cycles lay
+within 0.33 ps of the 1.25 ps run, and its lock error was 1.830 ps against
+1.892 ps. The bench keeps the 1.25 ps step.
+
+A ten-cycle run at typ with the pump's inputs held idle (the pump-off top
+level of the whole-loop bench, in its lock-voltage run too), and with the
+reference placed on the typ settling run's locked offset in the same way,
+failed the sign check. Its deviation grew from -10.51 to
+-11.52 ps and vctrl moved by -0.16 mV, while the count check passed. It was
+made outside the bench from the functions of benches/loop.py, with the
+environment of ``signoff sim -j 1 signoff/pll.toml loop --corner typ``.
