@@ -110,7 +110,7 @@ foreach vc 0.6 1.2 1.8
     meas tran vb find v(vctrl)    at=19.9n
     meas tran z0 find v(xlf.zero) at=8.8n
     meas tran v0 find v(vctrl)    at=8.8n
-    let q = (5.1e-12*(zb - za) + 0.45e-12*(vb - va)) / 6
+    let q = (10.2e-12*(zb - za) + 0.45e-12*(vb - va)) / 6
 
     * Pulses at the switch gates around the ref edge at 9 ns, from the time
     * each gate spends past half supply, so a missing pulse reads as zero
@@ -139,12 +139,16 @@ foreach vc 0.6 1.2 1.8
     end
 
     * charge moved and returned within the cycle, net drift removed
-    let q_t   = 5.1e-12*(v(xlf.zero) - z0) + 0.45e-12*(v(vctrl) - v0) - q * (time - 8.8n) / 2n
+    let q_t   = 10.2e-12*(v(xlf.zero) - z0) + 0.45e-12*(v(vctrl) - v0) - q * (time - 8.8n) / 2n
     let moved = vecmax(win * q_t)
     let back  = vecmax(-1 * win * q_t)
     if back > moved
       let moved = back
     end
+
+    * lowest drain voltage of the sink and of the source within the cycle
+    let sink_low   = vecmin(v(xcp.nd) + 10 * (1 - win))
+    let source_low = vecmin(v(vdd25) - v(xcp.pu) + 10 * (1 - win))
 
     if $dt < 0
       set q_lead = "$&q"
@@ -153,6 +157,8 @@ foreach vc 0.6 1.2 1.8
       set lead_up_at = "$&up_at"
       set lead_dn_at = "$&dn_at"
       set lead_moved = "$&moved"
+      set lead_sink = "$&sink_low"
+      set lead_source = "$&source_low"
     end
   end
   let q_lag  = q
@@ -186,6 +192,15 @@ foreach vc 0.6 1.2 1.8
     echo vctrl $vc V gates: UP $&w1 ps / DN $&w2 ps wide at fb -20 ps and UP $&w3 ps / DN $&w4 ps at +20 ps
     echo vctrl $vc V gates: UP arrives $&up_arr ps / DN $&dn_arr ps after ref / skew $&skew_ps ps
     echo vctrl $vc V pump: gain $&gain_ua uA / charge moved and returned $&moved_fc fC per edge
+    let sink_mv   = 1e3 * sink_low
+    let source_mv = 1e3 * source_low
+    if $lead_sink < sink_low
+      let sink_mv = 1e3 * $lead_sink
+    end
+    if $lead_source < source_low
+      let source_mv = 1e3 * $lead_source
+    end
+    echo vctrl $vc V headroom: sink drain down to $&sink_mv mV / source drain down to $&source_mv mV below vdd25
     let d1 = w1 - w2
     let d2 = w3 - w4
     if d2 > d1
