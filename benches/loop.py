@@ -746,6 +746,22 @@ def nearest_errors(ref_edges, fb_edges):
     return errors
 
 
+def lock_voltage_run(env, folder, band, vstart, fref, top):
+    """run()'s settling run from vstart, or from 1 mV to either side.
+
+    The whole loop's initial solution failed at fast from 1.09232 V with the
+    10.2 pF filter, after gmin and source stepping, so the run is tried again
+    1 mV away. The start does not enter the lock voltage that it finds."""
+    for offset in (0.0, 1e-3, -1e-3):
+        try:
+            return settle(env, folder, band, vstart + offset, "settle", fref, top, SETTLE + 0.1e-9), vstart + offset
+        except SystemExit as error:
+            if "Transient op failed" not in str(error):
+                raise
+            print(f"loop: the lock-voltage run found no initial solution from {vstart + offset:.5f} V")
+    sys.exit(f"loop: the lock-voltage run found no initial solution within 1 mV of {vstart:.5f} V")
+
+
 def two_run(env, folder, fref=FREF):
     """The specification's two-run method: a settling run with behavioural
     oscillator and HBT dividers, then ten reference cycles on the whole
@@ -795,9 +811,9 @@ def two_run(env, folder, fref=FREF):
     # Lock voltage in the transistor loop, from the lock-voltage run that
     # run() makes. The ten-cycle run starts that far from this run's start,
     # so that vctrl passes the lock voltage where this run measured it.
-    first = settle(env, folder, band, vtuned + PRESET, "settle", fref, top, SETTLE + 0.1e-9)
+    first, vfirst = lock_voltage_run(env, folder, band, vtuned + PRESET, fref, top)
     vlock = first["vctrl"] - (first["running"] - target) / kvco
-    vcycles = vtuned + PRESET + vlock - first["vctrl"]
+    vcycles = vfirst + vlock - first["vctrl"]
 
     # Ten cycles, the reference placed LATE past the locked offset
     delay = copy_error(folder / "settle.txt", env) - locked + LATE
