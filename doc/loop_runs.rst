@@ -354,3 +354,15 @@ failed the sign check. Its deviation grew from -10.51 to
 -11.52 ps and vctrl moved by -0.16 mV, while the count check passed. It was
 made outside the bench from the functions of benches/loop.py, with the
 environment of ``signoff sim -j 1 signoff/pll.toml loop --corner typ``.
+
+5.6 Runs with the 10.2 pF loop filter
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+After the loop filter took C1 of 10.2 pF and R1 of 11.0 kohm (commit
+6c58e58), the bench at typ gave lock_error_ps 0.305, model_error_pct 17.65
+and power_mw 116.765, and both checks passed (deviation -10.54 ps to
+-1.34 ps, vctrl moved -26.89 mV, worst fb period 2001.32 ps). The two runs
+took 1226.6 s of CPU and the bench 1304.8 s, on a less loaded machine. At
+fast the lock-voltage run found no initial solution from 1.09232 V, after
+gmin and source stepping, so the run is now tried again 1 mV to either side
+(commit 35330a7).
