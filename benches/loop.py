@@ -811,7 +811,9 @@ def two_run(env, folder, fref=FREF):
     # Lock voltage in the transistor loop, from the lock-voltage run that
     # run() makes. The ten-cycle run starts that far from this run's start,
     # so that vctrl passes the lock voltage where this run measured it.
+    started = cpu()
     first, vfirst = lock_voltage_run(env, folder, band, vtuned + PRESET, fref, top)
+    locking = cpu() - started
     vlock = first["vctrl"] - (first["running"] - target) / kvco
     vcycles = vfirst + vlock - first["vctrl"]
 
@@ -833,8 +835,8 @@ def two_run(env, folder, fref=FREF):
         "delay": delay, "cycles": cycles, "power": cycles["power"],
         "passed": cycles["count"]["passed"] and cycles["sign"]["passed"],
         "tuning_runs": tuned["runs"], "cpu_tune": tuning, "cpu_settling": settling,
-        "cpu_settle": first["seconds"], "cpu_initial": first["initial"], "cpu_loop": seconds,
-        "cpu_cycles": first["seconds"] + seconds, "cpu_total": tuning + settling + first["seconds"] + seconds,
+        "cpu_settle": locking, "cpu_initial": first["initial"], "cpu_loop": seconds,
+        "cpu_cycles": locking + seconds, "cpu_total": tuning + settling + locking + seconds,
     }
 
 

@@ -365,4 +365,9 @@ and power_mw 116.765, and both checks passed (deviation -10.54 ps to
 took 1226.6 s of CPU and the bench 1304.8 s, on a less loaded machine. At
 fast the lock-voltage run found no initial solution from 1.09232 V, after
 gmin and source stepping, so the run is now tried again 1 mV to either side
-(commit 35330a7).
+(commit 35330a7). With that commit the bench at fast started its
+lock-voltage run from 1.09332 V and gave lock_error_ps 3.44, model_error_pct
+12.44 and power_mw 141.687, and both checks passed (deviation -9.82 ps to
++3.32 ps, vctrl moved -21.84 mV, worst fb period 2001.69 ps). The two runs
+took 1388.0 s of CPU without the failed attempt, and the bench 1525.6 s with
+it. The CPU time of a failed attempt now counts in the lock-voltage run.
