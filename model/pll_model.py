@@ -134,11 +134,19 @@ def bench_cold_start(env, folder):
 
 
 def bench_loop(env, folder):
+    two_run = env["CORNER"] in loop.TWO_RUN_CORNERS
     clock = blocks.Clock()
-    transistor = loop.run(env, folder)
-    clock.mark("transistor loop")
-    loop.report(transistor)
+    if two_run:
+        transistor = loop.two_run(env, folder)
+        clock.mark("two-run method")
+        loop.report_two_run(transistor)
+    else:
+        transistor = loop.run(env, folder)
+        clock.mark("transistor loop")
+        loop.report(transistor)
 
+    # The two-run result's vlock is the tuning deck's lock voltage, where
+    # the settling run's oscillator is fitted.
     params = blocks.measure_lock(env, place(folder, "blocks"), transistor["band"], transistor["vlock"],
                                  transistor["fref"] * blocks.DIVIDE, transistor["trim"], clock=clock)
     describe(params)
@@ -151,8 +159,12 @@ def bench_loop(env, folder):
     before = behavioural.BEFORE_STEP
     for index, error in enumerate(model):
         print(f"model cycle {index - before + (index >= before):3d}  phase error {error * 1e12:8.2f} ps")
+    if two_run:
+        print("model_error_pct compares the behavioural loop with the settling run")
     print(f"model_error_pct = {model_error_pct(transistor['errors'], transistor['step_index'], model, before):.2f}")
     print_cpu(clock, "loop")
+    if two_run and not transistor["passed"]:
+        sys.exit("loop: the ten-cycle run failed its count or sign check")
 
 
 BENCHES = {"model": bench_model, "cold_start": bench_cold_start, "loop": bench_loop}
