@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all build test pytest signoff pending loop loop-full plots clean vco-table logic logic-synth crossings trim-table phase-noise-plot
+.PHONY: all build test pytest signoff pending loop loop-whole plots clean vco-table logic logic-synth crossings trim-table phase-noise-plot
 
 all: build
 
@@ -36,26 +36,34 @@ pending:
 	@cat signoff/pending
 
 # ------------------------------------------------------------------------------
-# Main job: the loop bench at the typical corner
+# Main job: the transistor loop at the typical corner
 # ------------------------------------------------------------------------------
 
-# the two-run method, as in CI
 loop: build
 	signoff sim $(CONFIG) loop --corner typ
+	mkdir -p doc/plots
+	$(PYTHON) benches/plot_loop.py build/signoff/pll.sim.loop/spec/loop/typ/loop.txt doc/plots/lock_typ.png
 
-# The whole transistor loop at typ, outside CI (about 25 to 45 min of CPU).
-# signoff runs it as the one bench of a configuration in build/ that
-# includes signoff/pll.toml, so the run gets the corner's header and netlist.
+# ------------------------------------------------------------------------------
+# Whole transistor loop outside CI
+# ------------------------------------------------------------------------------
+
+# The whole loop at one corner, fast unless CORNER is given (about 35 min at
+# fast), without the model's part. signoff runs it as the one bench of a
+# configuration in build/ that includes signoff/pll.toml, so the run gets the
+# corner's header and netlist. The log is printed whether the run passes or not.
+CORNER     ?= fast
 LOOP_CELLS := "bias", "vco", "coil", "out_buffer", "div2_first", "div2_hbt", "cml_to_cmos", \
               "div2_cmos", "div4_cmos", "pfd", "charge_pump", "loop_filter", "level_shift"
 
-loop-full: build
-	@mkdir -p build/loop_full doc/plots
-	printf '%s\n' 'include = "signoff/pll.toml"' '[[bench]]' 'name = "loop_full"' \
-	    'command = "python3 benches/loop.py"' 'cell = [$(LOOP_CELLS)]' 'minutes = 90' > build/loop_full/loop_full.toml
-	signoff sim -j 1 build/loop_full/loop_full.toml loop_full --corner typ --out build/loop_full/typ
-	cat build/loop_full/typ/spec/loop_full/typ/command.log
-	$(PYTHON) benches/plot_loop.py build/loop_full/typ/spec/loop_full/typ/loop.txt doc/plots/lock_typ.png
+loop-whole: build
+	@mkdir -p build/loop_whole
+	printf '%s\n' 'include = "signoff/pll.toml"' '[[bench]]' 'name = "loop_whole"' \
+	    'command = "python3 benches/loop.py"' 'cell = [$(LOOP_CELLS)]' 'minutes = 90' > build/loop_whole/loop_whole.toml
+	@status=0; \
+	signoff sim -j 1 build/loop_whole/loop_whole.toml loop_whole --corner $(CORNER) \
+	    --out build/loop_whole/$(CORNER) || status=$$?; \
+	cat build/loop_whole/$(CORNER)/spec/loop_whole/$(CORNER)/command.log; exit $$status
 
 # ------------------------------------------------------------------------------
 # Control logic
