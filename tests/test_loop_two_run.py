@@ -230,3 +230,42 @@ def test_edge_gain_gives_the_measured_edge(edge):
 def test_edge_gain_refuses_an_edge_slower_than_a_sine():
     with pytest.raises(behavioural.ModelError, match="slower than a sine"):
         behavioural.edge_gain(400e-12, 1e9)
+
+
+# ------------------------------------------------------------------------------
+# Corner choice of the loop bench
+# ------------------------------------------------------------------------------
+
+def bench_with_stand_ins(monkeypatch, tmp_path, corner, passed):
+    """bench_loop at one corner with every simulation replaced, and the
+    transistor function that it called."""
+    from model import blocks, pll_model
+
+    called = []
+    result = {"band": 4, "vlock": 1.07, "vstart": 1.09, "fref": FREF, "trim": loop.TRIM,
+              "errors": [0.0] * behavioural.BEFORE_STEP + [-30e-12] * pll_model.CYCLES,
+              "step_index": behavioural.BEFORE_STEP, "passed": passed}
+    monkeypatch.setattr(loop, "run", lambda env, folder: called.append("run") or result)
+    monkeypatch.setattr(loop, "two_run", lambda env, folder: called.append("two_run") or result)
+    monkeypatch.setattr(loop, "report", lambda result: None)
+    monkeypatch.setattr(loop, "report_two_run", lambda result: None)
+    monkeypatch.setattr(blocks, "measure_lock", lambda *args, **kwargs: {})
+    monkeypatch.setattr(pll_model, "describe", lambda params: None)
+    model = [0.0] * behavioural.BEFORE_STEP + [-30e-12] * pll_model.CYCLES
+    monkeypatch.setattr(behavioural, "phase_step", lambda *args: model)
+    pll_model.bench_loop({"CORNER": corner}, tmp_path)
+    return called
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_the_whole_loop_runs_at_typ_and_slow(monkeypatch, tmp_path, corner):
+    assert bench_with_stand_ins(monkeypatch, tmp_path, corner, passed=False) == ["run"]
+
+
+def test_fast_takes_the_two_run_method(monkeypatch, tmp_path):
+    assert bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=True) == ["two_run"]
+
+
+def test_a_failed_check_at_fast_ends_the_bench(monkeypatch, tmp_path):
+    with pytest.raises(SystemExit, match="count or sign check"):
+        bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=False)
