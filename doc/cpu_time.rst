@@ -84,5 +84,21 @@ At fast the transistor loop is 20 s inside the limit there, and on eb6a039,
 under heavier load, the same loop took 2314 s. In the clean-clone CI run of
 b6823f7 the transistor loop took 1378, 1271 and 1971 s of CPU at typ, slow
 and fast, and the loop bench at fast about 36 minutes of wall time, with a
-few runs outside CI on the same cores during it. The two-run method of the
-specification is not built, so the fast corner stands in signoff/pending.
+few runs outside CI on the same cores during it.
+
+The loop bench therefore takes the specification's two-run method at fast
+(Transistor loop runs, section 5) and keeps the whole transistor loop at typ
+and slow. Its run at fast on commit 8d831c9, ``signoff sim -j 1
+signoff/pll.toml loop --corner fast``, shared the cores with up to six other
+simulations. Its parts are listed below in seconds.
+
+======  ======  ========  ============  ==========  ============  =======
+Corner  Tuning  Settling  Lock-voltage  Ten cycles  Model's part  Bench
+                run       run
+======  ======  ========  ============  ==========  ============  =======
+fast    156     191       303           699         143           1491
+======  ======  ========  ============  ==========  ============  =======
+
+The settling run includes its divider-chain decks and runs with a 5 ps
+maximum step. ``make loop-whole`` runs the whole transistor loop at fast
+outside CI.

@@ -6,10 +6,14 @@ Transistor loop runs
 
 The whole-loop bench (benches/loop.py) closes the whole loop on transistors
 at one corner and steps its reference phase from near lock. Every figure that
-it prints comes from the runs below, made in its own run folder. It takes
-longer than 30 minutes of CPU at every corner in CI, so the sign-off bench
-loop takes the specification's two-run method of section 5 instead, and the
-whole loop runs outside CI with ``make loop-full`` at typ.
+it prints comes from the runs below, made in its own run folder. The sign-off
+bench loop runs it at typ and slow. At fast it takes the specification's
+two-run method of section 5 instead, because the whole loop there took 1971 s
+of CPU (about 36 minutes of wall time) in the clean-clone CI run of b6823f7,
+over the 30 minutes a corner, while typ and slow took 1378 and 1271 s. The
+corners of the two-run method are listed in TWO_RUN_CORNERS of
+benches/loop.py. ``make loop-whole`` runs the whole loop at fast (or at the
+corner given by CORNER) outside CI.
 
 The oscillator is tuned first with the tuning deck, which holds the oscillator
 with the loads that it has in the loop. A band search at vmid (1.2 V) finds the
@@ -120,8 +124,8 @@ with the PFD and pump before the repairs of findings D1 to D3.
 A run takes about 24 minutes at typ, 20 minutes at slow and 29 minutes at
 fast. The 30 minutes a corner hold at typ and slow with room for the model's
 measurements (3 to 4 minutes). At fast they hold for the bench alone, but not
-with those measurements added, so fast needs either a faster machine than
-this shared one or the specification's two-run method (section 5).
+with those measurements added, so fast takes the specification's two-run
+method (section 5).
 The earlier bench took 412 s of settling runs and 1,040 s of main run in a
 clean-clone CI run at typ, plus a separate probe run. The present bench has
 one settling run and no probe run, and its main run includes the 16 ns before
@@ -208,9 +212,15 @@ matched line, which delays the divided phase by the same time.
 
 The run starts 20 mV above the lock voltage with the reference copied from
 fb, and the latches of the whole-loop run step the reference 30 ps late
-after 16 ns. It runs the same 40 cycles with the same 1.25 ps maximum time
-step. lock_error_ps is taken from it, and the behavioural loop of the model
-is compared with it for model_error_pct.
+after 16 ns. It runs the same 40 cycles with a 5 ps maximum time step
+(SETTLING_STEP), four times the whole loop's, which section 5.5 compares with
+1.25 ps. lock_error_ps is taken from it, and the behavioural loop of the
+model is compared with it for model_error_pct.
+
+Note that the latch that starts the stepped clock fires at the first time
+point past the feedback crossing, so the longer step can leave the step
+shorter. The bench stops when the step lies more than 2 ps from 30 ps, as in
+the whole loop.
 
 5.2 Ten-cycle run
 ^^^^^^^^^^^^^^^^^
@@ -253,24 +263,136 @@ sign    the error's deviation from the locked offset and vctrl's move have
 vctrl's mean over a cycle carries R1 times the pump's mean current, so it
 moves with the net charge from the first cycle on.
 
-5.4 Results
-^^^^^^^^^^^
+5.4 Results at fast
+^^^^^^^^^^^^^^^^^^^
 
 Each figure of the bench names the run that made it, as listed below.
 
-===============  ==========================================================
-Figure           Run
-===============  ==========================================================
-lock_error_ps    settling run, largest error over the last 10 of 40 cycles
-model_error_pct  settling run against the behavioural loop from the same
-                 preset and step
-power_mw         ten-cycle run, whole transistor loop
-===============  ==========================================================
+===================  ======================================================
+Figure               Run
+===================  ======================================================
+lock_error_ps        settling run, largest error over the last 10 of 40
+                     cycles
+model_error_pct      settling run against the behavioural loop from the same
+                     preset and step
+power_mw             ten-cycle run, whole transistor loop
+cpu_tune_s           tuning runs
+cpu_settling_run_s   settling run with its divider-chain decks
+cpu_ten_cycle_run_s  lock-voltage run and ten cycles
+cpu_two_run_s        sum of the three
+===================  ======================================================
 
-The runs were made with ``signoff sim -j 1 signoff/pll.toml loop --corner C
---out /work/runs/tworun/C`` for each corner C, on commit 52c9d88 at fast and
-typ and on 8053ee1 at slow, which differ only in the wording of the report.
-Their figures are listed below.
+The bench was run on commit 8d831c9 (the present loop filter, fb driver,
+copied reference and pump gain deck, with the 5 ps settling step) with
+``signoff sim -j 1 signoff/pll.toml loop --corner fast --out
+/work/runs/fasttwo/fast``. Its figures are listed below.
+
+=================================  ==============
+Quantity                           fast
+=================================  ==============
+Band                               4
+Lock voltage, tuning deck          1.0723 V
+Kvco, tuning deck                  343.9 MHz/V
+HBT chain delay                    54.0 ps
+div4 swing                         445 mV
+div4 edge                          125.4 ps
+Step, settling run                 29.86 ps
+Error at cycle 40, settling run    -3.45 ps
+lock_error_ps                      4.594
+model_error_pct                    13.12
+Lock voltage in the loop           1.1205 V
+Deviation at cycle 1               -9.82 ps
+Deviation at cycle 10              +4.71 ps
+fb edges for 10 reference edges    10
+Worst fb period                    2001.87 ps
+vctrl move over the cycles         -25.55 mV
+Count and sign checks              passed
+power_mw                           141.684
+=================================  ==============
+
+The deviation is the phase error less the settling run's error at cycle 40.
+The reference was placed 10 ps late, and the loop lowered vctrl and brought
+the error through the locked offset within seven cycles. Note that
+model_error_pct compares the model with the settling run, whose oscillator
+and HBT dividers are behavioural. The whole loop at fast gave 21.33% against
+the model in the clean-clone CI run of b6823f7, so the two figures do not
+come from the same comparison.
+
+5.5 Time step of the settling run
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The settling deck of the run of section 5.4 ran with its own 5 ps maximum
+step inside the bench. A copy with a 1.25 ps maximum step, in which only the
+tran line was changed, was run by ngspice alone at the same time, with
+signoff's start-up file of that run, and its phase errors were measured with
+the bench's own functions. The errors of every cycle are listed below in ps
+(cycles -4 to -1 lie before the step).
+
+=====  ==========  ==========  ==========  =====  ==========  ==========  ==========
+Cycle  5 ps        1.25 ps     Difference  Cycle  5 ps        1.25 ps     Difference
+=====  ==========  ==========  ==========  =====  ==========  ==========  ==========
+-4     -0.65       -0.58       -0.07       19     -9.51       -9.48       -0.02
+-3     -0.86       -0.58       -0.28       20     -8.81       -8.81       -0.00
+-2     -0.36       -0.57       +0.21       21     -8.18       -8.21       +0.02
+-1     -0.91       -0.58       -0.33       22     -7.67       -7.63       -0.04
+1      -30.77      -30.83      +0.06       23     -7.16       -7.18       +0.01
+2      -31.09      -31.12      +0.04       24     -6.76       -6.73       -0.02
+3      -30.33      -30.42      +0.08       25     -6.37       -6.28       -0.08
+4      -29.25      -29.21      -0.05       26     -5.90       -5.95       +0.05
+5      -27.78      -27.82      +0.05       27     -5.71       -5.64       -0.08
+6      -26.21      -26.22      +0.02       28     -5.30       -5.35       +0.04
+7      -24.45      -24.54      +0.08       29     -5.11       -5.07       -0.04
+8      -22.81      -22.83      +0.02       30     -4.90       -4.82       -0.08
+9      -21.07      -21.16      +0.09       31     -4.59       -4.62       +0.02
+10     -19.58      -19.55      -0.03       32     -4.47       -4.43       -0.05
+11     -17.98      -18.02      +0.04       33     -4.32       -4.25       -0.06
+12     -16.63      -16.60      -0.03       34     -4.09       -4.09       +0.01
+13     -15.18      -15.28      +0.10       35     -4.01       -3.96       -0.05
+14     -14.08      -14.07      -0.01       36     -3.83       -3.83       +0.00
+15     -12.92      -12.97      +0.04       37     -3.76       -3.71       -0.05
+16     -11.96      -11.95      -0.01       38     -3.62       -3.60       -0.02
+17     -11.08      -11.04      -0.04       39     -3.58       -3.52       -0.06
+18     -10.15      -10.22      +0.07       40     -3.45       -3.43       -0.02
+=====  ==========  ==========  ==========  =====  ==========  ==========  ==========
+
+The two runs differ by at most 0.33 ps (cycle -1, before the step) and by at
+most 0.10 ps after the step. The 5 ps run gave a step of 29.86 ps and a lock
+error of 4.594 ps, the 1.25 ps run 30.24 ps and 4.618 ps. The 5 ps deck took
+199.7 s of CPU and the 1.25 ps deck 593.6 s, each timed by /usr/bin/time for
+ngspice alone (the 5 ps deck in a second run of the same deck).
+
+5.6 CPU time
+^^^^^^^^^^^^
+
+The CPU time of each part of the bench at fast is listed below in seconds,
+from the run of section 5.4. The machine was shared with up to six other
+simulations.
+
+===================================  ========
+Part                                 fast
+===================================  ========
+Tuning (5 runs)                      155.8
+Settling run, with the chain decks   191.4
+Lock-voltage run                     303.0
+Ten cycles                           699.4
+Two runs in all                      1349.5
+Model's part                         143.4
+Bench (cpu_loop_s)                   1490.6
+===================================  ========
+
+The bench takes 1490.6 s at fast, 309 s inside the 30 minutes. The whole
+loop alone took 1971 s there in the clean-clone CI run of b6823f7. The
+lock-voltage run and the ten cycles, both on the whole transistor loop, take
+three quarters of the two runs.
+
+5.7 Runs on earlier circuits
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The method was first run at every corner with a 1.25 ps settling step and
+the loop filter before C1 of 10.2 pF, with ``signoff sim -j 1
+signoff/pll.toml loop --corner C --out /work/runs/tworun/C`` for each corner
+C, on commit 52c9d88 at fast and typ and on 8053ee1 at slow, which differ
+only in the wording of the report. Their figures are listed below.
 
 =================================  ==============  ==============  ==============
 Quantity                           typ             slow            fast
@@ -318,11 +440,8 @@ estimated from the lock-voltage run, while the settling run's oscillator
 starts 20 mV above the tuning deck's lock voltage on that deck's own curve,
 so the two runs do not start from the same frequency error.
 
-5.5 CPU time
-^^^^^^^^^^^^
-
-The CPU time of each part of the bench is listed below in seconds, from the
-same runs. The machine was shared with up to ten other simulations.
+The CPU time of each part of those runs is listed below in seconds. The
+machine was shared with up to ten other simulations.
 
 ===================================  ========  ========  ========
 Part                                 typ       slow      fast
@@ -336,16 +455,16 @@ Bench, with the model's part         1735.3    1474.6    2089.8
 Whole-loop bench on eb6a039          1712.6    1630.3    2477.4
 ===================================  ========  ========  ========
 
-The settling run keeps the whole loop's 1.25 ps maximum step, and the
-transistor blocks that it holds cost about half as much a time step as the
-whole loop, so it takes as long as 40 to 60 ns of the whole loop's main run.
+With the whole loop's 1.25 ps maximum step, the transistor blocks of the
+settling run cost about half as much a time step as the whole loop, so it
+took as long as 40 to 60 ns of the whole loop's main run.
 The bench takes 16% less CPU than the whole-loop bench at fast, 10% less at
 slow and 1% more at typ.
 
-A copy of the fast settling deck with a 5 ps maximum step, run by ngspice
+A copy of that fast settling deck with a 5 ps maximum step, run by ngspice
 alone, took 201 s instead of 772 s. Every phase error of its 44 cycles lay
 within 0.33 ps of the 1.25 ps run, and its lock error was 1.830 ps against
-1.892 ps. The bench keeps the 1.25 ps step.
+1.892 ps. This led to the 5 ps step of the present bench.
 
 A ten-cycle run at typ with the pump's inputs held idle (the pump-off top
 level of the whole-loop bench, in its lock-voltage run too), and with the
@@ -354,9 +473,6 @@ failed the sign check. Its deviation grew from -10.51 to
 -11.52 ps and vctrl moved by -0.16 mV, while the count check passed. It was
 made outside the bench from the functions of benches/loop.py, with the
 environment of ``signoff sim -j 1 signoff/pll.toml loop --corner typ``.
-
-5.6 Runs with the 10.2 pF loop filter
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 After the loop filter took C1 of 10.2 pF and R1 of 11.0 kohm (commit
 6c58e58), the bench at typ gave lock_error_ps 0.305, model_error_pct 17.65
@@ -371,3 +487,4 @@ lock-voltage run from 1.09332 V and gave lock_error_ps 3.44, model_error_pct
 +3.32 ps, vctrl moved -21.84 mV, worst fb period 2001.69 ps). The two runs
 took 1388.0 s of CPU without the failed attempt, and the bench 1525.6 s with
 it. The CPU time of a failed attempt now counts in the lock-voltage run.
+
