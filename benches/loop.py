@@ -57,7 +57,11 @@ SETTLING_STEP   = 5e-12
 COUNTED         = 10
 LATE            = 10e-12
 PERIOD_LIMIT    = 0.005
-MOVE_FLOOR      = 0.1e-3
+
+# With the pump held off, ten cycles placed 10 ps late at fast moved vctrl by
+# 0.12 mV and still closed the error, from the oscillator's own offset, so
+# the sign check asks for 5 mV. Acting loops moved it 17.8 to 35.9 mV.
+MOVE_FLOOR      = 5e-3
 
 
 def environment():

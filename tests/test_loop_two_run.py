@@ -109,17 +109,17 @@ def test_unordered_edges_fail():
 # ------------------------------------------------------------------------------
 
 def test_early_feedback_corrected_by_a_falling_vctrl_passes():
-    time, vctrl = vctrl_trace(-4e-3)
+    time, vctrl = vctrl_trace(-20e-3)
     errors = LOCKED + np.array(shrinking())
     result = loop.sign_check(errors, LOCKED, time, vctrl, reference_edges(), FREF)
     assert result["passed"]
     assert result["first"] == pytest.approx(-10e-12)
-    assert result["moved"] == pytest.approx(-4e-3, rel=0.01)
+    assert result["moved"] == pytest.approx(-20e-3, rel=0.01)
     assert result["trend"] > 0
 
 
 def test_late_feedback_corrected_by_a_rising_vctrl_passes():
-    time, vctrl = vctrl_trace(3e-3)
+    time, vctrl = vctrl_trace(15e-3)
     errors = LOCKED + np.array(shrinking(first=8e-12))
     result = loop.sign_check(errors, LOCKED, time, vctrl, reference_edges(), FREF)
     assert result["passed"]
@@ -127,20 +127,20 @@ def test_late_feedback_corrected_by_a_rising_vctrl_passes():
 
 
 def test_vctrl_moving_the_wrong_way_fails():
-    time, vctrl = vctrl_trace(4e-3)
+    time, vctrl = vctrl_trace(20e-3)
     errors = LOCKED + np.array(shrinking())
     result = loop.sign_check(errors, LOCKED, time, vctrl, reference_edges(), FREF)
     assert not result["passed"]
-    assert result["moved"] == pytest.approx(4e-3, rel=0.01)
+    assert result["moved"] == pytest.approx(20e-3, rel=0.01)
 
 
 def test_a_growing_error_fails():
-    time, vctrl = vctrl_trace(-4e-3)
+    time, vctrl = vctrl_trace(-20e-3)
     errors = LOCKED + np.array(shrinking(ratio=1.1))
     assert not loop.sign_check(errors, LOCKED, time, vctrl, reference_edges(), FREF)["passed"]
 
 
-@pytest.mark.parametrize("moved", [0.0, -0.05e-3])
+@pytest.mark.parametrize("moved", [0.0, -0.12e-3, -2.5e-3])
 def test_a_still_vctrl_fails(moved):
     time, vctrl = vctrl_trace(moved)
     errors = LOCKED + np.array(shrinking())
@@ -148,14 +148,14 @@ def test_a_still_vctrl_fails(moved):
 
 
 def test_a_missing_phase_error_fails():
-    time, vctrl = vctrl_trace(-4e-3)
+    time, vctrl = vctrl_trace(-20e-3)
     errors = LOCKED + np.array(shrinking())
     errors[4] = np.nan
     assert not loop.sign_check(errors, LOCKED, time, vctrl, reference_edges(), FREF)["passed"]
 
 
 def test_a_vctrl_record_short_of_the_cycles_fails():
-    time, vctrl = vctrl_trace(-4e-3)
+    time, vctrl = vctrl_trace(-20e-3)
     keep = time < FIRST + 5 * PERIOD
     with pytest.raises(WaveformError, match="outside the record"):
         loop.sign_check(LOCKED + np.array(shrinking()), LOCKED, time[keep], vctrl[keep], reference_edges(), FREF)
