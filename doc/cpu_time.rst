@@ -88,17 +88,19 @@ few runs outside CI on the same cores during it.
 
 The loop bench therefore takes the specification's two-run method at fast
 (Transistor loop runs, section 5) and keeps the whole transistor loop at typ
-and slow. Its run at fast on commit 8d831c9, ``signoff sim -j 1
-signoff/pll.toml loop --corner fast``, shared the cores with up to six other
-simulations. Its parts are listed below in seconds.
+and slow. Its runs at fast, ``signoff sim -j 1 signoff/pll.toml loop --corner
+fast``, shared the cores with up to six other simulations on commit 8d831c9
+and up to four on 4e63816. Their parts are listed below in seconds.
 
-======  ======  ========  ============  ==========  ============  =======
-Corner  Tuning  Settling  Lock-voltage  Ten cycles  Model's part  Bench
-                run       run
-======  ======  ========  ============  ==========  ============  =======
-fast    156     191       303           699         143           1491
-======  ======  ========  ============  ==========  ============  =======
+=======  ======  ========  ============  ==========  ============  =======
+Commit   Tuning  Settling  Lock-voltage  Ten cycles  Model's part  Bench
+                 run       run
+=======  ======  ========  ============  ==========  ============  =======
+8d831c9  156     191       303           699         143           1491
+4e63816  114     173       213           533         116           1146
+=======  ======  ========  ============  ==========  ============  =======
 
 The settling run includes its divider-chain decks and runs with a 5 ps
 maximum step. ``make loop-whole`` runs the whole transistor loop at fast
-outside CI.
+outside CI, and on f5bbf85 it took 1750 s (tuning 119 s, settling run 229 s,
+main run 1402 s) without the model's part.

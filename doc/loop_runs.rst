@@ -255,13 +255,26 @@ count   fb rises exactly ten times from half a period before the first placed
         in between lies within 0.5% of 1/fref
 sign    the error's deviation from the locked offset and vctrl's move have
         the same sign, so that an early fb lowers vctrl, vctrl's mean over
-        the ten cycles lies at least 0.1 mV from its mean over the period
+        the ten cycles lies at least 5 mV from its mean over the period
         before them, the slope of a line through the deviations has the
         other sign, and the last deviation is smaller than the first
 ======  ====================================================================
 
 vctrl's mean over a cycle carries R1 times the pump's mean current, so it
 moves with the net charge from the first cycle on.
+
+The move that the sign check asks for was 0.1 mV at first. A ten-cycle run
+at fast with the pump's inputs held idle (the pump-off top level of the
+whole-loop bench, in its lock-voltage run too) and the reference placed in
+the same way passed both checks with it. Its deviation shrank from -9.41 to
+-3.78 ps, because the oscillator ran slightly slow (vctrl started 1.8 mV
+below the lock voltage) and fb fell back by itself, and vctrl moved by -0.118 mV, while the acting loop moved it by -25.55 mV. The
+check now asks for 5 mV, which that run fails. Acting loops have moved vctrl
+by 17.8 to 35.9 mV at every corner. The pump-off run took 882.5 s of CPU and
+was made outside the bench from the functions of benches/loop.py, with the
+header and netlist of the fast run of section 5.4, its band 4, tuned lock
+voltage 1.0723 V and locked offset -3.45 ps. Its lock-voltage run found no
+initial solution from 1.09230 V and started 1 mV higher.
 
 5.4 Results at fast
 ^^^^^^^^^^^^^^^^^^^
@@ -282,10 +295,12 @@ cpu_ten_cycle_run_s  lock-voltage run and ten cycles
 cpu_two_run_s        sum of the three
 ===================  ======================================================
 
-The bench was run on commit 8d831c9 (the present loop filter, fb driver,
-copied reference and pump gain deck, with the 5 ps settling step) with
-``signoff sim -j 1 signoff/pll.toml loop --corner fast --out
-/work/runs/fasttwo/fast``. Its figures are listed below.
+The bench was run at fast on the present loop filter, fb driver, copied
+reference and pump gain deck with ``signoff sim -j 1 signoff/pll.toml loop
+--corner fast --out /work/runs/fasttwo/fast2`` on commit 4e63816, which holds
+the 5 mV move of the sign check (section 5.3). The same command on commit
+8d831c9, with the 0.1 mV move and output folder /work/runs/fasttwo/fast, gave
+the same figures. They are listed below.
 
 =================================  ==============
 Quantity                           fast
@@ -317,6 +332,13 @@ model_error_pct compares the model with the settling run, whose oscillator
 and HBT dividers are behavioural. The whole loop at fast gave 21.33% against
 the model in the clean-clone CI run of b6823f7, so the two figures do not
 come from the same comparison.
+
+The whole loop at fast was run on commit f5bbf85 with ``make loop-whole``
+(section 1 bench, no model's part). Its oscillator ran 8.04 MHz above the
+target before the step, and it gave lock_error_ps 4.420 and power_mw 142.020,
+against 4.594 and 141.684 from the two runs. It took 1750.1 s of CPU (118.8 s
+tuning, 229.1 s settling run, 1402.2 s main run), which leaves 50 s for the
+model's part.
 
 5.5 Time step of the settling run
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -364,26 +386,27 @@ ngspice alone (the 5 ps deck in a second run of the same deck).
 5.6 CPU time
 ^^^^^^^^^^^^
 
-The CPU time of each part of the bench at fast is listed below in seconds,
-from the run of section 5.4. The machine was shared with up to six other
-simulations.
+The CPU time of each part of the two bench runs at fast of section 5.4 is
+listed below in seconds. The run on 8d831c9 shared the machine with up to six
+other simulations, and the run on 4e63816 with up to four.
 
-===================================  ========
-Part                                 fast
-===================================  ========
-Tuning (5 runs)                      155.8
-Settling run, with the chain decks   191.4
-Lock-voltage run                     303.0
-Ten cycles                           699.4
-Two runs in all                      1349.5
-Model's part                         143.4
-Bench (cpu_loop_s)                   1490.6
-===================================  ========
+===================================  ========  ========
+Part                                 8d831c9   4e63816
+===================================  ========  ========
+Tuning (5 runs)                      155.8     114.2
+Settling run, with the chain decks   191.4     172.6
+Lock-voltage run                     303.0     212.6
+Ten cycles                           699.4     532.5
+Two runs in all                      1349.5    1031.9
+Model's part                         143.4     115.8
+Bench (cpu_loop_s)                   1490.6    1146.1
+===================================  ========  ========
 
-The bench takes 1490.6 s at fast, 309 s inside the 30 minutes. The whole
-loop alone took 1971 s there in the clean-clone CI run of b6823f7. The
-lock-voltage run and the ten cycles, both on the whole transistor loop, take
-three quarters of the two runs.
+The bench takes 1146 to 1491 s at fast, inside the 30 minutes. The whole loop
+alone took 1971 s there in the clean-clone CI run of b6823f7 and 1750.1 s in
+the run of ``make loop-whole`` above. The lock-voltage run and the ten
+cycles, both on the whole transistor loop, take about three quarters of the
+two runs.
 
 5.7 Runs on earlier circuits
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
