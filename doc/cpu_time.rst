@@ -104,3 +104,65 @@ The settling run includes its divider-chain decks and runs with a 5 ps
 maximum step. ``make loop-whole`` runs the whole transistor loop at fast
 outside CI, and on f5bbf85 it took 1750 s (tuning 119 s, settling run 229 s,
 main run 1402 s) without the model's part.
+
+4. Runs side by side in the model
+=================================
+
+The planted fault of the halved pump mirror runs the model bench alone at the
+three corners, two corners at a time, and in the clean-clone CI run of
+b6823f7 it took 1144 s while six of the eight cores stood idle. The model
+therefore runs its band searches for the three output frequencies side by
+side (each search sees only its own points, and a point that two searches ask
+for is run once), then the three lock points with the divider chain, then
+the three jitter estimates, each with its oscillator and front-end runs side
+by side. Every ngspice run reports its own CPU time from wait4, so the CPU
+figures of runs side by side are their own. The results of one model run at
+fast are listed below, from ``signoff sim -j 1 signoff/pll.toml model
+--corner fast`` on a machine otherwise almost idle.
+
+=====================================  ==========  ==========  ==========
+Quantity                               CI b6823f7  Sequential  Side by side
+=====================================  ==========  ==========  ==========
+Wall time of the bench (s)             about 670   484         241
+CPU time of the bench (s)              590         882         659
+bandwidth_mhz, worst                   10.09       10.09       10.144
+phase_margin_deg, worst                61.69       61.69       61.60
+jitter_estimate_ps, worst              0.1857      0.1857      0.1846
+=====================================  ==========  ==========  ==========
+
+The sequential column is the same searches one after another with the lock
+points and jitter estimates side by side, whose figures equal the CI run's
+exactly. The searches side by side place each band's first Kvco point SIDE
+from vmid instead of from the previous frequency's Kvco, so Kvco moves by
+its secant's curvature and the figures by up to 0.6%. The trim table was
+regenerated with ``make trim-table`` from the new searches. Its code for
+band 11 moved from 2 to 1, and every other band kept its code.
+
+pfd_cp reads the charge over the three cycles after the pump settles instead
+of six, and its runs end at 14 ns instead of 20 ns. At slow its eight samples
+gave phase_error_ps within 0.4 ps of the six-cycle figures of the clean-clone
+CI run of b6823f7 (worst -36.16 ps against -36.05 ps, sample 4), in 762 s of
+CPU against 1064 s (``signoff sim -j 2 signoff/pll.toml pfd_cp --corner
+slow``).
+
+5. Whole CI
+===========
+
+The clean-clone CI run of 7b0fd3f (empty HOME, eight cores) took 43 minutes
+(2589 s), of which the spec check took 2030 s and the planted faults 544 s
+(the halved pump mirror 542 s, against 1144 s in the run of b6823f7). It
+holds the 45 minutes by 2 minutes and misses the 30 that CI aims at. The spec
+check is bound by the CPU time of all benches on eight cores rather than by
+one bench. The loop benches in that run are listed below in seconds of CPU.
+
+======  ================================  ==========  =====
+Corner  Loop                              Loop's CPU  Bench
+======  ================================  ==========  =====
+typ     whole transistor loop             1684        1783
+slow    whole transistor loop             1598        1704
+fast    two-run method                    1478        1653
+======  ================================  ==========  =====
+
+The loop's CPU counts the tuning, the settling runs and the main runs. At typ
+it is 116 s inside the 30 minutes and the bench with the model's part only
+17 s, so typ is the next corner to take the two-run method if the loop grows.

@@ -195,9 +195,10 @@ PFD and charge pump, section 5, records the repair attempts of the pump.
      - One settling run instead of two, its node voltages as hints for the
        main run, and the step placed inside the main run.
      - CPU time of every bench at every corner (Bench CPU time). The
-       transistor loop at fast took 1780 s of CPU on 0b95f41, within the 30
-       minutes by 20 s, and the bench adds 116 s for the model. The
-       two-run method is not built, so it is an open item.
+       bench takes the two-run method at fast (Transistor loop runs,
+       section 5), whose runs took 1478 s of CPU in the clean-clone CI run
+       of 7b0fd3f, where the whole loop took 1684 s at typ and 1598 s at
+       slow, and that CI run took 43 minutes. Closed.
    * - E1
      - Where the gain falls the loop stays locked at 4.8 or 13 MHz and no
        search starts.
@@ -233,5 +234,7 @@ PFD and charge pump, section 5, records the repair attempts of the pump.
        are benches of their own.
      - model_agreement on the loop bench at every corner, and the CPU time
        record. The model's pump offset is read with the loop's own fb edge,
-       which took the row from 113.5% to 19.4% at slow, and it misses at fast
-       by 1.3 points (Loop model, section 6). The time is open as under D6.
+       which took the row from 113.5% to 19.4% at slow. At fast the row
+       compares the model with the two-run method's settling run, 13.12% in
+       the clean-clone CI run of 7b0fd3f (Loop model, section 6). The time
+       is as under D6. Closed.

@@ -799,3 +799,24 @@ are listed below.
    stiff device. The quasi-static card (rfmode=0) ran every case, but it
    also drops the RF card's gate resistance and substrate network from the
    tank, so it is not taken (Crossings of the ranges, section 4).
+
+17. Sign check of the ten-cycle run
+===================================
+
+1. A ten-cycle run at fast with the pump's inputs held idle passed the sign
+   check, which then asked vctrl to move 0.1 mV. The oscillator ran slightly
+   slow, so fb drifted back towards the locked offset by itself (-9.41 to
+   -3.78 ps) while vctrl moved 0.118 mV. The working loop moves vctrl by 17.8
+   to 35.9 mV over the ten cycles, so the check now asks for 5 mV, which the
+   pump-off run fails and the bench's own run passes with -25.55 mV
+   (Transistor loop runs, section 5).
+
+18. Runs side by side
+=====================
+
+1. The first model run with its runs side by side stopped at fast with a
+   pump sweep that printed 31 of its 32 points. ngspice's stdout and stderr
+   went to one file, and the unbuffered stderr lines landed inside buffered
+   stdout lines. The two streams now go to separate files and are joined
+   after the run, as before, and a test prints 2000 values beside 2000
+   warnings and reads every one.

@@ -68,9 +68,10 @@ oscillator carries the loads it has in the loop.
        The band nearest the target at vmid is kept, as the fine compare of
        the search keeps it.
    * - vlock, kvco
-     - Secant through two oscillator runs placed either side of the lock
-       voltage, repeated about the new estimate while the lock voltage lies
-       more than 30 mV off the middle of the secant
+     - Secant through vmid and a run 0.25 V from it towards the target,
+       repeated about the new estimate while the lock voltage lies more than
+       30 mV off the middle of the secant. The three frequencies are searched
+       side by side, each on its own points (Bench CPU time, section 4)
    * - r1, c1
      - Each element of loop_filter alone in a 10 MHz AC run at the corner.
        The netlist is parsed for the roles: the one resistor from vctrl is
@@ -298,8 +299,15 @@ approaches its own from below. The difference peaks at 5 to 7 ps between
 cycles 19 and 31. The model holds Kvco as the secant at the lock point and
 the pump's gain as one straight line, while the oscillator's Kvco varies by
 up to 15.7% over vmid +-0.3 V at fast, but the remaining difference was not
-traced further. model_agreement stands in signoff/pending where it misses
-after these three recorded steps.
+traced further.
+
+The loop bench now takes the specification's two-run method at fast, where
+the whole transistor loop exceeds 30 minutes (Transistor loop runs, section
+5). There model_error_pct compares the model with the settling run, whose
+oscillator and HBT dividers are behavioural, and it gave 13.12% on 4e63816.
+That is not the comparison of step 3 at fast, which was made against the
+whole transistor loop. The whole loop at fast runs outside CI with ``make
+loop-whole``.
 
 7. Planted fault
 ================

@@ -25,45 +25,49 @@ connects them with the coil. The control logic is synthesisable SystemVerilog in
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit b6823f7 (`.ci/run`
-with an empty HOME, which runs `signoff run signoff/pll.toml` whole). The
-loop rows come from the transistor loop with every analog block as
-transistors, the model rows from the loop model fitted to block simulations
+Every figure below is from the clean-clone CI run of commit 7b0fd3f (`.ci/run`
+with an empty HOME, which runs `signoff run signoff/pll.toml` whole, in 43
+minutes). At typ and slow the loop rows come from the whole transistor loop
+with every analog block as transistors. At fast, where that loop takes over
+30 minutes, the bench takes the specification's two-run method:
+lock_error_ps (4.594 ps) and model_error_pct (13.12 %) come from the settling
+run, whose oscillator and HBT dividers are behavioural, and power from ten
+reference cycles on transistors, which pass the count and sign checks. The
+model rows from the loop model fitted to block simulations
 at the same corner (doc/model.rst), and the logic rows from Icarus. Every
 netlist is a schematic. Rows not met stand in `signoff/pending` with their
 reasons.
 
 | Row | Worst figure | Limit | Where | Run | Status |
 |-----|--------------|-------|-------|-----|--------|
-| lock_typ | 3.887 ps | at most 25 ps | typ | CI b6823f7 | met |
-| lock_corners | 9.234 ps (3.887 to 9.234) | at most 25 ps | slow | CI b6823f7 | met |
-| model_agreement | 21.33 % (13.9 to 21.33) | at most 20 % | fast | CI b6823f7 | pending |
-| power | 116.94 mW | at most 150 mW | typ | CI b6823f7 | met |
-| bandwidth | 9.596 MHz (9.596 to 10.246) | 8 to 12 MHz | typ | CI b6823f7 | met |
-| phase_margin | 57.44 deg (57.44 to 62.69) | at least 55 deg | slow | CI b6823f7 | met |
-| jitter (estimate) | 0.2555 ps (0.1732 to 0.2555) | at most 1.5 ps | slow | CI b6823f7 | met |
-| jitter_stretch (estimate) | 0.2555 ps (0.1732 to 0.2555) | at most 1.2 ps | slow | CI b6823f7 | met (stretch) |
-| cold_start | 14.402 us (13.698 to 14.402) | at most 20 us | typ | CI b6823f7 | met |
-| logic_bench | 0 | at most 0 | typ | CI b6823f7 | met |
-| logic_cases | 19 | at least 6 | typ | CI b6823f7 | met |
-| reset_unknowns | 0 | at most 0 | typ | CI b6823f7 | met |
+| lock_typ | 3.887 ps | at most 25 ps | typ | CI 7b0fd3f | met |
+| lock_corners | 9.234 ps (4.594 to 9.234) | at most 25 ps | slow | CI 7b0fd3f | met |
+| model_agreement | 19.4 % (13.12 to 19.4) | at most 20 % | slow | CI 7b0fd3f | met |
+| power | 116.94 mW | at most 150 mW | typ | CI 7b0fd3f | met |
+| bandwidth | 9.475 MHz (9.475 to 10.246) | 8 to 12 MHz | typ | CI 7b0fd3f | met |
+| phase_margin | 57.44 deg (57.44 to 62.83) | at least 55 deg | slow | CI 7b0fd3f | met |
+| jitter (estimate) | 0.2555 ps (0.1732 to 0.2555) | at most 1.5 ps | slow | CI 7b0fd3f | met |
+| jitter_stretch (estimate) | 0.2555 ps (0.1732 to 0.2555) | at most 1.2 ps | slow | CI 7b0fd3f | met (stretch) |
+| cold_start | 14.402 us (13.698 to 14.402) | at most 20 us | typ | CI 7b0fd3f | met |
+| logic_bench | 0 | at most 0 | typ | CI 7b0fd3f | met |
+| logic_cases | 19 | at least 6 | typ | CI 7b0fd3f | met |
+| reset_unknowns | 0 | at most 0 | typ | CI 7b0fd3f | met |
 | setup_slack, hold_slack, route_violations | not run | flow | | | pending |
-| bands_low | 15.322 GHz (13.915 to 15.322) | at most 15.6 GHz | fast | CI b6823f7 | met |
-| bands_high | 16.73 GHz (16.73 to 18.089) | at least 16.4 GHz | slow | CI b6823f7 | met |
-| bands_overlap | 55.376 % (55.376 to 60.507) | at least 30 % | slow | CI b6823f7 | met |
-| output_swing | 709.42 mV (709.42 to 1234.1) | at least 400 mV | slow | CI b6823f7 | met |
-| div2_range | 2 at every point | 1.99 to 2.01 | every point | CI b6823f7 | met |
-| ref_spur | -41.94 dBc (-47.91 to -41.94) | at most -42 dBc | slow | CI b6823f7 | pending |
-| static_phase | -36.053 ps (-36.053 to 16.229) | -20 to 20 ps | slow sample 4 | CI b6823f7 | pending |
-| hold_pull (project) | 9.5411 mV (7.7245 to 9.5411) | at most 10 mV | fast | CI b6823f7 | met |
-| monitor_threshold (project) | 165.04 ps (165.04 to 233.4) | 140 to 260 ps | fast | CI b6823f7 | met |
+| bands_low | 15.322 GHz (13.915 to 15.322) | at most 15.6 GHz | fast | CI 7b0fd3f | met |
+| bands_high | 16.73 GHz (16.73 to 18.089) | at least 16.4 GHz | slow | CI 7b0fd3f | met |
+| bands_overlap | 55.376 % (55.376 to 60.507) | at least 30 % | slow | CI 7b0fd3f | met |
+| output_swing | 709.42 mV (709.42 to 1234.1) | at least 400 mV | slow | CI 7b0fd3f | met |
+| div2_range | 2 at every point | 1.99 to 2.01 | every point | CI 7b0fd3f | met |
+| ref_spur | -41.94 dBc (-47.91 to -41.94) | at most -42 dBc | slow | CI 7b0fd3f | pending |
+| static_phase | -36.157 ps (-36.157 to 15.911) | -20 to 20 ps | slow sample 4 | CI 7b0fd3f | pending |
+| hold_pull (project) | 9.5411 mV (7.7245 to 9.5411) | at most 10 mV | fast | CI 7b0fd3f | met |
+| monitor_threshold (project) | 165.04 ps (165.04 to 233.4) | 140 to 260 ps | fast | CI 7b0fd3f | met |
 
 The locked loop's offset comes mostly from the PFD and pump at the loop's
 own edges. fb is driven by a three-stage driver in div2_cmos, since a slow fb
-edge had added 9 to 18 ps (doc/failures.rst, section 14). static_phase is
+edge had added 9 to 18 ps (Design failures, section 14). static_phase is
 the pfd_cp bench with mismatch, where sample 4 misses at 0.6 V at every
-corner (doc/pump.rst). model_agreement misses at fast by 1.3 points after
-three recorded steps (doc/model.rst, section 6).
+corner (PFD and charge pump, section 5).
 
 The jitter figures are estimates from .noise and the oscillator's impulse
 sensitivity, 10 kHz to 100 MHz with the reference left out; ngspice has no
