@@ -182,18 +182,17 @@ def copy_of_fb(env):
     return f"{half:g} * (1 + tanh((v(fb) - {half:g}) / {COPY_SPAN:g}))"
 
 
-def stepped_reference(env, fref, step=STEP, cycles=CYCLES):
-    """Reference input of the main run, through the reference's own resistor.
+def latched_clock(env, fref, start, cycles):
+    """The three latches that start the reference clock, and the clock's PWL
+    lines at fref over the cycles, low from start.
 
-    It copies the feedback clock until fb has risen and fallen after SETTLE.
-    It then holds low until the next rising feedback crossing, and from there
-    it is a clock at fref whose first rising edge comes step later. Three
-    latches hold these events, each a capacitor charged at 1 V/ns once its
-    condition has been met, and node phase counts nanoseconds from that edge."""
+    Each latch is a capacitor charged at 1 V/ns once its condition has been
+    met: risen after fb has risen past SETTLE, armed when it has then fallen,
+    and phase from the next rising feedback crossing."""
     high, period = float(env["VDD12"]), 1 / fref
     half, low = high / 2, 0.05 * high
-    points = [(-1.0, 0.0)]
-    for cycle in range(cycles + 2):
+    points = [(start, 0.0)]
+    for cycle in cycles:
         rise, fall = cycle * period, (cycle + 0.5) * period
         points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, high), (fall - EDGE / 2, high), (fall + EDGE / 2, 0.0)]
     pairs = [f"{time:.6e}, {volts:g}" for time, volts in points]
@@ -203,6 +202,18 @@ def stepped_reference(env, fref, step=STEP, cycles=CYCLES):
                "phase": f"v(armed) > 0.1 && v(fb) > {half:g}"}
     text = "".join(f"c{name} {name} 0 1p\nr{name} {name} 0 1e12\nb{name} 0 {name} i = ({condition}) || v({name}) > 1e-6 ? 1e-3 : 0\n"
                    for name, condition in latches.items())
+    return text, lines
+
+
+def stepped_reference(env, fref, step=STEP, cycles=CYCLES):
+    """Reference input of the main run, through the reference's own resistor.
+
+    It copies the feedback clock until fb has risen and fallen after SETTLE.
+    It then holds low until the next rising feedback crossing, and from there
+    it is a clock at fref whose first rising edge comes step later. Three
+    latches (latched_clock) hold these events, and node phase counts
+    nanoseconds from that edge."""
+    text, lines = latched_clock(env, fref, -1.0, range(cycles + 2))
     return text + f"""bclock clock 0 v = pwl(v(phase) * 1e-9 - {step:.6e},
 {lines}
 bref ref_drive 0 v = v(clock) + ({copy_of_fb(env)} - v(clock)) * max(0, 1 - 10 * v(armed))
@@ -219,21 +230,10 @@ def placed_reference(env, fref, delay, cycles=COUNTED):
     rising edge comes one period plus delay after the crossing, so delay can
     place the reference either side of fb. The latches are those of
     stepped_reference."""
-    high, period = float(env["VDD12"]), 1 / fref
+    period = 1 / fref
     if not abs(delay) < period / 4 - 0.1e-9 - EDGE:
         sys.exit(f"loop: a reference placed {delay * 1e12:.1f} ps from fb leaves no room for the hand-over")
-    half, low = high / 2, 0.05 * high
-    points = [(-2 * period, 0.0)]
-    for cycle in range(-1, cycles + 2):
-        rise, fall = cycle * period, (cycle + 0.5) * period
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, high), (fall - EDGE / 2, high), (fall + EDGE / 2, 0.0)]
-    pairs = [f"{time:.6e}, {volts:g}" for time, volts in points]
-    lines = "\n".join("+ " + ", ".join(pairs[k:k + 6]) + ("," if k + 6 < len(pairs) else ")") for k in range(0, len(pairs), 6))
-    latches = {"risen": f"time > {SETTLE:.6e} && v(fb) > {half:g}",
-               "armed": f"v(risen) > 0.1 && v(fb) < {low:g}",
-               "phase": f"v(armed) > 0.1 && v(fb) > {half:g}"}
-    text = "".join(f"c{name} {name} 0 1p\nr{name} {name} 0 1e12\nb{name} 0 {name} i = ({condition}) || v({name}) > 1e-6 ? 1e-3 : 0\n"
-                   for name, condition in latches.items())
+    text, lines = latched_clock(env, fref, -2 * period, range(-1, cycles + 2))
     handover = period / 4 * 1e9
     return text + f"""bclock clock 0 v = pwl(v(phase) * 1e-9 - {period + delay:.6e},
 {lines}
