@@ -413,3 +413,62 @@ def spur_dbc(time, vctrl, fref, kvco, start=None):
     if amplitude == 0:
         raise WaveformError("vctrl has no component at fref")
     return 20 * math.log10(kvco * amplitude / (2 * fref))
+
+
+# ------------------------------------------------------------------------------
+# Admittance at a driven node
+# ------------------------------------------------------------------------------
+
+def _phasor(samples, values, omega, order):
+    # Least squares on a polynomial and one sine, so a drift of the operating
+    # point does not leak into the sine.
+    span = samples[-1] - samples[0]
+    x = (samples - samples[0]) / span
+    columns = [x**power for power in range(order + 1)]
+    columns += [np.cos(omega * samples), np.sin(omega * samples)]
+    basis = np.column_stack(columns)
+    fitted, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < basis.shape[1]:
+        raise WaveformError("the samples cannot separate the sine from the drift")
+    residual = values - basis @ fitted
+    return complex(fitted[-2], -fitted[-1]), float(np.sqrt(np.mean(residual**2)))
+
+
+def admittance(time, voltage, current, frequency, samples, order=2):
+    """Admittance (S, complex) of what a driven node presents at frequency.
+
+    current is the current delivered into the node, voltage the node's
+    voltage, and the node is driven with a sine at frequency. The current is
+    integrated to charge, and charge and voltage are read at the sample
+    times, which are placed where the node's own switching is idle (one a
+    reference cycle), so the ripple of a switching load reads as a constant
+    and drops out. Each is fitted with a polynomial and the sine, and the
+    admittance is j omega Q / V. Its imaginary part over omega is the
+    capacitance and its real part the conductance.
+    """
+    if not frequency > 0 or not math.isfinite(frequency):
+        raise ValueError(f"frequency must be positive, got {frequency}")
+    if order < 0 or int(order) != order:
+        raise ValueError(f"order must be a count, got {order}")
+    time, (voltage, current) = _trace(time, voltage, current)
+    samples = _edges(samples, "sample times")
+    if samples.size < 2 or samples[0] < time[0] or samples[-1] > time[-1]:
+        raise WaveformError(f"{samples.size} sample times, not all inside the record of "
+                            f"{time[0]:.6g} to {time[-1]:.6g} s")
+    omega = 2 * math.pi * frequency
+    span = samples[-1] - samples[0]
+    if span * frequency < 1 - 1e-6:
+        raise WaveformError(f"the samples span {span * frequency:.3f} periods of "
+                            f"{frequency:.6g} Hz, one or more needed")
+    if samples.size < 8 * span * frequency + order + 1:
+        raise WaveformError(f"{samples.size} samples over {span * frequency:.2f} periods, "
+                            "eight a period or more needed")
+
+    charge = _integral_to(time, current, samples)
+    volts = np.interp(samples, time, voltage)
+    v_phasor, v_residual = _phasor(samples, volts, omega, int(order))
+    q_phasor, _ = _phasor(samples, charge, omega, int(order))
+    if abs(v_phasor) <= 10 * v_residual or abs(v_phasor) == 0:
+        raise WaveformError(f"the node's sine ({abs(v_phasor):.3g} V) does not stand above "
+                            f"what the fit leaves ({v_residual:.3g} V)")
+    return 1j * omega * q_phasor / v_phasor

@@ -813,7 +813,172 @@ def pump_gain(env, folder, parts, volts, trim, fref, side, filter_found, c_vctrl
 
     # the late block starts from what the early one moved, plus the DC current over 2 OFFSET
     late = block(f"{name}_late", OFFSET, delay, early["charge"] + current * 2 * OFFSET)
-    return gain_figures(early, late)
+    return gain_figures(early, late) | {"cmos_delay": delay}
+
+
+# ------------------------------------------------------------------------------
+# Pump capacitance while it switches in lock
+# ------------------------------------------------------------------------------
+
+# The filter's C1 is replaced by a sine source of fref / SWITCH_CYCLES (about
+# 10 MHz, the loop's crossover) at R1's far end, so R1 drives vctrl and every
+# sine period holds whole reference cycles. At fref C1 is a short, so the
+# pump's ripple on vctrl is that of the loop. The R1 branch's conductance is
+# then outside the measured node, which keeps the reading of C2 from resting
+# on the phase of a current that is mostly in quadrature.
+SWITCH_CYCLES = 50
+SWITCH_SETTLE = 20        # the pump's inner nodes settle in about 8 cycles
+SWITCH_PERIODS = 1
+SWITCH_DRIVE = 12e-3       # source amplitude, about 10 mV at vctrl
+SWITCH_STEP = 10e-12       # 20 ps left 0.4 mV of step noise on vctrl from cycle to cycle
+IDLE_STEP = 100e-12
+SWITCH_PHASE_TOLERANCE = 10e-12
+
+
+def switching_timing(fref):
+    period = 1 / fref
+    count = SWITCH_SETTLE + SWITCH_CYCLES * SWITCH_PERIODS
+    ref = [PUMP_START + k * period for k in range(count + 1)]
+    samples = [edge - SAMPLE_BEFORE for edge in ref[SWITCH_SETTLE:]]
+    return period, ref, samples
+
+
+def filter_driven(parts):
+    """Deck lines of the loop filter without C1, with R1's far end on node drive."""
+    vctrl, ground = parts["ports"]
+    mapping = {vctrl: "vctrl", ground: "vss", parts["zero"]: "drive"}
+    lines = []
+    for role in ("r1", "c2", "wire"):
+        for item in parts[role]:
+            words = item.line.split()
+            count = len(item.nodes)
+            if any(node not in mapping for node in item.nodes):
+                raise SimulationError(f"loop_filter element {item.name} has a node outside {sorted(mapping)}")
+            name = f"xlf_{words[0]}" if words[0][0].upper() == "X" else f"{words[0][0]}lf_{words[0]}"
+            nodes = [mapping[word] for word in words[1:1 + count]]
+            lines.append(" ".join([name, *nodes, *words[1 + count:]]))
+    return "\n".join(lines) + "\n"
+
+
+def pump_switching_deck(env, parts, volts, trim, fref, side, gates, offset, cmos_delay, clocked, data):
+    """PFD, pump and filter at the lock point, with a sine in place of C1.
+
+    With clocked false ref and fb stay low, so the pump is idle in an
+    otherwise identical deck, and the run takes a longer step.
+    """
+    period, ref, samples = switching_timing(fref)
+    stop = samples[-1] + 50e-12
+    step = SWITCH_STEP if clocked else IDLE_STEP
+    levels = pump_levels(trim)
+    high = float(env["VDD12"])
+    rail = {0: 0.0, "core": high, "io": float(env["VDD"])}
+    items = [f"v(vctrl)={volts:.5f}"]
+    items += [f"v(xpfd.{node})={rail[level]:g}" for node, level in loop.PFD_IDLE]
+    items += shifter_states(env, levels)
+    clock = ref if clocked else []
+    up, down = gates
+    vectors = f"v(ref) v(fb) v(vctrl) i(vdrive) v(xcp.{up}) v(xcp.{down})"
+    state = "switching" if clocked else "idle"
+    return f"""* pump {state} with vctrl driven at {fref / SWITCH_CYCLES / 1e6:.3f} MHz, vctrl {volts:.4f} V, trim {trim}, corner {env['CORNER']}
+.include {env['HEADER']}
+.include {env['NETLIST']}
+{supplies(env)}{control(env, levels)}{BIAS}{bias_loads({'ib_cp'})}
+{reference_clock(high, clock, period)}{feedback_clock(high, clock, offset, fref, cmos_delay)}
+xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
+xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
+{filter_driven(parts)}xstandin vctrl vss cap_cmim w={side:.3f}u l={side:.3f}u
+{top_wires(parts)}vdrive drive 0 dc {volts:.5f} sin({volts:.5f} {SWITCH_DRIVE:g} {fref / SWITCH_CYCLES:.6e} 0 0 0)
+{loop.bias_hints('xbias')}{loop.directives('.ic', items)}{divider_states(env)}.options method=trap klu
+.save {vectors}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step:.3e} {stop:.6e} 0 {step:.3e}
+wrdata {data} {vectors}
+.endc
+.end
+"""
+
+
+def switching_run(time, ref, fb, gate_up, gate_down, fref, clocked, high12, high25):
+    """Checks that the pump switched once each way in every counted cycle, or never when idle.
+
+    Returns the mean phase of fb against ref over the counted cycles, or None when idle.
+    """
+    _, _, samples = switching_timing(fref)
+    if time[-1] < samples[-1]:
+        raise measure.WaveformError(f"the switching run ends at {time[-1]:.4g} s, before its last sample")
+    ups = pulses(time, gate_up, high25 / 2, active_low=True)
+    downs = pulses(time, gate_down, high25 / 2, active_low=False)
+    if not clocked:
+        if any(samples[0] <= pulse[0] < samples[-1] for pulse in ups + downs):
+            raise measure.WaveformError("the idle pump switched while ref and fb stayed low")
+        return None
+    ref_edges = measure.crossings(time, ref, high12 / 2, "rise")
+    fb_edges = measure.crossings(time, fb, high12 / 2, "rise")
+    phases = []
+    for start, end in zip(samples, samples[1:]):
+        up = [pulse for pulse in ups if start <= pulse[0] < end]
+        down = [pulse for pulse in downs if start <= pulse[0] < end]
+        ref_edge = ref_edges[(ref_edges >= start) & (ref_edges < end)]
+        fb_edge = fb_edges[(fb_edges >= start) & (fb_edges < end)]
+        if len(up) != 1 or len(down) != 1 or ref_edge.size != 1 or fb_edge.size != 1:
+            raise measure.WaveformError(f"a cycle of the switching run from {start:.4g} s has {len(up)} UP and "
+                                        f"{len(down)} DN pulses, {ref_edge.size} ref and {fb_edge.size} fb edges, "
+                                        "one of each expected")
+        phases.append(fb_edge[0] - ref_edge[0])
+    return float(np.mean(phases))
+
+
+def switching_share(switching, idle, fref):
+    """The pump's switching share of C2 from the wrdata of the clocked and the idle run.
+
+    Each run's admittance at vctrl is read at the sine's frequency, and the
+    share is the difference, whose imaginary part over omega is a
+    capacitance and whose real part is a conductance.
+    """
+    _, _, samples = switching_timing(fref)
+    frequency = fref / SWITCH_CYCLES
+    found = {}
+    for label, wave in (("switching", switching), ("idle", idle)):
+        try:
+            time, vctrl, current = wave["time"], wave["v(vctrl)"], -np.asarray(wave["i(vdrive)"], dtype=float)
+        except (KeyError, TypeError, ValueError):
+            raise measure.WaveformError(f"the {label} run lacks time, v(vctrl) or i(vdrive)") from None
+        if time[-1] < samples[-1]:
+            raise measure.WaveformError(f"the {label} run ends at {time[-1]:.4g} s, before its last sample")
+        found[label] = measure.admittance(time, vctrl, current, frequency, samples)
+    omega = 2 * np.pi * frequency
+    share = found["switching"] - found["idle"]
+    return {"c": share.imag / omega, "g": share.real, "frequency": frequency,
+            "c_node_switching": found["switching"].imag / omega, "c_node_idle": found["idle"].imag / omega}
+
+
+def pump_switching(env, folder, parts, volts, trim, fref, side, gain, name):
+    """The pump's capacitance at vctrl while it switches at the lock offset, above its idle value.
+
+    The deck runs twice, clocked at the lock point's offset and idle, and
+    the difference of the two admittances at vctrl is the pump's, since
+    everything else in the deck is the same.
+    """
+    folder = Path(folder)
+    gates = pump_switches(env)
+    up, down = gates
+    waves, phase = {}, None
+    for clocked in (True, False):
+        label = f"{name}_{'switching' if clocked else 'idle'}"
+        run(folder, label, pump_switching_deck(env, parts, volts, trim, fref, side, gates, gain["offset"],
+                                               gain["cmos_delay"], clocked, f"{label}.txt"))
+        wave = waves[clocked] = measure.read_wrdata(folder / f"{label}.txt")
+        found = switching_run(wave["time"], wave["v(ref)"], wave["v(fb)"], wave[f"v(xcp.{up})"],
+                              wave[f"v(xcp.{down})"], fref, clocked, float(env["VDD12"]), float(env["VDD"]))
+        if clocked:
+            phase = found
+    if abs(phase - gain["offset"]) > SWITCH_PHASE_TOLERANCE:
+        raise measure.WaveformError(f"fb sits {phase * 1e12:+.1f} ps from ref in the switching run, against "
+                                    f"the lock offset of {gain['offset'] * 1e12:+.1f} ps")
+    return switching_share(waves[True], waves[False], fref) | {"phase": phase}
 
 
 # ------------------------------------------------------------------------------
@@ -989,7 +1154,11 @@ def filter_and_wires(env, folder):
 
 
 def measure_point(env, folder, parts, found, band, vlock, kvco, target, trim):
-    """Pump, oscillator load and the capacitance at vctrl at one lock point, as the contract's dict."""
+    """Pump, oscillator load and the capacitance at vctrl at one lock point, as the contract's dict.
+
+    c2 is the capacitance that the loop sees, with the pump switching at the
+    lock offset, and c2_idle the same with the pump idle.
+    """
     fref = target / DIVIDE
     c_osc = oscillator_load(env, folder, band, vlock)
     side = standin_side(c_osc)
@@ -998,16 +1167,18 @@ def measure_point(env, folder, parts, found, band, vlock, kvco, target, trim):
     current = (static["up"][trim] + static["dn"][trim]) / 2
     gain = pump_gain(env, folder, parts, vlock, trim, fref, side, found, wires + static["c_out"] + static["c_standin"],
                      current, f"pump_gain_b{band}")
+    switching = pump_switching(env, folder, parts, vlock, trim, fref, side, gain, f"pump_switch_b{band}")
 
     # gain at every code, scaled by the DC current
     total = static["up"][trim] + static["dn"][trim]
     per_code = [gain["icp"] * (up + down) / total for up, down in zip(static["up"], static["dn"])]
+    idle = wires + static["c_out"] + c_osc
     return {"n": DIVIDE, "fref": fref, "target": target, "band": band, "vlock": vlock, "kvco": kvco, "trim": trim,
             "icp": gain["icp"], "offset": gain["offset"], "r1": found["r1"], "c1": found["c1"],
-            "c2": wires + static["c_out"] + c_osc, "reset": gain["reset"], "pfd_delay": gain["pfd_delay"],
-            "c2_parts": {"filter": found["c2"], "wire": found["wire"] + found["top"], "pump": static["c_out"],
-                         "oscillator": c_osc},
-            "icp_per_code": per_code, "dc_current": current}
+            "c2": idle + switching["c"], "c2_idle": idle, "reset": gain["reset"], "pfd_delay": gain["pfd_delay"],
+            "c2_parts": {"filter": found["c2"], "wire": found["wire"] + found["top"], "oscillator": c_osc,
+                         "pump_idle": static["c_out"], "pump_switching": switching["c"]},
+            "switching": switching, "icp_per_code": per_code, "dc_current": current}
 
 
 def add_delay(results, chain):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from daystar.measure import (WaveformError, crossings, frequency, periods, phase_errors,
+from daystar.measure import (WaveformError, admittance, crossings, frequency, periods, phase_errors,
                              ratio, read_wrdata, spur_dbc, supply_power, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -499,3 +499,87 @@ def test_worst_over_every_order():
 def test_worst_refuses_nothing_or_garbage(values):
     with pytest.raises(WaveformError):
         worst(values)
+
+
+# ------------------------------------------------------------------------------
+# Admittance at a driven node
+# ------------------------------------------------------------------------------
+
+DRIVE = 10e6
+
+
+def bump(time, centre, width):
+    """Raised-cosine pulse of unit height, once a reference period."""
+    phase = (time * FREF - centre + 0.5) % 1 - 0.5
+    x = phase / (width * FREF)
+    return np.where(np.abs(x) < 0.5, 0.5 * (1 + np.cos(2 * math.pi * x)), 0.0)
+
+
+def driven_node(capacitance, conductance=0.0, ripple=True, drift=2e-3, stop=150e-9, step=2e-12):
+    """A node at 1.2 V with a 10 mV sine and a drift, its current, and one sample a reference cycle.
+
+    The ripple is a pump's UP and DN pulses of 500 uA, 20 ps apart, with no
+    net charge, so a measurement that does not remove it reads it as a large
+    error.
+    """
+    time = np.arange(0.0, stop, step)
+    omega = 2 * math.pi * DRIVE
+    voltage = 1.2 + 10e-3 * np.sin(omega * time) + drift * time / 100e-9
+    current = capacitance * (10e-3 * omega * np.cos(omega * time) + drift / 100e-9) + conductance * (voltage - 1.2)
+    if ripple:
+        current = current + 500e-6 * (bump(time, 0.35, 300e-12) - bump(time, 0.36, 300e-12))
+    samples = np.arange(20, 71) / FREF - 100e-12
+    return time, voltage, current, samples
+
+
+def read(time, voltage, current, samples, frequency=DRIVE):
+    return admittance(time, voltage, current, frequency, samples)
+
+
+@pytest.mark.parametrize("capacitance, conductance", [(300e-15, 0.0), (600e-15, 0.0), (300e-15, 5e-6)])
+def test_admittance_reads_a_capacitor_and_a_conductance(capacitance, conductance):
+    value = read(*driven_node(capacitance, conductance))
+    assert value.imag / (2 * math.pi * DRIVE) == pytest.approx(capacitance, rel=0.01)
+    assert value.real == pytest.approx(conductance, abs=0.2e-6)
+
+
+def test_admittance_of_twice_the_capacitor_is_twice():
+    single = read(*driven_node(250e-15))
+    double = read(*driven_node(500e-15))
+    assert (double / single).real == pytest.approx(2.0, rel=0.01)
+
+
+def test_ripple_does_not_reach_the_admittance():
+    time, voltage, current, samples = driven_node(300e-15)
+    clean = read(*driven_node(300e-15, ripple=False))
+    assert read(time, voltage, current, samples) == pytest.approx(clean, rel=1e-3)
+
+    # samples that walk through the cycle read the ripple as a large error
+    walking = samples[0] + np.arange(samples.size) * 1.03 / FREF
+    assert abs(read(time, voltage, current, walking) - clean) > 0.1 * abs(clean)
+
+
+def test_current_of_the_wrong_sign_reads_a_negative_capacitor():
+    time, voltage, current, samples = driven_node(300e-15)
+    value = read(time, voltage, -current, samples)
+    assert value.imag / (2 * math.pi * DRIVE) == pytest.approx(-300e-15, rel=0.01)
+
+
+def test_admittance_at_the_wrong_frequency_fails_or_misreads():
+    time, voltage, current, samples = driven_node(300e-15)
+    with pytest.raises(WaveformError, match="does not stand above"):
+        read(time, voltage, current, samples, 2 * DRIVE)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, v, i, s: (t, v, i, s[:30]), "0.580 periods"),
+    (lambda t, v, i, s: (t, v, i, s[::10]), "eight a period"),
+    (lambda t, v, i, s: (t, v, i, s + 20e-9), "not all inside"),
+    (lambda t, v, i, s: (t, v, i, s[::-1]), "not in time order"),
+    (lambda t, v, i, s: (t, np.where(t > 60e-9, np.nan, v), i, s), "NaN"),
+    (lambda t, v, i, s: (t, v, i[:-5], s), "points, time has"),
+    (lambda t, v, i, s: (t, np.full(t.size, 1.2), i, s), "does not stand above"),
+])
+def test_admittance_refuses_damaged_input(change, message):
+    with pytest.raises(WaveformError, match=message):
+        read(*change(*driven_node(300e-15)))

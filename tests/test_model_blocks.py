@@ -145,6 +145,90 @@ def test_stage_without_edges_fails():
 
 
 # ------------------------------------------------------------------------------
+# Switching share of C2
+# ------------------------------------------------------------------------------
+
+FREF = 500e6
+
+
+def driven_deck(extra, ripple):
+    """vctrl driven through 12 kohm as in the pump's switching runs, with plain elements."""
+    _, _, samples = blocks.switching_timing(FREF)
+    pulses = ("iup vctrl 0 pulse(0 500u 0.9n 30p 30p 270p 2n)\n"
+              "idn 0 vctrl pulse(0 500u 0.91n 30p 30p 270p 2n)\n") if ripple else ""
+    return f"""* known capacitance read as the pump's share
+vdrive drive 0 dc 1.2 sin(1.2 12m {FREF / blocks.SWITCH_CYCLES:.6e} 0 0 0)
+rdrive drive vctrl 12k
+cnode vctrl 0 400f
+{extra}
+{pulses}.ic v(vctrl)=1.2
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p {samples[-1] + 50e-12:.6e} 0 10p
+wrdata run.txt v(vctrl) i(vdrive)
+.endc
+.end
+"""
+
+
+def driven_run(folder, extra="", ripple=False):
+    folder.mkdir()
+    log, code, _, failed = blocks.spice.run(folder, "run", driven_deck(extra, ripple))
+    assert code == 0 and not failed, log
+    return blocks.measure.read_wrdata(folder / "run.txt")
+
+
+@pytest.fixture(scope="module")
+def driven(tmp_path_factory):
+    root = tmp_path_factory.mktemp("driven")
+    return {"idle": driven_run(root / "idle"),
+            "single": driven_run(root / "single", "cshare vctrl 0 200f", ripple=True),
+            "double": driven_run(root / "double", "cshare vctrl 0 400f", ripple=True),
+            "lagging": driven_run(root / "lagging", "cshare vctrl lag 400f\nrlag lag 0 10k", ripple=True)}
+
+
+def test_share_of_a_known_capacitor(driven):
+    single = blocks.switching_share(driven["single"], driven["idle"], FREF)
+    double = blocks.switching_share(driven["double"], driven["idle"], FREF)
+    assert single["c"] == pytest.approx(200e-15, rel=0.02)
+    assert double["c"] == pytest.approx(400e-15, rel=0.02)
+    assert abs(single["g"]) < 0.2e-6
+    assert single["c_node_idle"] == pytest.approx(400e-15, rel=0.02)
+
+
+def test_share_of_a_lagging_capacitor_has_its_conductance(driven):
+    # 400 fF behind 10 kohm: tau 4 ns, so 400 fF / (1 + (omega tau)^2) and an in-phase part
+    omega = 2 * np.pi * FREF / blocks.SWITCH_CYCLES
+    tau = 10e3 * 400e-15
+    found = blocks.switching_share(driven["lagging"], driven["idle"], FREF)
+    assert found["c"] == pytest.approx(400e-15 / (1 + (omega * tau) ** 2), rel=0.02)
+    assert found["g"] == pytest.approx((omega * tau) ** 2 / (1 + (omega * tau) ** 2) / 10e3, rel=0.05)
+
+
+def test_swapped_runs_read_a_negative_share(driven):
+    assert blocks.switching_share(driven["idle"], driven["single"], FREF)["c"] == pytest.approx(-200e-15, rel=0.02)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda wave: {key: value[: value.size // 2] for key, value in wave.items()}, "before its last sample"),
+    (lambda wave: {key: value for key, value in wave.items() if key != "i(vdrive)"}, "lacks"),
+    (lambda wave: wave | {"v(vctrl)": np.where(wave["time"] > 60e-9, np.nan, wave["v(vctrl)"])}, "NaN"),
+])
+def test_damaged_switching_run_fails(driven, damage, message):
+    with pytest.raises(WaveformError, match=message):
+        blocks.switching_share(damage(driven["single"]), driven["idle"], FREF)
+
+
+def test_filter_without_c1_drives_r1(tmp_path):
+    parts = blocks.filter_parts(netlist(tmp_path, FILTER))
+    lines = blocks.filter_driven(parts).splitlines()
+    assert lines == ["xlf_Xr1 vctrl drive vss rppd w=1u l=49.9u", "xlf_Xc2 vctrl vss cap_cmim w=5u l=5u",
+                     "xlf_Xw1 vctrl vss cparasitic c=10f"]
+
+
+# ------------------------------------------------------------------------------
 # Tuning runs side by side
 # ------------------------------------------------------------------------------
 
