@@ -100,15 +100,15 @@ Xan1   an_d   out    an_t   vss    sg13_hv_nmos w=10u  l=1u   ng=1  $ 10 um2, sm
 Xan2   rep    rep    an_t   vss    sg13_hv_nmos w=10u  l=1u   ng=1  $ matches Xan1
 Xan3   an_d   an_d   vdd25  vdd25  sg13_hv_pmos w=80u  l=1u   ng=8  $ low Vdsat, rep reaches 1.8 V at ss
 Xan4   rep    an_d   vdd25  vdd25  sg13_hv_pmos w=80u  l=1u   ng=8  $ matches Xan3
-Xan5   an_t   ib     vss    vss    sg13_hv_nmos w=2u   l=3u   m=48  $ 150 uA tail
+Xan5   an_t   ib     vss    vss    sg13_hv_nmos w=2u   l=3u   m=96  $ 300 uA tail, rep within 1 ns of vctrl
 Xap1   ap_d   out    ap_t   vdd25  sg13_hv_pmos w=20u  l=1u   ng=2  $ 20 um2, small gate load on vctrl
 Xap2   rep    rep    ap_t   vdd25  sg13_hv_pmos w=20u  l=1u   ng=2  $ matches Xap1
 Xap3   ap_d   ap_d   vss    vss    sg13_hv_nmos w=20u  l=4u   ng=2  $ long load for gain
 Xap4   rep    ap_d   vss    vss    sg13_hv_nmos w=20u  l=4u   ng=2  $ matches Xap3
-Xap5   ap_t   pa     vdd25  vdd25  sg13_hv_pmos w=20u  l=3u   ng=2  $ 100 uA tail
+Xap5   ap_t   pa     vdd25  vdd25  sg13_hv_pmos w=20u  l=3u   ng=2  $ 200 uA tail
 Xap6   pa     pa     vdd25  vdd25  sg13_hv_pmos w=20u  l=3u   ng=2  $ mirror of Xap5
-Xap7   pa     ib     vss    vss    sg13_hv_nmos w=2u   l=3u   m=32  $ 100 uA into Xap6
-Xcrep  rep    vss    cap_cmim w=36u l=36u                          $ 2 pF, dominant pole and charge reservoir
+Xap7   pa     ib     vss    vss    sg13_hv_nmos w=2u   l=3u   m=64  $ 200 uA into Xap6
+Xcrep  rep    vss    cap_cmim w=13u l=13u                          $ 0.25 pF, dominant pole
 
 * ------------------------------------------------------------------------------
 * Hold switch
