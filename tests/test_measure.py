@@ -539,8 +539,8 @@ def read(time, voltage, current, samples, frequency=DRIVE):
 @pytest.mark.parametrize("capacitance, conductance", [(300e-15, 0.0), (600e-15, 0.0), (300e-15, 5e-6)])
 def test_admittance_reads_a_capacitor_and_a_conductance(capacitance, conductance):
     value = read(*driven_node(capacitance, conductance))
-    assert value.imag / (2 * math.pi * DRIVE) == pytest.approx(capacitance, rel=0.01)
-    assert value.real == pytest.approx(conductance, abs=0.2e-6)
+    assert value.imag / (2 * math.pi * DRIVE) * 1e15 == pytest.approx(capacitance * 1e15, rel=0.01)
+    assert value.real * 1e6 == pytest.approx(conductance * 1e6, abs=0.2)
 
 
 def test_admittance_of_twice_the_capacitor_is_twice():
@@ -552,7 +552,7 @@ def test_admittance_of_twice_the_capacitor_is_twice():
 def test_ripple_does_not_reach_the_admittance():
     time, voltage, current, samples = driven_node(300e-15)
     clean = read(*driven_node(300e-15, ripple=False))
-    assert read(time, voltage, current, samples) == pytest.approx(clean, rel=1e-3)
+    assert abs(read(time, voltage, current, samples) - clean) < 1e-3 * abs(clean)
 
     # samples that walk through the cycle read the ripple as a large error
     walking = samples[0] + np.arange(samples.size) * 1.03 / FREF
@@ -562,7 +562,7 @@ def test_ripple_does_not_reach_the_admittance():
 def test_current_of_the_wrong_sign_reads_a_negative_capacitor():
     time, voltage, current, samples = driven_node(300e-15)
     value = read(time, voltage, -current, samples)
-    assert value.imag / (2 * math.pi * DRIVE) == pytest.approx(-300e-15, rel=0.01)
+    assert value.imag / (2 * math.pi * DRIVE) * 1e15 == pytest.approx(-300, rel=0.01)
 
 
 def test_admittance_at_the_wrong_frequency_fails_or_misreads():

@@ -192,10 +192,10 @@ def driven(tmp_path_factory):
 def test_share_of_a_known_capacitor(driven):
     single = blocks.switching_share(driven["single"], driven["idle"], FREF)
     double = blocks.switching_share(driven["double"], driven["idle"], FREF)
-    assert single["c"] == pytest.approx(200e-15, rel=0.02)
-    assert double["c"] == pytest.approx(400e-15, rel=0.02)
+    assert single["c"] * 1e15 == pytest.approx(200, rel=0.02)
+    assert double["c"] * 1e15 == pytest.approx(400, rel=0.02)
     assert abs(single["g"]) < 0.2e-6
-    assert single["c_node_idle"] == pytest.approx(400e-15, rel=0.02)
+    assert single["c_node_idle"] * 1e15 == pytest.approx(400, rel=0.02)
 
 
 def test_share_of_a_lagging_capacitor_has_its_conductance(driven):
@@ -203,12 +203,12 @@ def test_share_of_a_lagging_capacitor_has_its_conductance(driven):
     omega = 2 * np.pi * FREF / blocks.SWITCH_CYCLES
     tau = 10e3 * 400e-15
     found = blocks.switching_share(driven["lagging"], driven["idle"], FREF)
-    assert found["c"] == pytest.approx(400e-15 / (1 + (omega * tau) ** 2), rel=0.02)
-    assert found["g"] == pytest.approx((omega * tau) ** 2 / (1 + (omega * tau) ** 2) / 10e3, rel=0.05)
+    assert found["c"] * 1e15 == pytest.approx(400 / (1 + (omega * tau) ** 2), rel=0.02)
+    assert found["g"] * 1e6 == pytest.approx(1e2 * (omega * tau) ** 2 / (1 + (omega * tau) ** 2), rel=0.05)
 
 
 def test_swapped_runs_read_a_negative_share(driven):
-    assert blocks.switching_share(driven["idle"], driven["single"], FREF)["c"] == pytest.approx(-200e-15, rel=0.02)
+    assert blocks.switching_share(driven["idle"], driven["single"], FREF)["c"] * 1e15 == pytest.approx(-200, rel=0.02)
 
 
 @pytest.mark.parametrize("damage, message", [

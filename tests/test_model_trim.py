@@ -97,6 +97,18 @@ def test_responses_rise_with_the_code():
     assert all(b > a for a, b in zip(bandwidths, bandwidths[1:]))
 
 
+def test_switched_c2_is_the_one_read():
+    points = trim_table.read_points((CASES / "model_switched.log").read_text(), "slow")
+    assert [item["c2"] * 1e15 for item in points] == pytest.approx([719, 738, 757])
+
+    # the bench printed these figures at the table's codes (2, 0, 0) with the same C2
+    printed = [(9.265, 48.71), (9.317, 48.04), (9.038, 48.40)]
+    for item, code, (bandwidth, margin) in zip(points, (2, 0, 0), printed):
+        found = trim_table.responses(item)[code]
+        assert found[0] / 1e6 == pytest.approx(bandwidth, abs=0.02)
+        assert found[1] == pytest.approx(margin, abs=0.05)
+
+
 @pytest.mark.parametrize("name", ["model_garbled.log", "empty.txt"])
 def test_garbled_model_log_fails(name):
     with pytest.raises(trim_table.TableError):
