@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all build test pytest signoff pending loop loop-whole plots clean vco-table logic logic-synth crossings trim-table phase-noise-plot
+.PHONY: all build test pytest signoff pending loop loop-whole plots clean vco-table logic logic-synth flow crossings trim-table phase-noise-plot
 
 all: build
 
@@ -80,6 +80,12 @@ logic-synth:
 	@mkdir -p build/logic
 	yosys -l build/logic/synth.log -p "read_slang rtl/*.sv; hierarchy -top pll_logic; \
 	    synth -top pll_logic; check -assert; stat"
+
+# The stock OpenROAD flow on rtl/ in build/flow (about 5 min on one core), then
+# the final timing at both corners. doc/plots/logic_routed.png is generated
+# here from the final GDS by flow/routed_image.py.
+flow:
+	$(PYTHON) flow/logic_flow.py build/flow --image doc/plots/logic_routed.png
 
 # ------------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
