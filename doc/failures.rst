@@ -820,3 +820,16 @@ are listed below.
    stdout lines. The two streams now go to separate files and are joined
    after the run, as before, and a test prints 2000 values beside 2000
    warnings and reads every one.
+
+19. Static outputs of the logic flow
+====================================
+
+1. The first constraints of the logic flow cut band, trim, hold and the
+   enables with set_false_path, since they are static after the search.
+   check_setup, in the flow's floorplan log and in a hand run of the final
+   timing on that layout, listed those 12 ports as outputs with no output
+   delay and as unconstrained endpoints, and the flow bench takes any
+   check_setup line as a failure. Each port now has an output delay of 0
+   against clk
+   and no exception, so it is timed to the whole period and every endpoint
+   is constrained (Logic flow, section 3).
