@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from daystar import measure, spice  # noqa: E402
-from model import blocks  # noqa: E402
+from model import blocks, linear  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Constants
@@ -292,6 +292,45 @@ def integrate(frequencies, density, low=OFFSET_LOW, high=OFFSET_HIGH):
     return float(np.sum(pieces))
 
 
+def gated(frequencies, density, duty, fref, offsets):
+    """Density at each offset of a noise current that flows for the duty
+    of every reference cycle, from its own one-sided density.
+
+    The gate's harmonic k carries d^2 sinc^2(k d) of the power, and the
+    harmonics sum to d. The current's noise at the offset itself enters with
+    d^2, and its sidebands at every harmonic with that harmonic's weight.
+    Harmonics beyond the sweep take the density at its top."""
+    frequencies, density = np.asarray(frequencies, dtype=float), np.asarray(density, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    duty, fref = float(duty), float(fref)
+    if not 0 < duty <= 1:
+        raise NoiseError(f"duty {duty!r} is not within 0 to 1")
+    if not math.isfinite(fref) or fref <= 0:
+        raise NoiseError(f"reference frequency {fref!r} is not positive")
+    if frequencies.size < 2 or frequencies.shape != density.shape:
+        raise NoiseError("a spectrum needs two or more points, with one density for each frequency")
+    if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise NoiseError("the spectrum's frequencies are not positive and increasing")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise NoiseError("the spectrum has a negative or non-finite density")
+    if offsets.size == 0 or not np.all(np.isfinite(offsets)) or np.any(offsets <= 0):
+        raise NoiseError("the offsets are not positive")
+    if offsets.min() < frequencies[0] or offsets.max() >= fref / 2:
+        raise NoiseError(f"offsets of {offsets.min():.3g} to {offsets.max():.3g} Hz are not within the sweep "
+                         f"and under half of {fref:.3g} Hz")
+    harmonics = int((frequencies[-1] - offsets.max()) // fref)
+    if harmonics < 1:
+        raise NoiseError(f"the spectrum ends at {frequencies[-1]:.3g} Hz, short of the first harmonic's sidebands")
+
+    orders = np.arange(1, harmonics + 1)
+    weights = duty ** 2 * np.sinc(orders * duty) ** 2
+    beyond = max(duty - duty ** 2 - 2 * float(np.sum(weights)), 0.0)
+    sidebands = (log_interp(orders * fref - offsets[:, None], frequencies, density)
+                 + log_interp(orders * fref + offsets[:, None], frequencies, density))
+    return (duty ** 2 * log_interp(offsets, frequencies, density) + sidebands @ weights
+            + beyond * density[-1])
+
+
 def jitter_from_dbc(offsets, dbc, carrier):
     """rms jitter (s) of a single-sideband phase noise L(f) in dBc/Hz."""
     phase = integrate(offsets, 2 * 10 ** (np.asarray(dbc, dtype=float) / 10))
@@ -312,6 +351,21 @@ def dominant(sources):
         raise NoiseError(f"a source is negative or not finite: {values}")
     name = max(values, key=values.get)
     return name, values[name]
+
+
+def worst_by_source(results):
+    """Largest share of each source over the lock points, as (value, carrier)."""
+    if not results:
+        raise NoiseError("no estimates")
+    worst = {}
+    for result in results:
+        for name, value in result["sources"].items():
+            value = float(value)
+            if not math.isfinite(value) or value < 0:
+                raise NoiseError(f"source {name} is {value!r} at {result['carrier']:.4g} Hz")
+            if name not in worst or value > worst[name][0]:
+                worst[name] = (value, float(result["carrier"]))
+    return worst
 
 
 def oscillator_spectrum(offsets, isf, white, baseband, frequencies):
@@ -347,21 +401,27 @@ def loop_values(params):
     return values
 
 
+def open_loop_gain(params, offsets):
+    """Loop gain at each offset, from the open loop, C2 and delay of the
+    phase margin: the measured delay plus the sampling delay."""
+    loop = loop_values(params)
+    delay = loop["delay"] + linear.sampling_delay(loop["fref"])
+    terms = [loop[key] for key in ("icp", "kvco", "n", "r1", "c1", "c2")]
+    return np.array([linear.open_loop(frequency, *terms, delay) for frequency in np.asarray(offsets, dtype=float)])
+
+
 def transfers(params, offsets):
     """Squared magnitudes at each offset of the closed loop's transfers to the
     output phase: from the oscillator's own phase, from a timing error at
     the PFD input (s to s at the output) and from a current at vctrl (A to s)."""
     loop = loop_values(params)
-    s = 2j * math.pi * np.asarray(offsets, dtype=float)
-    total = loop["c1"] + loop["c2"]
-    series = loop["r1"] * loop["c1"] * loop["c2"] / total
-    impedance = (1 + s * loop["r1"] * loop["c1"]) / (s * total * (1 + s * series))
-    forward = impedance * 2 * math.pi * loop["kvco"] / s
-    gain = loop["icp"] / (2 * math.pi) * forward / loop["n"] * np.exp(-s * loop["delay"])
-    closed = gain / (1 + gain)
+    offsets = np.asarray(offsets, dtype=float)
+    gain = open_loop_gain(params, offsets)
+    impedance = np.array([linear.filter_impedance(frequency, loop["r1"], loop["c1"], loop["c2"]) for frequency in offsets])
+    forward = impedance * loop["kvco"] / (1j * offsets)
     return {
         "oscillator": np.abs(1 / (1 + gain)) ** 2,
-        "timing": np.abs(closed) ** 2,
+        "timing": np.abs(gain / (1 + gain)) ** 2,
         "current": np.abs(forward / (1 + gain) / (2 * math.pi * loop["target"])) ** 2,
     }
 
@@ -645,6 +705,8 @@ def oscillator(env, folder, params):
 # ------------------------------------------------------------------------------
 
 FRONT_GROUPS = {"xcp": "pump", "xpfd": "pump", "xlf": "filter", "xbias": "bias", "xls_": "bias"}
+GATED = ("pump", "bias")
+WINDOW_OFFSETS = (1e6, 10e6, 100e6)   # Hz, offsets at which each gated source's window is printed
 
 
 def front_deck(env, params):
@@ -697,8 +759,9 @@ xw_vctrl vctrl vss cparasitic c=8f
 
 
 def front(env, folder, params):
-    """Current density into vctrl by source while the pump is on, scaled by
-    its duty, and the PFD's timing variance per reference cycle."""
+    """Current density into vctrl by source while the pump is on, the duty
+    for which the out switches conduct, and the PFD's timing variance per
+    reference cycle."""
     folder = Path(folder)
     body, stop = front_deck(env, params)
     fref, vdd = float(params["fref"]), float(env["VDD"])
@@ -730,13 +793,11 @@ def front(env, folder, params):
     text = frozen_deck(body, holds, {"vctrl"}, {"vctrl_sense": (("vctrl", 1),)}, env)
     _, cpu_frozen = ngspice(folder, "front_noise", text + frozen_control(holds, points, "front"))
 
-    # vctrl current: pump and bias only while the out switches conduct, filter always
+    # vctrl current, each source's sum over its devices
     frequencies, devices = device_densities(folder / "front0.raw")
     duty = width * fref
-    current = {}
-    for source, parts in group_densities(devices, FRONT_GROUPS).items():
-        scale = 1.0 if source == "filter" else duty
-        current[source] = (frequencies, scale * sum(parts.values()))
+    current = {source: (frequencies, sum(parts.values()))
+               for source, parts in group_densities(devices, FRONT_GROUPS).items()}
 
     # PFD and driver edges; each edge taken alone, so a common reset path counts twice
     variance = 0.0
@@ -744,7 +805,7 @@ def front(env, folder, params):
         frequencies_edge, devices = device_densities(folder / f"front{k}.raw")
         own = {device: value for device, value in devices.items() if block_of(device) in ("xpfd", "xcp")}
         variance += edge_jitter(frequencies_edge, own, slope, fref)
-    return {"current": current, "pfd_variance": variance, "width": width,
+    return {"current": current, "duty": duty, "pfd_variance": variance, "width": width,
             "cpu": {"front": cpu_tran, "front_noise": cpu_frozen}}
 
 
@@ -769,8 +830,17 @@ def estimate(env, folder, params):
     timing = {name: np.zeros_like(offsets) for name in SOURCES}
     for source, phase in tank["phase"].items():
         timing[source] += shape["oscillator"] * phase / (2 * math.pi * carrier) ** 2
+
+    # Pump and bias noise reaches vctrl only while the out switches conduct,
+    # so each is gated by its own spectrum. The filter's reaches it always.
+    windows = {}
     for source, (frequencies, density) in pump["current"].items():
-        timing[source] += shape["current"] * log_interp(offsets, frequencies, density)
+        if source in GATED:
+            current = gated(frequencies, density, pump["duty"], fref, offsets)
+            windows[source] = current / log_interp(offsets, frequencies, density)
+        else:
+            current = log_interp(offsets, frequencies, density)
+        timing[source] += shape["current"] * current
     divider_variance = sum(tank["divider_variance"].values())
     timing["dividers"] += shape["timing"] * 2 * divider_variance / fref
     timing["pump"] += shape["timing"] * 2 * pump["pfd_variance"] / fref
@@ -796,6 +866,10 @@ def estimate(env, folder, params):
         "divider_jitter_fs": {name: math.sqrt(value) * 1e15 for name, value in tank["divider_variance"].items()},
         "pfd_jitter_fs": math.sqrt(pump["pfd_variance"]) * 1e15,
         "pump_width": pump["width"],
+        "duty": pump["duty"],
+        "windows": windows,
+        "loop": {"c2": float(params["c2"]), "delay": float(params["delay"]),
+                 "sampling": linear.sampling_delay(fref)},
         "cpu": tank["cpu"] | pump["cpu"],
     }
 
@@ -815,6 +889,14 @@ def report(result):
     edges = ", ".join(f"{name} {value:.0f} fs" for name, value in result["divider_jitter_fs"].items())
     lines.append(f"pump out switches on {result['pump_width'] * 1e12:.0f} ps a reference cycle, "
                  f"PFD and driver edges {result['pfd_jitter_fs']:.0f} fs a cycle, divider edges {edges} (estimate)")
+    duty = result["duty"]
+    for name, window in result["windows"].items():
+        values = ", ".join(f"{value:.4f} at {offset / 1e6:g} MHz" for offset, value in
+                           zip(WINDOW_OFFSETS, np.interp(np.log(WINDOW_OFFSETS), np.log(result["offsets"]), window)))
+        lines.append(f"{name} current noise gated by duty {duty:.4f} (d squared {duty ** 2:.4f}): window {values}")
+    loop = result["loop"]
+    lines.append(f"noise transfers from the loop of the phase margin: c2 {loop['c2'] * 1e15:.0f} fF, "
+                 f"delay {loop['delay'] * 1e12:.0f} ps plus sampling {loop['sampling'] * 1e12:.0f} ps")
     parts = ", ".join(f"{name} {seconds:.1f} s" for name, seconds in result["cpu"].items())
     lines.append(f"noise runs took {sum(result['cpu'].values()):.1f} s of CPU ({parts})")
     lines.append(f"jitter_estimate_ps = {result['jitter_ps']:.4f}  (estimate)")

@@ -2,12 +2,13 @@
 # test_noise.py    tests of the random-jitter estimate
 # ------------------------------------------------------------------------------
 
+import cmath
 import math
 
 import numpy as np
 import pytest
 
-from model import noise
+from model import linear, noise
 
 CARRIER = 16e9
 PERIOD = 1 / CARRIER
@@ -119,6 +120,73 @@ def test_largest_source_in_both_orders():
         noise.dominant({"pump": float("nan")})
 
 
+# ------------------------------------------------------------------------------
+# Gated pump and bias noise
+# ------------------------------------------------------------------------------
+
+FREF = 500e6
+SWEEP = np.logspace(4, math.log10(3.2e10), 131)
+OFFSETS = noise.log_grid(noise.OFFSET_LOW, noise.OFFSET_HIGH, noise.OFFSETS_PER_DECADE)
+
+
+def stepped(low, high, level=1e-22):
+    """A density flat at level from low to high and nil elsewhere, with sharp steps."""
+    frequencies = np.unique(np.concatenate((SWEEP, [low * 0.999, low, high, high * 1.001])))
+    frequencies = frequencies[(frequencies >= SWEEP[0]) & (frequencies <= SWEEP[-1])]
+    density = np.where((frequencies >= low) & (frequencies <= high), level, 0.0)
+    return frequencies, density
+
+
+@pytest.mark.parametrize("duty", [0.176, 0.5])
+def test_flat_source_below_the_reference_takes_the_duty_squared(duty):
+    frequencies, density = stepped(SWEEP[0], 200e6)
+    current = noise.gated(frequencies, density, duty, FREF, OFFSETS)
+    assert current == pytest.approx(duty ** 2 * 1e-22, rel=1e-9)
+
+
+@pytest.mark.parametrize("duty", [0.176, 0.5, 1.0])
+def test_white_source_takes_the_duty(duty):
+    current = noise.gated(SWEEP, np.full(SWEEP.size, 1e-22), duty, FREF, OFFSETS)
+    assert current == pytest.approx(duty * 1e-22, rel=1e-9)
+
+
+def test_noise_about_the_first_harmonic_folds_with_its_weight():
+    duty = 0.176
+    frequencies, density = stepped(300e6, 700e6)
+    offsets = OFFSETS[OFFSETS < 150e6]
+    current = noise.gated(frequencies, density, duty, FREF, offsets)
+    weight = (math.sin(math.pi * duty) / math.pi) ** 2
+    assert current == pytest.approx(2 * weight * 1e-22, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    {"duty": 0.0}, {"duty": 1.2}, {"duty": float("nan")}, {"fref": -FREF},
+    {"density": np.where(SWEEP > 1e8, np.nan, 1e-22)},
+    {"density": np.full(SWEEP.size, -1e-22)},
+    {"density": np.full(SWEEP.size - 1, 1e-22)},
+    {"frequencies": SWEEP[::-1]},
+    {"frequencies": SWEEP[SWEEP < 5e8], "density": np.full(int(np.sum(SWEEP < 5e8)), 1e-22)},
+    {"offsets": np.array([1e6, 300e6])},
+])
+def test_garbled_gate_input_fails(change):
+    values = {"frequencies": SWEEP, "density": np.full(SWEEP.size, 1e-22), "duty": 0.176, "fref": FREF,
+              "offsets": OFFSETS} | change
+    with pytest.raises(noise.NoiseError):
+        noise.gated(**values)
+
+
+def test_largest_share_of_each_source_in_both_orders():
+    low = {"carrier": 15.6e9, "sources": {"pump": 0.2, "dividers": 0.1}}
+    high = {"carrier": 16.4e9, "sources": {"pump": 0.1, "dividers": 0.3}}
+    expected = {"pump": (0.2, 15.6e9), "dividers": (0.3, 16.4e9)}
+    assert noise.worst_by_source([low, high]) == expected
+    assert noise.worst_by_source([high, low]) == expected
+    with pytest.raises(noise.NoiseError):
+        noise.worst_by_source([low, {"carrier": 16e9, "sources": {"pump": float("nan")}}])
+    with pytest.raises(noise.NoiseError):
+        noise.worst_by_source([])
+
+
 def test_edge_jitter_takes_noise_above_the_edge_rate():
     frequencies = np.logspace(4, 11, 15)
     density = np.full(frequencies.size, 1e-17)
@@ -154,6 +222,15 @@ def test_vctrl_current_refers_to_pump_gain():
     # in lock, a current i at vctrl is balanced by a timing error i / (icp fref)
     expected = 1 / (PARAMS["icp"] * PARAMS["fref"])
     assert math.sqrt(shape["current"][0]) == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_loop_is_the_phase_margin_loop():
+    # the switched C2 differs from the idle one, so reading the wrong one shows
+    params = PARAMS | {"c2": 0.45e-12, "c2_idle": 0.32e-12}
+    bandwidth, margin = linear.figures(params)
+    gain = noise.open_loop_gain(params, np.array([bandwidth]))[0]
+    assert abs(gain) == pytest.approx(1, rel=1e-6)
+    assert cmath.phase(gain / cmath.rect(1, math.radians(margin - 180))) == pytest.approx(0, abs=1e-6)
 
 
 def test_missing_loop_value_fails():
