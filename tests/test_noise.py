@@ -47,7 +47,7 @@ def test_isf_shift_is_a_delay_for_a_phase_loss():
     time, vdiff, kicks, charges = kicked_sine(1e12, 0.0)
     _, shifts = noise.phase_steps(time, vdiff, kicks, PERIOD)
     expected = -PERIOD / (2 * math.pi) * 1e12 * charges
-    assert shifts == pytest.approx(expected, rel=0.03)
+    assert shifts == pytest.approx(expected, rel=0.03, abs=0)
 
 
 def test_isf_needs_kicks_of_both_signs():
@@ -69,15 +69,15 @@ def test_isf_fails_without_oscillation():
 def test_flat_phase_noise_integrates_to_closed_form():
     offsets = np.logspace(3, 9, 61)
     expected = math.sqrt(2 * 1e-10 * (100e6 - 10e3)) / (2 * math.pi * CARRIER)
-    assert noise.jitter_from_dbc(offsets, np.full(offsets.size, -100.0), CARRIER) == pytest.approx(expected, rel=1e-6)
-    assert expected == pytest.approx(1.4067e-12, rel=1e-4)
+    assert noise.jitter_from_dbc(offsets, np.full(offsets.size, -100.0), CARRIER) == pytest.approx(expected, rel=1e-6, abs=0)
+    assert expected == pytest.approx(1.4067e-12, rel=1e-4, abs=0)
 
 
 def test_six_db_doubles_the_jitter():
     offsets = np.logspace(3, 9, 61)
     low = noise.jitter_from_dbc(offsets, np.full(offsets.size, -100.0), CARRIER)
     high = noise.jitter_from_dbc(offsets, np.full(offsets.size, -100.0 + 20 * math.log10(2)), CARRIER)
-    assert high == pytest.approx(2 * low, rel=1e-6)
+    assert high == pytest.approx(2 * low, rel=1e-6, abs=0)
 
 
 def test_power_law_integrates_exactly():
@@ -94,7 +94,7 @@ def test_spectrum_must_span_the_band():
 def test_dbc_and_timing_density_agree():
     timing = 1e-34
     level = noise.dbc(np.array([timing]), CARRIER)[0]
-    assert 2 * 10 ** (level / 10) / (2 * math.pi * CARRIER) ** 2 == pytest.approx(timing, rel=1e-9)
+    assert 2 * 10 ** (level / 10) / (2 * math.pi * CARRIER) ** 2 == pytest.approx(timing, rel=1e-9, abs=0)
 
 
 def test_white_current_gives_the_isf_formula():
@@ -103,14 +103,14 @@ def test_white_current_gives_the_isf_formula():
     phase = noise.oscillator_spectrum(offsets, np.full(16, isf), np.full(16, density),
                                       np.zeros((16, 2)), offsets)
     # single sideband L = h^2 S / (8 pi^2 f^2), and the phase density is 2 L
-    assert phase == pytest.approx(2 * isf ** 2 * density / (8 * math.pi ** 2 * offsets ** 2), rel=1e-9)
+    assert phase == pytest.approx(2 * isf ** 2 * density / (8 * math.pi ** 2 * offsets ** 2), rel=1e-9, abs=0)
 
 
 def test_baseband_noise_enters_through_the_isf_mean():
     offsets = np.array([1e6])
     isf = 1e12 * np.sin(2 * math.pi * np.arange(16) / 16) + 1e11
     phase = noise.oscillator_spectrum(offsets, isf, np.zeros(16), np.full((16, 1), 1e-22), offsets)
-    assert phase[0] == pytest.approx(1e22 * 1e-22 / (2 * math.pi * 1e6) ** 2, rel=1e-9)
+    assert phase[0] == pytest.approx(1e22 * 1e-22 / (2 * math.pi * 1e6) ** 2, rel=1e-9, abs=0)
 
 
 def test_largest_source_in_both_orders():
@@ -141,13 +141,13 @@ def stepped(low, high, level=1e-22):
 def test_flat_source_below_the_reference_takes_the_duty_squared(duty):
     frequencies, density = stepped(SWEEP[0], 200e6)
     current = noise.gated(frequencies, density, duty, FREF, OFFSETS)
-    assert current == pytest.approx(duty ** 2 * 1e-22, rel=1e-9)
+    assert current == pytest.approx(duty ** 2 * 1e-22, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("duty", [0.176, 0.5, 1.0])
 def test_white_source_takes_the_duty(duty):
     current = noise.gated(SWEEP, np.full(SWEEP.size, 1e-22), duty, FREF, OFFSETS)
-    assert current == pytest.approx(duty * 1e-22, rel=1e-9)
+    assert current == pytest.approx(duty * 1e-22, rel=1e-9, abs=0)
 
 
 def test_noise_about_the_first_harmonic_folds_with_its_weight():
@@ -156,7 +156,7 @@ def test_noise_about_the_first_harmonic_folds_with_its_weight():
     offsets = OFFSETS[OFFSETS < 150e6]
     current = noise.gated(frequencies, density, duty, FREF, offsets)
     weight = (math.sin(math.pi * duty) / math.pi) ** 2
-    assert current == pytest.approx(2 * weight * 1e-22, rel=1e-9)
+    assert current == pytest.approx(2 * weight * 1e-22, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("change", [
@@ -192,7 +192,7 @@ def test_edge_jitter_takes_noise_above_the_edge_rate():
     density = np.full(frequencies.size, 1e-17)
     density[frequencies < 1e9] = 1e-9
     variance = noise.edge_jitter(frequencies, {"q.xdiv1.xq": density}, 1e10, 2e9)
-    assert variance == pytest.approx(1e-17 * (1e11 - 2e9) / 1e10 ** 2, rel=1e-6)
+    assert variance == pytest.approx(1e-17 * (1e11 - 2e9) / 1e10 ** 2, rel=1e-6, abs=0)
 
 
 def test_hold_list_leaves_sources_coil_and_internal_nodes_free():
@@ -221,7 +221,7 @@ def test_vctrl_current_refers_to_pump_gain():
     shape = noise.transfers(PARAMS, np.array([100.0]))
     # in lock, a current i at vctrl is balanced by a timing error i / (icp fref)
     expected = 1 / (PARAMS["icp"] * PARAMS["fref"])
-    assert math.sqrt(shape["current"][0]) == pytest.approx(expected, rel=1e-3)
+    assert math.sqrt(shape["current"][0]) == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_noise_loop_is_the_phase_margin_loop():
@@ -263,7 +263,7 @@ def test_raw_file_is_read(tmp_path):
     path.write_text(RAW)
     frequencies, devices = noise.device_densities(path)
     assert list(frequencies) == [1e4, 1e5]
-    assert devices["r.r1"] == pytest.approx([4e-18, 9e-18])
+    assert devices["r.r1"] == pytest.approx([4e-18, 9e-18], abs=0)
 
 
 @pytest.mark.parametrize("text", [
