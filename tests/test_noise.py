@@ -131,7 +131,7 @@ OFFSETS = noise.log_grid(noise.OFFSET_LOW, noise.OFFSET_HIGH, noise.OFFSETS_PER_
 
 def stepped(low, high, level=1e-22):
     """A density flat at level from low to high and nil elsewhere, with sharp steps."""
-    frequencies = np.unique(np.concatenate((SWEEP, [low * 0.999, low, high, high * 1.001])))
+    frequencies = np.unique(np.concatenate((SWEEP, [low * (1 - 1e-6), low, high, high * (1 + 1e-6)])))
     frequencies = frequencies[(frequencies >= SWEEP[0]) & (frequencies <= SWEEP[-1])]
     density = np.where((frequencies >= low) & (frequencies <= high), level, 0.0)
     return frequencies, density
@@ -150,21 +150,22 @@ def test_white_source_takes_the_duty(duty):
     assert current == pytest.approx(duty * 1e-22, rel=1e-9, abs=0)
 
 
-def test_noise_about_the_first_harmonic_folds_with_its_weight():
+def test_noise_below_the_first_harmonic_folds_with_its_weight():
+    # only the lower sideband holds noise, so each sideband must be read at its own frequency
     duty = 0.176
-    frequencies, density = stepped(300e6, 700e6)
+    frequencies, density = stepped(300e6, 499.995e6)
     offsets = OFFSETS[OFFSETS < 150e6]
     current = noise.gated(frequencies, density, duty, FREF, offsets)
     weight = (math.sin(math.pi * duty) / math.pi) ** 2
-    assert current == pytest.approx(2 * weight * 1e-22, rel=1e-9, abs=0)
+    assert current == pytest.approx(weight * 1e-22, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("change", [
-    {"duty": 0.0}, {"duty": 1.2}, {"duty": float("nan")}, {"fref": -FREF},
+    {"duty": 0.0}, {"duty": 1.2}, {"duty": float("nan")}, {"fref": float("nan")},
     {"density": np.where(SWEEP > 1e8, np.nan, 1e-22)},
     {"density": np.full(SWEEP.size, -1e-22)},
     {"density": np.full(SWEEP.size - 1, 1e-22)},
-    {"frequencies": SWEEP[::-1]},
+    {"frequencies": np.where(np.arange(SWEEP.size) == 60, SWEEP[59], SWEEP)},
     {"frequencies": SWEEP[SWEEP < 5e8], "density": np.full(int(np.sum(SWEEP < 5e8)), 1e-22)},
     {"offsets": np.array([1e6, 300e6])},
 ])
