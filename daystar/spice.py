@@ -49,11 +49,16 @@ def side_by_side(calls, workers=None):
 
     Every call runs to its end before the first exception, in the calls'
     order, is raised, so no simulation is left running behind a failure.
+    DAYSTAR_WORKERS caps the threads where a run must share the machine.
     """
     calls = list(calls)
     if not calls:
         return []
-    with ThreadPoolExecutor(max_workers=workers or len(calls)) as pool:
+    cap = os.environ.get("DAYSTAR_WORKERS", "")
+    if cap and (not cap.isdigit() or int(cap) < 1):
+        raise ValueError(f"DAYSTAR_WORKERS is {cap!r}, not a positive whole number")
+    workers = workers or len(calls)
+    with ThreadPoolExecutor(max_workers=min(workers, int(cap)) if cap else workers) as pool:
         futures = [pool.submit(call) for call in calls]
     errors = [future.exception() for future in futures]
     for error in errors:

@@ -104,3 +104,30 @@ def test_printed_lines_stay_whole_beside_stderr(tmp_path):
     printed = [float(line.split(" = ")[1]) for line in log.splitlines() if line.startswith("k = ")]
     assert printed == [float(k) for k in range(2000)]
     assert sum(line.startswith("Warning from checkvalid") for line in log.splitlines()) == 2000
+
+
+def test_worker_cap_runs_calls_one_at_a_time(monkeypatch):
+    import threading
+    import time
+
+    lock, running, most = threading.Lock(), [0], [0]
+
+    def call(value):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return value
+
+    monkeypatch.setenv("DAYSTAR_WORKERS", "1")
+    assert spice.side_by_side([lambda value=value: call(value) for value in range(3)]) == [0, 1, 2]
+    assert most[0] == 1
+    monkeypatch.setenv("DAYSTAR_WORKERS", "-1")
+    try:
+        spice.side_by_side([lambda: 0])
+    except ValueError as error:
+        assert "DAYSTAR_WORKERS" in str(error)
+    else:
+        raise AssertionError("no failure raised")
