@@ -820,3 +820,29 @@ are listed below.
    stdout lines. The two streams now go to separate files and are joined
    after the run, as before, and a test prints 2000 values beside 2000
    warnings and reads every one.
+
+19. Random-jitter estimate
+==========================
+
+1. The pump's share of the jitter estimate was 0.168 ps at typ and 16 GHz,
+   the largest source. Every pump and bias current density at vctrl was
+   scaled by the out switches' duty (0.176), which holds only for noise much
+   wider than the reference frequency. The pump's density at 1 MHz is led by
+   the reference branch of the DN sink, whose noise falls about 20 times
+   between 10 and 100 MHz, and a slow current gated at fref enters with the
+   duty squared.
+   Each gated density is now windowed by its own spectrum through the gate's
+   harmonics (Random-jitter estimate, section 2.1), which takes the pump's
+   share to 0.107 ps and leaves the dividers the largest source.
+
+2. The noise transfers left out the half-period sampling delay that the
+   phase margin takes, which understated the dividers' share by 3.8% at typ
+   and 16 GHz. They now come from the phase margin's own open loop, and a
+   test checks that the noise loop's gain is unity at the model's bandwidth
+   with the model's margin.
+
+3. Nine assertions of the noise tests compared densities or times of 1e-34
+   to 2e-11 with pytest.approx, whose default absolute tolerance of 1e-12
+   passed any value far below it and widened the rest. The edge jitter's
+   variance divided by the slope instead of its square passed. Every
+   comparison there now sets abs=0, and that slip fails.

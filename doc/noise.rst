@@ -37,8 +37,7 @@ this ngspice.
 ==========
 
 The sources and the way each reaches the output are listed below. The loop's
-transfers are those of the linear model built from the lock point (the filter
-of R1, C1 and the total C2, Kvco, the pump gain, N and the loop delay).
+transfers come from the open loop that gives the phase margin (section 2.2).
 
 .. list-table::
    :header-rows: 1
@@ -52,9 +51,9 @@ of R1, C1 and the total C2, Kvco, the pump gain, N and the loop delay).
        the differential current into the tank at 12 points of one cycle
      - Impulse sensitivity, then the loop's high-pass
    * - pump
-     - Pump devices while both out switches conduct, scaled by the measured
-       pulse width over the reference period. PFD and switch-driver noise at
-       the four switch-gate edges, divided by their slew
+     - Pump devices while both out switches conduct, gated by the switches'
+       duty through its own spectrum (section 2.1). PFD and switch-driver
+       noise at the four switch-gate edges, divided by their slew
      - Current into vctrl, and timing at the PFD input
    * - filter
      - The filter's devices (R1 mostly) as the short-circuit current into
@@ -62,7 +61,7 @@ of R1, C1 and the total C2, Kvco, the pump gain, N and the loop delay).
      - Current into vctrl
    * - bias
      - The bias block and the level shifters, both into the tank and into
-       the pump's current
+       the pump's current, the latter gated as the pump's
      - As the oscillator, and as the pump current
    * - dividers
      - Each stage's own devices at its output's rising crossing, divided by
@@ -92,68 +91,129 @@ is left out of the oscillator deck, with its clock input kept as 3 fF on
 cmos1, because with it that deck found no initial solution at fast, so its
 own edge noise is not in the estimate.
 
-3. Results
-==========
+2.1 Gated pump and bias noise
+-----------------------------
 
-The estimate at the three corners is listed below, at the 16 GHz lock point
-that model/blocks.py measures at each corner (band, lock voltage, Kvco, pump
-gain at the trim, filter, total C2 and loop delay). Each corner was run by
-``make phase-noise-plot NOISE_CORNER=<corner>``. CPU is that of the noise
-runs alone, without the block measurements.
+A pump or bias current noise reaches vctrl only while the out switches
+conduct, which is a duty d = w fref of every reference cycle, with w the mean
+of the UP and DN widths at the switch gates. The gate is taken as a
+rectangular pulse train, whose harmonic k carries d² sinc²(kd) of the power
+(sinc(x) = sin(πx)/(πx)), and these weights add up to d over all k. A
+current of one-sided density S(f) therefore gives at the offset f
+
+.. math::
+
+   S_\mathrm{gated}(f) = d^2 S(f)
+      + \sum_{k \ne 0} d^2 \,\mathrm{sinc}^2(k d)\, S(|f - k f_\mathrm{ref}|)
+
+The first term is the current's noise at the offset itself, a slow
+modulation of the pulse's charge, and enters with d². The sum folds the noise
+about each harmonic down to the offset, and its weights add up to d − d².
+Noise confined below fref/2 thus enters with d², and white noise much wider
+than fref with d. Each of the pump and the bias is gated with its own
+density from the .noise run at the frozen point, summed over its devices.
+The sweep ends at 32 GHz, so the harmonics it holds (63 at 500 MHz) are summed
+and the rest, about 1% of d, takes the density at the top of the sweep.
+
+At typ, 80% of the pump's density at 1 MHz comes from the reference branch
+of the DN sink (Xpc feeding the diode Xnr), whose noise at vctrl falls about
+20 times between 10 and 100 MHz. Above about 100 MHz the density is white,
+led by the sink and source devices and at a few GHz by the out switches, and
+its folded part is about as large as the slow one at 1 MHz. The window that results, the gated density over the ungated
+one, is printed at 1, 10 and 100 MHz for each gated source, and at the
+16.0 GHz lock points it is listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 18 10 11 9 9 9 11 13
+   :widths: 10 10 10 14 14 14 14
 
    * - Corner
-     - Lock point (band, vctrl, pump gain)
-     - Total (ps)
-     - Oscillator (ps)
-     - Pump (ps)
-     - Filter (ps)
-     - Bias (ps)
-     - Dividers (ps)
-     - CPU (s)
+     - d
+     - d²
+     - Pump, 1 MHz
+     - Pump, 100 MHz
+     - Bias, 1 MHz
+     - Bias, 100 MHz
    * - typ
-     - band 8, 1.322 V, 424 uA
-     - 0.242
-     - 0.029
-     - 0.196
-     - 0.023
-     - 0.058
-     - 0.124
-     - 95
+     - 0.1762
+     - 0.0310
+     - 0.0602
+     - 0.1707
+     - 0.0330
+     - 0.0349
    * - slow
-     - band 12, 1.266 V, 378 uA
-     - 0.288
-     - 0.042
-     - 0.248
-     - 0.029
-     - 0.078
-     - 0.114
-     - 77
+     - 0.2377
+     - 0.0565
+     - 0.0952
+     - 0.2617
+     - 0.0575
+     - 0.0661
    * - fast
-     - band 4, 1.066 V, 582 uA
-     - 0.197
-     - 0.019
-     - 0.141
-     - 0.015
-     - 0.042
-     - 0.128
-     - 81
+     - 0.1338
+     - 0.0179
+     - 0.0401
+     - 0.1035
+     - 0.0206
+     - 0.0191
 
-The pump is the largest source at every corner. Its out-switch gates turn on
-650 ps after the reference edge and stay on 371 ps at typ (920 ps and 501 ps
-at slow, 490 ps and 277 ps at fast), and its noise current enters for that
-share of each reference period.
+The pump's window at 100 MHz is slightly above d at slow, because its density
+rises again above fref and the folded part exceeds the white level at the
+offset.
 
-The model bench runs the estimate at 15.6, 16.0 and 16.4 GHz. At fast
-(``signoff sim -j 1 signoff/pll.toml model --corner fast``) it gave 0.202,
-0.197 and 0.210 ps, with the pump the largest source at each, and the three
-estimates took 232 s of CPU in noise runs.
+2.2 Loop transfers
+------------------
 
-The phase noise by source at typ is shown below
-(doc/plots/phase_noise_typ.png, generated by ``make phase-noise-plot``).
+The transfers take the open loop of the linear model, whose crossover gives
+the bandwidth and the phase margin (Loop model, section 3). It holds the
+filter of R1, C1 and the lock point's C2, Kvco, the pump gain at the trim and
+N, with the measured loop delay and half a reference period of sampling
+delay. The estimate reads C2 as the lock point gives it, so the margin and
+the noise see one C2. The sampling delay raises the closed loop's in-band
+peak, and with it the dividers' share at typ and 16.0 GHz by 3.8% (0.1153 to
+0.1197 ps in the runs of section 3), with their edge jitter unchanged.
+
+3. Results
+==========
+
+The estimate at each corner is listed below at the three lock points that
+the model bench measures, with the pump gain at the trim of each. Every
+figure is an estimate from .noise of the blocks' transistor schematics and
+the linear loop. Each corner was run by
+``DAYSTAR_WORKERS=1 signoff sim -j 1 signoff/pll.toml model --corner <corner>``
+at commit 6d55a39, where DAYSTAR_WORKERS=1 runs the simulations one at a
+time and leaves the figures as they are.
+
+======  =====  ====  ======  ======  ======  ======  ======  ======  ======  ========
+Corner  GHz    Band  vlock   Icp     Total   Osc.    Pump    Filter  Bias    Dividers
+                     (V)     (uA)    (ps)    (ps)    (ps)    (ps)    (ps)    (ps)
+======  =====  ====  ======  ======  ======  ======  ======  ======  ======  ========
+typ     15.6   6     1.1388  475.1   0.1652  0.0331  0.1034  0.0220  0.0230  0.1204
+typ     16.0   8     1.3220  455.7   0.1664  0.0289  0.1070  0.0229  0.0234  0.1197
+typ     16.4   11    1.0379  408.5   0.1638  0.0236  0.1129  0.0239  0.0223  0.1116
+slow    15.6   10    1.1719  432.7   0.1952  0.0507  0.1444  0.0278  0.0368  0.1121
+slow    16.0   12    1.2655  402.3   0.1977  0.0421  0.1513  0.0294  0.0357  0.1109
+slow    16.4   14    1.3232  402.2   0.1906  0.0346  0.1483  0.0281  0.0352  0.1054
+fast    15.6   1     1.1396  629.2   0.1514  0.0225  0.0702  0.0157  0.0158  0.1303
+fast    16.0   4     1.0655  614.3   0.1433  0.0192  0.0710  0.0156  0.0162  0.1209
+fast    16.4   6     1.3360  495.9   0.1487  0.0181  0.0813  0.0190  0.0182  0.1203
+======  =====  ====  ======  ======  ======  ======  ======  ======  ======  ========
+
+The worst estimate is 0.198 ps, at slow and 16.0 GHz. The dividers are the
+largest source at fast and at two of the three typ points, and the pump at
+slow, where its out switches stay on 475 ps a reference cycle against 352 ps
+at typ and 268 ps at fast. The bench also prints each source's largest share
+over the lock points. The noise runs of the three lock points took 340 s of
+CPU at typ, 332 s at slow and 276 s at fast.
+
+With every pump and bias density scaled by d alone and no sampling delay in
+the transfers, the same bench at commit 119f1c4 gave 0.173 to 0.256 ps, with
+the pump the largest source at eight of the nine points (0.168 ps of 0.213 ps
+at typ and 16.0 GHz).
+
+The phase noise by source at typ and 16.0 GHz is shown below
+(doc/plots/phase_noise_typ.png). It was drawn by
+``DAYSTAR_WORKERS=1 make phase-noise-plot`` at commit e1f9c25, whose
+stand-alone estimate at that lock point equals the model bench's row above.
 
 .. image:: plots/phase_noise_typ.png
 
@@ -162,7 +222,8 @@ The phase noise by source at typ is shown below
 
 The oscillator's differential tank swing spreads over the corners, and at
 fast and -40 C the core saturates in every cycle. The estimate judges it by
-the oscillator's share at every corner, listed below.
+the oscillator's share at every corner, listed below at 16.0 GHz from the
+runs of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -179,35 +240,34 @@ the oscillator's share at every corner, listed below.
      - 2.55
      - 1.48
      - 0.029
-     - pump
-     - 1.26
-     - 0.96
+     - dividers
+     - 1.33
+     - 1.03
    * - slow
      - 1.99
      - 1.90
      - 0.042
      - pump
-     - 1.21
-     - 0.91
+     - 1.30
+     - 1.00
    * - fast
      - 3.10
      - 1.21
      - 0.019
-     - pump
-     - 1.30
-     - 1.00
+     - dividers
+     - 1.36
+     - 1.06
 
 The swing is read over the frozen cycle of the estimate's own transient, at
-the 16 GHz lock point, so it differs from the swing that vco_bands prints
-for other bands and lock voltages. The oscillator's share is the smallest
-but one at every corner and stays under 0.05 ps, inside the 0.1 ps that the
-jitter budget of the architecture (section 5.5) gives it. The total sits
-1.21 ps inside the specification's 1.5 ps and 0.91 ps inside the 1.2 ps
-stretch at the worst corner (slow). The estimate therefore gives no reason
-to regulate the swing for jitter. It does not see the loading of the tank by
-a saturating core at fast beyond what the frozen points show, and the swing
-at slow still has to drive the divider and the buffer, which their own rows
-judge.
+each lock point, so it differs from the swing that vco_bands prints for
+other bands and lock voltages. The oscillator's share is never above the
+third of the five sources and stays under 0.051 ps at all nine lock points, inside the 0.1 ps that the jitter budget of the architecture
+(section 5.5) gives it. The worst total sits 1.30 ps inside the
+specification's 1.5 ps and 1.00 ps inside the 1.2 ps stretch (slow). The
+estimate therefore gives no reason to regulate the swing for jitter. It
+does not see the loading of the tank by a saturating core at fast beyond
+what the frozen points show, and the swing at slow still has to drive the
+divider and the buffer, which their own rows judge.
 
 5. Limits of the estimate
 =========================
@@ -215,7 +275,13 @@ judge.
 The frozen-bias method takes the circuit as stationary at each instant, so
 noise that depends on the rate of change of the bias (charge in moving
 junction capacitances) is left out. The supplies, the reference and the
-bench parts (drive resistors, stand-in loads and sources) are left out. The
-pump's pulses at the switch gates are still 371 ps wide at typ and 501 ps at
-slow, so the pump's share will fall as they reach the 250 ps that the reset
-needs.
+bench parts (drive resistors, stand-in loads and sources) are left out.
+
+The pump and bias noise is read at one frozen point with both out switches
+on, and the gate is taken as rectangular with the switch-gate crossings as
+its edges. Noise that couples into vctrl through a switch's capacitance
+flows while the switch is off as well, but it is gated here like the rest.
+
+The pump's pulses at the switch gates are still 352 ps wide at typ and
+475 ps at slow, so the pump's share will fall as they reach the 250 ps that
+the reset needs.
