@@ -107,6 +107,7 @@ def bench_model(env, folder):
              for params in points]
     try:
         results = spice.side_by_side(calls)
+        worst = noise.worst_by_source(results)
     except noise.NoiseError as error:
         sys.exit(f"model: a jitter estimate failed ({error})")
     clock.mark("noise at the lock points")
@@ -114,7 +115,6 @@ def bench_model(env, folder):
         print(f"lock point {params['target'] / 1e9:.1f} GHz, jitter by source:")
         for line in noise.report(result):
             print(f"  {line}" if " = " not in line else line)
-    worst = noise.worst_by_source(results)
     print("largest share of each source over the lock points (estimate): "
           + ", ".join(f"{name} {value:.4f} ps at {carrier / 1e9:.1f} GHz" for name, (value, carrier) in worst.items()))
     print_cpu(clock, "model")
