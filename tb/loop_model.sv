@@ -22,19 +22,22 @@ module loop_model (
     localparam real ICP        = 500e-6;
     localparam real R1         = 12.9e3;
     localparam real C_TOTAL    = 5.42e-12;
-    localparam real WIDE_LIMIT = 200e-12;
-    localparam real BAND_DELAY = 40.0;
-    localparam real NEVER      = 1.0;
+    localparam real WIDE_LIMIT   = 200e-12;
+    localparam real SWITCH_DELAY = 5e-9;
+    localparam real SWITCH_TAU   = 15e-9;
+    localparam real NEVER        = 1.0;
 
     // ------------------------------------------------------------------------------
     // Case settings
     // ------------------------------------------------------------------------------
 
-    real fref       = 500e6;
-    real drift      = 0.0;
-    real drift_step = 0.0;
-    real drift_end  = 0.0;
-    bit  pump_on    = 1'b1;
+    real    fref         = 500e6;
+    real    drift        = 0.0;
+    real    drift_step   = 0.0;
+    real    drift_end    = 0.0;
+    bit     pump_on      = 1'b1;
+    bit     monitor_on   = 1'b1;
+    integer forced_phase = -1;
 
     // ------------------------------------------------------------------------------
     // State
@@ -54,13 +57,17 @@ module loop_model (
     integer ref_edges;
     integer fb_edges;
     integer generation;
-    logic [3:0] band_late;
+    logic [3:0] band_seen;
+    real    switch_offset;
+    real    switch_at;
 
     initial begin
         clk          = 1'b0;
         fb4          = 1'b0;
         wide         = 1'b0;
-        band_late    = 4'd0;
+        band_seen    = 4'd0;
+        switch_offset = 0.0;
+        switch_at    = 0.0;
         now          = 0.0;
         ref_next     = 1.0 / fref;
         fb_phase     = 0.0;
@@ -77,9 +84,6 @@ module loop_model (
         fb_next      = NEVER;
     end
 
-    // Bank switches and level shifters settle after a band change.
-    always @(band) band_late <= #(BAND_DELAY) band;
-
     // ------------------------------------------------------------------------------
     // New case: reference, divider phase and drift
     // ------------------------------------------------------------------------------
@@ -95,6 +99,8 @@ module loop_model (
         drift_step   = 0.0;
         drift_end    = 0.0;
         pump_on      = 1'b1;
+        monitor_on   = 1'b1;
+        forced_phase = -1;
         pfd_state    = 0;
         cycle_offset = 0.0;
         last_error   = 0.0;
@@ -114,8 +120,31 @@ module loop_model (
     endfunction
 
     function automatic real gain_hz_per_v();
-        return (vco_high_hz(band_late) - vco_low_hz(band_late)) / (VCO_VCTRL_HIGH - VCO_VCTRL_LOW);
+        return (vco_high_hz(band) - vco_low_hz(band)) / (VCO_VCTRL_HIGH - VCO_VCTRL_LOW);
     endfunction
+
+    // The bank reaches a new band after SWITCH_DELAY and then settles
+    // exponentially. Both figures are assumptions of this model, not
+    // measurements of the oscillator.
+    function automatic real settling(input real time_s);
+        real elapsed;
+        elapsed = time_s - switch_at - SWITCH_DELAY;
+        return elapsed <= 0.0 ? 1.0 : $exp(-elapsed / SWITCH_TAU);
+    endfunction
+
+    function automatic real bank_hz(input logic [3:0] code, input real time_s);
+        return tuning(vco_low_hz(code), vco_high_hz(code), vctrl) + switch_offset * settling(time_s);
+    endfunction
+
+    // a switch during settling starts from where the bank has got to
+    always @(band) begin : band_switch
+        real time_s, previous;
+        time_s        = $realtime * 1e-9;
+        previous      = bank_hz(band_seen, time_s);
+        band_seen     = band;
+        switch_offset = previous - tuning(vco_low_hz(band), vco_high_hz(band), vctrl);
+        switch_at     = time_s;
+    end
 
     function automatic bit running();
         return en_bias && en_vco && en_div;
@@ -125,7 +154,7 @@ module loop_model (
         if (hold)
             vctrl = VMID;
         if (running())
-            frequency = tuning(vco_low_hz(band_late), vco_high_hz(band_late), vctrl) + drift;
+            frequency = bank_hz(band_seen, now) + drift;
         else
             frequency = 0.0;
         if (frequency > 0.0 && fb_phase >= fb_target)
@@ -171,6 +200,7 @@ module loop_model (
 
     task automatic reference_edge();
         real width;
+        bit  flagged;
         if (pfd_state == 0) begin
             pfd_state   = 1;
             pulse_start = now;
@@ -186,14 +216,19 @@ module loop_model (
             if (width > cycle_offset) cycle_offset = width;
         end
 
-        // phase monitor: the offset seen in the reference cycle just ended
-        wide <= #0.3 cycle_offset > WIDE_LIMIT;
-        cycle_offset = 0.0;
-
         // ref4
         ref_edges = ref_edges + 1;
         if (ref_edges % 2 == 0)
             clk = ~clk;
+
+        // phase monitor: the offset seen in the reference cycle just ended
+        flagged = monitor_on && cycle_offset > WIDE_LIMIT;
+        if (forced_phase == ref_edges % 4) begin
+            flagged      = 1'b1;
+            forced_phase = -1;
+        end
+        wide <= #0.3 flagged;
+        cycle_offset = 0.0;
 
         if (drift_step != 0.0) begin
             drift = drift + drift_step;

@@ -6,14 +6,24 @@
 module pll_logic_tb;
 
 `include "vco_table.svh"
+`include "trim_expected.svh"
 
-    localparam real    VMID           = 1.2;
-    localparam integer WINDOW         = 128;
-    localparam integer BIAS_CYCLES    = 64;
-    localparam integer VCO_CYCLES     = 64;
-    localparam integer SEARCH_MIN     = 4 * WINDOW + 2 * WINDOW;
-    localparam integer SEARCH_MAX     = 1200;
-    localparam integer CYCLE_LIMIT    = 2000000;
+    localparam real    VMID            = 1.2;
+    localparam integer WINDOW          = 128;
+    localparam integer BIAS_CYCLES     = 64;
+    localparam integer VCO_CYCLES      = 64;
+    localparam integer GUARD           = 12;
+    localparam integer PULL_IN_CYCLES  = 256;
+    localparam integer STEP_CYCLES     = GUARD + WINDOW + 2;
+    localparam integer FINE_CYCLES     = GUARD + 2 * WINDOW + 2;
+    localparam integer SEARCH_FULL     = 4 * STEP_CYCLES + 2 * FINE_CYCLES + 2;
+    localparam integer SEARCH_SHORT    = 4 * STEP_CYCLES + FINE_CYCLES + 2;
+    localparam integer SEARCH_MAX      = 1200;
+    localparam integer LOCK_DELAY      = PULL_IN_CYCLES + 2 * WINDOW + 3;
+    localparam integer END_BAND_LIMIT  = 720;
+    localparam integer LONGEST_RUN     = 64;
+    localparam real    SLIP_HIGH_LIMIT = 0.02;
+    localparam integer CYCLE_LIMIT     = 4000000;
 
     // ------------------------------------------------------------------------------
     // Logic and loop
@@ -57,7 +67,8 @@ module pll_logic_tb;
         .wide   (wide)
     );
 
-    trim_table reference_trim (.band(band), .trim(expected_trim));
+    // expected codes from the testbench's own table, never from rtl/
+    assign expected_trim = 4'(trim_expected(band));
 
     // ------------------------------------------------------------------------------
     // Monitors, cleared at each case
@@ -66,7 +77,9 @@ module pll_logic_tb;
     integer cycle = 0;
     integer hold_rises, hold_falls, locked_rises, locked_falls, slips, wide_cycles;
     integer hold_rise_cycle, hold_fall_cycle, en_bias_cycle, en_vco_cycle;
-    logic   hold_before, locked_before, en_bias_before, en_vco_before;
+    integer first_lock_cycle, cal_fail_cycle, locked_cycles, band_changes;
+    logic   hold_before, locked_before, en_bias_before, en_vco_before, cal_fail_before;
+    logic [3:0] band_before;
 
     task automatic clear_monitors();
         hold_rises      = 0;
@@ -79,6 +92,10 @@ module pll_logic_tb;
         hold_fall_cycle = -1;
         en_bias_cycle   = -1;
         en_vco_cycle    = -1;
+        first_lock_cycle = -1;
+        cal_fail_cycle  = -1;
+        locked_cycles   = 0;
+        band_changes    = 0;
     endtask
 
     always @(posedge clk) begin
@@ -91,7 +108,13 @@ module pll_logic_tb;
             hold_falls      = hold_falls + 1;
             hold_fall_cycle = cycle;
         end
-        if (locked === 1'b1 && locked_before !== 1'b1) locked_rises = locked_rises + 1;
+        if (locked === 1'b1 && locked_before !== 1'b1) begin
+            locked_rises = locked_rises + 1;
+            if (first_lock_cycle < 0) first_lock_cycle = cycle;
+        end
+        if (cal_fail === 1'b1 && cal_fail_before !== 1'b1 && cal_fail_cycle < 0) cal_fail_cycle = cycle;
+        if (locked === 1'b1) locked_cycles = locked_cycles + 1;
+        if (band !== band_before) band_changes = band_changes + 1;
         if (locked !== 1'b1 && locked_before === 1'b1) locked_falls = locked_falls + 1;
         if (en_bias === 1'b1 && en_bias_before !== 1'b1) en_bias_cycle = cycle;
         if (en_vco === 1'b1 && en_vco_before !== 1'b1)   en_vco_cycle = cycle;
@@ -101,6 +124,8 @@ module pll_logic_tb;
         locked_before  = locked;
         en_bias_before = en_bias;
         en_vco_before  = en_vco;
+        cal_fail_before = cal_fail;
+        band_before    = band;
     end
 
     // Every wait below is bounded, so this only ends a run that has gone
@@ -285,8 +310,8 @@ module pll_logic_tb;
             note($sformatf("fref %.1f MHz, band %0d (nearest at vmid %0d), %0d searches, no lock",
                            fref / 1e6, band, best, hold_rises));
         else
-            note($sformatf("fref %.1f MHz, band %0d (nearest at vmid %0d), search %0d cycles, lock after %0d cycles",
-                           fref / 1e6, band, best, search, taken));
+            note($sformatf("fref %.1f MHz, band %0d (nearest at vmid %0d), search %0d cycles, lock after %0d cycles, %0d after release",
+                           fref / 1e6, band, best, search, taken, first_lock_cycle - hold_fall_cycle));
         if (taken >= 0) begin
             if (!band_acceptable(band, fref))
                 fail($sformatf("band %0d chosen, nearest at vmid is %0d", band, best));
@@ -294,8 +319,11 @@ module pll_logic_tb;
                 fail("cal_fail set");
             if (hold_rises != 1 || hold_falls != 1)
                 fail($sformatf("hold rose %0d and fell %0d times", hold_rises, hold_falls));
-            if (search < SEARCH_MIN || search > SEARCH_MAX)
-                fail($sformatf("search took %0d cycles", search));
+            if (search != SEARCH_FULL && search != SEARCH_SHORT)
+                fail($sformatf("search took %0d cycles, %0d or %0d expected", search, SEARCH_FULL, SEARCH_SHORT));
+            if (first_lock_cycle - hold_fall_cycle < LOCK_DELAY)
+                fail($sformatf("locked %0d cycles after release, before two windows (%0d)",
+                               first_lock_cycle - hold_fall_cycle, LOCK_DELAY));
             if (en_vco_cycle - en_bias_cycle != BIAS_CYCLES)
                 fail($sformatf("en_vco rose %0d cycles after en_bias", en_vco_cycle - en_bias_cycle));
             if (hold_rise_cycle - en_vco_cycle != VCO_CYCLES)
@@ -333,32 +361,75 @@ module pll_logic_tb;
     endtask
 
     // ------------------------------------------------------------------------------
-    // Cases: targets outside the band set
+    // Cases: targets at and beyond the end bands
     // ------------------------------------------------------------------------------
 
-    task automatic case_unreachable(input string name, input real fref, input logic [3:0] end_band);
+    // Past the middle of an end band the loop is released on that band and
+    // must lock there within END_BAND_LIMIT cycles of release.
+    task automatic case_end_band_lock(input string name, input real target, input logic [3:0] end_band);
         integer taken;
+        begin_case(name);
+        start_and_lock(target / 32.0, 33, taken);
+        if (taken >= 0) begin
+            note($sformatf("%.3f GHz, band %0d, lock %0d cycles after release, vctrl %.3f V",
+                           target / 1e9, band, first_lock_cycle - hold_fall_cycle, model.vctrl));
+            if (band !== end_band)
+                fail($sformatf("band %0d, expected %0d", band, end_band));
+            if (first_lock_cycle - hold_fall_cycle > END_BAND_LIMIT)
+                fail($sformatf("locked %0d cycles after release", first_lock_cycle - hold_fall_cycle));
+            repeat (8 * WINDOW) @(posedge clk);
+            if (locked !== 1'b1 || locked_falls != 0 || cal_fail !== 1'b0)
+                fail("lock dropped or cal_fail set within 8 windows");
+        end
+        end_case();
+    endtask
+
+    // Beyond the reach of an end band the attempt must end in cal_fail within
+    // END_BAND_LIMIT cycles of release, with the loop held and no new search
+    // until a restart.
+    task automatic case_end_band_fail(input string name, input real target, input logic [3:0] end_band);
+        integer taken, after_release;
         logic [7:0] status;
         begin_case(name);
-        cold_start(fref, 1);
+        cold_start(target / 32.0, 1);
         wait_hold(1'b1, 400, taken);
         wait_hold(1'b0, SEARCH_MAX, taken);
-        repeat (4) @(posedge clk);
-        note($sformatf("fref %.1f MHz, band %0d, cal_fail %b", fref / 1e6, band, cal_fail));
         if (taken < 0)
             fail("search did not end");
-        else if (cal_fail !== 1'b1)
-            fail($sformatf("cal_fail low with band %0d", band));
-        if (band !== end_band)
-            fail($sformatf("band %0d, expected %0d", band, end_band));
-        repeat (16 * WINDOW) @(posedge clk);
-        if (locked_rises != 0)
-            fail("locked rose after a failed calibration");
-        if (hold_rises != 1 || hold !== 1'b0)
-            fail($sformatf("hold rose %0d times", hold_rises));
-        read_register(4'd3, status);
-        if (status !== {end_band, 4'b0010})
-            fail($sformatf("status reads %h", status));
+        else begin
+            for (int i = 0; i < END_BAND_LIMIT + 8 && cal_fail !== 1'b1; i++)
+                @(posedge clk);
+            after_release = cal_fail_cycle - hold_fall_cycle;
+            note($sformatf("%.3f GHz, band %0d, cal_fail %b, %0d cycles after release (%.2f us), vctrl %.3f V",
+                           target / 1e9, band, cal_fail, after_release, after_release * 4.0e6 * 32.0 / target,
+                           model.vctrl));
+            if (cal_fail !== 1'b1)
+                fail($sformatf("no cal_fail within %0d cycles of release", END_BAND_LIMIT + 8));
+            else if (after_release < PULL_IN_CYCLES + WINDOW)
+                fail($sformatf("cal_fail %0d cycles after release, with no lock attempt", after_release));
+            else if (after_release > END_BAND_LIMIT + 2)
+                fail($sformatf("cal_fail %0d cycles after release", after_release));
+            if (band !== end_band)
+                fail($sformatf("band %0d, expected %0d", band, end_band));
+            repeat (2) @(posedge clk);
+            if (hold !== 1'b1)
+                fail("loop not held after cal_fail");
+
+            clear_monitors();
+            repeat (16 * WINDOW) @(posedge clk);
+            if (locked_rises != 0 || hold_falls != 0 || band_changes != 0)
+                fail($sformatf("after cal_fail locked rose %0d times, hold fell %0d times, band changed %0d times",
+                               locked_rises, hold_falls, band_changes));
+            read_register(4'd3, status);
+            if (status !== {end_band, 4'b0010})
+                fail($sformatf("status reads %h", status));
+
+            // only a restart from the register block searches again
+            write_register(4'd0, 8'h08);
+            read_register(4'd3, status);
+            if (status[2:1] !== 2'b10)
+                fail($sformatf("status reads %h after a restart", status));
+        end
         end_case();
     endtask
 
@@ -669,6 +740,232 @@ module pll_logic_tb;
     endtask
 
     // ------------------------------------------------------------------------------
+    // Case: targets a quarter of a band step from a band
+    // ------------------------------------------------------------------------------
+
+    // Each target lies a quarter of the way from one band of a neighbouring
+    // pair to the other, so the fine compare must keep exactly the nearer.
+    task automatic case_quarter_targets();
+        integer taken, nearest, wrong, seed;
+        real low, high, target;
+        string missed;
+        begin_case("quarter_targets");
+        wrong  = 0;
+        seed   = 40;
+        missed = "";
+        for (int code = 0; code < 15; code++)
+            for (int side = 0; side < 2; side++) begin
+                low     = band_at_vmid(code);
+                high    = band_at_vmid(code + 1);
+                target  = side == 0 ? low + 0.25 * (high - low) : low + 0.75 * (high - low);
+                nearest = code + side;
+                if (nearest_band(target) != nearest)
+                    fail($sformatf("testbench: %.4f GHz is nearest to band %0d", target / 1e9, nearest_band(target)));
+                cold_start(target / 32.0, seed);
+                seed = seed + 1;
+                wait_hold(1'b1, 400, taken);
+                wait_hold(1'b0, SEARCH_MAX, taken);
+                repeat (2) @(posedge clk);
+                if (taken < 0 || band !== 4'(nearest)) begin
+                    wrong  = wrong + 1;
+                    missed = {missed, $sformatf(" %.4f GHz gave %0d for %0d,", target / 1e9, band, nearest)};
+                end
+            end
+        note($sformatf("30 targets a quarter step from bands 0 to 15, %0d not on the nearest band%s", wrong, missed));
+        if (wrong != 0)
+            fail($sformatf("%0d of 30 targets not on the nearest band", wrong));
+        end_case();
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Case: one flagged reference cycle at each phase against clk
+    // ------------------------------------------------------------------------------
+
+    task automatic case_wide_each_phase();
+        integer taken, searched;
+        string cleared;
+        begin_case("wide_each_phase");
+        start_and_lock(500e6, 30, taken);
+        cleared = "";
+        for (int phase = 0; phase < 4 && taken >= 0; phase++) begin
+            repeat (4 * WINDOW) @(posedge clk);
+            if (locked !== 1'b1) begin
+                fail($sformatf("locked low before the flagged cycle at phase %0d", phase));
+                break;
+            end
+            clear_monitors();
+            model.forced_phase = phase;
+            wait_unlocked(16, taken);
+            if (taken < 0)
+                cleared = {cleared, " kept"};
+            else
+                cleared = {cleared, $sformatf(" %0d", taken)};
+            if (taken < 0) begin
+                fail($sformatf("a flagged cycle at phase %0d left locked high", phase));
+                taken = 0;
+            end else begin
+                // a loss of lock starts a new search
+                wait_hold(1'b1, 16, searched);
+                if (searched < 0)
+                    fail($sformatf("no new search after the flagged cycle at phase %0d", phase));
+                else
+                    wait_hold(1'b0, SEARCH_MAX, searched);
+                wait_locked(lock_limit(500e6), taken);
+                if (taken < 0)
+                    fail($sformatf("no lock again after the flagged cycle at phase %0d", phase));
+            end
+        end
+        note($sformatf("flagged cycle at phases 0 to 3, locked cleared after (cycles):%s", cleared));
+        end_case();
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Case: lock rules, window by window
+    // ------------------------------------------------------------------------------
+
+    // While rules_on, every window of the detector is replayed from its own
+    // count with the rules of architecture section 5.6 (slip at +-2, lock
+    // after a run of clean windows that doubles with every loss from 2 to 64),
+    // and locked and slipped must follow one cycle later. The phase monitor
+    // is off in the model, so only the frequency sum acts.
+    bit     rules_on = 1'b0;
+    integer rules_detect, rules_sum, rules_clean, rules_need, rules_windows;
+    integer rules_errors, rules_slips, rules_losses, rules_rises;
+    bit     rules_locked, rules_slipped;
+    string  rules_first_error, rules_runs;
+
+    task automatic clear_rules();
+        rules_detect      = 0;
+        rules_sum         = 0;
+        rules_clean       = 0;
+        rules_need        = 2;
+        rules_windows     = 0;
+        rules_errors      = 0;
+        rules_slips       = 0;
+        rules_losses      = 0;
+        rules_rises       = 0;
+        rules_locked      = 1'b0;
+        rules_slipped     = 1'b0;
+        rules_first_error = "";
+        rules_runs        = "";
+    endtask
+
+    always @(posedge clk) begin : rules
+        integer window_count;
+        if (rules_on) begin
+            if (locked !== rules_locked || dut.slipped !== rules_slipped) begin
+                if (rules_errors == 0)
+                    rules_first_error = $sformatf("after window %0d locked %b and slipped %b, the rules give %b and %b",
+                                                  rules_windows, locked, dut.slipped, rules_locked, rules_slipped);
+                rules_errors = rules_errors + 1;
+            end
+            rules_slipped = 1'b0;
+
+            if (dut.detect !== 1'b1) begin
+                rules_detect = 0;
+                rules_sum    = 0;
+                rules_clean  = 0;
+                rules_need   = 2;
+                rules_locked = 1'b0;
+            end else begin
+                rules_detect = rules_detect + 1;
+                if (dut.count_done === 1'b1 && rules_detect > WINDOW) begin
+                    rules_windows = rules_windows + 1;
+                    window_count  = dut.count;
+                    rules_sum     = rules_sum + window_count - WINDOW;
+                    if (rules_sum > 1 || rules_sum < -1) begin
+                        rules_slipped = 1'b1;
+                        rules_slips   = rules_slips + 1;
+                        if (rules_locked) begin
+                            rules_losses = rules_losses + 1;
+                            rules_need   = rules_need < LONGEST_RUN ? 2 * rules_need : LONGEST_RUN;
+                            rules_runs   = {rules_runs, $sformatf(" %0d", rules_need)};
+                        end
+                        rules_locked = 1'b0;
+                        rules_sum    = 0;
+                        rules_clean  = 0;
+                    end else begin
+                        rules_clean = rules_clean + 1;
+                        if (rules_clean >= rules_need && !rules_locked) begin
+                            rules_locked = 1'b1;
+                            rules_rises  = rules_rises + 1;
+                        end
+                    end
+                end
+            end
+        end
+    end
+
+    // After lock the pump stops and the oscillator runs 0.025 fb4 counts a
+    // window slow, so the sum slips about every 80 windows, each loss
+    // doubles the run needed, and the run reaches 64 windows and stays there.
+    task automatic case_lock_rules();
+        integer taken;
+        begin_case("lock_rules");
+        cold_start(500e6, 31);
+        model.monitor_on = 1'b0;
+        clear_rules();
+        rules_on = 1'b1;
+        wait_locked(lock_limit(500e6), taken);
+        if (taken < 0)
+            fail($sformatf("no lock within %0d cycles", lock_limit(500e6)));
+        else begin
+            if (first_lock_cycle - hold_fall_cycle != LOCK_DELAY)
+                fail($sformatf("locked %0d cycles after release, %0d expected",
+                               first_lock_cycle - hold_fall_cycle, LOCK_DELAY));
+            write_register(4'd0, 8'h01);
+            model.pump_on = 1'b0;
+            model.drift   = -0.025 / WINDOW * 32.0 * 500e6;
+            repeat (720 * WINDOW) @(posedge clk);
+        end
+        rules_on = 1'b0;
+        note($sformatf("first lock %0d cycles after release; %0d windows, %0d slips, %0d losses, %0d rises; runs after each loss:%s",
+                       first_lock_cycle - hold_fall_cycle, rules_windows, rules_slips, rules_losses, rules_rises, rules_runs));
+        if (rules_errors != 0)
+            fail($sformatf("%0d cycles against the rules, first %s", rules_errors, rules_first_error));
+        if (taken >= 0 && rules_losses < 7)
+            fail($sformatf("%0d losses of lock, too few to reach the run of %0d", rules_losses, LONGEST_RUN));
+        end_case();
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Case: a slow slip with new searches disabled
+    // ------------------------------------------------------------------------------
+
+    // The loop rails at 1.8 V with the oscillator 3e-5 slow. The sum hardly
+    // moves, and the phase offset stays under 200 ps for a few windows of
+    // each beat, so locked must stay low for all but SLIP_HIGH_LIMIT of the
+    // 400 windows after the first loss.
+    task automatic case_slow_slip_3e5();
+        integer taken;
+        real target;
+        begin_case("slow_slip_3e5");
+        start_and_lock(500e6, 32, taken);
+        if (taken >= 0) begin
+            write_register(4'd0, 8'h01);
+            repeat (2 * WINDOW) @(posedge clk);
+            target = 32.0 * 500e6;
+            model.drift_end  = (1.0 - 3e-5) * target - vco_high_hz(band);
+            model.drift_step = model.drift_end / (4.0 * 2000.0);
+            wait_unlocked(16000, taken);
+            if (taken < 0)
+                fail("locked stayed high");
+            clear_monitors();
+            repeat (400 * WINDOW) @(posedge clk);
+            note($sformatf("vctrl %.3f V; after the first loss locked rose %0d times, high %0d of %0d cycles (%.2f%%); %0d slips of the sum, %0d wide cycles",
+                           model.vctrl, locked_rises, locked_cycles, 400 * WINDOW,
+                           100.0 * locked_cycles / (400.0 * WINDOW), slips, wide_cycles));
+            if (model.vctrl < 1.799)
+                fail($sformatf("vctrl %.3f V, not at the end of the window", model.vctrl));
+            if (locked_cycles > SLIP_HIGH_LIMIT * 400 * WINDOW)
+                fail($sformatf("locked high for %0d of %0d cycles", locked_cycles, 400 * WINDOW));
+            if (hold_rises != 0)
+                fail("a search started with no_research set");
+        end
+        end_case();
+    endtask
+
+    // ------------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------------
 
@@ -687,10 +984,18 @@ module pll_logic_tb;
         case_range("range_high_seed3", 512.5e6, 3);
         case_range("centre_seed1",     500e6,   1);
         case_sweep();
-        case_unreachable("below_band0", 0.97 * band_at_vmid(0) / 32.0, 4'd0);
-        case_unreachable("above_band15", 1.03 * band_at_vmid(15) / 32.0, 4'd15);
+        case_quarter_targets();
+        case_end_band_lock("end_band0_14p664", 14.664e9, 4'd0);
+        case_end_band_lock("end_band15_17p327", 17.327e9, 4'd15);
+        case_end_band_fail("end_band0_14p4", 14.4e9, 4'd0);
+        case_end_band_fail("end_band15_17p6", 17.6e9, 4'd15);
+        case_end_band_fail("below_band0", 0.97 * band_at_vmid(0), 4'd0);
+        case_end_band_fail("above_band15", 1.03 * band_at_vmid(15), 4'd15);
         case_drift();
         case_slow_slip();
+        case_slow_slip_3e5();
+        case_wide_each_phase();
+        case_lock_rules();
         case_dead_pump();
         case_reset_in_search();
         case_band_force();

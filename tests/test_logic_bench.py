@@ -2,7 +2,10 @@
 # test_logic_bench.py    summary parsing of the logic bench and VCO table
 # ------------------------------------------------------------------------------
 
+import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -12,6 +15,8 @@ from tb.logic_bench import BenchError
 from tb.make_vco_table import TableError
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
 
 
 def read(name):
@@ -67,6 +72,27 @@ def test_bench_without_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.setattr("sys.argv", ["logic_bench.py"])
     assert logic_bench.main() != 0
+
+
+# ------------------------------------------------------------------------------
+# Planted trim fault
+# ------------------------------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("patch") is None,
+                    reason="needs Icarus and patch")
+def test_bench_catches_one_wrong_trim_code(tmp_path):
+    tree = tmp_path / "tree"
+    for folder in ("rtl", "tb"):
+        shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patched = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "trim_band8_flipped.patch")],
+                             cwd=tree, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+    run = subprocess.run([sys.executable, str(tree / "tb" / "logic_bench.py"), str(tmp_path / "run")],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert logic_bench.summary(run.stdout, ("failures",))["failures"] > 0
+    assert [line for line in run.stdout.splitlines() if re.match(r"case \S+ FAIL: trim \d+", line)]
 
 
 # ------------------------------------------------------------------------------
