@@ -12,20 +12,29 @@ module lock_detector (
     input  logic       count_done,
     output logic       window_start,
     output logic       locked,
-    output logic       slipped
+    output logic       slipped,
+    output logic       lost
 );
 
     localparam logic signed [10:0] TARGET = 11'sd128;
 
     // ------------------------------------------------------------------------------
-    // wide synchroniser
+    // wide flag and synchroniser
     // ------------------------------------------------------------------------------
 
-    logic wide_meta, wide_sync;
+    // wide lasts one reference cycle, a quarter of clk, so it sets wide_flag
+    // asynchronously and holds it set while high. clk clears the flag while
+    // the synchroniser's second stage holds it, which the first stage has
+    // by then sampled, so no flagged cycle is lost between clk edges.
+    logic wide_flag, wide_meta, wide_sync;
+
+    always_ff @(posedge clk or posedge wide)
+        if (wide)                     wide_flag <= 1'b1;
+        else if (!rst_n || wide_sync) wide_flag <= 1'b0;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {wide_sync, wide_meta} <= 2'b00;
-        else        {wide_sync, wide_meta} <= {wide_meta, wide};
+        else        {wide_sync, wide_meta} <= {wide_meta, wide_flag};
 
     // ------------------------------------------------------------------------------
     // Running sum of (count - target)
@@ -59,9 +68,11 @@ module lock_detector (
             window_start <= 1'b0;
             locked       <= 1'b0;
             slipped      <= 1'b0;
+            lost         <= 1'b0;
         end else begin
             window_start <= 1'b0;
             slipped      <= 1'b0;
+            lost         <= 1'b0;
             running      <= enable;
 
             if (!enable || !running) begin
@@ -75,12 +86,14 @@ module lock_detector (
                 wide_seen <= 1'b0;
                 if (slip) begin
                     slipped <= 1'b1;
+                    lost    <= locked;
                     sum     <= '0;
                     clean   <= '0;
                     locked  <= 1'b0;
                 end else begin
                     sum <= next_sum[1:0];
                     if (window_wide) begin
+                        lost   <= locked;
                         clean  <= '0;
                         locked <= 1'b0;
                     end else begin
@@ -93,6 +106,7 @@ module lock_detector (
                 // A wide sample drops lock at once, and the two windows are
                 // counted again from the next window boundary.
                 wide_seen <= 1'b1;
+                lost      <= locked;
                 clean     <= '0;
                 locked    <= 1'b0;
             end

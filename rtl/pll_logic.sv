@@ -63,7 +63,7 @@ module pll_logic (
     // ------------------------------------------------------------------------------
 
     logic search_start, search_finished, search_failed;
-    logic detect, slipped;
+    logic detect, slipped, lost;
 
     sequencer sequencer (
         .clk            (clk),
@@ -74,6 +74,7 @@ module pll_logic (
         .search_finished(search_finished),
         .search_failed  (search_failed),
         .slipped        (slipped),
+        .lost           (lost),
         .en_bias        (en_bias),
         .en_vco         (en_vco),
         .en_div         (en_div),
@@ -130,7 +131,8 @@ module pll_logic (
         .count_done  (count_done),
         .window_start(lock_window),
         .locked      (locked),
-        .slipped     (slipped)
+        .slipped     (slipped),
+        .lost        (lost)
     );
 
     // ------------------------------------------------------------------------------

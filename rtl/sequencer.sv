@@ -12,6 +12,7 @@ module sequencer (
     input  logic search_finished,
     input  logic search_failed,
     input  logic slipped,
+    input  logic lost,
     output logic en_bias,
     output logic en_vco,
     output logic en_div,
@@ -40,7 +41,7 @@ module sequencer (
         case (state)
             BIAS_WAIT: begin_attempt = 1'b0;
             VCO_WAIT:  begin_attempt = timer == 0;
-            DETECT:    begin_attempt = restart || (slipped && !no_research && !band_force);
+            DETECT:    begin_attempt = restart || ((slipped || lost) && !no_research && !band_force);
             default:   begin_attempt = restart;
         endcase
 
