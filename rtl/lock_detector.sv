@@ -16,7 +16,9 @@ module lock_detector (
     output logic       lost
 );
 
-    localparam logic signed [10:0] TARGET = 11'sd128;
+    localparam logic signed [10:0] TARGET      = 11'sd128;
+    localparam logic        [2:0]  FIRST_RUN   = 3'd1;
+    localparam logic        [2:0]  LONGEST_RUN = 3'd6;
 
     // ------------------------------------------------------------------------------
     // wide flag and synchroniser
@@ -52,16 +54,22 @@ module lock_detector (
     // Attempts and windows
     // ------------------------------------------------------------------------------
 
+    // locked needs a run of 2**run clean windows, 2 after a new attempt and
+    // twice as many after each loss, up to 64
     logic       running;
-    logic [1:0] clean;
+    logic [2:0] run, longer_run;
+    logic [6:0] clean, needed;
     logic       wide_seen;
     logic       window_wide;
 
     assign window_wide = wide_seen || wide_sync;
+    assign needed      = 7'd1 << run;
+    assign longer_run  = run == LONGEST_RUN ? run : run + 1'b1;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             running      <= 1'b0;
+            run          <= FIRST_RUN;
             sum          <= '0;
             clean        <= '0;
             wide_seen    <= 1'b0;
@@ -76,7 +84,8 @@ module lock_detector (
             running      <= enable;
 
             if (!enable || !running) begin
-                // a new attempt starts with a clear sum
+                // a new attempt starts with a clear sum and the shortest run
+                run          <= FIRST_RUN;
                 sum          <= '0;
                 clean        <= '0;
                 wide_seen    <= 1'b0;
@@ -87,6 +96,8 @@ module lock_detector (
                 if (slip) begin
                     slipped <= 1'b1;
                     lost    <= locked;
+                    if (locked)
+                        run <= longer_run;
                     sum     <= '0;
                     clean   <= '0;
                     locked  <= 1'b0;
@@ -96,19 +107,23 @@ module lock_detector (
                         lost   <= locked;
                         clean  <= '0;
                         locked <= 1'b0;
+                        if (locked)
+                            run <= longer_run;
                     end else begin
-                        clean <= clean == 2'd2 ? clean : clean + 1'b1;
-                        if (clean != 0)
+                        clean <= clean == needed ? clean : clean + 1'b1;
+                        if (clean + 1'b1 >= needed)
                             locked <= 1'b1;
                     end
                 end
             end else if (wide_sync) begin
-                // A wide sample drops lock at once, and the two windows are
-                // counted again from the next window boundary.
+                // A wide sample drops lock at once, and the run is counted
+                // again from the next window boundary.
                 wide_seen <= 1'b1;
                 lost      <= locked;
                 clean     <= '0;
                 locked    <= 1'b0;
+                if (locked)
+                    run <= longer_run;
             end
         end
 
