@@ -386,29 +386,41 @@ module pll_logic_tb;
 
     // Beyond the reach of an end band the attempt must end in cal_fail within
     // END_BAND_LIMIT cycles of release, with the loop held and no new search
-    // until a restart.
-    task automatic case_end_band_fail(input string name, input real target, input logic [3:0] end_band);
+    // until a restart. With the pump dead the sum slips too slowly, so the
+    // deadline itself must end the attempt. A shift of the whole band set
+    // keeps the reference of that case inside the specified range.
+    task automatic case_end_band_fail(input string name, input real target, input logic [3:0] end_band,
+                                      input bit pump_dead, input real shift);
         integer taken, after_release;
+        real released_vctrl;
         logic [7:0] status;
         begin_case(name);
         cold_start(target / 32.0, 1);
+        model.drift = shift;
         wait_hold(1'b1, 400, taken);
+        // the pump is idle under hold, and dead from the release on
+        if (pump_dead)
+            model.pump_on = 1'b0;
         wait_hold(1'b0, SEARCH_MAX, taken);
         if (taken < 0)
             fail("search did not end");
         else begin
-            for (int i = 0; i < END_BAND_LIMIT + 8 && cal_fail !== 1'b1; i++)
+            for (int i = 0; i < END_BAND_LIMIT + 8 && cal_fail !== 1'b1; i++) begin
+                released_vctrl = model.vctrl;
                 @(posedge clk);
+            end
             after_release = cal_fail_cycle - hold_fall_cycle;
-            note($sformatf("%.3f GHz, band %0d, cal_fail %b, %0d cycles after release (%.2f us), vctrl %.3f V",
+            note($sformatf("%.3f GHz, band %0d, cal_fail %b, %0d cycles after release (%.2f us), vctrl %.3f V before the hold",
                            target / 1e9, band, cal_fail, after_release, after_release * 4.0e6 * 32.0 / target,
-                           model.vctrl));
+                           released_vctrl));
             if (cal_fail !== 1'b1)
                 fail($sformatf("no cal_fail within %0d cycles of release", END_BAND_LIMIT + 8));
             else if (after_release < PULL_IN_CYCLES + WINDOW)
                 fail($sformatf("cal_fail %0d cycles after release, with no lock attempt", after_release));
             else if (after_release > END_BAND_LIMIT + 2)
                 fail($sformatf("cal_fail %0d cycles after release", after_release));
+            else if (pump_dead && after_release < END_BAND_LIMIT - 2)
+                fail($sformatf("cal_fail %0d cycles after release, before the deadline", after_release));
             if (band !== end_band)
                 fail($sformatf("band %0d, expected %0d", band, end_band));
             repeat (2) @(posedge clk);
@@ -987,10 +999,11 @@ module pll_logic_tb;
         case_quarter_targets();
         case_end_band_lock("end_band0_14p664", 14.664e9, 4'd0);
         case_end_band_lock("end_band15_17p327", 17.327e9, 4'd15);
-        case_end_band_fail("end_band0_14p4", 14.4e9, 4'd0);
-        case_end_band_fail("end_band15_17p6", 17.6e9, 4'd15);
-        case_end_band_fail("below_band0", 0.97 * band_at_vmid(0), 4'd0);
-        case_end_band_fail("above_band15", 1.03 * band_at_vmid(15), 4'd15);
+        case_end_band_fail("end_band0_14p4", 14.4e9, 4'd0, 1'b0, 0.0);
+        case_end_band_fail("end_band15_17p6", 17.6e9, 4'd15, 1'b0, 0.0);
+        case_end_band_fail("below_band0", 0.97 * band_at_vmid(0), 4'd0, 1'b0, 0.0);
+        case_end_band_fail("above_band15", 1.03 * band_at_vmid(15), 4'd15, 1'b0, 0.0);
+        case_end_band_fail("end_band0_deadline", 15.96e9, 4'd0, 1'b1, 16e9 - band_at_vmid(0));
         case_drift();
         case_slow_slip();
         case_slow_slip_3e5();
