@@ -13,7 +13,7 @@ module band_search (
     output logic       window_start,
     output logic       both_edges,
     output logic       finished,
-    output logic       failed
+    output logic       end_band
 );
 
     localparam logic        [3:0]  GUARD_CYCLES  = 4'd12;
@@ -63,7 +63,7 @@ module band_search (
             window_start <= 1'b0;
             both_edges   <= 1'b0;
             finished     <= 1'b0;
-            failed       <= 1'b0;
+            end_band     <= 1'b0;
         end else begin
             window_start <= 1'b0;
             finished     <= 1'b0;
@@ -71,8 +71,8 @@ module band_search (
             if (start) begin
                 band   <= 4'b1000;
                 step   <= 2'd3;
-                stage  <= COARSE;
-                failed <= 1'b0;
+                stage    <= COARSE;
+                end_band <= 1'b0;
                 guard  <= GUARD_CYCLES - 1'b1;
                 state  <= GUARD;
             end else begin
@@ -104,7 +104,8 @@ module band_search (
                                         stage <= FINE_RESULT;
                                 end
 
-                                // measure the neighbour on the side of the error
+                                // measure the neighbour on the side of the error,
+                                // unless the target lies past the middle of an end band
                                 FINE_RESULT: begin
                                     result       <= band;
                                     result_error <= error;
@@ -113,7 +114,7 @@ module band_search (
                                         state    <= IDLE;
                                     end else if ((error > 0 && band == 4'd0) || (error < 0 && band == 4'd15)) begin
                                         finished <= 1'b1;
-                                        failed   <= 1'b1;
+                                        end_band <= 1'b1;
                                         state    <= IDLE;
                                     end else begin
                                         band  <= error > 0 ? band - 1'b1 : band + 1'b1;
@@ -124,7 +125,7 @@ module band_search (
                                 // keep the nearer of the two
                                 default: begin
                                     band     <= chosen;
-                                    failed   <= (chosen == 4'd0 && chosen_error > 0) ||
+                                    end_band <= (chosen == 4'd0 && chosen_error > 0) ||
                                                 (chosen == 4'd15 && chosen_error < 0);
                                     finished <= 1'b1;
                                     state    <= IDLE;

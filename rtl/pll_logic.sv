@@ -37,6 +37,7 @@ module pll_logic (
 
     logic       no_research, band_force, trim_force, restart;
     logic [3:0] band_value, trim_value;
+    logic       searching;
 
     registers registers (
         .clk        (clk),
@@ -47,7 +48,7 @@ module pll_logic (
         .reg_rdata  (reg_rdata),
         .locked     (locked),
         .cal_fail   (cal_fail),
-        .searching  (hold),
+        .searching  (searching),
         .band       (band),
         .trim       (trim),
         .no_research(no_research),
@@ -62,7 +63,7 @@ module pll_logic (
     // Sequencer
     // ------------------------------------------------------------------------------
 
-    logic search_start, search_finished, search_failed;
+    logic search_start, search_finished, search_end_band;
     logic detect, slipped, lost;
 
     sequencer sequencer (
@@ -72,13 +73,15 @@ module pll_logic (
         .no_research    (no_research),
         .band_force     (band_force),
         .search_finished(search_finished),
-        .search_failed  (search_failed),
+        .search_end_band(search_end_band),
+        .locked         (locked),
         .slipped        (slipped),
         .lost           (lost),
         .en_bias        (en_bias),
         .en_vco         (en_vco),
         .en_div         (en_div),
         .hold           (hold),
+        .searching      (searching),
         .search_start   (search_start),
         .detect         (detect),
         .cal_fail       (cal_fail)
@@ -119,7 +122,7 @@ module pll_logic (
         .window_start(search_window),
         .both_edges  (both_edges),
         .finished    (search_finished),
-        .failed      (search_failed)
+        .end_band    (search_end_band)
     );
 
     lock_detector detector (
