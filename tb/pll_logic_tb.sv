@@ -303,8 +303,21 @@ module pll_logic_tb;
     task automatic case_range(input string name, input real fref, input integer seed);
         integer taken, search, best;
         begin_case(name);
-        start_and_lock(fref, seed, taken);
-        best   = nearest_band(32.0 * fref);
+        best = nearest_band(32.0 * fref);
+
+        // the band is judged when the search ends, whether a lock follows or not
+        cold_start(fref, seed);
+        wait_hold(1'b1, 400, taken);
+        wait_hold(1'b0, SEARCH_MAX, taken);
+        if (taken < 0)
+            fail("search did not end");
+        else if (!band_acceptable(band, fref))
+            fail($sformatf("band %0d chosen, nearest at vmid is %0d", band, best));
+        wait_locked(lock_limit(fref) - (cycle - release_cycle), taken);
+        if (taken < 0)
+            fail($sformatf("no lock within %0d cycles (band %0d, cal_fail %b)", lock_limit(fref), band, cal_fail));
+        else
+            taken = cycle - release_cycle;
         search = hold_fall_cycle - hold_rise_cycle;
         if (taken < 0)
             note($sformatf("fref %.1f MHz, band %0d (nearest at vmid %0d), %0d searches, no lock",
