@@ -820,3 +820,17 @@ are listed below.
    stdout lines. The two streams now go to separate files and are joined
    after the run, as before, and a test prints 2000 values beside 2000
    warnings and reads every one.
+
+19. Asynchronous wide flag
+==========================
+
+1. The first flag for wide was a flip-flop clocked by the rising edge of wide
+   and cleared from clk. A slipping loop holds wide high over many
+   consecutive reference cycles with no new edge, so after its first clear
+   the flag stayed low and locked rose while the loop slipped. The logic
+   bench, run on the working tree before commit 945d7fa, printed "case
+   slow_slip_s1 FAIL: locked rose 1 times while slipping", and at a slip of
+   3e-5 locked was high for 48,651 of 51,200 cycles. The flag is now a
+   flip-flop on clk with an asynchronous set from the level of wide, so it
+   stays set while wide is high, and clk clears it while the second
+   synchroniser stage holds it (Control logic, section 5).
