@@ -109,16 +109,16 @@ def test_early_feedback_is_negative():
 def test_nearest_edge_is_taken_either_side():
     reference = clock(4)
     feedback = np.sort(np.concatenate((reference - 0.3e-9, reference + 0.6e-9)))
-    assert edge_errors(reference, feedback) == pytest.approx(np.full(4, -0.3e-9))
+    assert edge_errors(reference, feedback) == pytest.approx(np.full(4, -0.3e-9), abs=1e-18)
     feedback = np.sort(np.concatenate((reference - 0.6e-9, reference + 0.3e-9)))
-    assert edge_errors(reference, feedback) == pytest.approx(np.full(4, 0.3e-9))
+    assert edge_errors(reference, feedback) == pytest.approx(np.full(4, 0.3e-9), abs=1e-18)
 
 
 def test_edge_beyond_half_a_period_is_missing():
     reference = clock(5)
     errors = edge_errors(reference, np.array([1.01e-9, 4.05e-9, 9.005e-9]))
-    assert errors[0] == pytest.approx(10e-12) and errors[2] == pytest.approx(-0.95e-9)
-    assert errors[4] == pytest.approx(5e-12)
+    assert errors[0] == pytest.approx(10e-12, abs=1e-18) and errors[2] == pytest.approx(-0.95e-9, abs=1e-18)
+    assert errors[4] == pytest.approx(5e-12, abs=1e-18)
     assert np.isnan(errors[1]) and np.isnan(errors[3])
 
 

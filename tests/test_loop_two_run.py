@@ -113,7 +113,7 @@ def test_early_feedback_corrected_by_a_falling_vctrl_passes():
     errors = LOCKED + np.array(shrinking())
     result = loop.sign_check(errors, LOCKED, time, vctrl, reference_edges(), FREF)
     assert result["passed"]
-    assert result["first"] == pytest.approx(-10e-12)
+    assert result["first"] == pytest.approx(-10e-12, abs=1e-18)
     assert result["moved"] == pytest.approx(-20e-3, rel=0.01)
     assert result["trend"] > 0
 
@@ -165,7 +165,7 @@ def test_nearest_errors_mark_a_missing_edge():
     fb = np.delete(feedback_edges(shrinking()), 5)
     errors = loop.nearest_errors(reference_edges(), fb)
     assert np.isnan(errors[3])
-    assert errors[0] == pytest.approx(LOCKED - 10e-12)
+    assert errors[0] == pytest.approx(LOCKED - 10e-12, abs=1e-18)
 
 
 # ------------------------------------------------------------------------------

@@ -275,7 +275,7 @@ def test_phase_errors_of_known_offsets(edge):
     feedback = crossings(waves["time"], waves["v(fb)"], 0.6, edge)
     errors = phase_errors(reference, feedback)
     np.testing.assert_allclose(errors, offsets, rtol=0, atol=1e-16)
-    assert worst(errors) == pytest.approx(25e-12)
+    assert worst(errors) == pytest.approx(25e-12, abs=1e-18)
 
 
 def test_late_feedback_is_positive():
