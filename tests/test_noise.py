@@ -2,12 +2,13 @@
 # test_noise.py    tests of the random-jitter estimate
 # ------------------------------------------------------------------------------
 
+import cmath
 import math
 
 import numpy as np
 import pytest
 
-from model import noise
+from model import linear, noise
 
 CARRIER = 16e9
 PERIOD = 1 / CARRIER
@@ -46,7 +47,7 @@ def test_isf_shift_is_a_delay_for_a_phase_loss():
     time, vdiff, kicks, charges = kicked_sine(1e12, 0.0)
     _, shifts = noise.phase_steps(time, vdiff, kicks, PERIOD)
     expected = -PERIOD / (2 * math.pi) * 1e12 * charges
-    assert shifts == pytest.approx(expected, rel=0.03)
+    assert shifts == pytest.approx(expected, rel=0.03, abs=0)
 
 
 def test_isf_needs_kicks_of_both_signs():
@@ -68,15 +69,15 @@ def test_isf_fails_without_oscillation():
 def test_flat_phase_noise_integrates_to_closed_form():
     offsets = np.logspace(3, 9, 61)
     expected = math.sqrt(2 * 1e-10 * (100e6 - 10e3)) / (2 * math.pi * CARRIER)
-    assert noise.jitter_from_dbc(offsets, np.full(offsets.size, -100.0), CARRIER) == pytest.approx(expected, rel=1e-6)
-    assert expected == pytest.approx(1.4067e-12, rel=1e-4)
+    assert noise.jitter_from_dbc(offsets, np.full(offsets.size, -100.0), CARRIER) == pytest.approx(expected, rel=1e-6, abs=0)
+    assert expected == pytest.approx(1.4067e-12, rel=1e-4, abs=0)
 
 
 def test_six_db_doubles_the_jitter():
     offsets = np.logspace(3, 9, 61)
     low = noise.jitter_from_dbc(offsets, np.full(offsets.size, -100.0), CARRIER)
     high = noise.jitter_from_dbc(offsets, np.full(offsets.size, -100.0 + 20 * math.log10(2)), CARRIER)
-    assert high == pytest.approx(2 * low, rel=1e-6)
+    assert high == pytest.approx(2 * low, rel=1e-6, abs=0)
 
 
 def test_power_law_integrates_exactly():
@@ -93,7 +94,7 @@ def test_spectrum_must_span_the_band():
 def test_dbc_and_timing_density_agree():
     timing = 1e-34
     level = noise.dbc(np.array([timing]), CARRIER)[0]
-    assert 2 * 10 ** (level / 10) / (2 * math.pi * CARRIER) ** 2 == pytest.approx(timing, rel=1e-9)
+    assert 2 * 10 ** (level / 10) / (2 * math.pi * CARRIER) ** 2 == pytest.approx(timing, rel=1e-9, abs=0)
 
 
 def test_white_current_gives_the_isf_formula():
@@ -102,14 +103,14 @@ def test_white_current_gives_the_isf_formula():
     phase = noise.oscillator_spectrum(offsets, np.full(16, isf), np.full(16, density),
                                       np.zeros((16, 2)), offsets)
     # single sideband L = h^2 S / (8 pi^2 f^2), and the phase density is 2 L
-    assert phase == pytest.approx(2 * isf ** 2 * density / (8 * math.pi ** 2 * offsets ** 2), rel=1e-9)
+    assert phase == pytest.approx(2 * isf ** 2 * density / (8 * math.pi ** 2 * offsets ** 2), rel=1e-9, abs=0)
 
 
 def test_baseband_noise_enters_through_the_isf_mean():
     offsets = np.array([1e6])
     isf = 1e12 * np.sin(2 * math.pi * np.arange(16) / 16) + 1e11
     phase = noise.oscillator_spectrum(offsets, isf, np.zeros(16), np.full((16, 1), 1e-22), offsets)
-    assert phase[0] == pytest.approx(1e22 * 1e-22 / (2 * math.pi * 1e6) ** 2, rel=1e-9)
+    assert phase[0] == pytest.approx(1e22 * 1e-22 / (2 * math.pi * 1e6) ** 2, rel=1e-9, abs=0)
 
 
 def test_largest_source_in_both_orders():
@@ -119,12 +120,80 @@ def test_largest_source_in_both_orders():
         noise.dominant({"pump": float("nan")})
 
 
+# ------------------------------------------------------------------------------
+# Gated pump and bias noise
+# ------------------------------------------------------------------------------
+
+FREF = 500e6
+SWEEP = np.logspace(4, math.log10(3.2e10), 131)
+OFFSETS = noise.log_grid(noise.OFFSET_LOW, noise.OFFSET_HIGH, noise.OFFSETS_PER_DECADE)
+
+
+def stepped(low, high, level=1e-22):
+    """A density flat at level from low to high and nil elsewhere, with sharp steps."""
+    frequencies = np.unique(np.concatenate((SWEEP, [low * (1 - 1e-6), low, high, high * (1 + 1e-6)])))
+    frequencies = frequencies[(frequencies >= SWEEP[0]) & (frequencies <= SWEEP[-1])]
+    density = np.where((frequencies >= low) & (frequencies <= high), level, 0.0)
+    return frequencies, density
+
+
+@pytest.mark.parametrize("duty", [0.176, 0.5])
+def test_flat_source_below_the_reference_takes_the_duty_squared(duty):
+    frequencies, density = stepped(SWEEP[0], 200e6)
+    current = noise.gated(frequencies, density, duty, FREF, OFFSETS)
+    assert current == pytest.approx(duty ** 2 * 1e-22, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("duty", [0.176, 0.5, 1.0])
+def test_white_source_takes_the_duty(duty):
+    current = noise.gated(SWEEP, np.full(SWEEP.size, 1e-22), duty, FREF, OFFSETS)
+    assert current == pytest.approx(duty * 1e-22, rel=1e-9, abs=0)
+
+
+def test_noise_below_the_first_harmonic_folds_with_its_weight():
+    # only the lower sideband holds noise, so each sideband must be read at its own frequency
+    duty = 0.176
+    frequencies, density = stepped(300e6, 499.995e6)
+    offsets = OFFSETS[OFFSETS < 150e6]
+    current = noise.gated(frequencies, density, duty, FREF, offsets)
+    weight = (math.sin(math.pi * duty) / math.pi) ** 2
+    assert current == pytest.approx(weight * 1e-22, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("change", [
+    {"duty": 0.0}, {"duty": 1.2}, {"duty": float("nan")}, {"fref": float("nan")},
+    {"density": np.where(SWEEP > 1e8, np.nan, 1e-22)},
+    {"density": np.full(SWEEP.size, -1e-22)},
+    {"density": np.full(SWEEP.size - 1, 1e-22)},
+    {"frequencies": np.where(np.arange(SWEEP.size) == 60, SWEEP[59], SWEEP)},
+    {"frequencies": SWEEP[SWEEP < 5e8], "density": np.full(int(np.sum(SWEEP < 5e8)), 1e-22)},
+    {"offsets": np.array([1e6, 300e6])},
+])
+def test_garbled_gate_input_fails(change):
+    values = {"frequencies": SWEEP, "density": np.full(SWEEP.size, 1e-22), "duty": 0.176, "fref": FREF,
+              "offsets": OFFSETS} | change
+    with pytest.raises(noise.NoiseError):
+        noise.gated(**values)
+
+
+def test_largest_share_of_each_source_in_both_orders():
+    low = {"carrier": 15.6e9, "sources": {"pump": 0.2, "dividers": 0.1}}
+    high = {"carrier": 16.4e9, "sources": {"pump": 0.1, "dividers": 0.3}}
+    expected = {"pump": (0.2, 15.6e9), "dividers": (0.3, 16.4e9)}
+    assert noise.worst_by_source([low, high]) == expected
+    assert noise.worst_by_source([high, low]) == expected
+    with pytest.raises(noise.NoiseError):
+        noise.worst_by_source([low, {"carrier": 16e9, "sources": {"pump": float("nan")}}])
+    with pytest.raises(noise.NoiseError):
+        noise.worst_by_source([])
+
+
 def test_edge_jitter_takes_noise_above_the_edge_rate():
     frequencies = np.logspace(4, 11, 15)
     density = np.full(frequencies.size, 1e-17)
     density[frequencies < 1e9] = 1e-9
     variance = noise.edge_jitter(frequencies, {"q.xdiv1.xq": density}, 1e10, 2e9)
-    assert variance == pytest.approx(1e-17 * (1e11 - 2e9) / 1e10 ** 2, rel=1e-6)
+    assert variance == pytest.approx(1e-17 * (1e11 - 2e9) / 1e10 ** 2, rel=1e-6, abs=0)
 
 
 def test_hold_list_leaves_sources_coil_and_internal_nodes_free():
@@ -153,7 +222,16 @@ def test_vctrl_current_refers_to_pump_gain():
     shape = noise.transfers(PARAMS, np.array([100.0]))
     # in lock, a current i at vctrl is balanced by a timing error i / (icp fref)
     expected = 1 / (PARAMS["icp"] * PARAMS["fref"])
-    assert math.sqrt(shape["current"][0]) == pytest.approx(expected, rel=1e-3)
+    assert math.sqrt(shape["current"][0]) == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_noise_loop_is_the_phase_margin_loop():
+    # the switched C2 differs from the idle one, so reading the wrong one shows
+    params = PARAMS | {"c2": 0.45e-12, "c2_idle": 0.32e-12}
+    bandwidth, margin = linear.figures(params)
+    gain = noise.open_loop_gain(params, np.array([bandwidth]))[0]
+    assert abs(gain) == pytest.approx(1, rel=1e-6)
+    assert cmath.phase(gain / cmath.rect(1, math.radians(margin - 180))) == pytest.approx(0, abs=1e-6)
 
 
 def test_missing_loop_value_fails():
@@ -186,7 +264,7 @@ def test_raw_file_is_read(tmp_path):
     path.write_text(RAW)
     frequencies, devices = noise.device_densities(path)
     assert list(frequencies) == [1e4, 1e5]
-    assert devices["r.r1"] == pytest.approx([4e-18, 9e-18])
+    assert devices["r.r1"] == pytest.approx([4e-18, 9e-18], abs=0)
 
 
 @pytest.mark.parametrize("text", [
