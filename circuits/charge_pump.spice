@@ -100,7 +100,7 @@ Xan1   an_d   out    an_t   vss    sg13_hv_nmos w=10u  l=1u   ng=1  $ 10 um2, sm
 Xan2   rep    rep    an_t   vss    sg13_hv_nmos w=10u  l=1u   ng=1  $ matches Xan1
 Xan3   an_d   an_d   vdd25  vdd25  sg13_hv_pmos w=80u  l=1u   ng=8  $ low Vdsat, rep reaches 1.8 V at ss
 Xan4   rep    an_d   vdd25  vdd25  sg13_hv_pmos w=80u  l=1u   ng=8  $ matches Xan3
-Xan5   an_t   ib     vss    vss    sg13_hv_nmos w=2u   l=3u   m=96  $ 300 uA tail, rep within 1 ns of vctrl
+Xan5   an_t   ib     vss    vss    sg13_hv_nmos w=2u   l=3u   m=96  $ 300 uA tail
 Xap1   ap_d   out    ap_t   vdd25  sg13_hv_pmos w=20u  l=1u   ng=2  $ 20 um2, small gate load on vctrl
 Xap2   rep    rep    ap_t   vdd25  sg13_hv_pmos w=20u  l=1u   ng=2  $ matches Xap1
 Xap3   ap_d   ap_d   vss    vss    sg13_hv_nmos w=20u  l=4u   ng=2  $ long load for gain

@@ -16,13 +16,18 @@ a cross-coupled hv latch, and three hv inverters follow to up (or dn). up_b
 
 The pump steers a PMOS source and an NMOS sink of 500 uA between the output
 and a replica node, which a unity-gain amplifier with complementary input
-pairs holds at vctrl. A 4-bit trim sets Icp = 500 uA x (1 + (trim - 8) / 32)
+pairs holds at vctrl. The amplifier's dominant pole is a 0.25 pF cap_cmim
+at the replica node, with tails of 300 uA (NMOS pair) and 200 uA (PMOS
+pair), so the replica node follows vctrl closely enough that the pump adds
+only 57 to 127 fF to C2 while it switches (section 7). A 4-bit trim sets
+Icp = 500 uA x (1 + (trim - 8) / 32)
 from the bias block's temperature-flat current, which is a voltage across an
 rppd of the filter's kind. hold steers both currents to the replica node and
 ties vctrl to vmid through a CMOS switch. The filter is R1 (rppd, 11.9 kohm)
 in series with C1 (three cap_cmim of 5.1 pF), with a 40 fF cap_cmim as C2.
 
-The circuits described here are those of the first landing. The three
+The circuits described here are those of the first landing, except the
+replica amplifier's reservoir and tails (section 7). The three
 attempts to repair the drive (section 5) did not work at slow, so the rows
 they were to close are still missed. Three attempts to widen the window over
 which the gain holds (section 6) were not kept either.
@@ -679,3 +684,56 @@ twice the 0.4 pF held there. The window
 over which the gain holds therefore stays at 1.1 to 1.4 V (section 3), and
 the cover left is a narrower window with the window comparator of the
 architecture (tuning budget).
+
+7. Replica amplifier and the pump's capacitance in lock
+=======================================================
+
+While the pump switches in lock, each out switch connects pu or nd to vctrl
+for a pulse, and the dump switch then returns that node to the replica
+node. The first replica amplifier had a 2 pF reservoir at the replica node
+and tails of 150 uA (NMOS pair) and 100 uA (PMOS pair), and its output
+lagged vctrl, so each pulse moved a charge that followed the slope of vctrl.
+The pump then loaded vctrl with 303 to 353 fF more than its idle output
+capacitance at slow, which cost the loop about 9 degrees of phase margin
+(Loop model, section 2.1). The reservoir is now 0.25 pF (cap_cmim 13 x
+13 um) and both tails are doubled (Xan5 m=96, Xap7 m=64), which brings the
+switching share to 76 to 81 fF at slow and 57 to 127 fF over the three
+corners (Loop model, section 4).
+
+The change was checked at slow against the pump as built on the rows that
+the replica amplifier sets. The figures are listed below. Each run was
+"signoff sim -j 1 signoff/pll.toml BENCH --corner slow" on a copy of the
+working tree at commit 1abeac7, and the as-built column of pfd_cp is the
+same run with the charge pump of commit 26b1417.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Row (bench)
+     - As built
+     - 0.25 pF reservoir
+     - Limit
+   * - static_phase (pfd_cp), worst
+     - -36.16 ps, sample 4
+     - -36.12 ps, sample 4
+     - -20 to 20 ps
+   * - static_phase (pfd_cp), samples 1 to 8
+     - -15.41, +15.91, -14.77, -36.16, +12.19, -12.07, -18.19, -14.86 ps
+     - -13.81, +20.95, +13.77, -36.12, +18.69, +16.79, -17.15, -13.39 ps
+     - one sample outside as built, two with the new reservoir
+   * - ref_spur (spur)
+     - -41.94 dBc (CI run of 7b0fd3f)
+     - -42.38 dBc
+     - at most -42 dBc
+   * - hold_pull (hold)
+     - 7.72 mV (CI run of 7b0fd3f)
+     - 7.65 mV
+     - at most 10 mV
+
+The worst static offset and the hold pull are unchanged and the spur is
+0.44 dB lower. The offsets of the other samples moved by up to 29 ps, and
+sample 2 now misses the row as well (+20.95 ps). The runs do not separate
+the cause. One candidate is the amplifier's offset under mismatch, since its
+input pairs now run at twice the current with the same loads. typ and fast were
+not run for pfd_cp, spur or hold with the new reservoir.
