@@ -12,16 +12,16 @@
 //       signoff sim -j 1 signoff/pll.toml model --corner fast
 function automatic integer trim_expected(input integer band);
     case (band)
-         0: trim_expected = 12;
-         1: trim_expected = 12;
-         2: trim_expected = 12;
-         3: trim_expected = 12;
-         4: trim_expected = 12;
-         5: trim_expected = 7;
+         0: trim_expected = 13;
+         1: trim_expected = 13;
+         2: trim_expected = 14;
+         3: trim_expected = 14;
+         4: trim_expected = 14;
+         5: trim_expected = 8;
          6: trim_expected = 4;
-         7: trim_expected = 4;
-         8: trim_expected = 2;
-         9: trim_expected = 2;
+         7: trim_expected = 3;
+         8: trim_expected = 1;
+         9: trim_expected = 1;
         10: trim_expected = 2;
         11: trim_expected = 1;
         12: trim_expected = 0;
