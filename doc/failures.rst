@@ -873,3 +873,20 @@ are listed below.
    flip-flop on clk with an asynchronous set from the level of wide, so it
    stays set while wide is high, and clk clears it while the second
    synchroniser stage holds it (Control logic, section 5).
+
+22. Phase margin with the idle pump
+===================================
+
+1. The model bench took the pump's part of C2 from an AC run with both out
+   switches off (250 to 261 fF at slow) and reported 57.4 to 58.4 degrees
+   at slow. In lock each out switch connects pu or nd to vctrl once a
+   reference cycle, and the replica amplifier, slowed by its 2 pF
+   reservoir, returned those nodes to vctrl only several nanoseconds later.
+   The pump therefore loaded vctrl with another 303 to 353 fF while it
+   switched, and with that C2 the margin was 48.0 to 48.7 degrees (model
+   bench at slow on 26b1417). The model now reads the pump's part with the
+   pump switching at the lock offset (Loop model, section 2.1) and takes
+   that C2 everywhere except the spur bench. The replica amplifier's
+   reservoir is 0.25 pF with twice its tail currents, which brought the
+   switching share to 76 to 81 fF and the margin to 52.8 to 53.6 degrees at
+   slow (Loop model, section 4.1). The margin still misses 55 degrees.

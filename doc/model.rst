@@ -76,11 +76,14 @@ oscillator carries the loads it has in the loop.
      - Each element of loop_filter alone in a 10 MHz AC run at the corner.
        The netlist is parsed for the roles: the one resistor from vctrl is
        R1, and the capacitors on its far node make C1.
+   * - c2_idle
+     - Every capacitance at vctrl with the pump idle: the filter's shunt
+       capacitor and wire loads, the top level's vctrl wire, the pump's
+       output (AC run of the pump alone with its output held at vlock) and
+       the oscillator's varactors (AC run of the oscillator deck at vlock)
    * - c2
-     - Every capacitance at vctrl: the filter's shunt capacitor and wire
-       loads, the top level's vctrl wire, the pump's output (AC run of the
-       pump alone with its output held at vlock) and the oscillator's
-       varactors (AC run of the oscillator deck at vlock)
+     - c2_idle plus the pump's switching share, which is read while the
+       pump switches in lock (section 2.1)
    * - icp, offset
      - PFD, pump and filter with the oscillator's capacitance at vctrl. The
        reference comes through the loop bench's own resistor, and fb from
@@ -107,6 +110,35 @@ The pump switches are found in the netlist as the MOS devices with one
 channel terminal on the pump's output and the other on a node inside the
 pump, so the gain is measured on the pump as drawn. This is what lets a
 change of the pump's output mirror move the model's bandwidth (section 7).
+
+2.1 Pump capacitance in lock
+----------------------------
+
+Each out switch connects its node inside the pump (pu or nd) to vctrl once
+a reference cycle, and the replica amplifier restores that node afterwards.
+When the replica node lags vctrl, every pulse moves a charge that follows
+the slope of vctrl, so the switching pump loads vctrl with more than its
+idle capacitance. The model reads that share at each lock point.
+
+PFD, pump and filter run at the lock point's trim and offset, with C1
+replaced by a sine source of 12 mV at fref/50 (9.75 to 10.25 MHz, near the
+loop's bandwidth) behind R1, and the oscillator's capacitance at vctrl as a
+cap_cmim. The current into R1 is integrated to charge, and charge and vctrl
+are read once a reference cycle, where the switches are idle, so the
+ripple within the cycle drops out. After 20 cycles of settling, one period
+of the sine (50 cycles) is fitted with a polynomial and the sine, and the
+admittance at vctrl is j omega Q / V. The same deck then runs with ref and
+fb held low. The switching share is the imaginary part of the difference of
+the two admittances over omega, and the in-phase part is printed beside it.
+The clocked run is checked for one UP and one DN pulse in every counted
+cycle and for fb within 10 ps of the lock offset, and the idle run for no
+pulse.
+
+The bandwidth, the phase margin, the noise transfers (Random-jitter
+estimate) and the behavioural loop of the loop and cold-start benches all
+take c2. The spur bench does not use the model, since it simulates PFD,
+pump and filter at 500 MHz as transistors, where the switching share is not
+a capacitor. The model bench prints the margin with c2_idle as well.
 
 3. Linear model
 ===============
@@ -146,49 +178,124 @@ and the budget's 220 uA and 700 uA cases.
 4. Results
 ==========
 
-The figures after trim are listed below for each lock point, from the runs
-"signoff sim -j 1 signoff/pll.toml model --corner C" of this branch with the
-trim table of section 5 and the PFD and pump as built. C2 is the whole capacitance at vctrl, and the delay is the
-measured loop delay without the sampling delay.
+The figures are listed below for each lock point, from the runs
+"signoff sim -j 1 signoff/pll.toml model --corner C" with the replica
+amplifier of commit 5b38e92 (PFD and charge pump, section 7), each run on a
+copy of the working tree at commit 1abeac7 with "patience = 2" added to the
+copy's configuration (section 4.1). The runs took the trim table of commit
+7461b78. C2 is the whole
+capacitance at vctrl with the pump switching, C2 idle the same with the
+pump idle, and the delay is the measured loop delay without the sampling
+delay.
 
-======  =====  ====  ======  =======  ====  ======  =====  =====  ======  ======  ======
-Corner  GHz    Band  vlock   Kvco     Trim  Icp     C2     Delay  fc      PM      Jitter
-                     (V)     (MHz/V)        (uA)    (fF)   (ps)   (MHz)   (deg)   (ps)
-======  =====  ====  ======  =======  ====  ======  =====  =====  ======  ======  ======
-typ     15.6   6     1.1388  363.6    4     445.7   413    1107   9.515   52.04   0.2520
-typ     16.0   8     1.3220  397.4    2     423.9   418    1107   9.828   51.65   0.2552
-typ     16.4   11    1.0378  413.3    1     377.1   378    1107   9.292   53.62   0.2581
-slow    15.6   10    1.1722  376.5    2     409.9   416    1537   9.938   50.41   0.2810
-slow    16.0   12    1.2655  415.2    0     378.4   411    1537   10.113  50.41   0.2880
-slow    16.4   14    1.3218  407.0    0     377.3   404    1537   9.938   51.08   0.2810
-fast    15.6   1     1.1396  321.4    11    588.5   415    834    9.993   51.18   0.2020
-fast    16.0   4     1.0655  326.5    12    581.8   395    834    10.096  51.90   0.1966
-fast    16.4   6     1.3368  410.1    4     485.2   424    834    10.413  50.82   0.2100
-======  =====  ====  ======  =======  ====  ======  =====  =====  ======  ======  ======
+======  =====  ====  ======  =======  ====  ======  =====  =====  =====  ======  ======  ======
+Corner  GHz    Band  vlock   Kvco     Trim  Icp     C2     C2     Delay  fc      PM      PM
+                     (V)     (MHz/V)        (uA)    (fF)   idle   (ps)   (MHz)   (deg)   idle
+                                                           (fF)                          (deg)
+======  =====  ====  ======  =======  ====  ======  =====  =====  =====  ======  ======  ======
+typ     15.6   6     1.1388  363.6    4     481.4   496    421    1152   9.527   58.43   60.73
+typ     16.0   8     1.3220  397.4    2     489.8   483    426    1152   10.508  56.91   58.77
+typ     16.4   11    1.0379  413.6    1     410.2   512    385    1152   9.228   58.67   62.56
+slow    15.6   10    1.1719  380.9    2     455.1   497    421    1602   10.324  53.64   56.19
+slow    16.0   12    1.2655  415.2    0     436.4   494    418    1602   10.739  52.81   55.44
+slow    16.4   14    1.3232  402.7    0     444.5   491    410    1601   10.635  53.31   56.08
+fast    15.6   1     1.1396  321.5    12    613.9   483    426    866    9.695   60.22   61.88
+fast    16.0   4     1.0655  326.5    12    590.8   483    404    867    9.493   60.64   62.92
+fast    16.4   6     1.3360  412.4    4     522.3   510    431    866    10.428  58.26   60.62
+======  =====  ====  ======  =======  ====  ======  =====  =====  =====  ======  ======  ======
 
-Bandwidth holds 8 to 12 MHz after trim. Phase margin misses 55 degrees at
-every lock point. The two terms that cost it are both larger than the loop
-budget allows. The pump's own output capacitance (207 to 260 fF) brings C2
-to about 0.41 pF against the 0.32 pF of the budget, and the PFD's pulses
-reach the pump's switch gates 500 to 940 ps after the clock edges, against
-about 300 ps. At the typical 16.0 GHz point (9.83 MHz, 51.7 degrees) the
-linear model gives 52.9 degrees with the gates reached in 300 ps, 55.0
-degrees with C2 at 0.32 pF, and 56.4 degrees with both.
+Bandwidth holds 8 to 12 MHz. The phase margin holds 55 degrees at typ and
+fast and misses it at every lock point of slow (52.81 to 53.64 degrees),
+where the loop delay is longest. With the idle C2 the slow corner would
+read 55.44 to 56.19 degrees, so the pump's switching share alone costs
+about 2.6 degrees there. The regenerated trim table (section 5) moves three
+points, typ at 16.0 GHz to code 1 (10.15 MHz, 57.67 degrees), and fast at
+15.6 and 16.0 GHz to codes 13 and 14 (9.94 MHz, 59.81 degrees and
+9.97 MHz, 59.85 degrees), and leaves slow as above.
 
-The jitter is the estimate of model/noise.py at each lock point, 10 kHz to
-100 MHz with the reference left out, and is printed with its sources.
+The C2 by part is listed below for the same runs. The filter and wire terms
+are those of one corner at all three lock points.
 
-The CPU time of each run is listed below.
+======  =====  ======  =====  ==========  ====  =========
+Corner  GHz    Filter  Wires  Oscillator  Pump  Pump
+               (fF)    (fF)   (fF)        idle  switching
+                                          (fF)  (fF)
+======  =====  ======  =====  ==========  ====  =========
+typ     15.6   38      18     113         252   75
+typ     16.0   38      18     104         266   57
+typ     16.4   38      18     115         213   127
+slow    15.6   42      20     104         255   76
+slow    16.0   42      20     95          261   77
+slow    16.4   42      20     88          261   81
+fast    15.6   35      16     117         257   57
+fast    16.0   35      16     125         228   79
+fast    16.4   35      16     114         267   79
+======  =====  ======  =====  ==========  ====  =========
 
-==========  ======  =======  ========  ========
-Bench       Corner  CPU (s)  Tuning    Jitter
-                             (s)       (s)
-==========  ======  =======  ========  ========
-model       typ     569      128       367
-model       slow    449      131       253
-model       fast    611      235       250
-cold_start  typ     496      157       none
-==========  ======  =======  ========  ========
+The largest switching share, 127 fF at typ and 16.4 GHz, is at the lowest
+lock voltage of the nine (1.038 V), where the NMOS input pair of the replica
+amplifier is near the end of its range.
+
+4.1 Phase margin repairs
+------------------------
+
+With the first replica amplifier (2 pF reservoir, tails of 150 and 100 uA)
+the pump's switching share was 303 to 353 fF at slow, C2 was 719 to 757 fF,
+and the margin was 48.04 to 48.71 degrees against 57.44 to 58.44 degrees
+with the idle C2 (model bench at slow on 26b1417, kept as
+tests/cases/model_switched.log). Three repairs were each judged with one
+model run at slow, the worst corner, side by side on copies of the working
+tree at commit 1abeac7 (5b38e92 merged with main) with the changes below.
+They are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 18 18 18
+
+   * - #
+     - Change
+     - Pump switching (fF)
+     - fc (MHz)
+     - PM (deg)
+   * - A
+     - Replica amplifier with a 0.25 pF reservoir and tails of 300 and
+       200 uA (commit 5b38e92)
+     - 76, 77, 81
+     - 10.324, 10.739, 10.635
+     - 53.64, 52.81, 53.31
+   * - B
+     - A, with the output source and sink and their reference mirrors at
+       half width and half length (Xpsrc 200/1 um, Xnsnk 180/1.5 um), so
+       pu and nd are smaller at the same current and vdsat
+     - 59, 54, 48
+     - 10.933, 11.423, 11.398
+     - 52.78, 52.01, 52.76
+   * - C
+     - A, with the filter of R1 5.98 kohm (rppd 1 x 23 um) and C1 10.2 pF
+       (two cap_cmim of 5.1 pF), and the pump doubled to 1 mA at code 8
+       (source, sink, switches, dummies and switch drivers at twice their
+       width), so that Icp x R1 and the trim table are unchanged
+     - 296, 299, 305
+     - 9.792, 10.575, 10.673
+     - 50.03, 48.80, 48.76
+
+The figures are at 15.6, 16.0 and 16.4 GHz. Each run was "signoff sim -j 1
+signoff/pll.toml model --corner slow" in its own copy, with "patience = 2"
+added to that copy's configuration, because the machine ran other
+simulations beside them and the bench passed its 20 minutes in the jitter
+estimate. Attempt A's run ended at that time-out after it had printed the
+lock points. None of the three meets 55 degrees at slow.
+
+Attempt B cut the switching share by another 20 to 33 fF, but the pump's
+gain rose by 6 to 9% with the shorter devices, and slow already takes the
+lowest trim code, so its bandwidth rose and its margin fell below A's. Its
+shorter devices also widened the offset under mismatch (pfd_cp at slow
+gave -42.14 ps in sample 4, against -36.16 ps as built). Attempt C doubled
+the pump's nodes, so its switching share came back to 296 to 305 fF, and
+its idle pump grew to 408 to 420 fF. With C2 at 0.87 pF its margin is below
+A's. A filter of R1 shorter than 46 um has also left the whole loop with no
+initial solution at fast before (Design failures, section 15). Attempt A is
+kept.
 
 5. Pump trim table
 ==================
@@ -215,11 +322,14 @@ bands (typ 6 to 11, slow 10 to 14, fast 1 to 6), so a table by band code can
 still trim each corner. The rows of the generated file list every point with
 the bandwidth and phase margin at its chosen code.
 
-rtl/trim_table.sv is written by the generator and says so in its first
-lines. It is regenerated with make trim-table, which takes about 20 minutes,
-or from three logs of the model bench with --logs. The committed table was
-generated from the model bench logs of typ, slow and fast at trim 8, and it
-must be generated again whenever the pump changes.
+rtl/trim_table.sv and the testbench's tb/trim_expected.svh are written by
+the generator and say so in their first lines. They are regenerated with
+make trim-table, which takes about 20 minutes, or from three logs of the
+model bench with --logs and --expected. The committed files were generated
+with --logs from the three runs of section 4, and they must be generated
+again whenever the pump or the filter changes. Against the previous table,
+bands 0 and 1 went from code 12 to 13, bands 2 to 4 from 12 to 14, band 5
+from 7 to 8, band 7 from 4 to 3, and bands 8 and 9 from 2 to 1.
 
 6. Model agreement and cold start
 =================================
@@ -340,3 +450,6 @@ The model rests on the following approximations.
   of a drifting loop is not covered.
 * The divider chain is timed at the lock point nearest 16 GHz only, and its
   delay is used at all three.
+* The pump's switching share of C2 is read at one frequency (fref/50) and
+  one amplitude (about 10 mV at vctrl), at the lock offset. A larger or
+  faster excursion of vctrl meets a share that the model does not hold.
