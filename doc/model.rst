@@ -183,10 +183,9 @@ The figures are listed below for each lock point, from the runs
 amplifier of commit 5b38e92 (PFD and charge pump, section 7), each run on a
 copy of the working tree at commit 1abeac7 with "patience = 2" added to the
 copy's configuration (section 4.1). The runs took the trim table of commit
-7461b78. C2 is the whole
-capacitance at vctrl with the pump switching, C2 idle the same with the
-pump idle, and the delay is the measured loop delay without the sampling
-delay.
+7461b78. C2 is the whole capacitance at vctrl with the pump switching, C2
+idle the same with the pump idle, and the delay is the measured loop delay
+without the sampling delay.
 
 ======  =====  ====  ======  =======  ====  ======  =====  =====  =====  ======  ======  ======
 Corner  GHz    Band  vlock   Kvco     Trim  Icp     C2     C2     Delay  fc      PM      PM
@@ -212,6 +211,26 @@ about 2.6 degrees there. The regenerated trim table (section 5) moves three
 points, typ at 16.0 GHz to code 1 (10.15 MHz, 57.67 degrees), and fast at
 15.6 and 16.0 GHz to codes 13 and 14 (9.94 MHz, 59.81 degrees and
 9.97 MHz, 59.85 degrees), and leaves slow as above.
+
+The jitter estimate of model/noise.py (10 kHz to 100 MHz, reference left
+out, Random-jitter estimate) and the bench's CPU time are listed below for
+the same runs, except that slow is a second run of the same copy
+(build/model_slow2), which completed and printed the same lock points. Each
+bench took more CPU time than its 20 minutes, so it stays inside them only
+with its lock points side by side (DAYSTAR_WORKERS unset), which these runs
+did not test.
+
+======  ==========  =======
+Corner  Jitter      CPU (s)
+        (ps)
+======  ==========  =======
+typ     0.1641 to   1636
+        0.1673
+slow    0.1885 to   1640
+        0.1962
+fast    0.1421 to   1841
+        0.1504
+======  ==========  =======
 
 The C2 by part is listed below for the same runs. The filter and wire terms
 are those of one corner at all three lock points.
@@ -281,9 +300,9 @@ They are listed in the next table.
 
 The figures are at 15.6, 16.0 and 16.4 GHz. Each run was "signoff sim -j 1
 signoff/pll.toml model --corner slow" in its own copy, with "patience = 2"
-added to that copy's configuration, because the machine ran other
-simulations beside them and the bench passed its 20 minutes in the jitter
-estimate. Attempt A's run ended at that time-out after it had printed the
+added to that copy's configuration, because with DAYSTAR_WORKERS=1 the
+three lock points run one after another, and the bench passed its 20
+minutes in the jitter estimate. Attempt A's run ended at that time-out after it had printed the
 lock points. None of the three meets 55 degrees at slow.
 
 Attempt B cut the switching share by another 20 to 33 fF, but the pump's
