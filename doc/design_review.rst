@@ -238,3 +238,129 @@ PFD and charge pump, section 5, records the repair attempts of the pump.
        compares the model with the two-run method's settling run, 13.12% in
        the clean-clone CI run of 7b0fd3f (Loop model, section 6). The time
        is as under D6. Closed.
+
+4. Findings on the logic, the model and the corners
+===================================================
+
+The landing of the logic, the model and the corners was read with its
+clean-clone CI run, the loop logs at each corner, the RTL and its testbench,
+and the model and noise scripts, and the plan was read again after it
+changed (F1 to F3). Each finding is listed below with its fix, its cover and
+its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and status
+   * - P1
+     - UP and DN each cross about six hv stages after the 1.2 V decision,
+       and the PMOS and NMOS out switches need gates of opposite sense, so
+       the two paths differ by a stage and are skewed by 38 to 75 ps.
+     - high
+     - A drive in which UP and DN switch at the crossing of signals from
+       identical drivers, with no hv logic chain after the decision.
+     - Open. The redesign of the PFD and pump follows the layout.
+       static_phase and ref_spur stay pending.
+   * - P2
+     - The model read the pump's output capacitance with both switches off,
+       so the phase margin left out the charge that pu and nd exchange with
+       vctrl in every cycle.
+     - high
+     - The pump's part of C2 is read while it switches at the lock offset,
+       and that C2 is used in the bandwidth, the phase margin, the noise
+       transfers and the behavioural loop. The spur estimate keeps the idle
+       value.
+     - @P2@
+   * - P3
+     - At fast the model was compared with the two-run method's settling
+       run, whose oscillator is the model's own.
+     - high
+     - @P3FIX@
+     - @P3@
+   * - P4
+     - Every pump and bias noise source was windowed by the duty d, which
+       holds only for noise much wider than fref, and the noise transfers
+       left out the sampling delay and the switched C2.
+     - medium
+     - Each source is windowed by its own spectrum (d squared below fref, d
+       above), and the transfers come from the phase margin's loop.
+     - The model bench prints jitter by source at every lock point of every
+       corner (Random-jitter estimate, section 3). @P4@
+   * - L1
+     - wide lasted one reference cycle and was sampled on clk, so three
+       flagged cycles in four were never seen.
+     - high
+     - wide sets a flag asynchronously, and clk clears it after the
+       synchroniser has taken it. wide clears locked and the run of clean
+       windows only.
+     - Logic bench case wide_each_phase, which failed on 05a56aa and passes
+       since 945d7fa (Control logic, section 9). Closed.
+   * - L2
+     - The trim cases took their expected codes from rtl/trim_table.sv
+       itself.
+     - high
+     - The expected codes come from tb/trim_expected.svh, which the trim
+       generator writes from the model's lock points.
+     - Every case checks trim against that table. A test applies a patch
+       that changes one code of rtl/trim_table.sv to a copy and expects the
+       bench to fail. Closed.
+   * - L3
+     - The fine compare, the lock and slip windows and the band-switch
+       transient were untested.
+     - high
+     - Targets three quarters of the way between neighbouring bands, a
+       case that replays every window against the lock rules, a band
+       switch that settles over 15 ns, and the wrong-side neighbour as a
+       planted fault.
+     - Cases quarter_targets (30 of 30) and lock_rules, and the planted
+       fault fine_wrong_side on logic_bench. Closed.
+   * - L4
+     - A slowly slipping loop with new searches disabled was declared
+       locked again two windows after each slip.
+     - medium
+     - After each loss the run of clean windows that raises locked doubles
+       from 2 to 64. The first lock after a search keeps two windows.
+     - Case slow_slip_3e5 (locked high for at most 2% of 400 windows) and
+       lock_rules, and cold_start at every corner. Closed.
+   * - L5
+     - Targets that only band 0 or band 15 reaches set cal_fail with no
+       lock attempt.
+     - medium
+     - The loop is released on the end band, and cal_fail is set only if
+       that attempt fails.
+     - Cases end_band0_14p664 and end_band15_17p327. Closed.
+   * - A1
+     - benches/loop.py and the model import each other, and models/ sits
+       beside model/.
+     - low
+     - One folder for the model, and the deck builders that both use in one
+       module below them.
+     - Open. Taken with the redesign of the PFD and pump.
+   * - F1
+     - With the switching figure in C2 the phase margin falls below 55
+       degrees unless the switching share is budgeted.
+     - high
+     - About 70 fF of switching share above idle, or a filter of C1 10 pF,
+       R1 5.75 kohm and about 1.1 mA.
+     - @F1@
+   * - F2
+     - The drive row of the plan had been met by a trial that failed, and
+       P1's small nodes, replica gate levels and UP headroom were missing.
+     - high
+     - The pfd and charge_pump rows carry identical drivers, replica gate
+       levels, small or cascoded nodes and an UP headroom budget.
+     - Open, with P1.
+   * - F3
+     - An end-band attempt that cannot lock never ended, because wide flags
+       restarted every window.
+     - high
+     - No lock within 6 us (720 clk cycles) of release sets cal_fail and
+       holds the loop. The frequency sum runs on through wide flags, and
+       only the register block restarts the search.
+     - Cases end_band0_14p4, end_band15_17p6 and end_band0_deadline, and
+       the deadline of 718 to 722 cycles. Closed.
