@@ -275,7 +275,12 @@ its state.
        and that C2 is used in the bandwidth, the phase margin, the noise
        transfers and the behavioural loop. The spur estimate keeps the idle
        value.
-     - @P2@
+     - The model bench prints C2 by part at every lock point (filter, wires,
+       oscillator, pump idle and pump switching; Loop model, section 4).
+       With the first replica amplifier the switching share was 303 to
+       353 fF and the margin 48.04 to 48.71 degrees at slow. phase_margin
+       stays pending at 52.81 degrees at slow after three recorded attempts
+       (Loop model, section 4.1).
    * - P3
      - At fast the model was compared with the two-run method's settling
        run, whose oscillator is the model's own.
@@ -347,7 +352,11 @@ its state.
      - high
      - About 70 fF of switching share above idle, or a filter of C1 10 pF,
        R1 5.75 kohm and about 1.1 mA.
-     - @F1@
+     - The replica amplifier with a 0.25 pF reservoir brought the switching
+       share to 48 to 127 fF over the nine lock points. Smaller pu and nd
+       nodes and a filter of C1 10.2 pF and R1 5.98 kohm with the pump
+       doubled were tried and did not raise the margin (Loop model, section
+       4.1). Open, with P1.
    * - F2
      - The drive row of the plan had been met by a trial that failed, and
        P1's small nodes, replica gate levels and UP headroom were missing.
