@@ -185,3 +185,58 @@ def test_stopped_at_reads_the_abort_time():
 def test_end_time_is_half_a_step_past_the_grid():
     assert loop.end_time(16.15e-9, 1.25e-12) == pytest.approx(16.150625e-9, abs=1e-18)
     assert loop.end_time(4e-9, 1.25e-12) == pytest.approx(4.000625e-9, abs=1e-18)
+
+
+# ------------------------------------------------------------------------------
+# End of the main run
+# ------------------------------------------------------------------------------
+
+def breakpoint_time(fref):
+    """Time from the latch's start at which phase_end stops the run."""
+    found = re.fullmatch(r"stop when v\(phase\) > (\S+)\n", loop.phase_end(fref))
+    assert found, loop.phase_end(fref)
+    return float(found[1]) * 1e-9
+
+
+@pytest.mark.parametrize("fref", [487.5e6, 500e6, 512.5e6])
+def test_main_run_ends_about_a_period_after_the_last_counted_edge(fref):
+    last = loop.STEP + (loop.CYCLES - 1) / fref
+    assert last + 0.9 / fref < breakpoint_time(fref) < last + 1 / fref
+
+
+def test_record_cut_at_the_breakpoint_holds_every_cycle(tmp_path):
+    """A record that ends where the breakpoint stops the run still gives all
+    40 cycles after the step, and the 41st edge is not needed."""
+    stop = STEP_AT - loop.STEP + breakpoint_time(1 / PERIOD)
+    last = STEP_AT + (loop.CYCLES - 1) * PERIOD
+    path = write_case(tmp_path / "loop.txt", cycles=loop.CYCLES, stop_extra=(stop - last) / PERIOD)
+    response = loop.step_response(path, STEP_AT, ENV)
+    assert len(response["errors"]) == loop.BEFORE + loop.CYCLES
+    assert response["errors"][-1] == pytest.approx(decay(loop.CYCLES), abs=0.05e-12)
+
+
+@pytest.mark.parametrize("fref", [487.5e6, 500e6, 512.5e6])
+def test_stop_time_leaves_room_for_the_latest_start(fref):
+    stop = loop.SETTLE + (loop.CYCLES + 3) / fref
+    assert loop.SETTLE + 2 / fref + breakpoint_time(fref) < stop
+
+
+# ------------------------------------------------------------------------------
+# Time step of the loop decks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fref", [487.5e6, 512.5e6])
+def test_one_time_step_fits_in_the_step_tolerance(fref):
+    assert loop.loop_step(fref) < loop.STEP_TOLERANCE
+
+
+def test_main_deck_sets_the_breakpoint_before_its_time_step(tmp_path):
+    env = ENV | {"CORNER": "typ", "HEADER": "header.spice", "NETLIST": "cells.spice"}
+    top = tmp_path / "pll_top.spice"
+    text = loop.loop_deck(env, 8, 1.2, loop.stepped_reference(env, 500e6), 100e-9, "loop.txt", 500e6, top,
+                          control=(loop.phase_end(500e6), ""))
+    step = 1 / (500e6 * loop.DIVIDE * loop.LOOP_STEPS)
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert float(tran.split()[1]) == pytest.approx(step, rel=1e-3)
+    assert float(tran.split()[4]) == pytest.approx(step, rel=1e-3)
+    assert text.index("stop when v(phase)") < text.index(tran)
