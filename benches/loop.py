@@ -6,9 +6,8 @@
 
 The reference is stepped 30 ps late with vctrl preset 20 mV above lock, so
 the feedback leads and the preset adds to the step. A loop that does not act
-ends near -60 ps. The bench loop runs the whole loop at every corner, and
-the two-run method (--two-run) is kept for a corner listed in
-TWO_RUN_CORNERS, which is empty.
+ends near -60 ps. At the corners of TWO_RUN_CORNERS the bench loop takes the
+two-run method (--two-run) instead of the whole loop.
 """
 
 import argparse
@@ -45,21 +44,15 @@ BAND_STEP       = 165e6
 EDGE            = 30e-12
 COPY_SPAN       = 0.15
 STEPS_PER_CYCLE = 50
-LOOP_STEPS      = 40
-SETTLE          = 8.5e-9
-SETTLE_END      = 13e-9
+SETTLE          = 16e-9
 END_SLACK       = 1e-12
 TUNE_STOP       = 4e-9
 TUNE_FROM       = 2e-9
 STEP_TOLERANCE  = 2e-12
 FILTER_ZERO     = "xtop.xlf.zero"
 
-# The loop decks take 40 steps a cycle and the tuning decks 50. The trap
-# rule slows the oscillator by 12.5 MHz (0.08%) more at 40, so the loop's
-# lock voltage sits 36 mV higher at fast, and the settling run finds it.
-
 # two-run method
-TWO_RUN_CORNERS = ()   # empty, the whole loop fits in 30 minutes at fast
+TWO_RUN_CORNERS = ("fast",)   # whole loop over 30 min there (1971 s of CPU in CI)
 SETTLING_STEP   = 5e-12
 COUNTED         = 10
 LATE            = 10e-12
@@ -118,11 +111,6 @@ xser_n clk_n vss cap_cmim w=8.16u l=8.16u
 KICK = """* The operating point is balanced, so a 20 ps kick starts the oscillator.
 ikick {p} {n} pulse(0 1m 10p 5p 5p 20p 1)
 """
-
-
-def loop_step(fref):
-    """Maximum time step of the loop decks, LOOP_STEPS to a cycle at 32 fref."""
-    return 1 / (fref * DIVIDE) / LOOP_STEPS
 
 
 def end_time(stop, step):
@@ -300,7 +288,7 @@ def initial_states(env, band, trim):
 
 def loop_deck(env, band, vstart, reference, stop, save, fref, top, hints="", control=("", "")):
     """Whole loop deck, with control lines before and after its tran line."""
-    step = loop_step(fref)
+    step = 1 / (fref * DIVIDE) / STEPS_PER_CYCLE
     title = ", pump held off" if top.name != "pll_top.spice" else ""
     saved = " v(phase)" if "bphase" in reference else ""
     return f"""* transistor loop, corner {env['CORNER']}, fref {fref / 1e6:g} MHz{title}
@@ -549,12 +537,12 @@ def settle(env, folder, band, vstart, name, fref, top, stop, hints=""):
     """Settling run with the reference copied from the feedback clock, so the pump sees no step."""
     snapshot = ("stop after 2\n", f"wrnodev {name}.ic\nrusage time\ndelete all\nresume\n")
     text = loop_deck(env, band, vstart, copied(env), stop, f"{name}.txt", fref, top, hints, snapshot)
-    log, seconds = ngspice(folder, name, text, end_time(stop, loop_step(fref)))
+    log, seconds = ngspice(folder, name, text, end_time(stop, 1 / (fref * DIVIDE) / STEPS_PER_CYCLE))
     wave = measure.read_wrdata(folder / f"{name}.txt")
     edges = measure.crossings(wave["time"], wave["v(fb)"], float(env["VDD12"]) / 2, "rise")
-    before = edges[edges < SETTLE_END]
+    before = edges[edges < SETTLE]
     if len(before) < 5:
-        sys.exit(f"loop: the settling run {name} gave {len(before)} feedback edges before {SETTLE_END:g} s")
+        sys.exit(f"loop: the settling run {name} gave {len(before)} feedback edges before {SETTLE:g} s")
 
     # oscillator frequency and mean vctrl over the last four feedback cycles
     window = (wave["time"] >= before[-5]) & (wave["time"] <= before[-1])
@@ -615,11 +603,8 @@ def run(env, folder, fref=FREF, pump_off=False):
 
     # The loop runs a few MHz off the tuning deck's frequency, so a settling
     # run finds the lock voltage in the loop itself. Only its edges before
-    # SETTLE_END are used, so it stops just after. It runs past the main
-    # run's SETTLE because the first two feedback periods come out 7.7 and
-    # 1.1 ps long from the oscillator's start (fast), and they must stay out
-    # of the four periods that give the frequency.
-    first = settle(env, folder, band, vtuned + PRESET, "settle", fref, top, SETTLE_END + 0.1e-9)
+    # SETTLE are used, so it stops just after.
+    first = settle(env, folder, band, vtuned + PRESET, "settle", fref, top, SETTLE + 0.1e-9)
     vlock = first["vctrl"] - (first["running"] - target) / kvco
     vstart = vlock + PRESET
 
@@ -630,7 +615,7 @@ def run(env, folder, fref=FREF, pump_off=False):
     stop = SETTLE + (CYCLES + 3) / fref
     text = loop_deck(env, band, vstart, stepped_reference(env, fref), stop, "loop.txt", fref, top, hints,
                      (phase_end(fref), ""))
-    _, seconds = ngspice(folder, "loop", text, end_time(stop, loop_step(fref)))
+    _, seconds = ngspice(folder, "loop", text, end_time(stop, 1 / (fref * DIVIDE) / STEPS_PER_CYCLE))
     step_time = step_start(folder / "loop.txt") + STEP
     response = step_response(folder / "loop.txt", step_time, env)
     errors = response["errors"]
@@ -719,14 +704,14 @@ def sign_check(errors, locked, time, vctrl, ref_edges, fref):
 
 
 def copy_error(path, env):
-    """Mean phase error of the copied reference over the last four cycles before SETTLE_END."""
+    """Mean phase error of the copied reference over the last four cycles before SETTLE."""
     half = float(env["VDD12"]) / 2
     wave = measure.read_wrdata(path, ["v(ref)", "v(fb)"])
     ref_edges = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
     fb_edges = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
-    early = ref_edges[ref_edges < SETTLE_END][-4:]
+    early = ref_edges[ref_edges < SETTLE][-4:]
     if early.size < 4:
-        raise measure.WaveformError(f"{path.name}: {early.size} reference edges before {SETTLE_END:g} s")
+        raise measure.WaveformError(f"{path.name}: {early.size} reference edges before {SETTLE:g} s")
     return float(measure.phase_errors(early, fb_edges).mean())
 
 
@@ -771,7 +756,7 @@ def lock_voltage_run(env, folder, band, vstart, fref, top):
     1 mV away. The start does not enter the lock voltage that it finds."""
     for offset in (0.0, 1e-3, -1e-3):
         try:
-            return settle(env, folder, band, vstart + offset, "settle", fref, top, SETTLE_END + 0.1e-9), vstart + offset
+            return settle(env, folder, band, vstart + offset, "settle", fref, top, SETTLE + 0.1e-9), vstart + offset
         except SystemExit as error:
             if "Transient op failed" not in str(error):
                 raise
@@ -788,6 +773,7 @@ def two_run(env, folder, fref=FREF):
     folder = Path(folder)
     target = fref * DIVIDE
     top = ROOT / "circuits" / "pll_top.spice"
+    time_step = 1 / (fref * DIVIDE) / STEPS_PER_CYCLE
 
     started, tuned = spice.cpu_seconds(), {}
     band, vtuned, kvco = tune(env, folder, fref, tuned)
@@ -838,7 +824,7 @@ def two_run(env, folder, fref=FREF):
     hints = hints_from(env, folder, band, "settle.ic")
     stop = SETTLE + (COUNTED + 3) / fref
     text = loop_deck(env, band, vcycles, placed_reference(env, fref, delay), stop, "cycles.txt", fref, top, hints)
-    _, seconds = ngspice(folder, "cycles", text, end_time(stop, loop_step(fref)))
+    _, seconds = ngspice(folder, "cycles", text, end_time(stop, time_step))
     cycles = locked_cycles(folder / "cycles.txt", env, fref, step_start(folder / "cycles.txt"), locked)
 
     return {

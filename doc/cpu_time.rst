@@ -105,6 +105,28 @@ maximum step. ``make loop-whole`` runs the whole transistor loop at fast
 outside CI, and on f5bbf85 it took 1750 s (tuning 119 s, settling run 229 s,
 main run 1402 s) without the model's part.
 
+Runs aimed at bringing the whole loop at fast near 1450 s of CPU on an idle
+core (Transistor loop runs, section 6) cut its main run by up to 31%. They
+left it at about 1600 s, or moved model_error_pct at slow from 19.40 to
+28.51%, so fast keeps the two-run method. The main run now ends at a
+breakpoint one period after its last counted edge, which saves 3.2 ns of
+its 102 ns at every corner and changes no figure. Those runs were made side
+by side with up to six other simulations, and their parts are listed below
+in seconds. Each run after the first took 40 time steps a cycle, and the
+time given is the one after which the step came.
+
+=========================  ======  ========  ========  ============  =======
+Run                        Tuning  Settling  Main run  Model's part  Bench
+                                   run
+=========================  ======  ========  ========  ============  =======
+fast, 42218e2              180     407       2680      209           3475
+fast, 16 ns                191     356       2304      226           3077
+fast, 13 ns                263     282       2137      220           2902
+fast, 8.5 ns               233     357       1855      187           2630
+typ, 8.5 ns                117     226       1365      152           1861
+slow, 8.5 ns               154     206       1276      131           1767
+=========================  ======  ========  ========  ============  =======
+
 4. Runs side by side in the model
 =================================
 

@@ -873,3 +873,16 @@ are listed below.
    flip-flop on clk with an asynchronous set from the level of wide, so it
    stays set while wide is high, and clk clears it while the second
    synchroniser stage holds it (Control logic, section 5).
+
+22. Early phase step of the whole loop at slow
+==============================================
+
+1. To fit the whole loop at fast in 30 minutes, the loop bench was run with
+   the step after 8.5 ns instead of 16 ns, the settling run to 13.1 ns and
+   40 time steps a cycle. At slow model_error_pct rose from 19.40 to 28.51%
+   and lock_error_ps moved from 9.234 to 6.743 ps. The oscillator had not
+   settled there: its feedback periods in the settling run grew from 1992.6
+   to 1999.4 ps over the first 13 ns, so the loop ran 38.87 MHz fast before
+   the step, against the preset's 8 MHz. The change was reverted, the step
+   stays after 16 ns, and fast keeps the two-run method (Transistor loop
+   runs, section 6).

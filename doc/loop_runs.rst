@@ -10,7 +10,8 @@ it prints comes from the runs below, made in its own run folder. The sign-off
 bench loop runs it at typ and slow. At fast it takes the specification's
 two-run method of section 5 instead, because the whole loop there took 1971 s
 of CPU (about 36 minutes of wall time) in the clean-clone CI run of b6823f7,
-over the 30 minutes a corner, while typ and slow took 1378 and 1271 s. The
+over the 30 minutes a corner, while typ and slow took 1378 and 1271 s.
+Section 6 gives the runs that tried to fit the whole loop there. The
 corners of the two-run method are listed in TWO_RUN_CORNERS of
 benches/loop.py. ``make loop-whole`` runs the whole loop at fast (or at the
 corner given by CORNER) outside CI.
@@ -40,7 +41,10 @@ clock at the reference frequency whose first edge comes 30 ps later. The
 feedback then leads by 30 ps, and the preset keeps it gaining, so a loop that
 does not act ends near -60 ps. The error (t_fb - t_ref) is taken at four
 reference edges before the step and 40 after it, and the bench checks that the
-step came out within 2 ps of 30 ps.
+step came out within 2 ps of 30 ps. A breakpoint on node phase, which counts
+nanoseconds from the step's feedback edge, ends the main run 80 ns after that
+edge, one period after the last counted edge. The stop time stays as the
+bound for the latest start, two periods after 16 ns.
 
 The bench prints the figures below.
 
@@ -511,3 +515,202 @@ lock-voltage run from 1.09332 V and gave lock_error_ps 3.44, model_error_pct
 took 1388.0 s of CPU without the failed attempt, and the bench 1525.6 s with
 it. The CPU time of a failed attempt now counts in the lock-voltage run.
 
+6. Whole loop at fast
+---------------------
+
+6.1 Aim and changes tried
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The whole loop at fast took 1750 s of CPU on an idle machine (section 5.4),
+and the model's part adds about 116 s (Bench CPU time, section 3). CI shares
+eight cores, which adds 10 to 15%, so the bench would have to stay near
+1450 s on an idle core to hold the 30 minutes (1800 s) a corner with
+margin. The changes below were tried, each in its own copy of the working
+tree.
+
+====================  ===========================  ===========================
+Item                  Bench                        Tried
+====================  ===========================  ===========================
+End of the main run   stop time, 16 ns plus 43     breakpoint on node phase,
+                      periods                      80 ns after the step's
+                                                   feedback edge
+Loop decks' step      1.25 ps (50 a cycle)         1.5625 ps (40 a cycle), the
+                                                   tuning decks kept at 50
+Step                  after fb has risen and       after 13 ns, then after
+                      fallen after 16 ns           8.5 ns
+Settling run          to 16.1 ns                   to 13.1 ns
+Solver options        trap, KLU, ngspice defaults  reltol 2e-3, or vntol 1e-5
+                                                   with abstol 1e-11
+====================  ===========================  ===========================
+
+Only the breakpoint was kept. The bench still takes the two-run method at
+fast, and model_agreement there still compares the model with its settling
+run.
+
+6.2 Runs
+^^^^^^^^
+
+Every run was ``signoff sim -j 1 signoff/pll.toml loop --corner C --out
+build/NAME`` in a copy of the working tree with TWO_RUN_CORNERS empty, three
+runs side by side and up to six other simulations on the eight cores. The
+runs are listed below.
+
+=========  ==========  ========================================================
+Run        Corner      Code
+=========  ==========  ========================================================
+reference  fast        42218e2
+steps      fast        as reference, loop decks at 40 steps a cycle
+early      fast        as steps, with the breakpoint, the step after 13 ns and
+                       the settling run to 13.1 ns
+earliest   fast, typ,  as steps, with the breakpoint, the step after 8.5 ns
+           slow        and the settling run to 13.1 ns (code of c62b592,
+                       reverted by the next commit)
+=========  ==========  ========================================================
+
+The figures of the runs at fast are listed below. The CPU times are those
+that the bench prints. The load made each one 1.5 to 1.9 times that of the
+idle run of section 5.4, so they compare only runs made at the same time.
+
+=============================  =========  =========  =========  =========
+Quantity                       reference  steps      early      earliest
+=============================  =========  =========  =========  =========
+Lock voltage in the loop (V)   1.1205     1.1569     1.1550     1.1550
+Step (ps)                      29.51      29.99      29.95      29.63
+Step's feedback edge (ns)      18.79      18.79      14.79      10.79
+End of the main run (ns)       102.00     102.00     94.76      90.76
+Time points of the main run    81644      65349      60714      58155
+lock_error_ps                  4.420      5.717      6.240      6.340
+model_error_pct                21.33      22.91      24.97      25.39
+power_mw                       142.020    142.063    142.064    142.063
+Tuning (s)                     179.9      191.4      262.7      232.7
+Settling run (s)               406.8      355.9      281.5      356.5
+Main run (s)                   2679.5     2303.5     2137.3     1854.5
+Bench, cpu_loop_s (s)          3474.9     3076.9     2901.7     2630.4
+Wall time (min)                58.0       51.4       48.5       44.0
+=============================  =========  =========  =========  =========
+
+The reference repeats the lock error and power of the run of section 5.4
+exactly, and its model_error_pct equals the 21.33% of the clean-clone CI
+run of b6823f7. The earliest set at typ and slow gave the figures below,
+against those of the clean-clone CI run of 7b0fd3f (model_error_pct at typ
+from that of b6823f7).
+
+=================  ==============  ==============  ==============  ==============
+Figure             typ, earliest   typ, CI         slow, earliest  slow, CI
+=================  ==============  ==============  ==============  ==============
+lock_error_ps      4.031           3.887           6.743           9.234
+model_error_pct    15.37           13.90           28.51           19.40
+power_mw           116.993                         94.554
+Bench (s)          1860.8          1783            1766.5          1704
+=================  ==============  ==============  ==============  ==============
+
+6.3 Cost of each change
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The breakpoint costs no error. The reference's record cut 80 ns after its
+step's feedback edge gives the same 44 errors, lock error and power, and
+the cut saves 3.2 ns of the 102 ns main run at fast, about 3% of its CPU.
+
+The step of 40 a cycle cut the time points by 20%, but each point took 7%
+more CPU, so the main run took 14% less and the settling run 12.5% less.
+The short runs of section 6.5 give 10.4%. Its oscillator runs 12.5 MHz
+slower at the same vctrl, as the trap rule predicts, so the loop locks 36 mV
+higher, with Kvco 353.7 MHz/V at the lock point against 344.3. The errors
+moved by up to 1.93 ps (cycle 15), the lock error by +1.30 ps and
+model_error_pct by +1.58.
+
+The earlier step cut the main run's time points by another 7% (13 ns) and
+11% (8.5 ns), and the shorter settling run took a fifth less CPU. At fast the
+errors moved by up to 2.33 and 2.23 ps from the reference. At slow the
+oscillator has not settled by 8.5 ns: its feedback periods in the settling
+run grew from 1992.6 to 1999.4 ps over the first 13 ns, so the loop ran
+38.87 MHz fast before the step instead of the preset's 8 MHz, and
+model_error_pct rose from 19.40 to 28.51%, over the 20% limit. The settling
+run's lock voltage there came from periods that still grew by 0.2 to 1 ps a
+cycle.
+
+On an idle core the reference's parts scaled by these ratios give about
+1600 s for the breakpoint and 40 steps with the step after 16 ns (tuning
+119 s, settling run 200 s, main run 1168 s, model's part 116 s), which CI
+load takes to 1760 to 1840 s, and about 1470 s for the earliest set, which
+fails at slow. No set that was run both fits with margin and keeps the
+errors at slow, so fast stays on the two-run method.
+
+6.4 Step response at fast
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The phase errors of every cycle at fast are listed below in ps, each run
+with its difference from the reference (cycles -4 to -1 lie before the
+step).
+
+=====  =========  =========  =========  =========  =========  =========  =========
+Cycle  Reference  Steps      Diff.      Early      Diff.      Earliest   Diff.
+=====  =========  =========  =========  =========  =========  =========  =========
+-4     -0.58      -0.59      -0.01      -0.60      -0.02      -0.60      -0.02
+-3     -0.58      -0.58      +0.00      -0.60      -0.02      -0.59      -0.01
+-2     -0.58      -0.57      +0.01      -0.59      -0.01      -0.60      -0.02
+-1     -0.58      -0.57      +0.01      -0.59      -0.01      -0.60      -0.02
+1      -30.09     -30.56     -0.47      -30.54     -0.45      -30.23     -0.14
+2      -30.05     -30.38     -0.33      -30.40     -0.35      -30.31     -0.26
+3      -29.01     -29.13     -0.12      -29.24     -0.23      -29.33     -0.32
+4      -27.40     -27.33     +0.07      -27.42     -0.02      -27.72     -0.32
+5      -25.41     -25.10     +0.31      -25.24     +0.17      -25.62     -0.21
+6      -23.20     -22.60     +0.60      -22.75     +0.45      -23.18     +0.02
+7      -20.85     -20.00     +0.85      -20.08     +0.77      -20.64     +0.21
+8      -18.45     -17.46     +0.99      -17.44     +1.01      -18.03     +0.42
+9      -16.07     -14.83     +1.24      -14.84     +1.23      -15.36     +0.71
+10     -13.75     -12.28     +1.47      -12.21     +1.54      -12.85     +0.90
+11     -11.53     -9.91      +1.62      -9.78      +1.75      -10.39     +1.14
+12     -9.42      -7.73      +1.69      -7.52      +1.90      -8.05      +1.37
+13     -7.48      -5.74      +1.74      -5.43      +2.05      -5.95      +1.53
+14     -5.71      -3.89      +1.82      -3.61      +2.10      -4.01      +1.70
+15     -4.11      -2.18      +1.93      -1.88      +2.23      -2.23      +1.88
+16     -2.67      -0.78      +1.89      -0.35      +2.32      -0.66      +2.01
+17     -1.41      0.48       +1.89      0.92       +2.33      0.65       +2.06
+18     -0.31      1.61       +1.92      2.01       +2.32      1.77       +2.08
+19     0.62       2.53       +1.91      2.93       +2.31      2.81       +2.19
+20     1.43       3.30       +1.87      3.72       +2.29      3.66       +2.23
+21     2.12       3.90       +1.78      4.37       +2.25      4.33       +2.21
+22     2.67       4.37       +1.70      4.91       +2.24      4.87       +2.20
+23     3.14       4.80       +1.66      5.28       +2.14      5.31       +2.17
+24     3.51       5.06       +1.55      5.64       +2.13      5.70       +2.19
+25     3.78       5.32       +1.54      5.84       +2.06      5.89       +2.11
+26     4.03       5.45       +1.42      6.09       +2.06      6.15       +2.12
+27     4.19       5.62       +1.43      6.19       +2.00      6.26       +2.07
+28     4.31       5.72       +1.41      6.22       +1.91      6.30       +1.99
+29     4.38       5.65       +1.27      6.31       +1.93      6.40       +2.02
+30     4.41       5.70       +1.29      6.35       +1.94      6.44       +2.03
+31     4.42       5.72       +1.30      6.24       +1.82      6.34       +1.92
+32     4.41       5.60       +1.19      6.23       +1.82      6.33       +1.92
+33     4.38       5.58       +1.20      6.21       +1.83      6.31       +1.93
+34     4.35       5.55       +1.20      6.06       +1.71      6.17       +1.82
+35     4.29       5.40       +1.11      6.01       +1.72      6.12       +1.83
+36     4.23       5.36       +1.13      5.97       +1.74      6.08       +1.85
+37     4.16       5.32       +1.16      5.80       +1.64      5.91       +1.75
+38     4.09       5.17       +1.08      5.74       +1.65      5.85       +1.76
+39     4.01       5.12       +1.11      5.69       +1.68      5.80       +1.79
+40     3.94       5.09       +1.15      5.53       +1.59      5.64       +1.70
+=====  =========  =========  =========  =========  =========  =========  =========
+
+6.5 Solver options
+^^^^^^^^^^^^^^^^^^
+
+The first 10 ns of the reference's main deck were run by ngspice alone with
+signoff's start-up file, one run after another on one core, with ``rusage
+all`` added. The results are listed below.
+
+=======================  =========  =========  =========  =========
+Run                      50 steps   50 steps,  40 steps   40 steps,
+                                    reltol                vntol and
+                                    2e-3                  abstol
+=======================  =========  =========  =========  =========
+CPU (s)                  246.1      241.3      220.4      252.3
+Time points              8048       8042       6450       6450
+Newton iterations        46810      92414      40264      39986
+=======================  =========  =========  =========  =========
+
+Every run took the maximum step at almost every point, with five rejected
+points, so the options can act only on the Newton iterations (about six a
+point). The looser reltol doubled them and ended with "Timestep too small"
+at xqs on its last step, and the looser absolute tolerances left them as
+they were. KLU was already in use.

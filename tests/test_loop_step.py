@@ -204,6 +204,12 @@ def test_main_run_ends_about_a_period_after_the_last_counted_edge(fref):
     assert last + 0.9 / fref < breakpoint_time(fref) < last + 1 / fref
 
 
+@pytest.mark.parametrize("fref", [487.5e6, 500e6, 512.5e6])
+def test_stop_time_leaves_room_for_the_latest_start(fref):
+    stop = loop.SETTLE + (loop.CYCLES + 3) / fref
+    assert loop.SETTLE + 2 / fref + breakpoint_time(fref) < stop
+
+
 def test_record_cut_at_the_breakpoint_holds_every_cycle(tmp_path):
     """A record that ends where the breakpoint stops the run still gives all
     40 cycles after the step, and the 41st edge is not needed."""
@@ -215,28 +221,9 @@ def test_record_cut_at_the_breakpoint_holds_every_cycle(tmp_path):
     assert response["errors"][-1] == pytest.approx(decay(loop.CYCLES), abs=0.05e-12)
 
 
-@pytest.mark.parametrize("fref", [487.5e6, 500e6, 512.5e6])
-def test_stop_time_leaves_room_for_the_latest_start(fref):
-    stop = loop.SETTLE + (loop.CYCLES + 3) / fref
-    assert loop.SETTLE + 2 / fref + breakpoint_time(fref) < stop
-
-
-# ------------------------------------------------------------------------------
-# Time step of the loop decks
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("fref", [487.5e6, 512.5e6])
-def test_one_time_step_fits_in_the_step_tolerance(fref):
-    assert loop.loop_step(fref) < loop.STEP_TOLERANCE
-
-
-def test_main_deck_sets_the_breakpoint_before_its_time_step(tmp_path):
+def test_main_deck_sets_the_breakpoint_before_its_tran_line(tmp_path):
     env = ENV | {"CORNER": "typ", "HEADER": "header.spice", "NETLIST": "cells.spice"}
-    top = tmp_path / "pll_top.spice"
-    text = loop.loop_deck(env, 8, 1.2, loop.stepped_reference(env, 500e6), 100e-9, "loop.txt", 500e6, top,
-                          control=(loop.phase_end(500e6), ""))
-    step = 1 / (500e6 * loop.DIVIDE * loop.LOOP_STEPS)
+    text = loop.loop_deck(env, 8, 1.2, loop.stepped_reference(env, 500e6), 100e-9, "loop.txt", 500e6,
+                          tmp_path / "pll_top.spice", control=(loop.phase_end(500e6), ""))
     tran = next(line for line in text.splitlines() if line.startswith("tran "))
-    assert float(tran.split()[1]) == pytest.approx(step, rel=1e-3)
-    assert float(tran.split()[4]) == pytest.approx(step, rel=1e-3)
     assert text.index("stop when v(phase)") < text.index(tran)

@@ -257,19 +257,15 @@ def bench_with_stand_ins(monkeypatch, tmp_path, corner, passed):
     return called
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
-def test_the_whole_loop_runs_at_every_corner(monkeypatch, tmp_path, corner):
-    assert loop.TWO_RUN_CORNERS == ()
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_the_whole_loop_runs_at_typ_and_slow(monkeypatch, tmp_path, corner):
     assert bench_with_stand_ins(monkeypatch, tmp_path, corner, passed=False) == ["run"]
 
 
-def test_a_listed_corner_takes_the_two_run_method(monkeypatch, tmp_path):
-    monkeypatch.setattr(loop, "TWO_RUN_CORNERS", ("fast",))
+def test_fast_takes_the_two_run_method(monkeypatch, tmp_path):
     assert bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=True) == ["two_run"]
-    assert bench_with_stand_ins(monkeypatch, tmp_path, "typ", passed=True) == ["run"]
 
 
-def test_a_failed_check_of_the_two_run_method_ends_the_bench(monkeypatch, tmp_path):
-    monkeypatch.setattr(loop, "TWO_RUN_CORNERS", ("fast",))
+def test_a_failed_check_at_fast_ends_the_bench(monkeypatch, tmp_path):
     with pytest.raises(SystemExit, match="count or sign check"):
         bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=False)
