@@ -574,6 +574,15 @@ def step_response(path, step_edge, env):
             "period": float(period)}
 
 
+def phase_end(fref):
+    """Breakpoint that ends the main run one period after its last counted edge.
+
+    The latches start the clock up to two periods after SETTLE, so the
+    stop time is kept for the latest start and bounds the run, while the
+    breakpoint ends it once node phase has counted the cycles."""
+    return f"stop when v(phase) > {CYCLES / fref * 1e9:.6g}\n"
+
+
 def step_start(path):
     """Time of the feedback edge that the step follows, from node phase."""
     wave = measure.read_wrdata(path, ["v(phase)"])
@@ -604,7 +613,8 @@ def run(env, folder, fref=FREF, pump_off=False):
     # initial solution starts from the settling run's node voltages.
     hints = hints_from(env, folder, band, "settle.ic")
     stop = SETTLE + (CYCLES + 3) / fref
-    text = loop_deck(env, band, vstart, stepped_reference(env, fref), stop, "loop.txt", fref, top, hints)
+    text = loop_deck(env, band, vstart, stepped_reference(env, fref), stop, "loop.txt", fref, top, hints,
+                     (phase_end(fref), ""))
     _, seconds = ngspice(folder, "loop", text, end_time(stop, 1 / (fref * DIVIDE) / STEPS_PER_CYCLE))
     step_time = step_start(folder / "loop.txt") + STEP
     response = step_response(folder / "loop.txt", step_time, env)
