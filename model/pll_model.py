@@ -163,18 +163,28 @@ def bench_loop(env, folder):
     params = blocks.measure_lock(env, place(folder, "blocks"), transistor["band"], transistor["vlock"],
                                  transistor["fref"] * blocks.DIVIDE, transistor["trim"], clock=clock)
     describe(params)
+    if two_run:
+        preset, step, cycles = transistor["vstart_cycles"] - transistor["vlock_loop"], loop.LATE, loop.COUNTED
+    else:
+        preset, step, cycles = transistor["vstart"] - transistor["vlock"], STEP, CYCLES
     try:
-        model = behavioural.phase_step(env, place(folder, "behavioural"), params, transistor["vstart"] - transistor["vlock"],
-                                       STEP, CYCLES)
+        model = behavioural.phase_step(env, place(folder, "behavioural"), params, preset, step, cycles)
     except behavioural.ModelError as error:
         sys.exit(f"loop: {error}")
     clock.mark("behavioural step")
     before = behavioural.BEFORE_STEP
     for index, error in enumerate(model):
         print(f"model cycle {index - before + (index >= before):3d}  phase error {error * 1e12:8.2f} ps")
+
+    # The ten-cycle run has no cycle before its placed step, so both loops
+    # are compared from their own first cycle after it.
     if two_run:
-        print("model_error_pct compares the behavioural loop with the settling run")
-    print(f"model_error_pct = {model_error_pct(transistor['errors'], transistor['step_index'], model, before):.2f}")
+        print("model_error_pct compares the behavioural loop with the ten-cycle run (whole transistor loop), "
+              f"{step * 1e12:g} ps placed late, each from its own first cycle after the step")
+        agreement = model_error_pct(transistor["cycles"]["errors"], 1, model, before + 1, step, cycles - 1)
+    else:
+        agreement = model_error_pct(transistor["errors"], transistor["step_index"], model, before)
+    print(f"model_error_pct = {agreement:.2f}")
     print_cpu(clock, "loop")
     if two_run and not transistor["passed"]:
         sys.exit("loop: the ten-cycle run failed its count or sign check")

@@ -236,34 +236,58 @@ def test_edge_gain_refuses_an_edge_slower_than_a_sine():
 # Corner choice of the loop bench
 # ------------------------------------------------------------------------------
 
-def bench_with_stand_ins(monkeypatch, tmp_path, corner, passed):
+def bench_with_stand_ins(monkeypatch, tmp_path, corner, passed, model=None):
     """bench_loop at one corner with every simulation replaced, and the
-    transistor function that it called."""
+    transistor function that it called, then the model's preset, step and
+    cycles."""
     from model import blocks, pll_model
 
     called = []
     result = {"band": 4, "vlock": 1.07, "vstart": 1.09, "fref": FREF, "trim": loop.TRIM,
               "errors": [0.0] * behavioural.BEFORE_STEP + [-30e-12] * pll_model.CYCLES,
-              "step_index": behavioural.BEFORE_STEP, "passed": passed}
+              "step_index": behavioural.BEFORE_STEP, "passed": passed,
+              "vlock_loop": 1.075, "vstart_cycles": 1.08, "cycles": {"errors": [-10e-12] * loop.COUNTED}}
     monkeypatch.setattr(loop, "run", lambda env, folder: called.append("run") or result)
     monkeypatch.setattr(loop, "two_run", lambda env, folder: called.append("two_run") or result)
     monkeypatch.setattr(loop, "report", lambda result: None)
     monkeypatch.setattr(loop, "report_two_run", lambda result: None)
     monkeypatch.setattr(blocks, "measure_lock", lambda *args, **kwargs: {})
     monkeypatch.setattr(pll_model, "describe", lambda params: None)
-    model = [0.0] * behavioural.BEFORE_STEP + [-30e-12] * pll_model.CYCLES
-    monkeypatch.setattr(behavioural, "phase_step", lambda *args: model)
+    model = model or [0.0] * behavioural.BEFORE_STEP + [-30e-12] * pll_model.CYCLES
+    monkeypatch.setattr(behavioural, "phase_step", lambda *args: called.append(args[3:]) or model)
     pll_model.bench_loop({"CORNER": corner}, tmp_path)
     return called
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_the_whole_loop_runs_at_typ_and_slow(monkeypatch, tmp_path, corner):
-    assert bench_with_stand_ins(monkeypatch, tmp_path, corner, passed=False) == ["run"]
+    from model import pll_model
+
+    called = bench_with_stand_ins(monkeypatch, tmp_path, corner, passed=False)
+    assert called[0] == "run"
+    assert called[1] == pytest.approx((0.02, pll_model.STEP, pll_model.CYCLES), abs=1e-15)
 
 
 def test_fast_takes_the_two_run_method(monkeypatch, tmp_path):
-    assert bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=True) == ["two_run"]
+    called = bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=True)
+    assert called[0] == "two_run"
+
+
+def test_fast_compares_the_model_with_the_ten_cycles_from_their_own_start(monkeypatch, tmp_path, capsys):
+    """The model runs from the ten-cycle run's own preset with the placed
+    step, and a model that ends 1 ps apart from the transistors after the
+    first cycle reads 10% of the 10 ps step."""
+    model = [0.0] * behavioural.BEFORE_STEP + [-10e-12] + [-9e-12] * (loop.COUNTED - 1)
+    called = bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=True, model=model)
+    assert called[0] == "two_run"
+    printed = capsys.readouterr().out
+    assert "model_error_pct = 10.00" in printed
+    assert "ten-cycle run (whole transistor loop)" in printed
+
+
+def test_fast_model_takes_the_ten_cycle_preset_and_step(monkeypatch, tmp_path):
+    called = bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=True)
+    assert called[1] == pytest.approx((0.005, loop.LATE, loop.COUNTED), abs=1e-15)
 
 
 def test_a_failed_check_at_fast_ends_the_bench(monkeypatch, tmp_path):
