@@ -43,6 +43,8 @@ BAND_START      = 8
 BAND_STEP       = 165e6
 EDGE            = 30e-12
 COPY_SPAN       = 0.15
+PHASE_SPAN      = 0.15
+PHASE_LATCH     = 0.1
 STEPS_PER_CYCLE = 50
 SETTLE          = 16e-9
 END_SLACK       = 1e-12
@@ -198,10 +200,16 @@ def latched_clock(env, fref, start, cycles):
     pairs = [f"{time:.6e}, {volts:g}" for time, volts in points]
     lines = "\n".join("+ " + ", ".join(pairs[k:k + 6]) + ("," if k + 6 < len(pairs) else ")") for k in range(0, len(pairs), 6))
     latches = {"risen": f"time > {SETTLE:.6e} && v(fb) > {half:g}",
-               "armed": f"v(risen) > 0.1 && v(fb) < {low:g}",
-               "phase": f"v(armed) > 0.1 && v(fb) > {half:g}"}
+               "armed": f"v(risen) > 0.1 && v(fb) < {low:g}"}
     text = "".join(f"c{name} {name} 0 1p\nr{name} {name} 0 1e12\nb{name} 0 {name} i = ({condition}) || v({name}) > 1e-6 ? 1e-3 : 0\n"
                    for name, condition in latches.items())
+
+    # A hard start counts from the first time point past fb's crossing, and
+    # at the settling run's 5 ps step that moved the step by up to 2.2 ps.
+    # phase starts on a tanh of fb instead, symmetric about the crossing.
+    start = f"1e-3 * 0.5 * (1 + tanh((v(fb) - {half:g}) / {PHASE_SPAN:g}))"
+    text += (f"cphase phase 0 1p\nrphase phase 0 1e12\n"
+             f"bphase 0 phase i = v(phase) > {PHASE_LATCH:g} ? 1e-3 : (v(armed) > 0.1 ? {start} : 0)\n")
     return text, lines
 
 

@@ -227,3 +227,36 @@ def test_main_deck_sets_the_breakpoint_before_its_tran_line(tmp_path):
                           tmp_path / "pll_top.spice", control=(loop.phase_end(500e6), ""))
     tran = next(line for line in text.splitlines() if line.startswith("tran "))
     assert text.index("stop when v(phase)") < text.index(tran)
+
+
+# ------------------------------------------------------------------------------
+# Start of the phase count
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("crossing", [18.5e-9 + k * 0.83e-12 for k in range(6)])
+@pytest.mark.parametrize("edge", [4.5e-12, 9e-12])
+def test_phase_counts_from_the_crossing_at_a_5_ps_step(tmp_path, crossing, edge):
+    """ngspice at the settling run's 5 ps maximum step, fb with smooth edges
+    of 20 and 40 ps (10 to 90%): the count starts within 0.5 ps of fb's
+    crossing wherever it falls between time points. The hard start of the
+    first latch was off by up to 2.2 ps here."""
+    import subprocess
+
+    text, _ = loop.latched_clock(ENV, 500e6, -1.0, range(2))
+    rises = " + ".join(f"{sign}1 / (1 + exp(-(time - {middle:.6e}) / {edge:g}))"
+                       for sign, middle in (("", 16.5e-9), ("-", 17.5e-9), ("", crossing)))
+    deck = f"""* phase count start
+bfb fb 0 v = 1.2 * ({rises.replace("+ -", "- ")})
+{text}
+.control
+set num_threads=1
+tran 5p 19n 0 5p
+meas tran count find v(phase) at=19n
+.endc
+.end
+"""
+    (tmp_path / "phase.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "phase.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = re.search(r"^count\s*=\s*(\S+)", done.stdout, re.MULTILINE)
+    assert found, done.stdout + done.stderr
+    assert float(found[1]) * 1e-9 == pytest.approx(19e-9 - crossing, abs=0.5e-12)
