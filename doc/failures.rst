@@ -903,3 +903,19 @@ are listed below.
    the step, against the preset's 8 MHz. The change was reverted, the step
    stays after 16 ns, and fast keeps the two-run method (Transistor loop
    runs, section 6).
+
+24. Late start of the phase count
+=================================
+
+1. With the replica amplifier of 0.25 pF the two-run method's settling run at
+   fast stopped with "the settling run's step came out 32.15 ps, not 30 ps"
+   (``signoff sim -j 1 signoff/pll.toml loop --corner fast`` on c12ff88),
+   where it had given 29.86 ps. The bench was unchanged. The latch that
+   counts from fb's rising crossing started at the first time point past
+   the crossing, and at the settling run's 5 ps maximum step that point lay
+   3.8 ps past it. In an ngspice deck with smooth fb edges the hard start
+   was off by -2.24 to +1.93 ps over six positions of the crossing between
+   time points. The latch now starts on a tanh of fb with a 0.15 V span,
+   symmetric about the crossing, and latches once the count reaches 0.1 ns.
+   In the same deck it is within 0.35 ps for edges of 20 and 40 ps, which a
+   test checks.
