@@ -290,8 +290,9 @@ Figure               Run
 ===================  ======================================================
 lock_error_ps        settling run, largest error over the last 10 of 40
                      cycles
-model_error_pct      settling run against the behavioural loop from the same
-                     preset and step
+model_error_pct      ten-cycle run against the behavioural loop from the
+                     ten-cycle run's own preset and its 10 ps placed step,
+                     each from its first cycle after the step (section 5.8)
 power_mw             ten-cycle run, whole transistor loop
 cpu_tune_s           tuning runs
 cpu_settling_run_s   settling run with its divider-chain decks
@@ -514,6 +515,20 @@ lock-voltage run from 1.09332 V and gave lock_error_ps 3.44, model_error_pct
 +3.32 ps, vctrl moved -21.84 mV, worst fb period 2001.69 ps). The two runs
 took 1388.0 s of CPU without the failed attempt, and the bench 1525.6 s with
 it. The CPU time of a failed attempt now counts in the lock-voltage run.
+
+5.8 Model comparison at fast
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+At fast model_error_pct compares the behavioural loop with the ten-cycle
+run, whose loop is whole transistors, because the settling run's oscillator
+and HBT dividers are the model's own. The ten cycles have no cycle before
+their placed step, so each loop is taken from its own first cycle after
+the step. The behavioural loop starts as far from its lock voltage as the
+ten-cycle run starts from the loop's own (vctrl start less the lock voltage
+of the lock-voltage run), settles 16 ns with its reference copied from fb,
+and is then stepped 10 ps late. The largest difference of the two over
+cycles 2 to 10, each less its own first cycle, is given as a percentage of
+the 10 ps step. @FASTRUN@
 
 6. Whole loop at fast
 ---------------------

@@ -80,7 +80,8 @@ lock transient at typ in doc/plots/lock_typ.png (the loop bench at typ on
 
 ## 3. Set-up
 
-The project needs ngspice 45, OpenVAF, Icarus Verilog 13, Yosys, GNU make,
+The project needs ngspice 45, OpenVAF, Icarus Verilog 13, Yosys, OpenROAD
+with the stock OpenROAD flow scripts in `$FLOW_HOME`, KLayout, GNU make,
 Python 3.11 with pip, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off
 command `signoff`. Only a run of
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
@@ -102,9 +103,11 @@ python3 -m pip install -r requirements.txt && make test
 
 Longer runs are make targets whose results are recorded in doc/: `make
 crossings` (every block's shortest bench at the four crossings), `make
-trim-table` (regenerates rtl/trim_table.sv, about 20 minutes), `make
-phase-noise-plot` (doc/plots/phase_noise_typ.png, about 4 minutes) and `make
-vco-table` (the logic testbench's oscillator table).
+trim-table` (regenerates rtl/trim_table.sv and the testbench's expected
+codes, about 30 minutes), `make phase-noise-plot`
+(doc/plots/phase_noise_typ.png, about 5 minutes), `make vco-table` (the
+logic testbench's oscillator table) and `make flow` (the logic through the
+stock OpenROAD flow, with doc/plots/logic_routed.png).
 
 ## 4. Documents
 
@@ -116,6 +119,7 @@ vco-table` (the logic testbench's oscillator table).
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `doc/soi_port.rst` | the port of the static divider from SOI CMOS |
 | `doc/logic.rst` | the control logic, its testbench and its synthesis |
+| `doc/flow.rst` | the control logic placed and routed by the stock OpenROAD flow |
 | `doc/pump.rst` | the PFD and charge pump as built, the offset budget and the repair attempts |
 | `doc/model.rst` | the loop model, its measurements and the trim table |
 | `doc/behavioural.rst` | the behavioural loop in ngspice: phase step and cold start |
