@@ -51,6 +51,7 @@ END_SLACK       = 1e-12
 TUNE_STOP       = 4e-9
 TUNE_FROM       = 2e-9
 STEP_TOLERANCE  = 2e-12
+START_OFFSETS   = (0.0, 1e-3, -1e-3, 2e-3, -2e-3, 3e-3, -3e-3)
 FILTER_ZERO     = "xtop.xlf.zero"
 
 # two-run method
@@ -612,7 +613,7 @@ def run(env, folder, fref=FREF, pump_off=False):
     # The loop runs a few MHz off the tuning deck's frequency, so a settling
     # run finds the lock voltage in the loop itself. Only its edges before
     # SETTLE are used, so it stops just after.
-    first = settle(env, folder, band, vtuned + PRESET, "settle", fref, top, SETTLE + 0.1e-9)
+    first, _ = lock_voltage_run(env, folder, band, vtuned + PRESET, fref, top)
     vlock = first["vctrl"] - (first["running"] - target) / kvco
     vstart = vlock + PRESET
 
@@ -757,19 +758,22 @@ def nearest_errors(ref_edges, fb_edges):
 
 
 def lock_voltage_run(env, folder, band, vstart, fref, top):
-    """run()'s settling run from vstart, or from 1 mV to either side.
+    """The settling run from vstart, or from up to 3 mV to either side.
 
     The whole loop's initial solution failed at fast from 1.09232 V with the
-    10.2 pF filter, after gmin and source stepping, so the run is tried again
-    1 mV away. The start does not enter the lock voltage that it finds."""
-    for offset in (0.0, 1e-3, -1e-3):
+    10.2 pF filter, after gmin and source stepping, and with the 0.25 pF
+    replica reservoir it failed there from 1.09232, 1.09332 and 1.09132 V
+    but converged from 1.09032 V, so the run is tried again a millivolt or
+    more away. The start does not enter the lock voltage that it finds."""
+    for offset in START_OFFSETS:
         try:
             return settle(env, folder, band, vstart + offset, "settle", fref, top, SETTLE + 0.1e-9), vstart + offset
         except SystemExit as error:
             if "Transient op failed" not in str(error):
                 raise
             print(f"loop: the lock-voltage run found no initial solution from {vstart + offset:.5f} V")
-    sys.exit(f"loop: the lock-voltage run found no initial solution within 1 mV of {vstart:.5f} V")
+    sys.exit(f"loop: the lock-voltage run found no initial solution within "
+             f"{max(START_OFFSETS) * 1e3:g} mV of {vstart:.5f} V")
 
 
 def two_run(env, folder, fref=FREF):

@@ -919,3 +919,16 @@ are listed below.
    symmetric about the crossing, and latches once the count reaches 0.1 ns.
    In the same deck it is within 0.35 ps for edges of 20 and 40 ps, which a
    test checks.
+
+25. Initial solution of the whole loop at fast
+==============================================
+
+1. With the 0.25 pF replica reservoir the lock-voltage run of the two-run
+   method at fast found no initial solution from 1.09232 V, nor from 1 mV to
+   either side, after gmin and source stepping, each failing at the bias
+   block's xbias.xq1a (``signoff sim -j 1 signoff/pll.toml loop --corner
+   fast`` on 21d5a60). The same deck converged from 1.09032 V, and with the
+   bias block's hints from 1.09232 V but not from 1 mV to either side, so
+   the hints were not taken. The settling run of the whole loop and the
+   lock-voltage run now share one function that tries starts of up to 3 mV
+   to either side, since the start does not enter the lock voltage found.
