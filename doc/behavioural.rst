@@ -177,65 +177,64 @@ reset, would then stay unknown and the search would read unknown counts.
 ==========
 
 The cold start was run by the sign-off bench, with params measured at the
-same corner by model/blocks.py and the trim table of rtl/trim_table.sv. The
-results are listed below (``signoff sim -j 1 signoff/pll.toml cold_start
---corner C``, C as in the first column). The error after lock spans every
-reference edge from the lock time to the end of the run.
+same corner by model/blocks.py (the switched C2 among them) and the trim
+table of rtl/trim_table.sv. The results are listed below, from the
+cold_start bench at each corner in the clean-clone CI run of 43b0729, where
+it ran side by side with the rest of CI.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 10 10 16 20 22
+   :widths: 12 14 10 12 18 34
 
    * - Corner
      - fref, MHz
      - Band
      - Trim (table)
      - Lock time, us
-     - Error after lock, ps
      - CPU of the bench, s
    * - typ
      - 487.5
      - 6
      - 4
      - 14.402
-     - +1.4 to +2.6
-     - 400 (both)
+     - 1315 (both)
    * - typ
      - 512.5
      - 11
      - 1
      - 13.698
-     - +3.0
+     -
+   * - slow
+     - 487.5
+     - 10
+     - 2
+     - 14.402
+     - 1201 (both)
+   * - slow
+     - 512.5
+     - 14
+     - 0
+     - 13.698
      -
    * - fast
      - 487.5
      - 1
-     - 11
+     - 13
      - 14.402
-     - +3.2 to +3.3
-     - 593 (both)
+     - 1534 (both)
    * - fast
      - 512.5
      - 6
      - 4
      - 13.698
-     - +6.9 to +8.0
      -
 
-At slow the bench stops before the behavioural loop runs, because the block
-measurement's tuning run of band 10 at 0.95 V fails its first time steps in
-the bias block (timestep too small at 12.5 fs in xbias.xqs, run directory of
-``signoff sim -j 1 signoff/pll.toml cold_start --corner slow``). The cold
-start therefore has no figure at slow.
-
-Every case locks in the band nearest the target at vmid, and the phase
-error is inside 25 ps within 0.2 us of the end of the search. The lock time
-is then set by the logic's own sequence, about 1755 clk cycles from the
-release, so it is the same at both corners and scales with the reference
-period. Of
-the bench's CPU time, the behavioural loop took 217 s at typ (139 s at
-487.5 MHz with its tuning runs and hold deck, 78 s at 512.5 MHz) and 295 s
-at fast (237 s and 58 s). The rest is the block measurement.
+Every case locks in the band nearest the target at vmid. The lock time is
+set by the logic's own sequence, about 1755 clk cycles from the release, so
+it is the same at every corner and scales with the reference period. Of the
+bench's CPU time, the behavioural loop took 364 s at typ, 268 s at slow and
+485 s at fast for both references. The rest is the block measurement, of
+which the pump's switched runs are part.
 
 The phase step is run by the loop bench, which compares it with the
 transistor loop at the same corner (model_error_pct).

@@ -127,6 +127,23 @@ typ, 8.5 ns                117     226       1365      152           1861
 slow, 8.5 ns               154     206       1276      131           1767
 =========================  ======  ========  ========  ============  =======
 
+The pump's switched capacitance (Loop model, section 2.1) adds a clocked
+and an idle run at every lock point of the model, cold_start and loop
+benches. In the clean-clone CI run of 43b0729, side by side with the rest
+of CI, the three benches printed the CPU times below in seconds (the loop at
+fast by the two-run method).
+
+==========  =======  =======  =======
+Bench       typ      slow     fast
+==========  =======  =======  =======
+model       1830     1833     1961
+cold_start  1315     1201     1534
+loop        2884     2744     2989
+==========  =======  =======  =======
+
+The model and cold_start benches therefore have 40 minutes each in
+signoff/pll.toml, and run their lock points side by side.
+
 4. Runs side by side in the model
 =================================
 

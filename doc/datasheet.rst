@@ -25,7 +25,11 @@ of the design. A tri-state PFD drives a replica-steered charge pump into a
 passive second-order filter. Two CMOS divide-by-4 stages give ref4 and fb4 to
 the control logic (rtl/, Control logic datasheet), which brings the blocks up,
 searches the 16 bands, sets the pump trim from the band code and detects lock
-by slip and by the phase monitor's flag.
+by slip and by the phase monitor's flag. The logic is placed and routed by
+the stock OpenROAD flow on the kit's standard cells (Logic flow): 1460 cells
+with 247 flip-flops, 25777 um2 of cells in a 75592 um2 die at 45.2%
+utilisation, in 483 s on one core, with 1.579 ns of setup and 0.110 ns of
+hold slack at its slow and fast corners (the clean-clone CI run of 43b0729).
 
 Every block is a hand-written SPICE subcircuit on the kit's devices with
 estimated wire loads. The transistor figures in this datasheet come from
@@ -320,7 +324,7 @@ references.
 
 The loop parameters are listed below as planned and as measured by the loop
 model at its 16.0 GHz lock point of each corner after trim (the model bench
-in the clean-clone CI run of commit b6823f7, doc/model.rst, section 4). Icp
+in the clean-clone CI run of commit 43b0729, Loop model, section 4). Icp
 is the pump's gain, the charge per edge over the phase error, measured from
 the netlist.
 
@@ -337,8 +341,8 @@ the netlist.
        1.266 V), 326.5 at fast (band 4, 1.066 V)
    * - Icp
      - 500 uA at code 8
-     - 455.7 uA at typ (trim 2), 402.3 uA at slow (trim 0), 614.3 uA at fast
-       (trim 12), from the generated trim table
+     - 472.2 uA at typ (trim 1), 436.4 uA at slow (trim 0), 622.8 uA at fast
+       (trim 14), from the generated trim table
    * - R1
      - 12.9 kohm
      - 11.89 kohm at typ (rppd 1u x 46u), 13.33 at slow, 10.61 at fast
@@ -348,8 +352,9 @@ the netlist.
        13.80 at fast
    * - C2
      - 0.32 pF total
-     - 418, 411 and 395 fF at typ, slow and fast, of which the pump's output
-       is 219 to 257 fF
+     - 487, 494 and 484 fF at typ, slow and fast with the pump switching
+       (426, 418 and 404 fF idle), of which the pump is 266 + 61, 261 + 77
+       and 228 + 80 fF (idle + switching share)
    * - N
      - 32
      - 32, as four CML divide-by-2 stages and one CMOS divide-by-2
@@ -359,10 +364,11 @@ the netlist.
        plus half a reference period for the sampling
    * - fc
      - 10 MHz
-     - 10.01, 10.25 and 10.03 MHz at typ, slow and fast
+     - 10.16, 10.74 and 9.96 MHz at typ, slow and fast
    * - phase margin
      - 59 degrees
-     - 60.34, 57.44 and 62.69 degrees at typ, slow and fast
+     - 57.50, 52.81 and 59.83 degrees at typ, slow and fast (59.44, 55.44
+       and 62.22 with the idle C2); slow misses 55 degrees
 
 Kvco is above the plan because the slope falls at both ends of the window and
 each band must still tune 400 MHz there. The varactor slices hold Kvco within

@@ -175,8 +175,9 @@ PFD and charge pump, section 5, records the repair attempts of the pump.
    * - D4
      - The tank swing spreads from 1.24 V at slow to 2.82 V at fast.
      - medium
-     - Judged by the jitter estimate. The oscillator's share is 0.019 to
-       0.042 ps and never the largest source (the pump is), so no swing
+     - Judged by the jitter estimate. The oscillator's share is 0.018 to
+       0.052 ps and never the largest source (the dividers or the pump
+       are), so no swing
        regulation is added.
      - Model bench jitter by source at every corner (Random-jitter
        estimate, section 4).
@@ -285,8 +286,19 @@ its state.
      - At fast the model was compared with the two-run method's settling
        run, whose oscillator is the model's own.
      - high
-     - @P3FIX@
-     - @P3@
+     - The whole loop at fast was shortened by a breakpoint end, a coarser
+       time step and an earlier step, each measured against its error
+       (Transistor loop runs, section 6). No set both fitted 30 minutes with
+       margin and kept model_error_pct at slow (28.51% with the step after
+       8.5 ns), and the unchanged whole loop gave 21.33% there. Fast keeps
+       the two-run method, and the model is compared there with its ten
+       transistor cycles from their own start.
+     - model_agreement on the loop bench, at typ and slow against the whole
+       transistor loop and at fast against the ten-cycle run (Transistor
+       loop runs, section 5.8). In the clean-clone CI run of 43b0729 it
+       gave 8.96% at typ, 21.63% at slow and 56.51% at fast, so the row
+       stands in signoff/pending with no repair attempt recorded yet. The
+       whole loop at fast does not fit 30 minutes. Open.
    * - P4
      - Every pump and bias noise source was windowed by the duty d, which
        holds only for noise much wider than fref, and the noise transfers
@@ -295,7 +307,9 @@ its state.
      - Each source is windowed by its own spectrum (d squared below fref, d
        above), and the transfers come from the phase margin's loop.
      - The model bench prints jitter by source at every lock point of every
-       corner (Random-jitter estimate, section 3). @P4@
+       corner (Random-jitter estimate, section 3), 0.144 to 0.196 ps in the
+       clean-clone CI run of 43b0729, with the dividers the largest source
+       at fast and typ and the pump at slow. Closed.
    * - L1
      - wide lasted one reference cycle and was sampled on clk, so three
        flagged cycles in four were never seen.

@@ -528,7 +528,18 @@ ten-cycle run starts from the loop's own (vctrl start less the lock voltage
 of the lock-voltage run), settles 16 ns with its reference copied from fb,
 and is then stepped 10 ps late. The largest difference of the two over
 cycles 2 to 10, each less its own first cycle, is given as a percentage of
-the 10 ps step. @FASTRUN@
+the 10 ps step.
+
+In the clean-clone CI run of 43b0729 the ten-cycle run at fast started
+at 1.1111 V against the loop's lock voltage of 1.1204 V, and its error
+from the locked offset went from -9.56 to +6.05 ps, 15.61 ps over cycles 2
+to 10, while the behavioural loop from the same preset went from -10.00 to
+-0.04 ps, 9.96 ps. model_error_pct was 56.51%. The transistor loop's vctrl
+drifts by about 1 mV a cycle while its reference is copied (section 5.2),
+and at the hand-over its mean was 1.1200 V, so the two loops do not leave
+the copied reference in the same state. The comparison at fast is
+therefore not yet a like-for-like one, and model_agreement stands in
+signoff/pending.
 
 6. Whole loop at fast
 ---------------------

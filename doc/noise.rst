@@ -178,42 +178,42 @@ peak, and with it the dividers' share at typ and 16.0 GHz by 3.8% (0.1153 to
 The estimate at each corner is listed below at the three lock points that
 the model bench measures, with the pump gain at the trim of each. Every
 figure is an estimate from .noise of the blocks' transistor schematics and
-the linear loop. Each corner was run by
-``DAYSTAR_WORKERS=1 signoff sim -j 1 signoff/pll.toml model --corner <corner>``
-at commit 6d55a39, where DAYSTAR_WORKERS=1 runs the simulations one at a
-time and leaves the figures as they are.
+the linear loop with the pump's switched C2 (Loop model, section 2.1), from
+the model bench at each corner in the clean-clone CI run of 43b0729.
 
 ======  =====  ====  ======  ======  ======  ======  ======  ======  ======  ========
 Corner  GHz    Band  vlock   Icp     Total   Osc.    Pump    Filter  Bias    Dividers
                      (V)     (uA)    (ps)    (ps)    (ps)    (ps)    (ps)    (ps)
 ======  =====  ====  ======  ======  ======  ======  ======  ======  ======  ========
-typ     15.6   6     1.1388  475.1   0.1652  0.0331  0.1034  0.0220  0.0230  0.1204
-typ     16.0   8     1.3220  455.7   0.1664  0.0289  0.1070  0.0229  0.0234  0.1197
-typ     16.4   11    1.0379  408.5   0.1638  0.0236  0.1129  0.0239  0.0223  0.1116
-slow    15.6   10    1.1719  432.7   0.1952  0.0507  0.1444  0.0278  0.0368  0.1121
-slow    16.0   12    1.2655  402.3   0.1977  0.0421  0.1513  0.0294  0.0357  0.1109
-slow    16.4   14    1.3232  402.2   0.1906  0.0346  0.1483  0.0281  0.0352  0.1054
-fast    15.6   1     1.1396  629.2   0.1514  0.0225  0.0702  0.0157  0.0158  0.1303
-fast    16.0   4     1.0655  614.3   0.1433  0.0192  0.0710  0.0156  0.0162  0.1209
-fast    16.4   6     1.3360  495.9   0.1487  0.0181  0.0813  0.0190  0.0182  0.1203
+typ     15.6   6     1.1388  481.4   0.1655  0.0339  0.1030  0.0218  0.0209  0.1213
+typ     16.0   8     1.3220  472.2   0.1660  0.0293  0.1042  0.0226  0.0203  0.1221
+typ     16.4   11    1.0379  410.2   0.1641  0.0246  0.1132  0.0239  0.0203  0.1120
+slow    15.6   10    1.1719  455.1   0.1945  0.0515  0.1417  0.0273  0.0319  0.1154
+slow    16.0   12    1.2655  436.4   0.1962  0.0425  0.1464  0.0285  0.0300  0.1164
+slow    16.4   14    1.3232  444.5   0.1885  0.0348  0.1423  0.0270  0.0291  0.1118
+fast    15.6   1     1.1396  631.1   0.1518  0.0230  0.0707  0.0157  0.0148  0.1306
+fast    16.0   4     1.0655  622.8   0.1444  0.0196  0.0717  0.0155  0.0154  0.1218
+fast    16.4   6     1.3360  522.3   0.1502  0.0183  0.0794  0.0186  0.0167  0.1237
 ======  =====  ====  ======  ======  ======  ======  ======  ======  ======  ========
 
-The worst estimate is 0.198 ps, at slow and 16.0 GHz. The dividers are the
+The worst estimate is 0.196 ps, at slow and 16.0 GHz. The dividers are the
 largest source at fast and at two of the three typ points, and the pump at
-slow, where its out switches stay on 475 ps a reference cycle against 352 ps
-at typ and 268 ps at fast. The bench also prints each source's largest share
-over the lock points. The noise runs of the three lock points took 340 s of
-CPU at typ, 332 s at slow and 276 s at fast.
+slow, where its out switches stay on longest in each reference cycle. The
+bench also prints each source's largest share over the lock points. The
+noise runs of the three lock points took 525 s of CPU at typ, 492 s at slow
+and 405 s at fast in that run, side by side with the rest of CI.
 
-With every pump and bias density scaled by d alone and no sampling delay in
-the transfers, the same bench at commit 119f1c4 gave 0.173 to 0.256 ps, with
-the pump the largest source at eight of the nine points (0.168 ps of 0.213 ps
-at typ and 16.0 GHz).
+Before the switched C2, with the idle C2 in the transfers, the same bench
+at commit 6d55a39 gave 0.143 to 0.198 ps. With every pump and bias density
+scaled by d alone and no sampling delay in the transfers, the bench at
+commit 119f1c4 gave 0.173 to 0.256 ps, with the pump the largest source at
+eight of the nine points (0.168 ps of 0.213 ps at typ and 16.0 GHz).
 
 The phase noise by source at typ and 16.0 GHz is shown below
 (doc/plots/phase_noise_typ.png). It was drawn by
-``DAYSTAR_WORKERS=1 make phase-noise-plot`` at commit e1f9c25, whose
-stand-alone estimate at that lock point equals the model bench's row above.
+``DAYSTAR_WORKERS=1 make phase-noise-plot`` on the circuits of commit
+43b0729, whose stand-alone estimate at that lock point (0.1660 ps) equals
+the model bench's row above.
 
 .. image:: plots/phase_noise_typ.png
 
@@ -253,7 +253,7 @@ runs of section 3.
    * - fast
      - 3.10
      - 1.21
-     - 0.019
+     - 0.020
      - dividers
      - 1.36
      - 1.06

@@ -25,18 +25,37 @@ connects them with the coil. The control logic is synthesisable SystemVerilog in
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit 7b0fd3f (`.ci/run`
-with an empty HOME, which runs `signoff run signoff/pll.toml` whole, in 43
-minutes). At typ and slow the loop rows come from the whole transistor loop
-with every analog block as transistors. At fast, where that loop takes over
-30 minutes, the bench takes the specification's two-run method:
-lock_error_ps (4.594 ps) and model_error_pct (13.12 %) come from the settling
-run, whose oscillator and HBT dividers are behavioural, and power from ten
-reference cycles on transistors, which pass the count and sign checks. The
-model rows from the loop model fitted to block simulations
-at the same corner (doc/model.rst), and the logic rows from Icarus. Every
-netlist is a schematic. Rows not met stand in `signoff/pending` with their
-reasons.
+Every figure below is from the clean-clone CI run of commit 43b0729
+(`.ci/run` with an empty HOME, which runs `signoff run signoff/pll.toml`
+whole). Every netlist is a schematic, since no block is drawn yet. At typ
+and slow the loop rows come from the whole transistor loop with every analog
+block as transistors. At fast the whole loop takes over 30 minutes, so the
+bench takes the specification's two-run method: lock_error_ps comes from the
+settling run, whose oscillator and HBT dividers are behavioural, and power
+and model_error_pct from ten reference cycles of the whole transistor loop.
+The model rows come from the loop model fitted to block simulations at the
+same corner (doc/model.rst), the logic rows from Icarus, and the flow rows
+from the stock OpenROAD flow (doc/flow.rst). Rows not met stand in
+`signoff/pending` with their reasons.
+
+Rows changed since the clean-clone CI run of 7b0fd3f, and why:
+
+- phase_margin, bandwidth and jitter now count the pump's capacitance at
+  vctrl while it switches in lock. The replica amplifier's reservoir went
+  from 2 pF to 0.25 pF with twice its tail currents, which cut that share
+  from about 330 fF to 48 to 127 fF, but the margin at slow (52.81 degrees)
+  still misses 55 after three recorded attempts. The jitter's pump and bias
+  sources are windowed by their own spectra, and its transfers come from
+  the same loop as the phase margin.
+- model_agreement now compares the model with transistors at every corner,
+  at fast with the ten transistor cycles of the two-run method. It misses
+  20% at slow (21.63%) and at fast (56.51%) and stands pending.
+- ref_spur is met at every corner with the new reservoir (-42.38 dBc at
+  slow against -41.94 before), and the trim table was regenerated.
+- setup_slack, hold_slack and route_violations are new, from the flow bench.
+- logic_cases grew from 19 to 28 with the repairs of the lock detector (the
+  asynchronous wide flag, the doubling runs after a loss, the end-band
+  attempts with their deadline, the testbench's own trim table).
 
 | Row | Worst figure | Limit | Where | Run | Status |
 |-----|--------------|-------|-------|-----|--------|
@@ -72,11 +91,13 @@ corner (PFD and charge pump, section 5).
 The jitter figures are estimates from .noise and the oscillator's impulse
 sensitivity, 10 kHz to 100 MHz with the reference left out; ngspice has no
 periodic noise analysis (doc/noise.rst). The logic figures use the generated
-trim table. The three planted faults (uncrossed divider feedback, wrong-way
-band search, halved pump output mirror) are checked by every `signoff run`.
+trim table. The four planted faults (uncrossed divider feedback, wrong-way
+band search, fine compare on the wrong-side neighbour, halved pump output
+mirror) are checked by every `signoff run`.
 The CPU time of every bench at every corner is in doc/cpu_time.rst, and the
 lock transient at typ in doc/plots/lock_typ.png (the loop bench at typ on
-0b95f41, whose transistor circuits are those of b6823f7).
+0b95f41, whose transistor circuits are those of b6823f7, before the 0.25 pF
+replica reservoir; it was not drawn again).
 
 ## 3. Set-up
 
