@@ -735,5 +735,10 @@ The worst static offset and the hold pull are unchanged and the spur is
 0.44 dB lower. The offsets of the other samples moved by up to 29 ps, and
 sample 2 now misses the row as well (+20.95 ps). The runs do not separate
 the cause. One candidate is the amplifier's offset under mismatch, since its
-input pairs now run at twice the current with the same loads. typ and fast were
-not run for pfd_cp, spur or hold with the new reservoir.
+input pairs now run at twice the current with the same loads.
+
+In the clean-clone CI run of 43b0729 the worst static offset was -37.67 ps
+at fast, -36.12 at slow and -34.32 at typ (each sample 4), against -35.88,
+-36.16 and -33.90 before the new reservoir, so fast is 1.8 ps worse. The
+spur was -48.58 dBc at typ and -44.91 dBc at fast, and the hold pull 7.65
+to 9.52 mV over the corners.
