@@ -36,7 +36,10 @@ and model_error_pct from ten reference cycles of the whole transistor loop.
 The model rows come from the loop model fitted to block simulations at the
 same corner (doc/model.rst), the logic rows from Icarus, and the flow rows
 from the stock OpenROAD flow (doc/flow.rst). Rows not met stand in
-`signoff/pending` with their reasons.
+`signoff/pending` with their reasons. That run ended in SIGNOFF FAIL,
+because model_agreement, which missed there for the first time, was not yet
+in `signoff/pending`. Its row was added after the run, and no CI run has
+been made on the commit that adds it.
 
 Rows changed since the clean-clone CI run of 7b0fd3f, and why:
 
@@ -59,28 +62,30 @@ Rows changed since the clean-clone CI run of 7b0fd3f, and why:
 
 | Row | Worst figure | Limit | Where | Run | Status |
 |-----|--------------|-------|-------|-----|--------|
-| lock_typ | 3.887 ps | at most 25 ps | typ | CI 7b0fd3f | met |
-| lock_corners | 9.234 ps (4.594 to 9.234) | at most 25 ps | slow | CI 7b0fd3f | met |
-| model_agreement | 19.4 % (13.12 to 19.4) | at most 20 % | slow | CI 7b0fd3f | met |
-| power | 116.94 mW | at most 150 mW | typ | CI 7b0fd3f | met |
-| bandwidth | 9.475 MHz (9.475 to 10.246) | 8 to 12 MHz | typ | CI 7b0fd3f | met |
-| phase_margin | 57.44 deg (57.44 to 62.83) | at least 55 deg | slow | CI 7b0fd3f | met |
-| jitter (estimate) | 0.2555 ps (0.1732 to 0.2555) | at most 1.5 ps | slow | CI 7b0fd3f | met |
-| jitter_stretch (estimate) | 0.2555 ps (0.1732 to 0.2555) | at most 1.2 ps | slow | CI 7b0fd3f | met (stretch) |
-| cold_start | 14.402 us (13.698 to 14.402) | at most 20 us | typ | CI 7b0fd3f | met |
-| logic_bench | 0 | at most 0 | typ | CI 7b0fd3f | met |
-| logic_cases | 19 | at least 6 | typ | CI 7b0fd3f | met |
-| reset_unknowns | 0 | at most 0 | typ | CI 7b0fd3f | met |
-| setup_slack, hold_slack, route_violations | not run | flow | | | pending |
-| bands_low | 15.322 GHz (13.915 to 15.322) | at most 15.6 GHz | fast | CI 7b0fd3f | met |
-| bands_high | 16.73 GHz (16.73 to 18.089) | at least 16.4 GHz | slow | CI 7b0fd3f | met |
-| bands_overlap | 55.376 % (55.376 to 60.507) | at least 30 % | slow | CI 7b0fd3f | met |
-| output_swing | 709.42 mV (709.42 to 1234.1) | at least 400 mV | slow | CI 7b0fd3f | met |
-| div2_range | 2 at every point | 1.99 to 2.01 | every point | CI 7b0fd3f | met |
-| ref_spur | -41.94 dBc (-47.91 to -41.94) | at most -42 dBc | slow | CI 7b0fd3f | pending |
-| static_phase | -36.157 ps (-36.157 to 15.911) | -20 to 20 ps | slow sample 4 | CI 7b0fd3f | pending |
-| hold_pull (project) | 9.5411 mV (7.7245 to 9.5411) | at most 10 mV | fast | CI 7b0fd3f | met |
-| monitor_threshold (project) | 165.04 ps (165.04 to 233.4) | 140 to 260 ps | fast | CI 7b0fd3f | met |
+| lock_typ | 3.962 ps | at most 25 ps | typ | CI 43b0729 | met |
+| lock_corners | 10.007 ps (3.962 to 10.007) | at most 25 ps | slow | CI 43b0729 | met |
+| model_agreement | 56.51 % (8.96 to 56.51) | at most 20 % | fast | CI 43b0729 | pending (also 21.63 % at slow) |
+| power | 117.49 mW | at most 150 mW | typ | CI 43b0729 | met |
+| bandwidth | 9.228 MHz (9.228 to 10.739) | 8 to 12 MHz | typ | CI 43b0729 | met |
+| phase_margin | 52.81 deg (52.81 to 59.86) | at least 55 deg | slow | CI 43b0729 | pending |
+| jitter (estimate) | 0.1962 ps (0.1444 to 0.1962) | at most 1.5 ps | slow | CI 43b0729 | met |
+| jitter_stretch (estimate) | 0.1962 ps (0.1444 to 0.1962) | at most 1.2 ps | slow | CI 43b0729 | met (stretch) |
+| cold_start | 14.402 us (13.698 to 14.402) | at most 20 us | every corner | CI 43b0729 | met |
+| logic_bench | 0 | at most 0 | no corner | CI 43b0729 | met |
+| logic_cases | 28 | at least 6 | no corner | CI 43b0729 | met |
+| reset_unknowns | 0 | at most 0 | no corner | CI 43b0729 | met |
+| setup_slack | 1.579 ns | at least 0 ns | flow's slow corner | CI 43b0729 | met |
+| hold_slack | 0.110 ns | at least 0 ns | flow's fast corner | CI 43b0729 | met |
+| route_violations | 0 | at most 0 | flow | CI 43b0729 | met |
+| bands_low | 15.322 GHz (13.915 to 15.322) | at most 15.6 GHz | fast | CI 43b0729 | met |
+| bands_high | 16.73 GHz (16.73 to 18.089) | at least 16.4 GHz | slow | CI 43b0729 | met |
+| bands_overlap | 55.376 % (55.376 to 60.507) | at least 30 % | slow | CI 43b0729 | met |
+| output_swing | 709.42 mV (709.42 to 1234.1) | at least 400 mV | slow | CI 43b0729 | met |
+| div2_range | 2 at every point | 1.99 to 2.01 | every point | CI 43b0729 | met |
+| ref_spur | -42.38 dBc (-48.58 to -42.38) | at most -42 dBc | slow | CI 43b0729 | met |
+| static_phase | -37.665 ps (-37.665 to 20.947) | -20 to 20 ps | fast sample 4 | CI 43b0729 | pending |
+| hold_pull (project) | 9.5191 mV (7.6451 to 9.5191) | at most 10 mV | fast | CI 43b0729 | met |
+| monitor_threshold (project) | 165.04 ps (165.04 to 233.4) | 140 to 260 ps | fast | CI 43b0729 | met |
 
 The locked loop's offset comes mostly from the PFD and pump at the loop's
 own edges. fb is driven by a three-stage driver in div2_cmos, since a slow fb
