@@ -932,3 +932,16 @@ are listed below.
    the hints were not taken. The settling run of the whole loop and the
    lock-voltage run now share one function that tries starts of up to 3 mV
    to either side, since the start does not enter the lock voltage found.
+
+26. Model agreement with the switched C2 and the new reservoir
+==============================================================
+
+1. In the clean-clone CI run of 43b0729 model_error_pct rose at slow from
+   19.40% to 21.63% against the whole transistor loop, over its 20% limit,
+   while typ fell from 13.90% to 8.96%. Both loops changed in that commit
+   range, the model by the switched C2 and the transistors by the 0.25 pF
+   replica reservoir, and the runs do not separate the two. At fast the new
+   comparison with the ten transistor cycles gave 56.51%, because the
+   transistor loop leaves its copied reference in another state than the
+   model (Transistor loop runs, section 5.8). The row stands in
+   signoff/pending, and no repair has been tried yet.
