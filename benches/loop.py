@@ -738,10 +738,26 @@ def locked_cycles(path, env, fref, start, locked):
                                     f"{COUNTED} wanted")
     count = count_check(placed, fb_edges, fref)
     errors = nearest_errors(placed, fb_edges)
+    copied = copied_step(ref_edges, fb_edges, placed, fref)
     sign = sign_check(errors, locked, wave["time"], wave["v(vctrl)"], placed, fref)
     power = measure.supply_power(wave["time"], {name: wave[name] for name in volts}, volts,
                                  placed[0], placed[-1] + 1 / fref)
-    return {"edges": placed, "errors": errors, "count": count, "sign": sign, "power": power}
+    return {"edges": placed, "errors": errors, "count": count, "sign": sign, "power": power} | copied
+
+
+def copied_step(ref_edges, fb_edges, placed, fref):
+    """Phase error of the last copied reference edge before the placed
+    cycles, and the step that the first placed edge makes from it (its
+    distance from that edge less one period)."""
+    reference = np.asarray(ref_edges, dtype=float)
+    first = float(np.asarray(placed, dtype=float)[0])
+    before = reference[reference < first - 1 / (2 * fref)]
+    if before.size == 0:
+        raise measure.WaveformError("no copied reference edge before the placed cycles")
+    error = float(nearest_errors(np.array([before[-1], first]), fb_edges)[0])
+    if not np.isfinite(error):
+        raise measure.WaveformError("no feedback edge within half a period of the last copied reference edge")
+    return {"copied_error": error, "displacement": first - before[-1] - 1 / fref}
 
 
 def nearest_errors(ref_edges, fb_edges):
@@ -907,6 +923,8 @@ def report_two_run(result):
           f"in the lock-voltage run, so lock voltage {result['vlock_loop']:.4f} V, vctrl start {result['vstart_cycles']:.4f} V")
     print(f"ten-cycle run: reference placed {result['delay'] * 1e12:.2f} ps after the copied edge, "
           f"{LATE * 1e12:g} ps late on the locked offset")
+    print(f"ten-cycle run: last copied edge phase error {cycles['copied_error'] * 1e12:8.2f} ps, "
+          f"first placed edge {cycles['displacement'] * 1e12:.2f} ps later than a period after it")
     for index, error in enumerate(cycles["errors"]):
         print(f"ten-cycle run cycle {index + 1:3d}  phase error {error * 1e12:8.2f} ps  "
               f"from the locked offset {(error - result['locked']) * 1e12:8.2f} ps")

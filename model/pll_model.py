@@ -164,7 +164,8 @@ def bench_loop(env, folder):
                                  transistor["fref"] * blocks.DIVIDE, transistor["trim"], clock=clock)
     describe(params)
     if two_run:
-        preset, step, cycles = transistor["vstart_cycles"] - transistor["vlock_loop"], loop.LATE, loop.COUNTED
+        placed = transistor["cycles"]
+        preset, step, cycles = transistor["vstart_cycles"] - transistor["vlock_loop"], placed["displacement"], loop.COUNTED
     else:
         preset, step, cycles = transistor["vstart"] - transistor["vlock"], STEP, CYCLES
     try:
@@ -176,12 +177,14 @@ def bench_loop(env, folder):
     for index, error in enumerate(model):
         print(f"model cycle {index - before + (index >= before):3d}  phase error {error * 1e12:8.2f} ps")
 
-    # The ten-cycle run has no cycle before its placed step, so both loops
-    # are compared from their own first cycle after it.
+    # The ten-cycle run's reference is placed on the locked offset of the
+    # settling run, another loop, so the step that its own pump sees is
+    # the placed edge's distance from the last copied edge. The model takes
+    # that step from its own copied edge, as in the whole loop.
     if two_run:
         print("model_error_pct compares the behavioural loop with the ten-cycle run (whole transistor loop), "
-              f"{step * 1e12:g} ps placed late, each from its own first cycle after the step")
-        agreement = model_error_pct(transistor["cycles"]["errors"], 1, model, before + 1, step, cycles - 1)
+              f"each from its last copied cycle and stepped {step * 1e12:.2f} ps late from it")
+        agreement = model_error_pct([placed["copied_error"], *placed["errors"]], 1, model, before, step, cycles)
     else:
         agreement = model_error_pct(transistor["errors"], transistor["step_index"], model, before)
     print(f"model_error_pct = {agreement:.2f}")

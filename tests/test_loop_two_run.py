@@ -172,6 +172,35 @@ def test_nearest_errors_mark_a_missing_edge():
 # Deck parts
 # ------------------------------------------------------------------------------
 
+def test_copied_step_reads_the_edge_before_the_placed_cycles():
+    copied = FIRST - PERIOD - 14e-12
+    ref = np.concatenate([copied - PERIOD * np.arange(3, 0, -1), [copied], reference_edges()])
+    fb = np.concatenate([ref[:4] + 0.6e-12, reference_edges() + LOCKED])
+    found = loop.copied_step(ref, fb, reference_edges(), FREF)
+    assert found["copied_error"] == pytest.approx(0.6e-12, abs=1e-16)
+    assert found["displacement"] == pytest.approx(14e-12, abs=1e-16)
+
+
+def test_copied_step_sees_a_late_copy_and_an_early_placed_edge():
+    copied = FIRST - PERIOD + 3e-12
+    ref = np.concatenate([[copied], reference_edges()])
+    fb = np.concatenate([[copied - 2e-12], reference_edges() + LOCKED])
+    found = loop.copied_step(ref, fb, reference_edges(), FREF)
+    assert found["copied_error"] == pytest.approx(-2e-12, abs=1e-16)
+    assert found["displacement"] == pytest.approx(-3e-12, abs=1e-16)
+
+
+def test_copied_step_without_a_copied_edge_fails():
+    with pytest.raises(WaveformError, match="no copied reference edge"):
+        loop.copied_step(reference_edges(), reference_edges() + LOCKED, reference_edges(), FREF)
+
+
+def test_copied_step_without_a_feedback_edge_near_the_copy_fails():
+    ref = np.concatenate([[FIRST - PERIOD], reference_edges()])
+    with pytest.raises(WaveformError, match="no feedback edge"):
+        loop.copied_step(ref, reference_edges() + LOCKED, reference_edges(), FREF)
+
+
 def test_window_mean_of_a_ramp():
     time = np.linspace(0, 1e-9, 11)
     assert loop.window_mean(time, time * 1e9, 0.25e-9, 0.75e-9) == pytest.approx(0.5)
@@ -246,7 +275,8 @@ def bench_with_stand_ins(monkeypatch, tmp_path, corner, passed, model=None):
     result = {"band": 4, "vlock": 1.07, "vstart": 1.09, "fref": FREF, "trim": loop.TRIM,
               "errors": [0.0] * behavioural.BEFORE_STEP + [-30e-12] * pll_model.CYCLES,
               "step_index": behavioural.BEFORE_STEP, "passed": passed,
-              "vlock_loop": 1.075, "vstart_cycles": 1.08, "cycles": {"errors": [-10e-12] * loop.COUNTED}}
+              "vlock_loop": 1.075, "vstart_cycles": 1.08, "cycles": {"errors": [-14e-12] * loop.COUNTED, "copied_error": -0.5e-12,
+                                                  "displacement": 13.5e-12}}
     monkeypatch.setattr(loop, "run", lambda env, folder: called.append("run") or result)
     monkeypatch.setattr(loop, "two_run", lambda env, folder: called.append("two_run") or result)
     monkeypatch.setattr(loop, "report", lambda result: None)
@@ -273,11 +303,11 @@ def test_fast_takes_the_two_run_method(monkeypatch, tmp_path):
     assert called[0] == "two_run"
 
 
-def test_fast_compares_the_model_with_the_ten_cycles_from_their_own_start(monkeypatch, tmp_path, capsys):
-    """The model runs from the ten-cycle run's own preset with the placed
-    step, and a model that ends 1 ps apart from the transistors after the
-    first cycle reads 10% of the 10 ps step."""
-    model = [0.0] * behavioural.BEFORE_STEP + [-10e-12] + [-9e-12] * (loop.COUNTED - 1)
+def test_fast_compares_the_model_with_the_ten_cycles_from_the_copied_edge(monkeypatch, tmp_path, capsys):
+    """Both loops are taken relative to their last copied cycle. The stand-in
+    transistor errors lie 13.5 ps below the copied edge's, so a model that
+    ends 1.35 ps apart from them reads 10% of the 13.5 ps step."""
+    model = [0.0] * behavioural.BEFORE_STEP + [-13.5e-12] * (loop.COUNTED - 1) + [-12.15e-12]
     called = bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=True, model=model)
     assert called[0] == "two_run"
     printed = capsys.readouterr().out
@@ -285,9 +315,9 @@ def test_fast_compares_the_model_with_the_ten_cycles_from_their_own_start(monkey
     assert "ten-cycle run (whole transistor loop)" in printed
 
 
-def test_fast_model_takes_the_ten_cycle_preset_and_step(monkeypatch, tmp_path):
+def test_fast_model_takes_the_ten_cycle_preset_and_displacement(monkeypatch, tmp_path):
     called = bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=True)
-    assert called[1] == pytest.approx((0.005, loop.LATE, loop.COUNTED), abs=1e-15)
+    assert called[1] == pytest.approx((0.005, 13.5e-12, loop.COUNTED), abs=1e-15)
 
 
 def test_a_failed_check_at_fast_ends_the_bench(monkeypatch, tmp_path):
