@@ -159,8 +159,10 @@ def bench_loop(env, folder):
         loop.report(transistor)
 
     # The two-run result's vlock is the tuning deck's lock voltage, where
-    # the settling run's oscillator is fitted.
-    params = blocks.measure_lock(env, place(folder, "blocks"), transistor["band"], transistor["vlock"],
+    # the settling run's oscillator is fitted. The model is compared with
+    # the ten-cycle run, so it is measured at that loop's own lock voltage.
+    vlock = transistor["vlock_loop"] if two_run else transistor["vlock"]
+    params = blocks.measure_lock(env, place(folder, "blocks"), transistor["band"], vlock,
                                  transistor["fref"] * blocks.DIVIDE, transistor["trim"], clock=clock)
     describe(params)
     if two_run:

@@ -281,7 +281,7 @@ def bench_with_stand_ins(monkeypatch, tmp_path, corner, passed, model=None):
     monkeypatch.setattr(loop, "two_run", lambda env, folder: called.append("two_run") or result)
     monkeypatch.setattr(loop, "report", lambda result: None)
     monkeypatch.setattr(loop, "report_two_run", lambda result: None)
-    monkeypatch.setattr(blocks, "measure_lock", lambda *args, **kwargs: {})
+    monkeypatch.setattr(blocks, "measure_lock", lambda *args, **kwargs: called.append(("lock", args[3])) or {})
     monkeypatch.setattr(pll_model, "describe", lambda params: None)
     model = model or [0.0] * behavioural.BEFORE_STEP + [-30e-12] * pll_model.CYCLES
     monkeypatch.setattr(behavioural, "phase_step", lambda *args: called.append(args[3:]) or model)
@@ -295,7 +295,7 @@ def test_the_whole_loop_runs_at_typ_and_slow(monkeypatch, tmp_path, corner):
 
     called = bench_with_stand_ins(monkeypatch, tmp_path, corner, passed=False)
     assert called[0] == "run"
-    assert called[1] == pytest.approx((0.02, pll_model.STEP, pll_model.CYCLES), abs=1e-15)
+    assert called[2] == pytest.approx((0.02, pll_model.STEP, pll_model.CYCLES), abs=1e-15)
 
 
 def test_fast_takes_the_two_run_method(monkeypatch, tmp_path):
@@ -317,7 +317,13 @@ def test_fast_compares_the_model_with_the_ten_cycles_from_the_copied_edge(monkey
 
 def test_fast_model_takes_the_ten_cycle_preset_and_displacement(monkeypatch, tmp_path):
     called = bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=True)
-    assert called[1] == pytest.approx((0.005, 13.5e-12, loop.COUNTED), abs=1e-15)
+    assert called[2] == pytest.approx((0.005, 13.5e-12, loop.COUNTED), abs=1e-15)
+
+
+@pytest.mark.parametrize("corner, volts", [("fast", 1.075), ("slow", 1.07), ("typ", 1.07)])
+def test_the_model_is_measured_at_the_compared_loop_lock_voltage(monkeypatch, tmp_path, corner, volts):
+    called = bench_with_stand_ins(monkeypatch, tmp_path, corner, passed=True)
+    assert called[1] == ("lock", volts)
 
 
 def test_a_failed_check_at_fast_ends_the_bench(monkeypatch, tmp_path):
