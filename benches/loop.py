@@ -562,11 +562,11 @@ def settle(env, folder, band, vstart, name, fref, top, stop, hints=""):
 
 def step_response(path, step_edge, env):
     """Phase errors of BEFORE cycles before the step and CYCLES after it, the
-    lock error over the last LAST of those, the supply power over them and
-    the mean feedback period before the step."""
+    lock error over the last LAST of those, the supply power over them, and
+    the mean feedback period and vctrl's mean before the step."""
     half = float(env["VDD12"]) / 2
     volts = {"i(vdd25)": float(env["VDD"]), "i(vdd33)": float(env["VDD33"]), "i(vdd12)": float(env["VDD12"])}
-    wave = measure.read_wrdata(path, ["v(ref)", "v(fb)", *volts])
+    wave = measure.read_wrdata(path, ["v(ref)", "v(fb)", "v(vctrl)", *volts])
     ref_edges = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
     fb_edges = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
     early = ref_edges[ref_edges < step_edge - EDGE][-BEFORE:]
@@ -578,9 +578,19 @@ def step_response(path, step_edge, env):
 
     power = measure.supply_power(wave["time"], {name: wave[name] for name in volts}, volts,
                                  late[CYCLES - LAST], late[-1])
-    period = measure.periods(early + errors[:BEFORE]).mean()
+    feedback = early + errors[:BEFORE]
+    period = measure.periods(feedback).mean()
+    vctrl = window_mean(wave["time"], wave["v(vctrl)"], feedback[0], feedback[-1])
     return {"errors": errors, "lock_error": float(np.max(np.abs(errors[-LAST:]))), "power": power,
-            "period": float(period)}
+            "period": float(period), "vctrl": vctrl}
+
+
+def step_lock_voltage(vctrl, period, kvco, target):
+    """vctrl at which the oscillator would run at the target, from a mean
+    feedback period and the mean vctrl over it."""
+    if not (period > 0 and kvco > 0):
+        raise measure.WaveformError(f"a feedback period of {period!r} s with kvco {kvco!r} Hz/V gives no lock voltage")
+    return vctrl - (DIVIDE / period - target) / kvco
 
 
 def phase_end(fref):
@@ -638,6 +648,7 @@ def run(env, folder, fref=FREF, pump_off=False):
         "fref": fref, "band": band, "trim": TRIM, "vtuned": vtuned, "kvco": kvco,
         "bands": tuned["bands"], "curves": tuned["curves"], "locks": tuned["locks"],
         "running": first["running"], "vrunning": first["vctrl"], "vlock": vlock, "vstart": vstart,
+        "vctrl_before": response["vctrl"], "vlock_step": step_lock_voltage(response["vctrl"], response["period"], kvco, target),
         "settled_period": response["period"], "step": step, "step_time": step_time,
         "errors": errors, "step_index": BEFORE, "lock_error": response["lock_error"], "power": response["power"],
         "tuning_runs": tuned["runs"], "cpu_tune": tuning,
@@ -739,6 +750,9 @@ def locked_cycles(path, env, fref, start, locked):
     count = count_check(placed, fb_edges, fref)
     errors = nearest_errors(placed, fb_edges)
     copied = copied_step(ref_edges, fb_edges, placed, fref)
+    feedback = copied["copied_feedback"]
+    copied |= {"period_before": float(measure.periods(feedback).mean()),
+               "vctrl_before": window_mean(wave["time"], wave["v(vctrl)"], feedback[0], feedback[-1])}
     sign = sign_check(errors, locked, wave["time"], wave["v(vctrl)"], placed, fref)
     power = measure.supply_power(wave["time"], {name: wave[name] for name in volts}, volts,
                                  placed[0], placed[-1] + 1 / fref)
@@ -747,17 +761,19 @@ def locked_cycles(path, env, fref, start, locked):
 
 def copied_step(ref_edges, fb_edges, placed, fref):
     """Phase error of the last copied reference edge before the placed
-    cycles, and the step that the first placed edge makes from it (its
-    distance from that edge less one period)."""
+    cycles, the step that the first placed edge makes from it (its distance
+    from that edge less one period), and the feedback edges of the last
+    BEFORE copied cycles."""
     reference = np.asarray(ref_edges, dtype=float)
     first = float(np.asarray(placed, dtype=float)[0])
-    before = reference[reference < first - 1 / (2 * fref)]
-    if before.size == 0:
-        raise measure.WaveformError("no copied reference edge before the placed cycles")
-    error = float(nearest_errors(np.array([before[-1], first]), fb_edges)[0])
-    if not np.isfinite(error):
-        raise measure.WaveformError("no feedback edge within half a period of the last copied reference edge")
-    return {"copied_error": error, "displacement": first - before[-1] - 1 / fref}
+    before = reference[reference < first - 1 / (2 * fref)][-BEFORE:]
+    if before.size < BEFORE:
+        raise measure.WaveformError(f"{before.size} copied reference edges before the placed cycles, {BEFORE} wanted")
+    errors = nearest_errors(np.append(before, first), fb_edges)[:-1]
+    if not np.all(np.isfinite(errors)):
+        raise measure.WaveformError("no feedback edge within half a period of a copied reference edge")
+    return {"copied_error": float(errors[-1]), "displacement": first - before[-1] - 1 / fref,
+            "copied_feedback": before + errors}
 
 
 def nearest_errors(ref_edges, fb_edges):
@@ -862,6 +878,7 @@ def two_run(env, folder, fref=FREF):
         "settled_period": response["period"], "step": step, "step_time": step_time,
         "errors": errors, "step_index": BEFORE, "lock_error": response["lock_error"], "locked": locked,
         "running": first["running"], "vrunning": first["vctrl"], "vlock_loop": vlock, "vstart_cycles": vcycles,
+        "vlock_step": step_lock_voltage(cycles["vctrl_before"], cycles["period_before"], kvco, target),
         "delay": delay, "cycles": cycles, "power": cycles["power"],
         "passed": cycles["count"]["passed"] and cycles["sign"]["passed"],
         "tuning_runs": tuned["runs"], "cpu_tune": tuning, "cpu_settling": settling,
@@ -886,7 +903,8 @@ def report(result):
     print(f"oscillator at {result['running'] / 1e9:.5f} GHz with vctrl {result['vrunning']:.4f} V in the loop, "
           f"so lock voltage {result['vlock']:.4f} V, vctrl start {result['vstart']:.4f} V")
     print(f"feedback period before the step {settled * 1e12:.2f} ps, so the oscillator ran "
-          f"{(DIVIDE / settled - target) / 1e6:+.2f} MHz from the target")
+          f"{(DIVIDE / settled - target) / 1e6:+.2f} MHz from the target with vctrl {result['vctrl_before']:.4f} V, "
+          f"lock voltage {result['vlock_step']:.4f} V at the step")
     for index, error in enumerate(result["errors"]):
         cycle = index - result["step_index"] + (index >= result["step_index"])
         print(f"cycle {cycle:3d}  phase error {error * 1e12:8.2f} ps")
@@ -925,6 +943,9 @@ def report_two_run(result):
           f"{LATE * 1e12:g} ps late on the locked offset")
     print(f"ten-cycle run: last copied edge phase error {cycles['copied_error'] * 1e12:8.2f} ps, "
           f"first placed edge {cycles['displacement'] * 1e12:.2f} ps later than a period after it")
+    print(f"ten-cycle run: feedback period {cycles['period_before'] * 1e12:.2f} ps with vctrl "
+          f"{cycles['vctrl_before']:.4f} V over the last {BEFORE} copied cycles, "
+          f"so lock voltage {result['vlock_step']:.4f} V at the step")
     for index, error in enumerate(cycles["errors"]):
         print(f"ten-cycle run cycle {index + 1:3d}  phase error {error * 1e12:8.2f} ps  "
               f"from the locked offset {(error - result['locked']) * 1e12:8.2f} ps")

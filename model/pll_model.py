@@ -165,11 +165,14 @@ def bench_loop(env, folder):
     params = blocks.measure_lock(env, place(folder, "blocks"), transistor["band"], vlock,
                                  transistor["fref"] * blocks.DIVIDE, transistor["trim"], clock=clock)
     describe(params)
+    # The oscillator is still settling when the lock-voltage run reads the
+    # lock voltage, so each preset is taken from the lock voltage that the
+    # compared run shows over its own cycles before the step.
     if two_run:
         placed = transistor["cycles"]
-        preset, step, cycles = transistor["vstart_cycles"] - transistor["vlock_loop"], placed["displacement"], loop.COUNTED
+        preset, step, cycles = transistor["vstart_cycles"] - transistor["vlock_step"], placed["displacement"], loop.COUNTED
     else:
-        preset, step, cycles = transistor["vstart"] - transistor["vlock"], STEP, CYCLES
+        preset, step, cycles = transistor["vstart"] - transistor["vlock_step"], STEP, CYCLES
     try:
         model = behavioural.phase_step(env, place(folder, "behavioural"), params, preset, step, cycles)
     except behavioural.ModelError as error:

@@ -172,33 +172,63 @@ def test_nearest_errors_mark_a_missing_edge():
 # Deck parts
 # ------------------------------------------------------------------------------
 
+def copied_edges(last, count=loop.BEFORE):
+    return last - PERIOD * np.arange(count - 1, -1, -1)
+
+
 def test_copied_step_reads_the_edge_before_the_placed_cycles():
-    copied = FIRST - PERIOD - 14e-12
-    ref = np.concatenate([copied - PERIOD * np.arange(3, 0, -1), [copied], reference_edges()])
-    fb = np.concatenate([ref[:4] + 0.6e-12, reference_edges() + LOCKED])
+    copied = copied_edges(FIRST - PERIOD - 14e-12)
+    ref = np.concatenate([copied, reference_edges()])
+    fb = np.concatenate([copied + [0.3e-12, 0.4e-12, 0.5e-12, 0.6e-12], reference_edges() + LOCKED])
     found = loop.copied_step(ref, fb, reference_edges(), FREF)
     assert found["copied_error"] == pytest.approx(0.6e-12, abs=1e-16)
     assert found["displacement"] == pytest.approx(14e-12, abs=1e-16)
+    assert found["copied_feedback"] == pytest.approx(fb[:loop.BEFORE], abs=1e-16)
 
 
 def test_copied_step_sees_a_late_copy_and_an_early_placed_edge():
-    copied = FIRST - PERIOD + 3e-12
-    ref = np.concatenate([[copied], reference_edges()])
-    fb = np.concatenate([[copied - 2e-12], reference_edges() + LOCKED])
+    copied = copied_edges(FIRST - PERIOD + 3e-12)
+    ref = np.concatenate([copied, reference_edges()])
+    fb = np.concatenate([copied - 2e-12, reference_edges() + LOCKED])
     found = loop.copied_step(ref, fb, reference_edges(), FREF)
     assert found["copied_error"] == pytest.approx(-2e-12, abs=1e-16)
     assert found["displacement"] == pytest.approx(-3e-12, abs=1e-16)
 
 
-def test_copied_step_without_a_copied_edge_fails():
-    with pytest.raises(WaveformError, match="no copied reference edge"):
-        loop.copied_step(reference_edges(), reference_edges() + LOCKED, reference_edges(), FREF)
+@pytest.mark.parametrize("count", [0, loop.BEFORE - 1])
+def test_copied_step_with_too_few_copied_edges_fails(count):
+    ref = np.concatenate([copied_edges(FIRST - PERIOD, count), reference_edges()])
+    with pytest.raises(WaveformError, match="copied reference edges before the placed cycles"):
+        loop.copied_step(ref, ref + LOCKED, reference_edges(), FREF)
 
 
 def test_copied_step_without_a_feedback_edge_near_the_copy_fails():
-    ref = np.concatenate([[FIRST - PERIOD], reference_edges()])
+    copied = copied_edges(FIRST - PERIOD)
+    ref = np.concatenate([copied, reference_edges()])
+    fb = np.concatenate([copied[:-1], reference_edges() + LOCKED])
     with pytest.raises(WaveformError, match="no feedback edge"):
-        loop.copied_step(ref, reference_edges() + LOCKED, reference_edges(), FREF)
+        loop.copied_step(ref, fb, reference_edges(), FREF)
+
+
+# ------------------------------------------------------------------------------
+# Lock voltage at the step
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("period, volts", [(PERIOD * 0.999, 1.15996), (PERIOD / 0.999, 1.24)])
+def test_a_fast_oscillator_puts_the_lock_voltage_below_vctrl(period, volts):
+    """32 / (0.999 T) lies 16.016 MHz above 16 GHz, 40.04 mV at 400 MHz/V,
+    and 32 / (T / 0.999) lies 16 MHz below it."""
+    assert loop.step_lock_voltage(1.2, period, 400e6, 16e9) == pytest.approx(volts, abs=1e-6)
+
+
+def test_the_lock_voltage_at_the_target_is_vctrl():
+    assert loop.step_lock_voltage(1.1, PERIOD, 350e6, 16e9) == pytest.approx(1.1, abs=1e-12)
+
+
+@pytest.mark.parametrize("period, kvco", [(0.0, 400e6), (PERIOD, 0.0), (float("nan"), 400e6)])
+def test_a_lock_voltage_without_a_period_or_gain_fails(period, kvco):
+    with pytest.raises(WaveformError, match="no lock voltage"):
+        loop.step_lock_voltage(1.2, period, kvco, 16e9)
 
 
 def test_window_mean_of_a_ramp():
@@ -275,7 +305,7 @@ def bench_with_stand_ins(monkeypatch, tmp_path, corner, passed, model=None):
     result = {"band": 4, "vlock": 1.07, "vstart": 1.09, "fref": FREF, "trim": loop.TRIM,
               "errors": [0.0] * behavioural.BEFORE_STEP + [-30e-12] * pll_model.CYCLES,
               "step_index": behavioural.BEFORE_STEP, "passed": passed,
-              "vlock_loop": 1.075, "vstart_cycles": 1.08, "cycles": {"errors": [-14e-12] * loop.COUNTED, "copied_error": -0.5e-12,
+              "vlock_loop": 1.075, "vstart_cycles": 1.08, "vlock_step": 1.073, "cycles": {"errors": [-14e-12] * loop.COUNTED, "copied_error": -0.5e-12,
                                                   "displacement": 13.5e-12}}
     monkeypatch.setattr(loop, "run", lambda env, folder: called.append("run") or result)
     monkeypatch.setattr(loop, "two_run", lambda env, folder: called.append("two_run") or result)
@@ -291,11 +321,12 @@ def bench_with_stand_ins(monkeypatch, tmp_path, corner, passed, model=None):
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_the_whole_loop_runs_at_typ_and_slow(monkeypatch, tmp_path, corner):
+    """The model's preset is the start less the lock voltage at the step."""
     from model import pll_model
 
     called = bench_with_stand_ins(monkeypatch, tmp_path, corner, passed=False)
     assert called[0] == "run"
-    assert called[2] == pytest.approx((0.02, pll_model.STEP, pll_model.CYCLES), abs=1e-15)
+    assert called[2] == pytest.approx((0.017, pll_model.STEP, pll_model.CYCLES), abs=1e-15)
 
 
 def test_fast_takes_the_two_run_method(monkeypatch, tmp_path):
@@ -317,7 +348,7 @@ def test_fast_compares_the_model_with_the_ten_cycles_from_the_copied_edge(monkey
 
 def test_fast_model_takes_the_ten_cycle_preset_and_displacement(monkeypatch, tmp_path):
     called = bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=True)
-    assert called[2] == pytest.approx((0.005, 13.5e-12, loop.COUNTED), abs=1e-15)
+    assert called[2] == pytest.approx((0.007, 13.5e-12, loop.COUNTED), abs=1e-15)
 
 
 @pytest.mark.parametrize("corner, volts", [("fast", 1.075), ("slow", 1.07), ("typ", 1.07)])
