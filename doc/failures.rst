@@ -945,3 +945,27 @@ are listed below.
    transistor loop leaves its copied reference in another state than the
    model (Transistor loop runs, section 5.8). The row stands in
    signoff/pending, and no repair has been tried yet.
+
+27. Start and step of the model comparison
+==========================================
+
+1. At slow the model's step response stayed up to 6.5 ps more negative than
+   the transistor loop's (cycle 18, clean-clone CI run of 43b0729). Both
+   started 20 mV above the lock voltage that the lock-voltage run read
+   before 16 ns, but the oscillator was still slowing there, and the main
+   run's own cycles before the step put its lock voltage 5.8 mV higher, so
+   the transistor loop started 14.2 mV above it. The model's preset is now
+   the transistor run's start less the lock voltage that the run shows over
+   its four feedback cycles before the step.
+2. At fast the ten-cycle run's reference was placed 10 ps late on the
+   settling run's locked offset, but its pump saw a step of 14.10 ps from
+   the last copied edge, while the model was stepped 10 ps from its own.
+   Both loops are now taken from the last copied cycle, and the model is
+   stepped by the distance that the ten-cycle run's first placed edge has
+   from it.
+3. At fast the model's lock point was measured at the tuning deck's lock
+   voltage (1.0723 V), 48 mV below the ten-cycle loop's, where Kvco and the
+   pump's gain are 5% lower. It is now measured at the loop's own lock
+   voltage. With the three changes the model's part, run again on the
+   saved records of 43b0729, gives 7.93% at typ, 16.85% at slow and 3.36%
+   at fast (Loop model, section 6.1).

@@ -290,9 +290,9 @@ Figure               Run
 ===================  ======================================================
 lock_error_ps        settling run, largest error over the last 10 of 40
                      cycles
-model_error_pct      ten-cycle run against the behavioural loop from the
-                     ten-cycle run's own preset and its 10 ps placed step,
-                     each from its first cycle after the step (section 5.8)
+model_error_pct      ten-cycle run against the behavioural loop, both from
+                     the last copied cycle with the step that the first
+                     placed edge makes from it (section 5.8)
 power_mw             ten-cycle run, whole transistor loop
 cpu_tune_s           tuning runs
 cpu_settling_run_s   settling run with its divider-chain decks
@@ -521,25 +521,32 @@ it. The CPU time of a failed attempt now counts in the lock-voltage run.
 
 At fast model_error_pct compares the behavioural loop with the ten-cycle
 run, whose loop is whole transistors, because the settling run's oscillator
-and HBT dividers are the model's own. The ten cycles have no cycle before
-their placed step, so each loop is taken from its own first cycle after
-the step. The behavioural loop starts as far from its lock voltage as the
-ten-cycle run starts from the loop's own (vctrl start less the lock voltage
-of the lock-voltage run), settles 16 ns with its reference copied from fb,
-and is then stepped 10 ps late. The largest difference of the two over
-cycles 2 to 10, each less its own first cycle, is given as a percentage of
-the 10 ps step.
+and HBT dividers are the model's own. The ten-cycle run's last copied
+reference edge is its cycle before the step, as the last copied edge is in
+the whole loop. Its first placed edge comes one period and the placed delay
+less the copy's lag after that edge, so the distance less one period is the
+step that its pump sees (14.10 ps in the clean-clone CI run of 43b0729, for 10 ps on the
+settling run's locked offset).
 
-In the clean-clone CI run of 43b0729 the ten-cycle run at fast started
-at 1.1111 V against the loop's lock voltage of 1.1204 V, and its error
-from the locked offset went from -9.56 to +6.05 ps, 15.61 ps over cycles 2
-to 10, while the behavioural loop from the same preset went from -10.00 to
--0.04 ps, 9.96 ps. model_error_pct was 56.51%. The transistor loop's vctrl
-drifts by about 1 mV a cycle while its reference is copied (section 5.2),
-and at the hand-over its mean was 1.1200 V, so the two loops do not leave
-the copied reference in the same state. The comparison at fast is
-therefore not yet a like-for-like one, and model_agreement stands in
-signoff/pending.
+The behavioural loop is measured at the ten-cycle run's lock voltage from
+the lock-voltage run. It starts as far from its own lock voltage as the
+ten-cycle run starts from the lock voltage that it shows over its last four
+copied cycles (mean feedback period and mean vctrl, with the tuning deck's
+Kvco), settles 16 ns with its reference copied from fb, and is then
+stepped by the same distance. Each loop's errors are taken less its error
+in the cycle before the step, and the largest difference over the ten
+cycles is given as a percentage of the step.
+
+In the clean-clone CI run of 43b0729, which still compared each loop from
+its own first cycle after a 10 ps step, the ten-cycle run's error from the
+locked offset went from -9.56 to +6.05 ps, 15.61 ps over cycles 2 to 10,
+while the behavioural loop's went from -10.00 to -0.04 ps, 9.96 ps, and
+model_error_pct was 56.51%. While its reference was copied the ten-cycle
+run's vctrl rose from 1.1111 to 1.1200 V and its feedback period grew from
+2000.02 to 2000.40 ps over the last six copied cycles, so at the step it ran
+2.3 MHz slow and its lock voltage was 1.1258 V, against the 1.1204 V of the
+lock-voltage run. The model's part with the present comparison, run again
+on the saved records of that run, gives 3.36% (Loop model, section 6.1).
 
 6. Whole loop at fast
 ---------------------

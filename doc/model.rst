@@ -355,11 +355,23 @@ from 7 to 8, band 7 from 4 to 3, and bands 8 and 9 from 2 to 1.
 
 The loop bench runs the transistor loop of benches/loop.py, then measures a
 lock point at the loop's own band, lock voltage and trim, and runs the
-behavioural loop with it from the same 20 mV preset and the same 30 ps step.
-Each loop's phase error is taken relative to its own error in the cycle
-before the step, so the static offset (which has its own rows) is not
-counted twice. model_error_pct is 100 times the largest difference of the two
-relative errors over the 40 cycles after the step, divided by 30 ps.
+behavioural loop with it from the same preset and the same 30 ps step. The
+preset is the transistor run's start less the lock voltage that the run
+itself shows over its four feedback cycles before the step, from their mean
+period, vctrl's mean over them and the tuning deck's Kvco. Each loop's phase
+error is taken relative to its own error in the cycle before the step, so
+the static offset (which has its own rows) is not counted twice.
+model_error_pct is 100 times the largest difference of the two relative
+errors over the 40 cycles after the step, divided by 30 ps.
+
+At fast the bench takes the two-run method (Transistor loop runs, section
+5), and the model is compared in the same way with its ten-cycle run, which
+is whole transistors. The lock point is measured at that run's own lock
+voltage, and both loops are taken from the last copied cycle before the
+placed reference. The model is stepped by the distance of the first placed
+edge from that copied edge less one period (14.10 ps in the clean-clone CI
+run of 43b0729), which is the step that the ten-cycle run's pump sees, and
+the largest difference over the ten cycles is divided by that step.
 
 The cold-start bench measures the lock points at 15.6 and 16.4 GHz and runs
 the behavioural loop with the logic from reset release at 487.5 and
@@ -430,13 +442,91 @@ the pump's gain as one straight line, while the oscillator's Kvco varies by
 up to 15.7% over vmid +-0.3 V at fast, but the remaining difference was not
 traced further.
 
-The loop bench now takes the specification's two-run method at fast, where
-the whole transistor loop exceeds 30 minutes (Transistor loop runs, section
-5). There model_error_pct compares the model with the settling run, whose
-oscillator and HBT dividers are behavioural, and it gave 13.12% on 4e63816.
-That is not the comparison of step 3 at fast, which was made against the
-whole transistor loop. The whole loop at fast runs outside CI with ``make
-loop-whole``.
+The loop bench then took the two-run method at fast, where the whole
+transistor loop exceeds 30 minutes, and compared the model with the settling
+run, whose oscillator and HBT dividers are behavioural (13.12% on 4e63816).
+From commit 43b0729 on it compares the model with the ten-cycle run, and the
+attempts of section 6.1 follow from that run. The whole loop at fast runs
+outside CI with ``make loop-whole``.
+
+6.1 Model agreement attempts
+----------------------------
+
+The clean-clone CI run of 43b0729 gave 8.96% at typ, 21.63% at slow and
+56.51% at fast. Its saved transistor records were compared again with the
+model by a script outside the repository, which runs bench_loop of a given
+commit on a copy of a saved run folder, reads the saved logs and records in
+place of the transistor decks, and runs the model's part in full. On the
+code of that run it gave 8.96% at typ, 21.63% at slow and 56.50% at fast.
+At fast the pump's DC sweep, with a deck equal to the run's, gave currents
+up to 0.01 uA apart from the run's, which moved one model cycle by 0.01 ps.
+
+At slow both loops agree on the terms of the loop. A straight line through
+the transistor loop's frequency against mean vctrl over the 40 cycles after
+the step gives 417.3 MHz/V, against the model's 415.3 MHz/V. The charge
+per cycle on C1 and at vctrl, rebuilt from the vctrl record with the model's
+R1, C1 and C2, does not lie on one line against the error (0.84 fC rms about
+a line of 559 uA and -6.1 ps, against the model's 592.2 uA and -8.48 ps), so
+the pump's terms were left as measured. The two loops part in their start. Before the step the transistor loop ran 20.57 MHz fast with a
+mean vctrl of 1.3264 V, so its lock voltage at the step was 1.2768 V, 5.8 mV
+above the 1.2710 V that the lock-voltage run read before 16 ns. Its
+oscillator was still slowing, because its feedback period grew from 1996.97
+to 1997.45 ps between 6.8 and 16.7 ns while vctrl rose by 8 mV. The
+transistor loop therefore started 14.2 mV above its lock voltage while the
+model started 20 mV above its own, and the model's error stayed up to
+6.49 ps (cycle 18) more negative.
+
+At fast three things part. The ten-cycle run's reference is placed 10 ps
+late on the settling run's locked offset (-4.71 ps), while its copied edge
+reads -0.57 ps, so its pump saw a step of 14.10 ps and the model one of
+10 ps. The model's lock point was measured at the tuning deck's lock
+voltage, 1.0723 V, where Kvco is 326.6 MHz/V and the pump's gain 531.8 uA,
+while the ten-cycle loop runs at 1.1204 V, where they are 344.2 MHz/V and
+560.2 uA. While its reference is copied, the ten-cycle run's vctrl rises from
+1.1111 to 1.1200 V and its feedback period grows from 2000.02 to 2000.40 ps
+over the last six copied cycles, so its lock voltage at the step was
+1.1258 V, 5.4 mV above the lock-voltage run's.
+
+The attempts are listed below. Each figure is model_error_pct from the
+model's part of the commit named, run on the saved transistor records of
+43b0729 by the script above, and each was kept. The block decks of the
+model's part are the same in every commit, so the lock point of each corner
+and lock voltage was measured once and given to the runs of every commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 22 22
+
+   * - #
+     - Change
+     - typ / slow / fast (%)
+     - Run
+   * - 1
+     - At fast, both loops taken from the last copied cycle, with the model
+       stepped by the placed edge's 14.10 ps from it and the difference
+       divided by that step, instead of each from its first cycle after a
+       10 ps step
+     - 8.96 / 21.63 / 24.52
+     - dc7fa2b
+   * - 2
+     - At fast, the model's lock point at the ten-cycle loop's own lock
+       voltage (1.1204 V) instead of the tuning deck's (1.0723 V)
+     - 8.96 / 21.63 / 13.86 (43.71 without attempt 1)
+     - ea98094 (without attempt 1, 567940f with the lock point moved)
+   * - 3
+     - The model's preset taken from the lock voltage that the compared run
+       shows before its step, instead of that of the lock-voltage run
+       (typ 21.44 mV, slow 14.21 mV and fast -14.73 mV, for 20, 20 and
+       -9.29 mV)
+     - 7.93 / 16.85 / 3.36
+     - 64dc90c
+
+With the three attempts the two relative errors at slow agree within 0.9 ps
+up to cycle 10, and their difference peaks at 5.05 ps at cycle 19 and is
+3.02 ps at cycle 40. The transistor loop comes back faster after the
+first peak of the error, which the loop terms above do not explain, and the
+remaining difference was not traced further. At fast the two agree within
+0.5 ps over the ten cycles.
 
 7. Planted fault
 ================
