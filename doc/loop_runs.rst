@@ -525,8 +525,8 @@ and HBT dividers are the model's own. The ten-cycle run's last copied
 reference edge is its cycle before the step, as the last copied edge is in
 the whole loop. Its first placed edge comes one period and the placed delay
 less the copy's lag after that edge, so the distance less one period is the
-step that its pump sees (14.10 ps in the clean-clone CI run of 43b0729, for 10 ps on the
-settling run's locked offset).
+step that its pump sees (14.10 ps in the clean-clone CI run of 43b0729, for
+10 ps on the settling run's locked offset).
 
 The behavioural loop is measured at the ten-cycle run's lock voltage from
 the lock-voltage run. It starts as far from its own lock voltage as the
@@ -544,7 +544,7 @@ while the behavioural loop's went from -10.00 to -0.04 ps, 9.96 ps, and
 model_error_pct was 56.51%. While its reference was copied the ten-cycle
 run's vctrl rose from 1.1111 to 1.1200 V and its feedback period grew from
 2000.02 to 2000.40 ps over the last six copied cycles, so at the step it ran
-2.3 MHz slow and its lock voltage was 1.1258 V, against the 1.1204 V of the
+2.0 MHz slow and its lock voltage was 1.1258 V, against the 1.1204 V of the
 lock-voltage run. The model's part with the present comparison, run again
 on the saved records of that run, gives 3.36% (Loop model, section 6.1).
 
