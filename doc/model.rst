@@ -524,8 +524,11 @@ and lock voltage was measured once and given to the runs of every commit.
 With the three attempts the two relative errors at slow agree within 0.9 ps
 up to cycle 10, and their difference peaks at 5.05 ps at cycle 19 and is
 3.02 ps at cycle 40. The transistor loop comes back faster after the
-first peak of the error, which the loop terms above do not explain, and the
-remaining difference was not traced further. At fast the two agree within
+first peak of the error. Its mean vctrl over a feedback cycle falls by
+110.9 mV from the cycle before the step to its lowest cycle, against the
+model's 100.1 mV, with the same Kvco, while the charge per cycle found above
+is no larger than the model's. The remaining difference was not traced
+further. At fast the two agree within
 0.5 ps over the ten cycles.
 
 7. Planted fault
