@@ -14,6 +14,7 @@ import argparse
 import os
 import re
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -610,8 +611,12 @@ def step_start(path):
     return float(wave["time"][-1] - wave["v(phase)"][-1] * 1e-9)
 
 
-def run(env, folder, fref=FREF, pump_off=False):
-    """Tuning, the settling run and the main run at one reference frequency."""
+def run(env, folder, fref=FREF, pump_off=False, alongside=None):
+    """Tuning, the settling run and the main run at one reference frequency.
+
+    alongside(band, vlock, fref, trim), where given, runs side by side with
+    the main run, and what it returns is kept under "alongside".
+    """
     folder = Path(folder)
     target = fref * DIVIDE
     top = pump_off_top(folder) if pump_off else ROOT / "circuits" / "pll_top.spice"
@@ -634,7 +639,9 @@ def run(env, folder, fref=FREF, pump_off=False):
     stop = SETTLE + (CYCLES + 3) / fref
     text = loop_deck(env, band, vstart, stepped_reference(env, fref), stop, "loop.txt", fref, top, hints,
                      (phase_end(fref), ""))
-    _, seconds = ngspice(folder, "loop", text, end_time(stop, 1 / (fref * DIVIDE) / STEPS_PER_CYCLE))
+    main = partial(ngspice, folder, "loop", text, end_time(stop, 1 / (fref * DIVIDE) / STEPS_PER_CYCLE))
+    (_, seconds), *beside = spice.side_by_side([main] + ([partial(alongside, band, vlock, fref, TRIM)]
+                                                         if alongside else []))
     step_time = step_start(folder / "loop.txt") + STEP
     response = step_response(folder / "loop.txt", step_time, env)
     errors = response["errors"]
@@ -654,6 +661,7 @@ def run(env, folder, fref=FREF, pump_off=False):
         "tuning_runs": tuned["runs"], "cpu_tune": tuning,
         "cpu_settle": first["seconds"], "cpu_initial": first["initial"],
         "cpu_loop": seconds, "cpu_total": tuning + first["seconds"] + seconds,
+        "alongside": beside[0] if beside else None,
     }
 
 
@@ -808,12 +816,16 @@ def lock_voltage_run(env, folder, band, vstart, fref, top):
              f"{max(START_OFFSETS) * 1e3:g} mV of {vstart:.5f} V")
 
 
-def two_run(env, folder, fref=FREF):
+def two_run(env, folder, fref=FREF, alongside=None):
     """The specification's two-run method: a settling run with behavioural
     oscillator and HBT dividers, then ten reference cycles on the whole
-    transistor loop, started in lock."""
-    from model import behavioural, blocks
+    transistor loop, started in lock.
 
+    The settling run and the lock-voltage run go side by side after the
+    tuning, and alongside(band, vlock, fref, trim), where given, beside the
+    ten-cycle run at the lock voltage that the lock-voltage run found. What
+    it returns is kept under "alongside".
+    """
     folder = Path(folder)
     target = fref * DIVIDE
     top = ROOT / "circuits" / "pll_top.spice"
@@ -823,7 +835,46 @@ def two_run(env, folder, fref=FREF):
     band, vtuned, kvco = tune(env, folder, fref, tuned)
     tuning = spice.cpu_seconds() - started
 
-    # Settling run, the oscillator fitted to the tuning deck at its lock point
+    settling, (first, vfirst, locking) = spice.side_by_side([
+        partial(settling_run, env, folder, band, vtuned, kvco, fref),
+        partial(locking_run, env, folder, band, vtuned + PRESET, fref, top)])
+    vlock = first["vctrl"] - (first["running"] - target) / kvco
+    vcycles = vfirst + vlock - first["vctrl"]
+
+    # Ten cycles, the reference placed LATE past the locked offset
+    locked = settling["locked"]
+    delay = copy_error(folder / "settle.txt", env) - locked + LATE
+    hints = hints_from(env, folder, band, "settle.ic")
+    stop = SETTLE + (COUNTED + 3) / fref
+    text = loop_deck(env, band, vcycles, placed_reference(env, fref, delay), stop, "cycles.txt", fref, top, hints)
+    main = partial(ngspice, folder, "cycles", text, end_time(stop, time_step))
+    (_, seconds), *beside = spice.side_by_side([main] + ([partial(alongside, band, vlock, fref, TRIM)]
+                                                         if alongside else []))
+    cycles = locked_cycles(folder / "cycles.txt", env, fref, step_start(folder / "cycles.txt"), locked)
+
+    response = settling["response"]
+    return {
+        "fref": fref, "band": band, "trim": TRIM, "vtuned": vtuned, "kvco": kvco,
+        "bands": tuned["bands"], "curves": tuned["curves"], "locks": tuned["locks"],
+        "vlock": vtuned, "vstart": settling["vstart"], "source": settling["source"], "chain": settling["chain"],
+        "settled_period": response["period"], "step": settling["step"], "step_time": settling["step_time"],
+        "errors": response["errors"], "step_index": BEFORE, "lock_error": response["lock_error"], "locked": locked,
+        "running": first["running"], "vrunning": first["vctrl"], "vlock_loop": vlock, "vstart_cycles": vcycles,
+        "vlock_step": step_lock_voltage(cycles["vctrl_before"], cycles["period_before"], kvco, target),
+        "delay": delay, "cycles": cycles, "power": cycles["power"],
+        "passed": cycles["count"]["passed"] and cycles["sign"]["passed"],
+        "tuning_runs": tuned["runs"], "cpu_tune": tuning, "cpu_settling": settling["seconds"],
+        "cpu_settle": locking, "cpu_initial": first["initial"], "cpu_loop": seconds,
+        "cpu_cycles": locking + seconds, "cpu_total": tuning + settling["seconds"] + locking + seconds,
+        "alongside": beside[0] if beside else None,
+    }
+
+
+def settling_run(env, folder, band, vtuned, kvco, fref):
+    """The settling run, its oscillator fitted to the tuning deck at its lock point."""
+    from model import behavioural, blocks
+
+    target = fref * DIVIDE
     started = spice.cpu_seconds()
     chain_folder = folder / "chain"
     chain_folder.mkdir(exist_ok=True)
@@ -851,40 +902,20 @@ def two_run(env, folder, fref=FREF):
     step = errors[BEFORE - 1] - errors[BEFORE]
     if abs(step - STEP) > STEP_TOLERANCE:
         sys.exit(f"loop: the settling run's step came out {step * 1e12:.2f} ps, not {STEP * 1e12:g} ps")
-    settling = spice.cpu_seconds() - started
-    locked = float(errors[-1])
+    return {"chain": chain, "source": source, "vstart": vstart, "response": response, "step": step,
+            "step_time": step_time, "locked": float(errors[-1]), "seconds": spice.cpu_seconds() - started}
 
-    # Lock voltage in the transistor loop, from the lock-voltage run that
-    # run() makes. The ten-cycle run starts that far from this run's start,
-    # so that vctrl passes the lock voltage where this run measured it.
+
+def locking_run(env, folder, band, vstart, fref, top):
+    """The lock-voltage run in the transistor loop, its start and its CPU seconds.
+
+    The ten-cycle run starts as far from this run's start as the lock
+    voltage lies from where this run measured it, so that vctrl passes the
+    lock voltage there.
+    """
     started = spice.cpu_seconds()
-    first, vfirst = lock_voltage_run(env, folder, band, vtuned + PRESET, fref, top)
-    locking = spice.cpu_seconds() - started
-    vlock = first["vctrl"] - (first["running"] - target) / kvco
-    vcycles = vfirst + vlock - first["vctrl"]
-
-    # Ten cycles, the reference placed LATE past the locked offset
-    delay = copy_error(folder / "settle.txt", env) - locked + LATE
-    hints = hints_from(env, folder, band, "settle.ic")
-    stop = SETTLE + (COUNTED + 3) / fref
-    text = loop_deck(env, band, vcycles, placed_reference(env, fref, delay), stop, "cycles.txt", fref, top, hints)
-    _, seconds = ngspice(folder, "cycles", text, end_time(stop, time_step))
-    cycles = locked_cycles(folder / "cycles.txt", env, fref, step_start(folder / "cycles.txt"), locked)
-
-    return {
-        "fref": fref, "band": band, "trim": TRIM, "vtuned": vtuned, "kvco": kvco,
-        "bands": tuned["bands"], "curves": tuned["curves"], "locks": tuned["locks"],
-        "vlock": vtuned, "vstart": vstart, "source": source, "chain": chain,
-        "settled_period": response["period"], "step": step, "step_time": step_time,
-        "errors": errors, "step_index": BEFORE, "lock_error": response["lock_error"], "locked": locked,
-        "running": first["running"], "vrunning": first["vctrl"], "vlock_loop": vlock, "vstart_cycles": vcycles,
-        "vlock_step": step_lock_voltage(cycles["vctrl_before"], cycles["period_before"], kvco, target),
-        "delay": delay, "cycles": cycles, "power": cycles["power"],
-        "passed": cycles["count"]["passed"] and cycles["sign"]["passed"],
-        "tuning_runs": tuned["runs"], "cpu_tune": tuning, "cpu_settling": settling,
-        "cpu_settle": locking, "cpu_initial": first["initial"], "cpu_loop": seconds,
-        "cpu_cycles": locking + seconds, "cpu_total": tuning + settling + locking + seconds,
-    }
+    first, vfirst = lock_voltage_run(env, folder, band, vstart, fref, top)
+    return first, vfirst, spice.cpu_seconds() - started
 
 
 # ------------------------------------------------------------------------------

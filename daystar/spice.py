@@ -2,17 +2,51 @@
 # spice.py    batch ngspice runs and their failed lines
 # ------------------------------------------------------------------------------
 
+import contextvars
 import os
 import resource
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 
+# ------------------------------------------------------------------------------
+# CPU time by branch
+# ------------------------------------------------------------------------------
+
+class Ledger:
+    """CPU seconds of the runs made in one branch of side_by_side and in its own branches."""
+
+    def __init__(self, parent=None):
+        self.parent, self.seconds, self.lock = parent, 0.0, threading.Lock()
+
+    def add(self, seconds):
+        ledger = self
+        while ledger is not None:
+            with ledger.lock:
+                ledger.seconds += seconds
+            ledger = ledger.parent
+
+
+LEDGER = contextvars.ContextVar("ledger", default=None)
+
+
 def cpu_seconds():
-    """CPU seconds of every finished child process, user and system."""
+    """CPU seconds, user and system, of the runs of this branch of side_by_side.
+
+    Outside any branch it is every finished child process of the program.
+    """
+    ledger = LEDGER.get()
+    if ledger is not None:
+        return ledger.seconds
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
 
 
 def run(folder, name, text, marks=()):
@@ -34,6 +68,9 @@ def run(folder, name, text, marks=()):
                                    stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = code = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    if (ledger := LEDGER.get()) is not None:
+        ledger.add(seconds)
     log = "".join(stream.read_text(errors="replace") for stream in streams)
     for stream in streams:
         stream.unlink()
@@ -41,7 +78,7 @@ def run(folder, name, text, marks=()):
     failed = [line.strip() for line in log.splitlines()
               if line.strip().lower().startswith(("error", "fatal")) or "aborted" in line
               or any(mark in line for mark in marks)]
-    return log, code, usage.ru_utime + usage.ru_stime, failed
+    return log, code, seconds, failed
 
 
 def side_by_side(calls, workers=None):
@@ -50,6 +87,8 @@ def side_by_side(calls, workers=None):
     Every call runs to its end before the first exception, in the calls'
     order, is raised, so no simulation is left running behind a failure.
     DAYSTAR_WORKERS caps the threads where a run must share the machine.
+    Each call keeps its own Ledger, so that cpu_seconds inside it counts
+    its own runs, and its runs count in the caller's ledger too.
     """
     calls = list(calls)
     if not calls:
@@ -58,8 +97,17 @@ def side_by_side(calls, workers=None):
     if cap and (not cap.isdigit() or int(cap) < 1):
         raise ValueError(f"DAYSTAR_WORKERS is {cap!r}, not a positive whole number")
     workers = workers or len(calls)
+    parent = LEDGER.get()
+
+    def branch(call):
+        token = LEDGER.set(Ledger(parent))
+        try:
+            return call()
+        finally:
+            LEDGER.reset(token)
+
     with ThreadPoolExecutor(max_workers=min(workers, int(cap)) if cap else workers) as pool:
-        futures = [pool.submit(call) for call in calls]
+        futures = [pool.submit(branch, call) for call in calls]
     errors = [future.exception() for future in futures]
     for error in errors:
         if error is not None:

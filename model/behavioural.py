@@ -4,7 +4,6 @@
 
 import math
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -72,8 +71,7 @@ class NoLock(ModelError):
 # ------------------------------------------------------------------------------
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    return spice.cpu_seconds()
 
 
 def ngspice(folder, name, text):

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import re
-import resource
 import sys
 import threading
 from concurrent.futures import Future
@@ -68,7 +67,7 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    return spice.cpu_seconds()
 
 
 def run(folder, name, text):
@@ -1137,15 +1136,26 @@ def divider_delay(env, folder, band, volts):
 # ------------------------------------------------------------------------------
 
 class Clock:
-    """CPU seconds of the simulations, by part of the measurement."""
+    """CPU seconds of the simulations, by part of the measurement.
+
+    A clock started inside a branch of side_by_side keeps counting that
+    branch's runs when it is read outside it.
+    """
 
     def __init__(self):
-        self.parts, self.last = {}, cpu_seconds()
+        self.ledger = spice.LEDGER.get()
+        self.parts, self.last = {}, self.now()
+
+    def now(self):
+        return self.ledger.seconds if self.ledger is not None else cpu_seconds()
 
     def mark(self, part):
-        now = cpu_seconds()
-        self.parts[part] = self.parts.get(part, 0.0) + now - self.last
+        now = self.now()
+        self.add(part, now - self.last)
         self.last = now
+
+    def add(self, part, seconds):
+        self.parts[part] = self.parts.get(part, 0.0) + seconds
 
 
 def filter_and_wires(env, folder):

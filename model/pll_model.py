@@ -148,22 +148,23 @@ def bench_cold_start(env, folder):
 
 def bench_loop(env, folder):
     two_run = env["CORNER"] in loop.TWO_RUN_CORNERS
-    clock = blocks.Clock()
+
+    # The model's block runs need only the lock point, so they run beside
+    # the main run, or beside the ten-cycle run at that loop's own lock
+    # voltage, with which the model is compared.
+    def lock_point(band, vlock, fref, trim):
+        clock = blocks.Clock()
+        params = blocks.measure_lock(env, place(folder, "blocks"), band, vlock, fref * blocks.DIVIDE, trim,
+                                     clock=clock)
+        return params, clock
+
     if two_run:
-        transistor = loop.two_run(env, folder)
-        clock.mark("two-run method")
+        transistor = loop.two_run(env, folder, alongside=lock_point)
         loop.report_two_run(transistor)
     else:
-        transistor = loop.run(env, folder)
-        clock.mark("transistor loop")
+        transistor = loop.run(env, folder, alongside=lock_point)
         loop.report(transistor)
-
-    # The two-run result's vlock is the tuning deck's lock voltage, where
-    # the settling run's oscillator is fitted. The model is compared with
-    # the ten-cycle run, so it is measured at that loop's own lock voltage.
-    vlock = transistor["vlock_loop"] if two_run else transistor["vlock"]
-    params = blocks.measure_lock(env, place(folder, "blocks"), transistor["band"], vlock,
-                                 transistor["fref"] * blocks.DIVIDE, transistor["trim"], clock=clock)
+    params, clock = transistor["alongside"]
     describe(params)
     # The oscillator is still settling when the lock-voltage run reads the
     # lock voltage, so each preset is taken from the lock voltage that the
@@ -173,11 +174,12 @@ def bench_loop(env, folder):
         preset, step, cycles = transistor["vstart_cycles"] - transistor["vlock_step"], placed["displacement"], loop.COUNTED
     else:
         preset, step, cycles = transistor["vstart"] - transistor["vlock_step"], STEP, CYCLES
+    started = spice.cpu_seconds()
     try:
         model = behavioural.phase_step(env, place(folder, "behavioural"), params, preset, step, cycles)
     except behavioural.ModelError as error:
         sys.exit(f"loop: {error}")
-    clock.mark("behavioural step")
+    clock.add("behavioural step", spice.cpu_seconds() - started)
     before = behavioural.BEFORE_STEP
     for index, error in enumerate(model):
         print(f"model cycle {index - before + (index >= before):3d}  phase error {error * 1e12:8.2f} ps")

@@ -307,8 +307,18 @@ def bench_with_stand_ins(monkeypatch, tmp_path, corner, passed, model=None):
               "step_index": behavioural.BEFORE_STEP, "passed": passed,
               "vlock_loop": 1.075, "vstart_cycles": 1.08, "vlock_step": 1.073, "cycles": {"errors": [-14e-12] * loop.COUNTED, "copied_error": -0.5e-12,
                                                   "displacement": 13.5e-12}}
-    monkeypatch.setattr(loop, "run", lambda env, folder: called.append("run") or result)
-    monkeypatch.setattr(loop, "two_run", lambda env, folder: called.append("two_run") or result)
+
+    # The two-run method measures the model's lock point at the ten-cycle
+    # loop's own lock voltage, the whole loop at the lock-voltage run's.
+    def transistor(name):
+        def stand_in(env, folder, alongside):
+            called.append(name)
+            volts = result["vlock_loop"] if name == "two_run" else result["vlock"]
+            return result | {"alongside": alongside(result["band"], volts, result["fref"], result["trim"])}
+        return stand_in
+
+    monkeypatch.setattr(loop, "run", transistor("run"))
+    monkeypatch.setattr(loop, "two_run", transistor("two_run"))
     monkeypatch.setattr(loop, "report", lambda result: None)
     monkeypatch.setattr(loop, "report_two_run", lambda result: None)
     monkeypatch.setattr(blocks, "measure_lock", lambda *args, **kwargs: called.append(("lock", args[3])) or {})
@@ -360,3 +370,35 @@ def test_the_model_is_measured_at_the_compared_loop_lock_voltage(monkeypatch, tm
 def test_a_failed_check_at_fast_ends_the_bench(monkeypatch, tmp_path):
     with pytest.raises(SystemExit, match="count or sign check"):
         bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=False)
+
+
+def test_two_run_measures_beside_the_ten_cycles_at_the_loops_lock_voltage(monkeypatch, tmp_path):
+    """alongside gets the lock-voltage run's lock voltage, 3.3 MHz at
+    330 MHz/V below the 1.10 V it ran at, and runs after that run."""
+    order = []
+    target = FREF * loop.DIVIDE
+    tuned = {"bands": [], "curves": {}, "locks": {}, "runs": 0}
+    monkeypatch.setattr(loop, "tune", lambda env, folder, fref, record: record.update(tuned) or (4, 1.07, 330e6))
+    monkeypatch.setattr(loop, "settling_run", lambda *args: order.append("settling") or {
+        "chain": {}, "source": {}, "vstart": 1.09, "step": 30e-12, "step_time": 1e-9, "locked": -1e-12,
+        "seconds": 1.0, "response": {"period": 2e-9, "errors": [], "lock_error": 1e-12}})
+    monkeypatch.setattr(loop, "locking_run", lambda *args: order.append("locking") or (
+        {"vctrl": 1.10, "running": target + 3.3e6, "initial": 0.0}, 1.09, 1.0))
+    monkeypatch.setattr(loop, "copy_error", lambda path, env: 0.0)
+    monkeypatch.setattr(loop, "hints_from", lambda *args: "")
+    monkeypatch.setattr(loop, "loop_deck", lambda *args: "")
+    monkeypatch.setattr(loop, "ngspice", lambda *args: order.append("cycles") or ("", 5.0))
+    monkeypatch.setattr(loop, "step_start", lambda path: 0.0)
+    monkeypatch.setattr(loop, "locked_cycles", lambda *args: {
+        "vctrl_before": 1.09, "period_before": loop.DIVIDE / target, "power": 0.1,
+        "count": {"passed": True}, "sign": {"passed": True}})
+
+    def alongside(band, volts, fref, trim):
+        order.append("alongside")
+        return band, volts, fref, trim
+
+    monkeypatch.setattr(loop, "placed_reference", lambda *args: "")
+    result = loop.two_run({}, tmp_path, FREF, alongside=alongside)
+    assert result["alongside"] == pytest.approx((4, 1.09, FREF, loop.TRIM))
+    assert order.index("alongside") > order.index("locking")
+    assert sorted(order[-2:]) == ["alongside", "cycles"]

@@ -7,6 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import pytest
+
 from daystar import spice  # noqa: E402
 
 GOOD = """* divider at DC
@@ -131,3 +133,41 @@ def test_worker_cap_runs_calls_one_at_a_time(monkeypatch):
         assert "DAYSTAR_WORKERS" in str(error)
     else:
         raise AssertionError("no failure raised")
+
+
+TINY = """* tiny
+v1 a 0 dc 1
+r1 a 0 1k
+.control
+set num_threads=1
+op
+print v(a)
+.endc
+.end
+"""
+
+
+def test_each_branch_counts_its_own_runs(tmp_path):
+    def branch(name):
+        before = spice.cpu_seconds()
+        seconds = spice.run(tmp_path, name, TINY)[2]
+        return before, spice.cpu_seconds(), seconds
+
+    outside = spice.cpu_seconds()
+    results = spice.side_by_side([lambda name=name: branch(name) for name in ("first", "second")])
+    for before, after, seconds in results:
+        assert before == 0.0
+        assert after == pytest.approx(seconds)
+    assert spice.cpu_seconds() - outside == pytest.approx(sum(item[2] for item in results), abs=0.05)
+
+
+def test_a_nested_branch_counts_in_its_caller(tmp_path):
+    def inner():
+        return spice.run(tmp_path, "inner", TINY)[2]
+
+    def outer():
+        seconds = spice.side_by_side([inner])[0]
+        return seconds, spice.cpu_seconds()
+
+    seconds, counted = spice.side_by_side([outer])[0]
+    assert counted == pytest.approx(seconds)
