@@ -205,3 +205,31 @@ fast    two-run method                    1478        1653
 The loop's CPU counts the tuning, the settling runs and the main runs. At typ
 it is 116 s inside the 30 minutes and the bench with the model's part only
 17 s, so typ is the next corner to take the two-run method if the loop grows.
+
+6. Runs side by side in the loop bench
+======================================
+
+The model's part of the loop bench needs only the lock point, so it runs
+beside the transistor runs. With the whole loop, the lock point at the
+lock-voltage run's lock voltage is measured beside the main run. With the
+two-run method, the settling run and the lock-voltage run go side by side
+after the tuning, and the lock point at the ten-cycle loop's own lock
+voltage is measured beside the ten-cycle run. Each branch counts the CPU of
+its own runs, so the printed parts are those of the runs made one after the
+other. In the clean-clone CI run of 43b0729 the parts taken off the bench's
+critical path were 414 s of CPU at typ (the model's part) and 864 s at fast
+(the settling run and the model's part).
+
+The loop bench at fast, ``signoff sim -j 1 signoff/pll.toml loop --corner
+fast`` with DAYSTAR_WORKERS=2 on 567940f with the branches of this section
+added, printed the figures of the CI run of
+43b0729 exactly (lock_error_ps 6.118, power_mw 142.218, model_error_pct
+56.51 on that commit's comparison). Up to eight other simulations shared the
+machine, and its CPU parts were 1.3 to 2.3 times those of the CI run, so
+only its figures are taken from it.
+
+A cache of block runs, which would let cold_start take 22 of its 24 block
+runs at 15.6 and 16.4 GHz from the model bench at the same corner (about
+950 s of CPU a corner), was tried and is not used, because each bench works
+only in its own run folder and shares no results with another bench
+(Design failures, section 29).

@@ -969,3 +969,40 @@ are listed below.
    voltage. With the three changes the model's part, run again on the
    saved records of 43b0729, gives 7.93% at typ, 16.85% at slow and 3.36%
    at fast (Loop model, section 6.1).
+
+28. Switching share that moves with its fitted window
+=====================================================
+
+1. Shorter runs of the pump's switched capacitance were tried at slow to
+   halve its CPU time (Loop model, section 2.1). None kept the switching
+   share within 10 fF of the clean-clone CI run of 43b0729. Refits of that
+   run's own waveforms showed why. The charge into R1 drifts by 26 to
+   42 fC over the fitted sine period, while the share's own part of the
+   sine is under 1 fC, so the reading at fref/50 follows where the window
+   starts and the order of the drift polynomial (20 to 109 fF at the
+   three lock points) rather than the step, which a 5 ps run showed
+   converged. The settings were left as they were, and the spread is
+   recorded beside the share. No repair of the measurement has been tried.
+
+29. CI over its time
+====================
+
+1. The clean-clone CI run of 43b0729 took 87 minutes on eight cores, and
+   the CI service stopped a run of the same code at 120 minutes. The
+   switched-capacitance runs (section 28) add about 470 s of CPU at every
+   lock point, which the model bench makes at three, cold_start at two and
+   the loop bench at one, and the planted fault of the pump mirror runs the
+   model bench again at every corner. Eight simulations side by side on
+   this machine also take 1.5 to 2.3 times the CPU of one run alone
+   (Transistor loop runs, section 6.2), so the loop bench, the longest,
+   took 3,637 s of wall time at typ and 3,731 s at fast.
+2. The loop bench now measures the model's lock point beside its main run
+   (whole loop) or beside its ten-cycle run (two-run method), and the
+   two-run method's settling and lock-voltage runs go side by side, which
+   takes the model's part and the settling run off the bench's critical
+   path (Bench CPU time, section 6). The figures are those of the runs made
+   one after the other.
+3. A cache of block runs, which would have let cold_start take its 22 block
+   runs at 15.6 and 16.4 GHz from the model bench (about 950 s of CPU a
+   corner), was built and not taken, because each bench must work only in
+   its own run folder and share no results with another.

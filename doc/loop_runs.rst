@@ -46,6 +46,10 @@ nanoseconds from the step's feedback edge, ends the main run 80 ns after that
 edge, one period after the last counted edge. The stop time stays as the
 bound for the latest start, two periods after 16 ns.
 
+The model's part of the sign-off bench, the lock point at the lock-voltage
+run's lock voltage, is measured beside the main run (Bench CPU time, section
+6).
+
 The bench prints the figures below.
 
 =================  ==========================================================
@@ -231,7 +235,9 @@ the whole loop.
 
 The ten-cycle run is the whole transistor deck of section 1. It shares the
 tuning with the settling run, and a lock-voltage run (the settling run of
-section 1) finds the loop's own lock voltage. The ten-cycle run then starts
+section 1), made beside the settling run, finds the loop's own lock voltage.
+The model's lock point at that voltage is measured beside the ten-cycle run.
+The ten-cycle run then starts
 that far from the lock-voltage run's start, so that vctrl passes the lock
 voltage where it was measured. The copied reference pumps a net charge every
 cycle, because the PFD's inputs are not at the locked offset, so vctrl

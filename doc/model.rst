@@ -140,6 +140,49 @@ take c2. The spur bench does not use the model, since it simulates PFD,
 pump and filter at 500 MHz as transistors, where the switching share is not
 a capacitor. The model bench prints the margin with c2_idle as well.
 
+At slow the clocked run takes 351 to 509 s of CPU and the idle run 27 to
+37 s (``signoff sim -j 1 signoff/pll.toml model --corner slow --out
+build/speed_slow`` on commit 644a40a, whose block decks are those of 567940f,
+three runs side by side). Shorter
+runs were tried at slow to halve that cost. Each was ``ngspice -b`` on the
+decks that pump_switching_deck writes at that commit with the constants
+changed, placed at the lock points of the clean-clone CI run of 43b0729
+(its vctrl, trim, stand-in and fb timing). A shorter settling time needs no
+new run, since the deck is the same up to the end of its period, so it was
+read by fitting the CI run's own waveforms from an earlier cycle. The
+switching share of each setting is listed below, with the CI run's figures
+in the first row. A blank was not run.
+
+========  ======  ====  ======  =========  =======  =======  =======
+Settling  Period  Step  Cycles  Clocked    15.6     16.0     16.4
+cycles    cycles  (ps)  run     run CPU    GHz      GHz      GHz
+                                (s)        (fF)     (fF)     (fF)
+========  ======  ====  ======  =========  =======  =======  =======
+20        50      10    70      351 to     76       77       81
+                                509
+10        50      10    60      refit      45       45       48
+20        50      20    70      330                 152
+20        25      10    45      273, 275   155      157
+20        25      20    45      156                 128
+20        50      5     70      896                 78
+========  ======  ====  ======  =========  =======  =======  =======
+
+No setting halves the run and keeps the share within 10 fF of the CI run,
+so the run keeps 20 cycles of settling, a period of 50 cycles and a 10 ps
+step. The 5 ps run shows that the 10 ps step is converged at 16.0 GHz and
+the 20 ps step is not. There the 20 ps step cut the run's time points by
+43% but its CPU time by only 16%.
+
+The period of 25 cycles (19.5 to 20.5 MHz) reads about twice the share,
+and refits of those runs from windows starting at cycles 4 to 20, with
+drift polynomials of order 1 to 4, stay within 125 to 182 fF. The same
+refits of the CI run at fref/50 give 20 to 109 fF at the three lock points,
+because the charge into R1 drifts by 26 to 42 fC over the fitted period,
+against under 1 fC of the share's own sine (Design failures, section 27).
+The share read at fref/50 is therefore that of the window used, and the
+2.6 degrees of phase margin that it costs at slow (section 4) carry that
+spread.
+
 3. Linear model
 ===============
 
