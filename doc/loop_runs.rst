@@ -552,7 +552,8 @@ run's vctrl rose from 1.1111 to 1.1200 V and its feedback period grew from
 2000.02 to 2000.40 ps over the last six copied cycles, so at the step it ran
 2.0 MHz slow and its lock voltage was 1.1258 V, against the 1.1204 V of the
 lock-voltage run. The model's part with the present comparison, run again
-on the saved records of that run, gives 3.36% (Loop model, section 6.1).
+on the saved records of that run, gives 3.36%, and the whole bench at fast
+on commit 64dc90c gave 3.35% (Loop model, section 6.1).
 
 6. Whole loop at fast
 ---------------------

@@ -571,7 +571,22 @@ first peak of the error. Its mean vctrl over a feedback cycle falls by
 110.9 mV from the cycle before the step to its lowest cycle, against the
 model's 100.1 mV, with the same Kvco, while the charge per cycle found above
 is no larger than the model's. The remaining difference was not traced
-further. At fast the two agree within
+further.
+
+The whole bench was run on commit 64dc90c with ``signoff sim -j 1
+signoff/pll.toml loop --corner C --out build/agree_C`` at slow and at fast,
+side by side, and typ was not run. Both repeated the transistor figures of
+the clean-clone CI run of 43b0729 exactly, and the results are listed below.
+
+======  ===============  =============  ========  ===========
+Corner  model_error_pct  lock_error_ps  power_mw  cpu_loop_s
+======  ===============  =============  ========  ===========
+slow    16.86            10.007         94.804    3749.1
+fast    3.35             6.118          142.218   3928.6
+======  ===============  =============  ========  ===========
+
+The CPU times were taken on a shared machine, with a load average of about
+six on its eight cores, and compare only with each other. At fast the two agree within
 0.5 ps over the ten cycles.
 
 7. Planted fault
