@@ -571,7 +571,7 @@ first peak of the error. Its mean vctrl over a feedback cycle falls by
 110.9 mV from the cycle before the step to its lowest cycle, against the
 model's 100.1 mV, with the same Kvco, while the charge per cycle found above
 is no larger than the model's. The remaining difference was not traced
-further.
+further. At fast the two agree within 0.5 ps over the ten cycles.
 
 The whole bench was run on commit 64dc90c with ``signoff sim -j 1
 signoff/pll.toml loop --corner C --out build/agree_C`` at slow and at fast,
@@ -586,8 +586,7 @@ fast    3.35             6.118          142.218   3928.6
 ======  ===============  =============  ========  ===========
 
 The CPU times were taken on a shared machine, with a load average of about
-six on its eight cores, and compare only with each other. At fast the two agree within
-0.5 ps over the ten cycles.
+six on its eight cores, and compare only with each other.
 
 7. Planted fault
 ================
