@@ -219,6 +219,11 @@ its own runs, so the printed parts are those of the runs made one after the
 other. In the clean-clone CI run of 43b0729 the parts taken off the bench's
 critical path were 414 s of CPU at typ (the model's part) and 864 s at fast
 (the settling run and the model's part).
+In the clean-clone CI run of 2960505 the loop bench took 57 minutes of wall
+time at typ, 57 at slow and 52 at fast, against 60, 60 and 62 in that of
+43b0729, and the whole CI 94 minutes (spec check 3,966 s, planted faults
+1,588 s), because the spec check is bound by the CPU time of all benches
+(section 5).
 
 The loop bench at fast, ``signoff sim -j 1 signoff/pll.toml loop --corner
 fast`` with DAYSTAR_WORKERS=2 on 567940f with the branches of this section

@@ -237,8 +237,9 @@ PFD and charge pump, section 5, records the repair attempts of the pump.
        record. The model's pump offset is read with the loop's own fb edge,
        which took the row from 113.5% to 19.4% at slow. At fast the row
        compares the model with the two-run method's settling run, 13.12% in
-       the clean-clone CI run of 7b0fd3f (Loop model, section 6). The time
-       is as under D6. Closed.
+       the clean-clone CI run of 7b0fd3f (Loop model, section 6), which
+       P3 below replaced by the ten transistor cycles. The time is as under
+       D6. Closed.
 
 4. Findings on the logic, the model and the corners
 ===================================================
@@ -296,9 +297,14 @@ its state.
      - model_agreement on the loop bench, at typ and slow against the whole
        transistor loop and at fast against the ten-cycle run (Transistor
        loop runs, section 5.8). In the clean-clone CI run of 43b0729 it
-       gave 8.96% at typ, 21.63% at slow and 56.51% at fast, so the row
-       stands in signoff/pending with no repair attempt recorded yet. The
-       whole loop at fast does not fit 30 minutes. Open.
+       gave 8.96% at typ, 21.63% at slow and 56.51% at fast. Three recorded
+       attempts (Loop model, section 6.1) took both loops at fast from the
+       last copied cycle with the step that the transistor pump sees,
+       measured the model there at the ten-cycle loop's own lock voltage,
+       and took every preset from the lock voltage that the compared run
+       shows before its step. The clean-clone CI run of 2960505 gave 7.93%
+       at typ, 16.86% at slow and 3.35% at fast, and the row is met. The
+       whole loop at fast does not fit 30 minutes. Closed.
    * - P4
      - Every pump and bias noise source was windowed by the duty d, which
        holds only for noise much wider than fref, and the noise transfers

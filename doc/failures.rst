@@ -1006,3 +1006,9 @@ are listed below.
    runs at 15.6 and 16.4 GHz from the model bench (about 950 s of CPU a
    corner), was built and not taken, because each bench must work only in
    its own run folder and share no results with another.
+4. The clean-clone CI run of 2960505 took 94 minutes (spec check 3,966 s,
+   planted faults 1,588 s), since the spec check is bound by the CPU time of
+   every bench on eight cores rather than by the loop bench alone. The loop
+   bench took 57 minutes of wall time at typ and 52 at fast, against 60 and
+   62 before. CI stays over its aim until the pump's switching share, and
+   with it the switched-capacitance runs, is cut in the pump's redesign.

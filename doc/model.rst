@@ -588,6 +588,10 @@ fast    3.35             6.118          142.218   3928.6
 The CPU times were taken on a shared machine, with a load average of about
 six on its eight cores, and compare only with each other.
 
+The clean-clone CI run of 2960505, which holds the three attempts, gave
+7.93% at typ, 16.86% at slow and 3.35% at fast, so the row is met at every
+corner.
+
 7. Planted fault
 ================
 

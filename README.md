@@ -25,9 +25,11 @@ connects them with the coil. The control logic is synthesisable SystemVerilog in
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit 43b0729
+Every figure below is from the clean-clone CI run of commit 2960505
 (`.ci/run` with an empty HOME, which runs `signoff run signoff/pll.toml`
-whole, in 87 minutes on 8 cores; the four planted faults were caught).
+whole, in 94 minutes on 8 cores; the four planted faults were caught),
+which ended in SIGNOFF OPEN with 21 of 23 spec items met. Every figure but
+model_agreement's repeats the clean-clone CI run of 43b0729 exactly.
 Every netlist is a schematic, since no block is drawn yet. At typ
 and slow the loop rows come from the whole transistor loop with every analog
 block as transistors. At fast the whole loop takes over 30 minutes, so the
@@ -37,10 +39,7 @@ and model_error_pct from ten reference cycles of the whole transistor loop.
 The model rows come from the loop model fitted to block simulations at the
 same corner (doc/model.rst), the logic rows from Icarus, and the flow rows
 from the stock OpenROAD flow (doc/flow.rst). Rows not met stand in
-`signoff/pending` with their reasons. That run ended in SIGNOFF FAIL,
-because model_agreement, which missed there for the first time, was not yet
-in `signoff/pending`. Its row was added after the run, and no CI run has
-been made on the commit that adds it.
+`signoff/pending` with their reasons.
 
 Rows changed since the clean-clone CI run of 7b0fd3f, and why:
 
@@ -52,8 +51,12 @@ Rows changed since the clean-clone CI run of 7b0fd3f, and why:
   sources are windowed by their own spectra, and its transfers come from
   the same loop as the phase margin.
 - model_agreement now compares the model with transistors at every corner,
-  at fast with the ten transistor cycles of the two-run method. It misses
-  20% at slow (21.63%) and at fast (56.51%) and stands pending.
+  at fast with the ten transistor cycles of the two-run method. It first
+  missed 20% at slow (21.63%) and at fast (56.51%, CI run of 43b0729). The
+  model now starts from the lock voltage that the compared run shows before
+  its step, and at fast it is measured at the ten-cycle loop's own lock
+  voltage and stepped as that loop's pump is, which gave 7.93% at typ,
+  16.86% at slow and 3.35% at fast (Loop model, section 6.1).
 - ref_spur is met at every corner with the new reservoir (-42.38 dBc at
   slow against -41.94 before), and the trim table was regenerated.
 - setup_slack, hold_slack and route_violations are new, from the flow bench.
@@ -63,30 +66,30 @@ Rows changed since the clean-clone CI run of 7b0fd3f, and why:
 
 | Row | Worst figure | Limit | Where | Run | Status |
 |-----|--------------|-------|-------|-----|--------|
-| lock_typ | 3.962 ps | at most 25 ps | typ | CI 43b0729 | met |
-| lock_corners | 10.007 ps (3.962 to 10.007) | at most 25 ps | slow | CI 43b0729 | met |
-| model_agreement | 56.51 % (8.96 to 56.51) | at most 20 % | fast | CI 43b0729 | pending (also 21.63 % at slow) |
-| power | 117.49 mW | at most 150 mW | typ | CI 43b0729 | met |
-| bandwidth | 9.228 MHz (9.228 to 10.739) | 8 to 12 MHz | typ | CI 43b0729 | met |
-| phase_margin | 52.81 deg (52.81 to 59.86) | at least 55 deg | slow | CI 43b0729 | pending |
-| jitter (estimate) | 0.1962 ps (0.1444 to 0.1962) | at most 1.5 ps | slow | CI 43b0729 | met |
-| jitter_stretch (estimate) | 0.1962 ps (0.1444 to 0.1962) | at most 1.2 ps | slow | CI 43b0729 | met (stretch) |
-| cold_start | 14.402 us (13.698 to 14.402) | at most 20 us | every corner | CI 43b0729 | met |
-| logic_bench | 0 | at most 0 | no corner | CI 43b0729 | met |
-| logic_cases | 28 | at least 6 | no corner | CI 43b0729 | met |
-| reset_unknowns | 0 | at most 0 | no corner | CI 43b0729 | met |
-| setup_slack | 1.579 ns | at least 0 ns | flow's slow corner | CI 43b0729 | met |
-| hold_slack | 0.110 ns | at least 0 ns | flow's fast corner | CI 43b0729 | met |
-| route_violations | 0 | at most 0 | flow | CI 43b0729 | met |
-| bands_low | 15.322 GHz (13.915 to 15.322) | at most 15.6 GHz | fast | CI 43b0729 | met |
-| bands_high | 16.73 GHz (16.73 to 18.089) | at least 16.4 GHz | slow | CI 43b0729 | met |
-| bands_overlap | 55.376 % (55.376 to 60.507) | at least 30 % | slow | CI 43b0729 | met |
-| output_swing | 709.42 mV (709.42 to 1234.1) | at least 400 mV | slow | CI 43b0729 | met |
-| div2_range | 2 at every point | 1.99 to 2.01 | every point | CI 43b0729 | met |
-| ref_spur | -42.38 dBc (-48.58 to -42.38) | at most -42 dBc | slow | CI 43b0729 | met |
-| static_phase | -37.665 ps (-37.665 to 20.947) | -20 to 20 ps | fast sample 4 | CI 43b0729 | pending |
-| hold_pull (project) | 9.5191 mV (7.6451 to 9.5191) | at most 10 mV | fast | CI 43b0729 | met |
-| monitor_threshold (project) | 165.04 ps (165.04 to 233.4) | 140 to 260 ps | fast | CI 43b0729 | met |
+| lock_typ | 3.962 ps | at most 25 ps | typ | CI 2960505 | met |
+| lock_corners | 10.007 ps (3.962 to 10.007) | at most 25 ps | slow | CI 2960505 | met |
+| model_agreement | 16.86 % (3.35 to 16.86) | at most 20 % | slow | CI 2960505 | met |
+| power | 117.49 mW | at most 150 mW | typ | CI 2960505 | met |
+| bandwidth | 9.228 MHz (9.228 to 10.739) | 8 to 12 MHz | typ | CI 2960505 | met |
+| phase_margin | 52.81 deg (52.81 to 59.86) | at least 55 deg | slow | CI 2960505 | pending |
+| jitter (estimate) | 0.1962 ps (0.1444 to 0.1962) | at most 1.5 ps | slow | CI 2960505 | met |
+| jitter_stretch (estimate) | 0.1962 ps (0.1444 to 0.1962) | at most 1.2 ps | slow | CI 2960505 | met (stretch) |
+| cold_start | 14.402 us (13.698 to 14.402) | at most 20 us | every corner | CI 2960505 | met |
+| logic_bench | 0 | at most 0 | no corner | CI 2960505 | met |
+| logic_cases | 28 | at least 6 | no corner | CI 2960505 | met |
+| reset_unknowns | 0 | at most 0 | no corner | CI 2960505 | met |
+| setup_slack | 1.579 ns | at least 0 ns | flow's slow corner | CI 2960505 | met |
+| hold_slack | 0.110 ns | at least 0 ns | flow's fast corner | CI 2960505 | met |
+| route_violations | 0 | at most 0 | flow | CI 2960505 | met |
+| bands_low | 15.322 GHz (13.915 to 15.322) | at most 15.6 GHz | fast | CI 2960505 | met |
+| bands_high | 16.73 GHz (16.73 to 18.089) | at least 16.4 GHz | slow | CI 2960505 | met |
+| bands_overlap | 55.376 % (55.376 to 60.507) | at least 30 % | slow | CI 2960505 | met |
+| output_swing | 709.42 mV (709.42 to 1234.1) | at least 400 mV | slow | CI 2960505 | met |
+| div2_range | 2 at every point | 1.99 to 2.01 | every point | CI 2960505 | met |
+| ref_spur | -42.38 dBc (-48.58 to -42.38) | at most -42 dBc | slow | CI 2960505 | met |
+| static_phase | -37.665 ps (-37.665 to 20.947) | -20 to 20 ps | fast sample 4 | CI 2960505 | pending |
+| hold_pull (project) | 9.5191 mV (7.6451 to 9.5191) | at most 10 mV | fast | CI 2960505 | met |
+| monitor_threshold (project) | 165.04 ps (165.04 to 233.4) | 140 to 260 ps | fast | CI 2960505 | met |
 
 The locked loop's offset comes mostly from the PFD and pump at the loop's
 own edges. fb is driven by a three-stage driver in div2_cmos, since a slow fb
