@@ -828,8 +828,8 @@ def pump_gain(env, folder, parts, volts, trim, fref, side, filter_found, c_vctrl
 SWITCH_CYCLES = 50
 SWITCH_SETTLE = 20        # the pump's inner nodes settle in about 8 cycles
 SWITCH_PERIODS = 1
-SWITCH_DRIVE = 12e-3       # source amplitude, about 10 mV at vctrl
-SWITCH_STEP = 10e-12       # 20 ps left 0.4 mV of step noise on vctrl from cycle to cycle
+SWITCH_DRIVE = 60e-3       # source amplitude, about 50 mV at vctrl, far above the drift and step noise
+SWITCH_STEP = 20e-12       # 0.4 mV of step noise on vctrl, under 1% of the drive
 IDLE_STEP = 100e-12
 SWITCH_PHASE_TOLERANCE = 10e-12
 
@@ -964,20 +964,22 @@ def pump_switching(env, folder, parts, volts, trim, fref, side, gain, name):
     folder = Path(folder)
     gates = pump_switches(env)
     up, down = gates
-    waves, phase = {}, None
-    for clocked in (True, False):
+
+    # clocked and idle side by side
+    def deck(clocked):
         label = f"{name}_{'switching' if clocked else 'idle'}"
         run(folder, label, pump_switching_deck(env, parts, volts, trim, fref, side, gates, gain["offset"],
                                                gain["cmos_delay"], clocked, f"{label}.txt"))
-        wave = waves[clocked] = measure.read_wrdata(folder / f"{label}.txt")
+        wave = measure.read_wrdata(folder / f"{label}.txt")
         found = switching_run(wave["time"], wave["v(ref)"], wave["v(fb)"], wave[f"v(xcp.{up})"],
                               wave[f"v(xcp.{down})"], fref, clocked, float(env["VDD12"]), float(env["VDD"]))
-        if clocked:
-            phase = found
+        return wave, found
+
+    (switching, phase), (idle, _) = spice.side_by_side([partial(deck, True), partial(deck, False)])
     if abs(phase - gain["offset"]) > SWITCH_PHASE_TOLERANCE:
         raise measure.WaveformError(f"fb sits {phase * 1e12:+.1f} ps from ref in the switching run, against "
                                     f"the lock offset of {gain['offset'] * 1e12:+.1f} ps")
-    return switching_share(waves[True], waves[False], fref) | {"phase": phase}
+    return switching_share(switching, idle, fref) | {"phase": phase}
 
 
 # ------------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 from functools import partial
 from pathlib import Path
@@ -22,6 +23,7 @@ TARGETS = (15.6e9, 16.0e9, 16.4e9)
 COLD_REFERENCES = (487.5e6, 512.5e6)
 STEP = 30e-12
 CYCLES = 40
+YIELD = 10          # nice of the model and cold-start benches
 
 
 class AgreementError(ValueError):
@@ -207,6 +209,11 @@ def main():
     parser = argparse.ArgumentParser(description="Loop model benches at the corner that signoff sets.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     args = parser.parse_args()
+
+    # The loop bench is the longest chain of runs in CI, so the other two
+    # benches give way to it on a shared machine and take the idle cores.
+    if args.bench != "loop":
+        os.nice(YIELD)
     env = loop.environment()
     folder = Path(env["DIR"]).resolve()
     try:
