@@ -238,3 +238,16 @@ runs at 15.6 and 16.4 GHz from the model bench at the same corner (about
 950 s of CPU a corner), was tried and is not used, because each bench works
 only in its own run folder and shares no results with another bench
 (Design failures, section 29).
+
+7. Priority of the loop bench
+=============================
+
+The loop bench is the longest chain of runs, and the CI service most likely
+ran out of time on it (Design failures, section 29). The model and cold-start benches
+therefore run at nice 10. On a loaded machine they then give the cores to
+the loop bench and the deck benches, and they still take every core that
+is idle. This changes no figure, only the order in which the benches
+finish, so their time-out in signoff/pll.toml is 80 minutes. The pump's
+clocked and idle switching runs go side by side at every lock point, which
+shortens the model bench under the planted fault of the halved pump mirror,
+where few runs share the machine.

@@ -1012,3 +1012,16 @@ are listed below.
    bench took 57 minutes of wall time at typ and 52 at fast, against 60 and
    62 before. CI stays over its aim until the pump's switching share, and
    with it the switched-capacitance runs, is cut in the pump's redesign.
+5. The CI service ran 5175b40 (the same code as 2960505) for 7,185 s and
+   ended in SIGNOFF FAIL on the spec check, after 1,470 s of planted
+   faults. The tail that it printed does not name the failed item. The
+   spec check took about 90 minutes there, which is the loop bench's
+   time-out, while the planted faults took 0.93 times their local time,
+   so the loop bench, the longest chain of runs, most likely ran out of
+   time on a machine where many more runs shared the cores than in the
+   faults. The model and cold-start benches now run at nice 10, so on a
+   loaded machine they give the cores to the loop bench and take the idle
+   ones, and their time-out is 80 minutes. The pump's clocked and idle
+   switching runs go side by side, and the clocked run takes a 20 ps step
+   with a 60 mV drive (Loop model, section 2.1), which took 38% less CPU
+   at typ and 16.0 GHz.

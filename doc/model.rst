@@ -121,7 +121,7 @@ the slope of vctrl, so the switching pump loads vctrl with more than its
 idle capacitance. The model reads that share at each lock point.
 
 PFD, pump and filter run at the lock point's trim and offset, with C1
-replaced by a sine source of 12 mV at fref/50 (9.75 to 10.25 MHz, near the
+replaced by a sine source of 60 mV at fref/50 (9.75 to 10.25 MHz, near the
 loop's bandwidth) behind R1, and the oscillator's capacitance at vctrl as a
 cap_cmim. The current into R1 is integrated to charge, and charge and vctrl
 are read once a reference cycle, where the switches are idle, so the
@@ -168,10 +168,37 @@ cycles    cycles  (ps)  run     run CPU    GHz      GHz      GHz
 ========  ======  ====  ======  =========  =======  =======  =======
 
 No setting halves the run and keeps the share within 10 fF of the CI run,
-so the run keeps 20 cycles of settling, a period of 50 cycles and a 10 ps
-step. The 5 ps run shows that the 10 ps step is converged at 16.0 GHz and
+so the run kept 20 cycles of settling, a period of 50 cycles and a 10 ps
+step with the 12 mV sine. The 5 ps run shows that the 10 ps step is converged at 16.0 GHz and
 the 20 ps step is not. There the 20 ps step cut the run's time points by
 43% but its CPU time by only 16%.
+
+With a 12 mV sine the share's own part of the charge is under 1 fC against
+a drift of 26 to 42 fC (Design failures, section 28), so the source now
+drives 60 mV (about 50 mV at vctrl) and the run takes a 20 ps step. The
+decks of the clean-clone CI run of 2960505 at typ and 16.0 GHz (band 8)
+were run again with ``ngspice -b`` with the amplitude and step changed,
+five at a time on the eight cores, and the share was read by
+switching_share. The results are listed below.
+
+=========  ====  =========  ==========================================
+Amplitude  Step  Share      Clocked run CPU (s)
+(mV)       (ps)  (fF)
+=========  ====  =========  ==========================================
+12         10    60.9       207, alone (the CI run's setting)
+12         20    43.0       195
+60         10    69.8       290
+60         20    63.8       180
+60         40    78.4       172
+=========  ====  =========  ==========================================
+
+At 60 mV the 20 ps step lies 6 fF from the 10 ps step, against 18 fF at
+12 mV, and it took 38% less CPU than the 10 ps run beside it. The same
+60 mV run read from cycle 10 instead of 20 gave 51.8 fF, so the fitted
+window still moves the share by about 18 fF, and a sine of fref/25 over 25
+cycles gave 126.4 fF, which is why the period stays at 50 cycles. The
+clocked and idle runs now go side by side. These settings were not run at
+slow and fast before the clean-clone CI run that took them.
 
 The period of 25 cycles (19.5 to 20.5 MHz) reads about twice the share,
 and refits of those runs from windows starting at cycles 4 to 20, with

@@ -64,16 +64,21 @@ Rows changed since the clean-clone CI run of 7b0fd3f, and why:
   asynchronous wide flag, the doubling runs after a loss, the end-band
   attempts with their deadline, the testbench's own trim table).
 
+The model rows (model_agreement, bandwidth, phase_margin and jitter) are from the clean-clone CI run
+of 40efebc, whose pump switching run drives 60 mV at a 20 ps step (Loop model, section 2.1), read
+from its bench logs before its planted faults had run. Every other row is from the run of 2960505,
+and the run of 40efebc printed the same loop, lock and cold-start figures where it had finished them.
+
 | Row | Worst figure | Limit | Where | Run | Status |
 |-----|--------------|-------|-------|-----|--------|
 | lock_typ | 3.962 ps | at most 25 ps | typ | CI 2960505 | met |
 | lock_corners | 10.007 ps (3.962 to 10.007) | at most 25 ps | slow | CI 2960505 | met |
-| model_agreement | 16.86 % (3.35 to 16.86) | at most 20 % | slow | CI 2960505 | met |
+| model_agreement | 16.90 % (3.29 to 16.90) | at most 20 % | slow | CI 40efebc | met |
 | power | 117.49 mW | at most 150 mW | typ | CI 2960505 | met |
-| bandwidth | 9.228 MHz (9.228 to 10.739) | 8 to 12 MHz | typ | CI 2960505 | met |
-| phase_margin | 52.81 deg (52.81 to 59.86) | at least 55 deg | slow | CI 2960505 | pending |
-| jitter (estimate) | 0.1962 ps (0.1444 to 0.1962) | at most 1.5 ps | slow | CI 2960505 | met |
-| jitter_stretch (estimate) | 0.1962 ps (0.1444 to 0.1962) | at most 1.2 ps | slow | CI 2960505 | met (stretch) |
+| bandwidth | 9.284 MHz (9.284 to 10.660) | 8 to 12 MHz | typ | CI 40efebc | met |
+| phase_margin | 52.07 deg (52.07 to 60.12) | at least 55 deg | slow | CI 40efebc | pending |
+| jitter (estimate) | 0.1964 ps (0.1640 to 0.1964) | at most 1.5 ps | slow | CI 40efebc | met |
+| jitter_stretch (estimate) | 0.1964 ps (0.1640 to 0.1964) | at most 1.2 ps | slow | CI 40efebc | met (stretch) |
 | cold_start | 14.402 us (13.698 to 14.402) | at most 20 us | every corner | CI 2960505 | met |
 | logic_bench | 0 | at most 0 | no corner | CI 2960505 | met |
 | logic_cases | 28 | at least 6 | no corner | CI 2960505 | met |
