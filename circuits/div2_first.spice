@@ -104,28 +104,4 @@ Xslave_ballast_n  out_n     slave_sink_n vss        rppd w=1u l=4.59u           
 Xslave_sink_p     slave_sink_p bus    vss    vss    npn13G2 Nx=3                    $ 0.6 mA
 Xslave_sink_n     slave_sink_n bus    vss    vss    npn13G2 Nx=3                    $ 0.6 mA
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Xwire_in_p        in_p      vss       cparasitic c=3f
-Xwire_in_n        in_n      vss       cparasitic c=3f
-Xwire_base_p      base_p    vss       cparasitic c=5f
-Xwire_base_n      base_n    vss       cparasitic c=5f
-Xwire_input_p     input_p   vss       cparasitic c=3f
-Xwire_input_n     input_n   vss       cparasitic c=3f
-Xwire_buffer_p    buffer_p  vss       cparasitic c=3f
-Xwire_buffer_n    buffer_n  vss       cparasitic c=3f
-Xwire_clock_p     clock_p   vss       cparasitic c=8f
-Xwire_clock_n     clock_n   vss       cparasitic c=8f
-Xwire_master_p    master_p  vss       cparasitic c=3f
-Xwire_master_n    master_n  vss       cparasitic c=3f
-Xwire_mfollow_p   master_follow_p vss cparasitic c=4f
-Xwire_mfollow_n   master_follow_n vss cparasitic c=4f
-Xwire_slave_p     slave_p   vss       cparasitic c=3f
-Xwire_slave_n     slave_n   vss       cparasitic c=3f
-Xwire_sfollow_p   slave_follow_p vss  cparasitic c=4f
-Xwire_sfollow_n   slave_follow_n vss  cparasitic c=4f
-Xwire_out_p       out_p     vss       cparasitic c=5f
-Xwire_out_n       out_n     vss       cparasitic c=5f
-
 .ends div2_first
