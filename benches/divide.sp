@@ -13,6 +13,7 @@ divide testbench: drawn first divide-by-2 alone at 300 mVpp through 50 ohm
 * Supplies and bias
 * ------------------------------------------------------------------------------
 Vvdd33     vdd33     0  {vdd33}
+Vfirst     0  vdd33_first  {-vdd33}
 Vvss       vss       0  0
 Ifirst     vdd33     ib_first   100u
 Isecond    vdd33     ib_second  143u
@@ -30,7 +31,8 @@ Rsource_n  source_n  in_n  50
 * ------------------------------------------------------------------------------
 * Block and its load
 * ------------------------------------------------------------------------------
-Xfirst     in_p   in_n   div1_p div1_n ib_first  vdd33 vss  div2_first
+* The block has a supply of its own, turned so that its current reads positive.
+Xfirst     in_p   in_n   div1_p div1_n ib_first  vdd33_first vss  div2_first
 Xsecond    div1_p div1_n div2_p div2_n ib_second vdd33 vss  div2_hbt
 
 .include $ROOT/circuits/div2_hbt.spice
@@ -44,6 +46,9 @@ Xsecond    div1_p div1_n div2_p div2_n ib_second vdd33 vss  div2_hbt
 
 .control
 run
+meas tran current_a avg i(Vfirst)
+let current_ma = 1e3 * current_a
+print current_ma
 set wr_singlescale
 set wr_vecnames
 let input  = v(in_p) - v(in_n)

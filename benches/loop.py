@@ -594,6 +594,20 @@ def step_lock_voltage(vctrl, period, kvco, target):
     return vctrl - (DIVIDE / period - target) / kvco
 
 
+def running_lock_voltage(first, kvco, target):
+    """vctrl at which the oscillator would run at the target, from the
+    running frequency of a lock-voltage run."""
+    return first["vctrl"] - (first["running"] - target) / kvco
+
+
+def beside_main(main, alongside, band, vlock, fref):
+    """The main run with alongside(band, vlock, fref, trim) beside it, where
+    given: the main run's CPU seconds and what alongside returned, or None."""
+    (_, seconds), *beside = spice.side_by_side([main] + ([partial(alongside, band, vlock, fref, TRIM)]
+                                                         if alongside else []))
+    return seconds, beside[0] if beside else None
+
+
 def phase_end(fref):
     """Breakpoint that ends the main run one period after its last counted edge.
 
@@ -629,7 +643,7 @@ def run(env, folder, fref=FREF, pump_off=False, alongside=None):
     # run finds the lock voltage in the loop itself. Only its edges before
     # SETTLE are used, so it stops just after.
     first, _ = lock_voltage_run(env, folder, band, vtuned + PRESET, fref, top)
-    vlock = first["vctrl"] - (first["running"] - target) / kvco
+    vlock = running_lock_voltage(first, kvco, target)
     vstart = vlock + PRESET
 
     # The main run copies the feedback clock onto the reference up to the
@@ -640,8 +654,7 @@ def run(env, folder, fref=FREF, pump_off=False, alongside=None):
     text = loop_deck(env, band, vstart, stepped_reference(env, fref), stop, "loop.txt", fref, top, hints,
                      (phase_end(fref), ""))
     main = partial(ngspice, folder, "loop", text, end_time(stop, 1 / (fref * DIVIDE) / STEPS_PER_CYCLE))
-    (_, seconds), *beside = spice.side_by_side([main] + ([partial(alongside, band, vlock, fref, TRIM)]
-                                                         if alongside else []))
+    seconds, beside = beside_main(main, alongside, band, vlock, fref)
     step_time = step_start(folder / "loop.txt") + STEP
     response = step_response(folder / "loop.txt", step_time, env)
     errors = response["errors"]
@@ -661,7 +674,7 @@ def run(env, folder, fref=FREF, pump_off=False, alongside=None):
         "tuning_runs": tuned["runs"], "cpu_tune": tuning,
         "cpu_settle": first["seconds"], "cpu_initial": first["initial"],
         "cpu_loop": seconds, "cpu_total": tuning + first["seconds"] + seconds,
-        "alongside": beside[0] if beside else None,
+        "alongside": beside,
     }
 
 
@@ -838,7 +851,7 @@ def two_run(env, folder, fref=FREF, alongside=None):
     settling, (first, vfirst, locking) = spice.side_by_side([
         partial(settling_run, env, folder, band, vtuned, kvco, fref),
         partial(locking_run, env, folder, band, vtuned + PRESET, fref, top)])
-    vlock = first["vctrl"] - (first["running"] - target) / kvco
+    vlock = running_lock_voltage(first, kvco, target)
     vcycles = vfirst + vlock - first["vctrl"]
 
     # Ten cycles, the reference placed LATE past the locked offset
@@ -848,8 +861,7 @@ def two_run(env, folder, fref=FREF, alongside=None):
     stop = SETTLE + (COUNTED + 3) / fref
     text = loop_deck(env, band, vcycles, placed_reference(env, fref, delay), stop, "cycles.txt", fref, top, hints)
     main = partial(ngspice, folder, "cycles", text, end_time(stop, time_step))
-    (_, seconds), *beside = spice.side_by_side([main] + ([partial(alongside, band, vlock, fref, TRIM)]
-                                                         if alongside else []))
+    seconds, beside = beside_main(main, alongside, band, vlock, fref)
     cycles = locked_cycles(folder / "cycles.txt", env, fref, step_start(folder / "cycles.txt"), locked)
 
     response = settling["response"]
@@ -866,7 +878,7 @@ def two_run(env, folder, fref=FREF, alongside=None):
         "tuning_runs": tuned["runs"], "cpu_tune": tuning, "cpu_settling": settling["seconds"],
         "cpu_settle": locking, "cpu_initial": first["initial"], "cpu_loop": seconds,
         "cpu_cycles": locking + seconds, "cpu_total": tuning + settling["seconds"] + locking + seconds,
-        "alongside": beside[0] if beside else None,
+        "alongside": beside,
     }
 
 

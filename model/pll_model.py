@@ -86,7 +86,7 @@ def describe(params):
 def print_cpu(clock, name):
     for part, seconds in clock.parts.items():
         print(f"  cpu {part}: {seconds:.1f} s")
-    print(f"cpu_{name}_s = {sum(clock.parts.values()):.1f}")
+    print(f"cpu_{name}_bench_s = {sum(clock.parts.values()):.1f}")
 
 
 def place(folder, name):
