@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all build test pytest signoff pending loop loop-whole plots clean vco-table logic logic-synth flow crossings trim-table phase-noise-plot
+.PHONY: all build layout test pytest signoff pending loop loop-whole plots clean vco-table logic logic-synth flow crossings trim-table phase-noise-plot
 
 all: build
 
@@ -15,7 +15,11 @@ all: build
 
 include models/models.mk
 
-build: models
+build: models layout
+
+# drawn blocks, build/gds/*.gds and their pictures in doc/plots
+layout:
+	$(PYTHON_EXE) layout/div2_first.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
