@@ -79,22 +79,33 @@ def pad(net, metal, x, y, width=PAD, height=PAD):
     wire(net, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
+via_centres = {}
+
+
 def via(net, lower, x, y):
+    # a via closer than the via spacing to one already there is dropped
     half = VIA_SIZE / 2
+    x, y = snap(x), snap(y)
+    placed = via_centres.setdefault(lower, [])
+    if any(abs(x - px) < 0.42 and abs(y - py) < 0.42 for px, py in placed):
+        return
+    placed.append((x, y))
     box(top, VIA[lower], x - half, y - half, x + half, y + half)
 
 
 def stack(net, start, end, x, y, flat=False):
     # a flat m2 pad on an npn bar clears the emitter plate
-    for metal in range(min(start, end), max(start, end)):
+    x, y = snap(x), snap(y)
+    low, high = min(start, end), max(start, end)
+    for metal in range(low, high):
         via(net, metal, x, y)
-        for landing in (metal, metal + 1):
-            if landing == 1 or landing == 5:
-                continue
-            if landing == 2 and metal == 1:
-                pad(net, 2, x, y, *((0.50, 0.29) if flat else (0.30, 0.48)))
-            else:
-                pad(net, landing, x, y)
+    for metal in range(low, high + 1):
+        if metal in (1, 5) or (metal == start and metal != 2):
+            continue
+        if metal == 2 and low == 1:
+            pad(net, 2, x, y, *((0.50, 0.29) if flat else (0.30, 0.48)))
+        else:
+            pad(net, metal, x, y)
 
 
 # ------------------------------------------------------------------------------
@@ -326,7 +337,7 @@ class Row:
         shape = device.local_box.transformed(base)
         device.base = base
         device.shape = shape
-        device.x = x - shape.left
+        device.x = snap(x - shape.left)
         device.row = self
         self.devices.append(device)
         return x + shape.width()
@@ -492,9 +503,9 @@ bottom_edge = y
 for index, row in enumerate(rows):
     for device in row.devices:
         if row.flip:
-            device.y = row_bottom[index] + row.height() - device.shape.top
+            device.y = snap(row_bottom[index] + row.height() - device.shape.top)
         else:
-            device.y = row_bottom[index] - device.shape.bottom
+            device.y = snap(row_bottom[index] - device.shape.bottom)
         trans = db.DTrans(db.DVector(device.x, device.y)) * device.base
         top.insert(db.DCellInstArray(device.cell.cell_index(), trans))
         device.trans = trans
@@ -511,8 +522,8 @@ def track_y(channel, net):
 
 for item in pins:
     device = item["device"]
-    px = item["x"]
-    py = device.y + item["local_y"]
+    px = snap(item["x"])
+    py = snap(device.y + item["local_y"])
     ty = track_y(item["channel"], item["net"])
     net = item["net"]
     if item["channel"] == item["row"]:
@@ -530,7 +541,8 @@ for channel, nets in enumerate(channel_nets):
     for net, xs in nets.items():
         offset, width = tracks[channel][net]
         ty = channel_top[channel] - offset
-        wire(net, 3, min(xs) - PAD / 2, ty - width / 2, max(xs) + PAD / 2, ty + width / 2)
+        reach = max(PAD, width) / 2
+        wire(net, 3, min(xs) - reach, ty - width / 2, max(xs) + reach, ty + width / 2)
 
 for net, lx in lanes.items():
     first, last = spans[net]
