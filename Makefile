@@ -4,6 +4,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
+DRAWN  := signoff/div2_first.toml
 
 .PHONY: all build layout test pytest signoff pending loop loop-whole plots clean vco-table logic logic-synth flow crossings trim-table phase-noise-plot
 
@@ -25,15 +26,18 @@ layout:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# Both configurations run whole, and the run fails if either does.
 test: build pytest
-	signoff run $(CONFIG); status=$$?; \
+	status=0; \
+	signoff run $(DRAWN) || status=1; \
+	signoff run $(CONFIG) || status=1; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests models
 
 signoff: build
-	signoff run $(CONFIG)
+	signoff run $(DRAWN) && signoff run $(CONFIG)
 
 pending:
 	@echo "---- signoff/pending ----"
