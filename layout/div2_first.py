@@ -279,16 +279,16 @@ BIAS = [
     ("tap_bias_0",      "ptap", {"T": "vss"}, {}),
     npn("reference",    "ib",     "ib",   "vss"),
     npn("copy",         "copy",   "ib",   "vss"),
-    ("copy_ballast",    "rppd", {"A": "copy", "B": "mirror"},              dict(w="0.5", l="23.07")),
+    ("copy_ballast",    "rppd", {"A": "copy", "B": "mirror"},              dict(w="0.5", l="23.07", direction="up")),
     ("mirror_in",       "pmos", {"D": "mirror", "G": "mirror", "S": "vdd33"}, {}),
     ("mirror_out_a",    "pmos", {"D": "helper", "G": "mirror", "S": "vdd33"}, {}),
     ("mirror_out_b",    "pmos", {"D": "helper", "G": "mirror", "S": "vdd33"}, {}),
     ("mirror_well_tap", "ntap", {"T": "vdd33"}, {}),
-    ("unit_ballast",    "rppd", {"A": "unit", "B": "helper"},              dict(w="1", l="11.4")),
+    ("unit_ballast",    "rppd", {"A": "unit", "B": "helper"},              dict(w="1", l="11.4", direction="up")),
     npn("unit",         "unit",   "bus",  "vss"),
     ("helper",          "nmos", {"D": "vdd33", "G": "helper", "S": "bus"}, {}),
-    ("bleed",           "rppd", {"A": "vss", "B": "bus"},                  dict(w="0.5", l="7.51")),
-    ("input_ref_load",  "rppd", {"A": "vss", "B": "input_ref"},            dict(w="0.5", l="23.07")),
+    ("bleed",           "rppd", {"A": "vss", "B": "bus"},                  dict(w="0.5", l="7.51", direction="down")),
+    ("input_ref_load",  "rppd", {"A": "vss", "B": "input_ref"},            dict(w="0.5", l="23.07", direction="down")),
     ("tap_bias_1",      "ptap", {"T": "vss"}, {}),
 ]
 
@@ -385,7 +385,8 @@ bias_bottom.add(make(n_side(INPUT_BIAS_P)), input_x, rotate=True)
 cursor = 0.0
 for entry in BIAS:
     gap = 0.6 if entry[0] in PMOS_GROUP[1:] else DEVICE_GAP * 2
-    cursor = bias.add(make(entry), cursor) + gap
+    lying = entry[1] == "rppd"
+    cursor = bias.add(make(entry), cursor, rotate=lying) + gap
 
 
 # ------------------------------------------------------------------------------
@@ -625,3 +626,38 @@ layout.write(GDS, options)
 bounds = top.dbbox()
 print(f"div2_first: {bounds.width():.2f} x {bounds.height():.2f} um, "
       f"box {bounds}, area {bounds.width() * bounds.height():.0f} um2")
+
+
+# ------------------------------------------------------------------------------
+# Picture
+# ------------------------------------------------------------------------------
+
+import klayout.lay as lay  # noqa: E402
+
+PICTURE_LAYERS = [
+    ("nwell", 0x80c080), ("activ", 0x40a040), ("poly", 0xd04040), ("m1", 0x4060ff),
+    ("m2", 0xc060c0), ("m3", 0x30b0b0), ("m4", 0xd09020), ("m5", 0x909090), ("tm1", 0x806040),
+]
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(GDS, False)
+view.clear_layers()
+for name, colour in PICTURE_LAYERS:
+    number, datatype = LAYERS[name]
+    properties = lay.LayerProperties()
+    properties.source = f"{number}/{datatype}@1"
+    properties.fill_color = colour
+    properties.frame_color = colour
+    properties.dither_pattern = 0
+    properties.transparent = True
+    view.insert_layer(view.end_layers(), properties)
+view.max_hier()
+view.zoom_fit()
+os.makedirs(os.path.dirname(PNG), exist_ok=True)
+width = 800
+height = int(width * bounds.height() / bounds.width()) + 1
+view.save_image_with_options(PNG, width, height, 1, 2, 0, bounds.enlarged(1.0, 1.0), False)
+print(f"wrote {os.path.relpath(PNG, ROOT)}")
