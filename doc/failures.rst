@@ -1025,3 +1025,22 @@ are listed below.
    switching runs go side by side, and the clocked run takes a 20 ps step
    with a 60 mV drive (Loop model, section 2.1), which took 38% less CPU
    at typ and 16.0 GHz.
+
+30. Drawn first divider
+=======================
+
+1. The first cut of layout/div2_first.py had 29 M2.b errors in the kit's
+   main DRC deck (0.155 um of Metal2 space), at every npn13G2 whose base or
+   collector bar climbed to Metal4. The via stack put a 0.4 um square Metal2
+   pad on top of the flat 0.5 x 0.29 um pad that clears the emitter plate.
+   The stack now draws one pad for each metal.
+2. The same cut had two V3.a and two V3.b errors where a supply lane's via
+   array met a pin's via a fraction of the grid apart, since device
+   positions were not on the 5 nm grid. Positions and via centres are now
+   snapped, and a via within the via spacing of one already drawn is left
+   out.
+3. TopVia1 needs 0.42 um of TopMetal1 around it and TopMetal1 is at least
+   1.64 um wide, so the speed capacitors' top plates reach Metal5 through a
+   1.64 um TopMetal1 strap to an island beyond the plate. The input
+   capacitors' top plates are the in_p and in_n ports and stay on
+   TopMetal1.
