@@ -1039,8 +1039,3 @@ are listed below.
    positions were not on the 5 nm grid. Positions and via centres are now
    snapped, and a via within the via spacing of one already drawn is left
    out.
-3. TopVia1 needs 0.42 um of TopMetal1 around it and TopMetal1 is at least
-   1.64 um wide, so the speed capacitors' top plates reach Metal5 through a
-   1.64 um TopMetal1 strap to an island beyond the plate. The input
-   capacitors' top plates are the in_p and in_n ports and stay on
-   TopMetal1.
