@@ -359,8 +359,8 @@ def make(entry):
 by_name = {entry[0]: entry for entry in P_LOADS + P_PAIRS + AXIS}
 
 rows = [Row("bias_top", False), Row("loads_p", False), Row("pairs_p", False), Row("axis", False),
-        Row("pairs_n", True), Row("loads_n", True), Row("bias_bottom", True), Row("bias", False)]
-bias_top, loads_p, pairs_p, axis, pairs_n, loads_n, bias_bottom, bias = rows
+        Row("pairs_n", True), Row("loads_n", True), Row("bias", True)]
+bias_top, loads_p, pairs_p, axis, pairs_n, loads_n, bias = rows
 
 x = 0.0
 for loads, pairs, centre in STAGES:
@@ -380,9 +380,7 @@ for loads, pairs, centre in STAGES:
 
 input_x = devices["input_cap_p"].shape.right + 2 * DEVICE_GAP
 bias_top.add(make(INPUT_BIAS_P), input_x, rotate=True)
-bias_bottom.add(make(n_side(INPUT_BIAS_P)), input_x, rotate=True)
-
-cursor = 0.0
+cursor = bias.add(make(n_side(INPUT_BIAS_P)), input_x, rotate=True) + 2 * DEVICE_GAP
 for entry in BIAS:
     gap = 0.6 if entry[0] in PMOS_GROUP[1:] else DEVICE_GAP * 2
     lying = entry[1] == "rppd"
