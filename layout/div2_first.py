@@ -525,15 +525,18 @@ for item in pins:
     py = snap(device.y + item["local_y"])
     ty = track_y(item["channel"], item["net"])
     net = item["net"]
+    landings = (-0.8, 0.0, 0.8) if net in SUPPLIES else (0.0,)
     if item["channel"] == item["row"]:
         stack(net, item["metal"], 4, px, py, item["flat"])
-        wire(net, 4, px - WIRE / 2, py - PAD / 2, px + WIRE / 2, ty + PAD / 2)
-        stack(net, 3, 4, px, ty)
+        wire(net, 4, px - WIRE / 2, py - PAD / 2, px + WIRE / 2, ty + max(landings) + PAD / 2)
+        for dy in landings:
+            stack(net, 3, 4, px, ty + dy)
     else:
         stack(net, item["metal"], 2, px, py, item["flat"])
-        wire(net, 2, px - 0.15, py, px + 0.15, ty)
-        pad(net, 2, px, ty, 0.3, 0.48)
-        stack(net, 2, 3, px, ty)
+        wire(net, 2, px - 0.15, py, px + 0.15, ty + min(landings))
+        for dy in landings:
+            pad(net, 2, px, ty + dy, 0.3, 0.48)
+            stack(net, 2, 3, px, ty + dy)
     item["y"] = py
 
 for channel, nets in enumerate(channel_nets):
