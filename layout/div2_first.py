@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# div2_first.py    layout of the first divider, GDS and PNG
+# div2_first.py    first divider layout, writes its GDS and PNG
 # ------------------------------------------------------------------------------
 
 import os
