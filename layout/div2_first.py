@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# div2_first.py    layout of the first divider, GDS and PNG
+# div2_first.py    first divider layout, writes its GDS and PNG
 # ------------------------------------------------------------------------------
 
 import os
@@ -279,16 +279,16 @@ BIAS = [
     ("tap_bias_0",      "ptap", {"T": "vss"}, {}),
     npn("reference",    "ib",     "ib",   "vss"),
     npn("copy",         "copy",   "ib",   "vss"),
-    ("copy_ballast",    "rppd", {"A": "copy", "B": "mirror"},              dict(w="0.5", l="23.07")),
+    ("copy_ballast",    "rppd", {"A": "copy", "B": "mirror"},              dict(w="0.5", l="23.07", direction="up")),
     ("mirror_in",       "pmos", {"D": "mirror", "G": "mirror", "S": "vdd33"}, {}),
     ("mirror_out_a",    "pmos", {"D": "helper", "G": "mirror", "S": "vdd33"}, {}),
     ("mirror_out_b",    "pmos", {"D": "helper", "G": "mirror", "S": "vdd33"}, {}),
     ("mirror_well_tap", "ntap", {"T": "vdd33"}, {}),
-    ("unit_ballast",    "rppd", {"A": "unit", "B": "helper"},              dict(w="1", l="11.4")),
+    ("unit_ballast",    "rppd", {"A": "unit", "B": "helper"},              dict(w="1", l="11.4", direction="up")),
     npn("unit",         "unit",   "bus",  "vss"),
     ("helper",          "nmos", {"D": "vdd33", "G": "helper", "S": "bus"}, {}),
-    ("bleed",           "rppd", {"A": "vss", "B": "bus"},                  dict(w="0.5", l="7.51")),
-    ("input_ref_load",  "rppd", {"A": "vss", "B": "input_ref"},            dict(w="0.5", l="23.07")),
+    ("bleed",           "rppd", {"A": "vss", "B": "bus"},                  dict(w="0.5", l="7.51", direction="down")),
+    ("input_ref_load",  "rppd", {"A": "vss", "B": "input_ref"},            dict(w="0.5", l="23.07", direction="down")),
     ("tap_bias_1",      "ptap", {"T": "vss"}, {}),
 ]
 
@@ -359,8 +359,8 @@ def make(entry):
 by_name = {entry[0]: entry for entry in P_LOADS + P_PAIRS + AXIS}
 
 rows = [Row("bias_top", False), Row("loads_p", False), Row("pairs_p", False), Row("axis", False),
-        Row("pairs_n", True), Row("loads_n", True), Row("bias_bottom", True), Row("bias", False)]
-bias_top, loads_p, pairs_p, axis, pairs_n, loads_n, bias_bottom, bias = rows
+        Row("pairs_n", True), Row("loads_n", True), Row("bias", True)]
+bias_top, loads_p, pairs_p, axis, pairs_n, loads_n, bias = rows
 
 x = 0.0
 for loads, pairs, centre in STAGES:
@@ -380,12 +380,11 @@ for loads, pairs, centre in STAGES:
 
 input_x = devices["input_cap_p"].shape.right + 2 * DEVICE_GAP
 bias_top.add(make(INPUT_BIAS_P), input_x, rotate=True)
-bias_bottom.add(make(n_side(INPUT_BIAS_P)), input_x, rotate=True)
-
-cursor = 0.0
+cursor = bias.add(make(n_side(INPUT_BIAS_P)), input_x, rotate=True) + 2 * DEVICE_GAP
 for entry in BIAS:
     gap = 0.6 if entry[0] in PMOS_GROUP[1:] else DEVICE_GAP * 2
-    cursor = bias.add(make(entry), cursor) + gap
+    lying = entry[1] == "rppd"
+    cursor = bias.add(make(entry), cursor, rotate=lying) + gap
 
 
 # ------------------------------------------------------------------------------
@@ -526,15 +525,18 @@ for item in pins:
     py = snap(device.y + item["local_y"])
     ty = track_y(item["channel"], item["net"])
     net = item["net"]
+    landings = (-0.8, 0.0, 0.8) if net in SUPPLIES else (0.0,)
     if item["channel"] == item["row"]:
         stack(net, item["metal"], 4, px, py, item["flat"])
-        wire(net, 4, px - WIRE / 2, py - PAD / 2, px + WIRE / 2, ty + PAD / 2)
-        stack(net, 3, 4, px, ty)
+        wire(net, 4, px - WIRE / 2, py - PAD / 2, px + WIRE / 2, ty + max(landings) + PAD / 2)
+        for dy in landings:
+            stack(net, 3, 4, px, ty + dy)
     else:
         stack(net, item["metal"], 2, px, py, item["flat"])
-        wire(net, 2, px - 0.15, py, px + 0.15, ty)
-        pad(net, 2, px, ty, 0.3, 0.48)
-        stack(net, 2, 3, px, ty)
+        wire(net, 2, px - 0.15, py, px + 0.15, ty + min(landings))
+        for dy in landings:
+            pad(net, 2, px, ty + dy, 0.3, 0.48)
+            stack(net, 2, 3, px, ty + dy)
     item["y"] = py
 
 for channel, nets in enumerate(channel_nets):
@@ -625,3 +627,38 @@ layout.write(GDS, options)
 bounds = top.dbbox()
 print(f"div2_first: {bounds.width():.2f} x {bounds.height():.2f} um, "
       f"box {bounds}, area {bounds.width() * bounds.height():.0f} um2")
+
+
+# ------------------------------------------------------------------------------
+# Picture
+# ------------------------------------------------------------------------------
+
+import klayout.lay as lay  # noqa: E402
+
+PICTURE_LAYERS = [
+    ("nwell", 0x80c080), ("activ", 0x40a040), ("poly", 0xd04040), ("m1", 0x4060ff),
+    ("m2", 0xc060c0), ("m3", 0x30b0b0), ("m4", 0xd09020), ("m5", 0x909090), ("tm1", 0x806040),
+]
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(GDS, False)
+view.clear_layers()
+for name, colour in PICTURE_LAYERS:
+    number, datatype = LAYERS[name]
+    properties = lay.LayerProperties()
+    properties.source = f"{number}/{datatype}@1"
+    properties.fill_color = colour
+    properties.frame_color = colour
+    properties.dither_pattern = 0
+    properties.transparent = True
+    view.insert_layer(view.end_layers(), properties)
+view.max_hier()
+view.zoom_fit()
+os.makedirs(os.path.dirname(PNG), exist_ok=True)
+width = 800
+height = int(width * bounds.height() / bounds.width()) + 1
+view.save_image_with_options(PNG, width, height, 1, 2, 0, bounds.enlarged(1.0, 1.0), False)
+print(f"wrote {os.path.relpath(PNG, ROOT)}")
