@@ -32,8 +32,9 @@ utilisation, in 483 s on one core, with 1.579 ns of setup and 0.110 ns of
 hold slack at its slow and fast corners (the clean-clone CI run of 43b0729).
 
 Every block is a hand-written SPICE subcircuit on the kit's devices with
-estimated wire loads. The transistor figures in this datasheet come from
-schematic simulation in ngspice 45, since no block has been drawn yet. The
+estimated wire loads, except div2_first, which is drawn (Drawn first
+divider datasheet) and simulated from its extracted layout in every bench.
+The other transistor figures come from schematic simulation in ngspice 45. The
 bandwidth, phase margin, jitter and cold-start figures come from the loop
 model, fitted to block simulations at each corner, and the jitter figure is
 an estimate.
@@ -254,7 +255,8 @@ references.
      - 40 fF input coupling (16 fF on each tank node), buffer stages 1.2 and
        2 mA with 333 and 200 ohm loads, latches 1.2 mA with 250 ohm loads
        (0.3 V swing), 0.5 V output shift, ballasted sinks at 200 uA a unit
-       of Nx, NMOS beta helper
+       of Nx, NMOS beta helper. Drawn, 206.02 x 118.03 um (24,317 um2),
+       14.2 fF on each tank node at typ when extracted
    * - div2_hbt
      - Static CML divide-by-2, stages 2 to 4
      - npn13G2, sg13_hv, rppd, cap_cmim
