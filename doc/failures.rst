@@ -1039,3 +1039,16 @@ are listed below.
    positions were not on the 5 nm grid. Positions and via centres are now
    snapped, and a via within the via spacing of one already drawn is left
    out.
+3. On its extraction the first cut divided only up to 24 GHz at typ, at both
+   -40 and 125 C. Each clock net carried about 39 fF of wiring, because the
+   slave clock transistor driven by clock_p sat in the n row, so both clock
+   nets crossed the axis and ran through three channels. The lanes of
+   buffer_p and buffer_n also ran side by side across three rows. The p row
+   now holds the slave clock transistor driven by clock_p, both latches
+   place their clock pair next to the clock followers, a lane starts where
+   its trunks are shortest, and the two lanes of a differential pair are
+   kept 3 um apart.
+4. The first lane placement by shortest trunks gave two M4.b errors, where
+   a lane ran 0.1 um beside a climb of its own net and left a notch. A lane
+   of a signal net now either lies on such a climb or clears it by the wire
+   space.

@@ -40,6 +40,7 @@ VIA_SIZE     = 0.19
 PAD          = 0.40     # via landing on m3 and m4
 WIRE         = 0.40     # stubs, trunks and lanes
 SPACE        = 0.25     # kept between wires of other nets
+PAIR_SPACE   = 3.00     # kept between the lanes of a differential pair
 SUPPLY_WIRE  = 3.00     # vdd33 and vss, about 14 mA each
 SUPPLIES     = ("vdd33", "vss")
 CHANNEL_EDGE = 0.60
@@ -242,7 +243,7 @@ P_PAIRS = [
     npn("master_sink_p",      "master_sink_p", "bus",             "vss", 2),
     npn("slave_sense_p",      "slave_n",       "master_follow_p", "slave_track"),
     npn("slave_hold_p",       "slave_n",       "slave_follow_p",  "slave_hold"),
-    npn("slave_clock_p",      "slave_track",   "clock_n",         "slave_tail"),
+    npn("slave_clock_n",      "slave_hold",    "clock_p",         "slave_tail"),
     npn("slave_follower_p",   "vdd33",         "slave_p",         "slave_follow_p", emitter="up"),
     npn("slave_sink_p",       "slave_sink_p",  "bus",             "vss", 3),
 ]
@@ -269,9 +270,9 @@ STAGES = [
     (["input_load_p"],                         ["input_p"],                                                ["input_common", "input_ballast", "input_sink"]),
     (["buffer_load_p"],                        ["buffer_p"],                                               ["buffer_common", "buffer_ballast", "buffer_sink"]),
     (["clock_ballast_p"],                      ["clock_follower_p", "clock_sink_p"],                       ["tap_axis_1"]),
-    (["master_load_p"],                        ["master_sense_p", "master_hold_p", "master_clock_p"],      ["master_tail"]),
+    (["master_load_p"],                        ["master_clock_p", "master_sense_p", "master_hold_p"],      ["master_tail"]),
     (["master_ballast_p"],                     ["master_follower_p", "master_sink_p"],                     ["tap_axis_2"]),
-    (["slave_load_p"],                         ["slave_sense_p", "slave_hold_p", "slave_clock_p"],         ["slave_tail"]),
+    (["slave_load_p"],                         ["slave_clock_n", "slave_sense_p", "slave_hold_p"],         ["slave_tail"]),
     (["slave_shift_p", "slave_ballast_p", "slave_speed_p"], ["slave_follower_p", "slave_sink_p"],          ["tap_axis_3"]),
 ]
 
@@ -297,21 +298,23 @@ INPUT_BIAS_P = ("input_bias_p", "rppd", {"A": "input_ref", "B": "base_p"}, dict(
 PMOS_GROUP = ["mirror_in", "mirror_out_a", "mirror_out_b", "mirror_well_tap"]
 
 
+def swap(text):
+    if text.endswith("_p"):
+        return text[:-2] + "_n"
+    if text.endswith("_n"):
+        return text[:-2] + "_p"
+    return text
+
+
 def mirrored(entry):
     name, kind, nets, options = entry
-
-    def swap(text):
-        if text.endswith("_p"):
-            return text[:-2] + "_n"
-        if text.endswith("_n"):
-            return text[:-2] + "_p"
-        return text
-
     return swap(name), kind, {pin: swap(net) for pin, net in nets.items()}, options
 
 
-# the clock pairs steer into track and hold, which are not p and n names
-N_SIDE_NETS = {"master_clock_n": {"C": "master_hold"}, "slave_clock_n": {"C": "slave_hold"}}
+# The slave clock transistor driven by clock_p sits in the p row, so neither
+# clock net crosses the axis. The clock pairs steer into track and hold,
+# which are not p and n names.
+N_SIDE_NETS = {"master_clock_n": {"C": "master_hold"}, "slave_clock_p": {"C": "slave_track"}}
 
 
 def n_side(entry):
@@ -440,15 +443,23 @@ for net in sorted({item["net"] for item in pins}, key=lambda n: (n not in SUPPLI
     first, last = 2 * channels[0], 2 * channels[-1]
     spans[net] = (channels[0], channels[-1])
     half = width_of(net) / 2
-    xs = [item["x"] for item in pins if item["net"] == net]
-    centre = sum(xs) / len(xs)
+    # start where the trunks the lane joins are shortest in total
+    reach = []
+    for channel in channels:
+        xs = [item["x"] for item in pins if item["net"] == net and item["channel"] == channel]
+        reach.append((min(xs), max(xs)))
+    centre = min((x for ends in reach for x in ends),
+                 key=lambda x: sum(max(start - x, 0, x - end) for start, end in reach))
     for step in range(0, 20000):
         candidate = snap(centre + (step // 2) * 0.05 * (1 if step % 2 == 0 else -1))
         if candidate - half < left_edge or candidate + half > right_edge:
             continue
-        clear = all(b1 < first or b0 > last or other == net
-                    or candidate + half + SPACE <= x0 or candidate - half - SPACE >= x1
-                    for b0, b1, x0, x1, other in occupied)
+        # a lane beside a climb of its own net, but not on it, leaves a notch
+        clear = all(b1 < first or b0 > last
+                    or other == net and (net in SUPPLIES or abs(candidate - (x0 + x1) / 2) < 0.01)
+                    or candidate + half + gap <= x0 or candidate - half - gap >= x1
+                    for b0, b1, x0, x1, other in occupied
+                    for gap in [PAIR_SPACE if other == swap(net) else SPACE])
         if clear:
             break
     else:
