@@ -1046,8 +1046,11 @@ are listed below.
    buffer_p and buffer_n also ran side by side across three rows. The p row
    now holds the slave clock transistor driven by clock_p, both latches
    place their clock pair next to the clock followers, a lane starts where
-   its trunks are shortest, and the two lanes of a differential pair are
-   kept 3 um apart.
+   its trunks are shortest, the two lanes of a differential pair are kept
+   3 um apart and other signal lanes 1 um apart. The extraction then
+   divides in 4 GHz steps from 2 to 36 GHz at typ, -40 and 125 C, and fails
+   at 40 GHz at 125 C (signoff sim divide, corner typ, on the commit that
+   adds this sentence).
 4. The first lane placement by shortest trunks gave two M4.b errors, where
    a lane ran 0.1 um beside a climb of its own net and left a notch. A lane
    of a signal net now either lies on such a climb or clears it by the wire

@@ -41,6 +41,7 @@ PAD          = 0.40     # via landing on m3 and m4
 WIRE         = 0.40     # stubs, trunks and lanes
 SPACE        = 0.25     # kept between wires of other nets
 PAIR_SPACE   = 3.00     # kept between the lanes of a differential pair
+LANE_SPACE   = 1.00     # kept between signal lanes
 SUPPLY_WIRE  = 3.00     # vdd33 and vss, about 14 mA each
 SUPPLIES     = ("vdd33", "vss")
 CHANNEL_EDGE = 0.60
@@ -427,9 +428,9 @@ def width_of(net):
 occupied = []
 for item in pins:
     if item["channel"] == item["row"]:
-        occupied.append((2 * item["row"], 2 * item["row"] + 1, item["x"] - PAD / 2, item["x"] + PAD / 2, item["net"]))
+        occupied.append((2 * item["row"], 2 * item["row"] + 1, item["x"] - PAD / 2, item["x"] + PAD / 2, item["net"], False))
     elif item["metal"] == 5:
-        occupied.append((2 * item["row"] + 1, 2 * item["row"] + 1, item["x"] - PAD / 2, item["x"] + PAD / 2, item["net"]))
+        occupied.append((2 * item["row"] + 1, 2 * item["row"] + 1, item["x"] - PAD / 2, item["x"] + PAD / 2, item["net"], False))
 
 left_edge = min(row.devices[0].x + row.devices[0].shape.left for row in rows)
 right_edge = max(device.x + device.shape.right for row in rows for device in row.devices)
@@ -458,14 +459,16 @@ for net in sorted({item["net"] for item in pins}, key=lambda n: (n not in SUPPLI
         clear = all(b1 < first or b0 > last
                     or other == net and (net in SUPPLIES or abs(candidate - (x0 + x1) / 2) < 0.01)
                     or candidate + half + gap <= x0 or candidate - half - gap >= x1
-                    for b0, b1, x0, x1, other in occupied
-                    for gap in [PAIR_SPACE if other == swap(net) else SPACE])
+                    for b0, b1, x0, x1, other, lane in occupied
+                    for gap in [PAIR_SPACE if other == swap(net)
+                                else LANE_SPACE if lane and net not in SUPPLIES and other not in SUPPLIES
+                                else SPACE])
         if clear:
             break
     else:
         raise SystemExit(f"no lane for {net}")
     lanes[net] = candidate
-    occupied.append((first, last, candidate - half, candidate + half, net))
+    occupied.append((first, last, candidate - half, candidate + half, net, True))
     for channel in channels:
         channel_nets[channel][net].append(candidate)
 
