@@ -1055,3 +1055,17 @@ are listed below.
    a lane ran 0.1 um beside a climb of its own net and left a notch. A lane
    of a signal net now either lies on such a climb or clears it by the wire
    space.
+
+31. Drawn first divider's speed
+===============================
+
+The first drawn state of div2_first (commit d0bbb66) passed DRC and LVS but
+divided only to 24 GHz at typ and 125 C on its extraction, against 64 GHz
+for the schematic. Its clock nets ran through three channels and crossed
+the axis row, with 39 fF of wiring each against the 8 fF that the
+schematic had estimated, and the buffer outputs ran side by side with
+13 fF of coupling between them. Each latch's clock transistors were placed
+so that clock_p stays in the p row and clock_n in the n row, the clock
+pairs were set beside the clock followers, and the lanes of a pair were
+kept 3 um apart. The clock nets fell to 24 and 18 fF, the coupling to
+0.75 fF, and the block divides to 36 GHz (Drawn first divider, section 3).

@@ -52,32 +52,36 @@ coupling).
 
 The figures of the drawn block are listed below, from
 `signoff run signoff/div2_first.toml --only drc,lvs,pex` on commit
-d0bbb66.
+72b9137.
 
 ===========================  ============================
 Figure                       Value
 ===========================  ============================
-Size                         206.02 x 118.03 um
-Area                         24,317 um2
+Size                         206.02 x 115.03 um
+Area                         23,698 um2
 DRC errors (both kit decks)  0
 LVS                          match, 69 devices, 7 ports
-Wiring capacitance           705 fF in all
+Wiring capacitance           614 fF in all
 ===========================  ============================
 
 The wiring of the nets that set the speed was read from the extracted
-netlist of the same commit and is listed below.
+netlists of commits d0bbb66 (the first drawn state) and 72b9137 and is
+listed below, in fF.
 
-=====================  ===============
-Net                    Wiring (fF)
-=====================  ===============
-in_p, in_n             1.9, 1.9
-base_p, base_n         7.5, 7.0
-buffer_p to buffer_n   13.0 (coupling)
-clock_p, clock_n       39.4, 39.7
-master_tail            18.8
-slave_tail             13.8
-out_p, out_n           7.1, 5.6
-=====================  ===============
+=========================  ===========  ===========
+Net                        d0bbb66      72b9137
+=========================  ===========  ===========
+clock_p, clock_n           39.4, 39.7   24.2, 18.1
+clock_p to clock_n         5.0          none
+buffer_p, buffer_n         22.6, 28.1   14.0, 15.5
+buffer_p to buffer_n       12.9         0.75
+master_tail, slave_tail    18.8, 13.8   10.8, 12.2
+=========================  ===========  ===========
+
+The clock transistor of each latch whose base is clock_p sits in the p
+row and its mirror in the n row, so neither clock net crosses the axis.
+The clock pairs stand next to the clock followers, and the lanes of a
+differential pair are kept 3 um apart.
 
 3. Extracted block against its schematic
 ========================================
@@ -85,27 +89,28 @@ out_p, out_n           7.1, 5.6
 The extracted block was compared with its schematic, which holds no wire
 loads, at typ with the divide and input_load benches
 (`signoff sim -j 1 signoff/div2_first.toml divide --corner typ --at fin=F`,
-with and without --schematic, on commit d0bbb66). The highest input
-frequency is the highest of the frequencies run that still divides by two
-at both -40 and 125 C.
+with and without --schematic). The highest input frequency is the highest
+of the frequencies run, in steps of 4 GHz above 20 GHz, that still divides
+by two at both -40 and 125 C. The schematic's figures are from the
+schematic as it stands since commit 0361fff, and the extracted ones from
+the first drawn state (d0bbb66) and from 72b9137.
 
-==============================  ===========  ===========
-Figure at typ                   Schematic    Extracted
-==============================  ===========  ===========
-Highest input that divides      64 GHz       24 GHz
-First input that fails          72 GHz       28 GHz
-Supply current, -40 C           9.37 mA      9.44 mA
-Supply current, 125 C           9.66 mA      9.69 mA
-Load on a tank node (16 GHz)    10.9 fF      14.2 fF
-==============================  ===========  ===========
+==============================  ===========  ===========  ===========
+Figure at typ                   Schematic    d0bbb66      72b9137
+==============================  ===========  ===========  ===========
+Highest input that divides      64 GHz       24 GHz       36 GHz
+First input that fails          72 GHz       28 GHz       40 GHz
+Supply current, -40 C           9.37 mA      9.44 mA      9.45 mA
+Supply current, 125 C           9.66 mA      9.69 mA      9.69 mA
+Load on a tank node (16 GHz)    10.9 fF      14.2 fF      14.9 fF
+==============================  ===========  ===========  ===========
 
-The wiring cuts the block's top frequency from 64 to 24 GHz at typ, and
-the failure starts at 125 C. The clock nets carry 39 fF each against the
-8 fF that the schematic once estimated, and the 0.6 mA clock followers
-slew them slowly. The buffer outputs run side by side, so their 13 fF of
-coupling counts twice for a differential swing. divide_alone still holds
-at 20 GHz at slow (ratio 2 at -40 and 125 C on the same commit), so the
-specification is met, with 1.2 times margin in frequency at typ.
+Every failure starts at 125 C, where the HBTs are slowest. The wiring
+takes the block's top frequency from 64 GHz on the schematic to 36 GHz
+drawn, 1.8 times the 20 GHz that the specification asks. The first drawn
+state divided only to 24 GHz (Design failures, section 31). The nets that
+now limit it are the slave followers' outputs, which carry about 27 to
+29 fF each, of which about 5 fF couples to the opposite clock net.
 
 The current moves by less than 1%, as the bias is set by the mirrors and
-not by the wiring.
+not by the wiring. The currents of 72b9137 were read at 32 GHz.
