@@ -6,7 +6,9 @@ reference by 32. A cross-coupled npn13G2 LC oscillator drives a CML output buffe
 and a chain of four static CML divide-by-2 stages on npn13G2 HBTs, the design's
 signature, followed by a CML-to-CMOS converter and a CMOS divide-by-2 that gives
 the 500 MHz feedback clock. Every block is a hand-written SPICE subcircuit on the
-kit's devices, simulated with ngspice.
+kit's devices, simulated with ngspice. The input buffer and first divide-by-2
+(div2_first) is drawn by a KLayout script, and every bench simulates its
+extracted layout.
 
 ## 1. Block diagram
 
@@ -20,7 +22,8 @@ kit's devices, simulated with ngspice.
 ```
 
 The blocks are in `circuits/`, one subcircuit a file, and `circuits/pll_top.spice`
-connects them with the coil. The control logic is synthesisable SystemVerilog in
+connects them with the coil. `layout/div2_first.py` draws div2_first
+(doc/plots/layout_div2_first.png). The control logic is synthesisable SystemVerilog in
 `rtl/`, with its self-checking testbench in `tb/`.
 
 ## 2. Results
@@ -116,9 +119,9 @@ replica reservoir; it was not drawn again).
 ## 3. Set-up
 
 The project needs ngspice 45, OpenVAF, Icarus Verilog 13, Yosys, OpenROAD
-with the stock OpenROAD flow scripts in `$FLOW_HOME`, KLayout, GNU make,
-Python 3.11 with pip, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off
-command `signoff`. Only a run of
+with the stock OpenROAD flow scripts in `$FLOW_HOME`, KLayout with a Python
+that imports its module in `$PYTHON_EXE`, GNU make, Python 3.11 with pip,
+the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a run of
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failed item stands in `signoff/pending`.
 
@@ -129,8 +132,10 @@ comparison, and plots its lock transient:
 make loop
 ```
 
-The tests run the measurement code's cases, then `signoff run signoff/pll.toml`
-whole, then print `signoff/pending`:
+The tests draw div2_first, run the measurement code's cases, then
+`signoff run signoff/div2_first.toml` (the drawn block alone: DRC, LVS,
+extraction and its benches) and `signoff run signoff/pll.toml` (the PLL),
+each whole, then print `signoff/pending`:
 
 ```
 python3 -m pip install -r requirements.txt && make test
@@ -155,6 +160,7 @@ stock OpenROAD flow, with doc/plots/logic_routed.png).
 | `doc/soi_port.rst` | the port of the static divider from SOI CMOS |
 | `doc/logic.rst` | the control logic, its testbench and its synthesis |
 | `doc/flow.rst` | the control logic placed and routed by the stock OpenROAD flow |
+| `doc/layout.rst` | the drawn first divider, its sign-off and its extraction against the schematic |
 | `doc/pump.rst` | the PFD and charge pump as built, the offset budget and the repair attempts |
 | `doc/model.rst` | the loop model, its measurements and the trim table |
 | `doc/behavioural.rst` | the behavioural loop in ngspice: phase step and cold start |
