@@ -1069,3 +1069,16 @@ so that clock_p stays in the p row and clock_n in the n row, the clock
 pairs were set beside the clock followers, and the lanes of a pair were
 kept 3 um apart. The clock nets fell to 24 and 18 fF, the coupling to
 0.75 fF, and the block divides to 36 GHz (Drawn first divider, section 3).
+
+32. Operating point of the divider chain with the drawn first divider
+=====================================================================
+
+With the extracted div2_first in every bench, the chain deck of the model,
+cold-start and loop benches found no operating point at fast in the
+clean-clone CI run of a34c87c ("Transient op failed, timestep too small",
+after gmin and source stepping). The schematic converged in the same deck.
+Nodesets at the schematic's operating point, and the extraction without its
+capacitors and floating pieces, failed the same way. These decks start
+vdd33 below its value, since the static dividers have no DC solution at
+full supply, and the start was moved from 0.75 to 0.6 of vdd33, which
+converged the chain deck at typ, slow and fast.
