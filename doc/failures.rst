@@ -1070,15 +1070,30 @@ pairs were set beside the clock followers, and the lanes of a pair were
 kept 3 um apart. The clock nets fell to 24 and 18 fF, the coupling to
 0.75 fF, and the block divides to 36 GHz (Drawn first divider, section 3).
 
-32. Operating point of the divider chain with the drawn first divider
-=====================================================================
+32. Operating point of the divider chain at fast (open)
+======================================================
 
 With the extracted div2_first in every bench, the chain deck of the model,
 cold-start and loop benches found no operating point at fast in the
 clean-clone CI run of a34c87c ("Transient op failed, timestep too small",
-after gmin and source stepping). The schematic converged in the same deck.
-Nodesets at the schematic's operating point, and the extraction without its
-capacitors and floating pieces, failed the same way. These decks start
-vdd33 below its value, since the static dividers have no DC solution at
-full supply, and the start was moved from 0.75 to 0.6 of vdd33, which
-converged the chain deck at typ, slow and fast.
+after gmin and source stepping, with singular-matrix warnings at the
+collector of xdiv1.xcopy, ib_div2 and a varactor slice). Run by hand
+(ngspice -b on the saved chain decks, 20 ps of transient):
+
+- The chain deck of the loop bench at vctrl 1.07541 V converged with the
+  schematic of div2_first and failed with its extraction, also with the
+  extraction's capacitors and floating pieces taken out, with its MOS
+  fingers' junction areas or its rppd b=0 taken out, and with nodesets at
+  the schematic's operating point.
+- vdd33 starts below its value in these decks, since the static dividers
+  have no DC solution at full supply. From 0.6 of vdd33 in place of 0.75,
+  the chain decks of the model bench at typ, slow and fast converged, and
+  the decks now start there.
+- The loop bench's chain deck at fast then met vctrl 1.07071 V, where it
+  failed from every start of vdd33 between 0.5 and 0.9, at vctrl from
+  1.06871 to 1.07571 V, with itl1 500, gminsteps 100, srcsteps 100, rshunt
+  1e9 or noopiter, and with the schematic of div2_first as well.
+
+The operating point of the whole chain at fast is therefore fragile with
+either netlist, and the extraction's small shift of the lock voltage moved
+the loop bench onto a point where it fails. The fix is not found yet.
