@@ -1094,6 +1094,13 @@ collector of xdiv1.xcopy, ib_div2 and a varactor slice). Run by hand
   1.06871 to 1.07571 V, with itl1 500, gminsteps 100, srcsteps 100, rshunt
   1e9 or noopiter, and with the schematic of div2_first as well.
 
+- The same deck at 1.07071 V converged with nodesets on every node of the
+  top level, the bias block and the four dividers, read from the operating
+  point of the deck at 1.07541 V that had converged, and with ngspice's
+  default sparse solver, since KLU refuses a nodeset on some of those
+  nodes. The top level's nodesets alone did not converge.
+
 The operating point of the whole chain at fast is therefore fragile with
 either netlist, and the extraction's small shift of the lock voltage moved
-the loop bench onto a point where it fails. The fix is not found yet.
+the loop bench onto a point where it fails. A full set of nodesets from a
+converged solution is the lead, but it is not built into the decks yet.
