@@ -72,6 +72,20 @@ of 40efebc, whose pump switching run drives 60 mV at a 20 ps step (Loop model, s
 from its bench logs before its planted faults had run. Every other row is from the run of 2960505,
 and the run of 40efebc printed the same loop, lock and cold-start figures where it had finished them.
 
+The first divide-by-2 is now drawn, and every figure in the table below
+comes from runs before it was: each names its run, and their netlists are
+schematics. The clean-clone CI run of a34c87c signed the drawn block off
+alone (`signoff run signoff/div2_first.toml`, SIGNOFF PASS: 0 DRC errors,
+LVS match, divide_alone 2 at every corner, frequency and temperature,
+input_load 16.008 fF at slow against at most 26 fF, the layout fault
+caught). In the same run's PLL check, on the extracted block, div2_range
+was 2 at every point, and the loop bench gave lock_error_ps 0.888 at typ
+and 11.884 at slow, power_mw 117.658 at typ and model_error_pct 13.35 and
+12.50, read from its bench logs. The model, cold-start and loop benches
+found no operating point of the divider chain at fast in that run (Design
+failures, section 32), so the PLL check failed there, and the rows are not
+yet taken from the extracted block.
+
 | Row | Worst figure | Limit | Where | Run | Status |
 |-----|--------------|-------|-------|-----|--------|
 | lock_typ | 3.962 ps | at most 25 ps | typ | CI 2960505 | met |
