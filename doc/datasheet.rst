@@ -256,7 +256,8 @@ references.
        2 mA with 333 and 200 ohm loads, latches 1.2 mA with 250 ohm loads
        (0.3 V swing), 0.5 V output shift, ballasted sinks at 200 uA a unit
        of Nx, NMOS beta helper. Drawn, 206.02 x 115.03 um (23,698 um2),
-       14.9 fF on each tank node at typ when extracted
+       14.9 fF on each tank node at typ when extracted (input_load
+       bench on 72b9137, Drawn first divider datasheet)
    * - div2_hbt
      - Static CML divide-by-2, stages 2 to 4
      - npn13G2, sg13_hv, rppd, cap_cmim

@@ -43,7 +43,12 @@ loads it with a div2_hbt and prints the divide ratio. The input_load bench
 drives both tank nodes in antiphase at 16 GHz and prints the larger
 capacitance that the block adds to either node. Both receivers together may
 add 40 fF to a tank node, and out_buffer's coupling capacitor takes about
-14 fF of it, so input_load holds the block to 26 fF.
+14 fF of it, so input_load holds the block to 26 fF. Most of the block's
+share sits behind its 40 fF coupling capacitors, so the row is set off by
+wiring on in_p and in_n: with 20 fF added to each input pin in a scratch
+copy of the schematic, the bench read 31.0 fF at typ and the row missed
+(`signoff sim -j 1 signoff/div2_first.toml input_load --corner typ
+--schematic`).
 
 In signoff/pll.toml, div2_first carries its layout key, so every bench that
 holds it (div2_range, the loop, the model and the rest) simulates the
