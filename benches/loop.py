@@ -85,11 +85,10 @@ def bits(value):
 # ------------------------------------------------------------------------------
 
 def supplies(env):
-    """vdd33 starts at 0.6 of its value, since the divider chain has no DC
-    solution at full supply, and it reaches its value in 0.5 ns. With the
-    drawn first divider the chain found no solution from 0.75 at fast."""
+    """vdd33 starts at 3/4 of its value, since the divider chain has no DC
+    solution at full supply, and it reaches its value in 0.5 ns."""
     return f"""vdd25 vdd25 0 {env['VDD']}
-vdd33 vdd33 0 pwl(0 {0.6 * float(env['VDD33']):g} 0.5n {env['VDD33']})
+vdd33 vdd33 0 pwl(0 {0.75 * float(env['VDD33']):g} 0.5n {env['VDD33']})
 vdd12 vdd12 0 {env['VDD12']}
 vss vss 0 0
 """
