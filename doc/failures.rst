@@ -1087,13 +1087,14 @@ collector of xdiv1.xcopy, ib_div2 and a varactor slice). Run by hand
   the schematic's operating point.
 - vdd33 starts below its value in these decks, since the static dividers
   have no DC solution at full supply. From 0.6 of vdd33 in place of 0.75,
-  the chain decks of the model bench at typ, slow and fast converged, and
-  the decks now start there.
-- The loop bench's chain deck at fast then met vctrl 1.07071 V, where it
+  the saved chain decks of the model bench at typ, slow and fast converged,
+  but the model, cold-start and loop benches run at fast with that start
+  (signoff sim -j 1 signoff/pll.toml BENCH --corner fast on 67ba42b) each
+  failed in a chain deck again, so the start was put back to 0.75.
+- The loop bench's chain deck of that run, at vctrl 1.07071 V,
   failed from every start of vdd33 between 0.5 and 0.9, at vctrl from
   1.06871 to 1.07571 V, with itl1 500, gminsteps 100, srcsteps 100, rshunt
   1e9 or noopiter, and with the schematic of div2_first as well.
-
 - The same deck at 1.07071 V converged with nodesets on every node of the
   top level, the bias block and the four dividers, read from the operating
   point of the deck at 1.07541 V that had converged, and with ngspice's
@@ -1102,5 +1103,7 @@ collector of xdiv1.xcopy, ib_div2 and a varactor slice). Run by hand
 
 The operating point of the whole chain at fast is therefore fragile with
 either netlist, and the extraction's small shift of the lock voltage moved
-the loop bench onto a point where it fails. A full set of nodesets from a
-converged solution is the lead, but it is not built into the decks yet.
+the benches onto points where it fails. In the same CI run, vco_bands at
+fast, whose decks hold the drawn block too, did not finish within its
+30 minutes. A full set of nodesets from a converged solution is the lead,
+but it is not built into the decks yet.
