@@ -81,10 +81,11 @@ input_load 16.008 fF at slow against at most 26 fF, the layout fault
 caught). In the same run's PLL check, on the extracted block, div2_range
 was 2 at every point, and the loop bench gave lock_error_ps 0.888 at typ
 and 11.884 at slow, power_mw 117.658 at typ and model_error_pct 13.35 and
-12.50, read from its bench logs. The model, cold-start and loop benches
-found no operating point of the divider chain at fast in that run (Design
-failures, section 32), so the PLL check failed there, and the rows are not
-yet taken from the extracted block.
+12.50, read from its bench logs. At fast the model, cold-start and loop
+benches found no operating point of the divider chain, and vco_bands did
+not finish in its 30 minutes (Design failures, section 32), so the PLL
+check ended in ERROR with 12 of 23 items passed, and the rows are not yet
+taken from the extracted block.
 
 | Row | Worst figure | Limit | Where | Run | Status |
 |-----|--------------|-------|-------|-----|--------|
