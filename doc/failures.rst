@@ -1105,5 +1105,6 @@ The operating point of the whole chain at fast is therefore fragile with
 either netlist, and the extraction's small shift of the lock voltage moved
 the benches onto points where it fails. In the same CI run, vco_bands at
 fast, whose decks hold the drawn block too, did not finish within its
-30 minutes. A full set of nodesets from a converged solution is the lead,
+30 minutes: its log ends in the dynamic gmin stepping of its first
+operating point. A full set of nodesets from a converged solution is the lead,
 but it is not built into the decks yet.
