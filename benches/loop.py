@@ -53,6 +53,7 @@ TUNE_STOP       = 4e-9
 TUNE_FROM       = 2e-9
 STEP_TOLERANCE  = 2e-12
 START_OFFSETS   = (0.0, 1e-3, -1e-3, 2e-3, -2e-3, 3e-3, -3e-3)
+VDD33_STARTS    = (0.75, 0.9, 0.6)
 FILTER_ZERO     = "xtop.xlf.zero"
 
 # two-run method
@@ -84,11 +85,12 @@ def bits(value):
 # Deck text
 # ------------------------------------------------------------------------------
 
-def supplies(env):
-    """vdd33 starts at 3/4 of its value, since the divider chain has no DC
-    solution at full supply, and it reaches its value in 0.5 ns."""
+def supplies(env, start=VDD33_STARTS[0]):
+    """vdd33 starts at a share of its value (3/4 unless the loop's initial
+    solution needs another), since the divider chain has no DC solution at
+    full supply, and it reaches its value in 0.5 ns."""
     return f"""vdd25 vdd25 0 {env['VDD']}
-vdd33 vdd33 0 pwl(0 {0.75 * float(env['VDD33']):g} 0.5n {env['VDD33']})
+vdd33 vdd33 0 pwl(0 {start * float(env['VDD33']):g} 0.5n {env['VDD33']})
 vdd12 vdd12 0 {env['VDD12']}
 vss vss 0 0
 """
@@ -296,8 +298,10 @@ def initial_states(env, band, trim):
     return ".ic " + "\n+ ".join(" ".join(items[k:k + 6]) for k in range(0, len(items), 6)) + "\n"
 
 
-def loop_deck(env, band, vstart, reference, stop, save, fref, top, hints="", control=("", "")):
-    """Whole loop deck, with control lines before and after its tran line."""
+def loop_deck(env, band, vstart, reference, stop, save, fref, top, hints="", control=("", ""),
+              start=VDD33_STARTS[0]):
+    """Whole loop deck, with control lines before and after its tran line and
+    vdd33 starting at the share start of its value."""
     step = 1 / (fref * DIVIDE) / STEPS_PER_CYCLE
     title = ", pump held off" if top.name != "pll_top.spice" else ""
     saved = " v(phase)" if "bphase" in reference else ""
@@ -305,7 +309,7 @@ def loop_deck(env, band, vstart, reference, stop, save, fref, top, hints="", con
 .include {env['HEADER']}
 .include {env['NETLIST']}
 .include {top}
-{supplies(env)}
+{supplies(env, start)}
 {control_bits(env, band, TRIM)}
 {reference}
 xtop ref clk_p clk_n fb fb4 ref4 vctrl band_in0 band_in1 band_in2 band_in3
@@ -543,10 +547,10 @@ def initial_seconds(log, name):
     return float(values[0])
 
 
-def settle(env, folder, band, vstart, name, fref, top, stop, hints=""):
+def settle(env, folder, band, vstart, name, fref, top, stop, hints="", start=VDD33_STARTS[0]):
     """Settling run with the reference copied from the feedback clock, so the pump sees no step."""
     snapshot = ("stop after 2\n", f"wrnodev {name}.ic\nrusage time\ndelete all\nresume\n")
-    text = loop_deck(env, band, vstart, copied(env), stop, f"{name}.txt", fref, top, hints, snapshot)
+    text = loop_deck(env, band, vstart, copied(env), stop, f"{name}.txt", fref, top, hints, snapshot, start)
     log, seconds = ngspice(folder, name, text, end_time(stop, 1 / (fref * DIVIDE) / STEPS_PER_CYCLE))
     wave = measure.read_wrdata(folder / f"{name}.txt")
     edges = measure.crossings(wave["time"], wave["v(fb)"], float(env["VDD12"]) / 2, "rise")
@@ -642,7 +646,7 @@ def run(env, folder, fref=FREF, pump_off=False, alongside=None):
     # The loop runs a few MHz off the tuning deck's frequency, so a settling
     # run finds the lock voltage in the loop itself. Only its edges before
     # SETTLE are used, so it stops just after.
-    first, _ = lock_voltage_run(env, folder, band, vtuned + PRESET, fref, top)
+    first, _, share = lock_voltage_run(env, folder, band, vtuned + PRESET, fref, top)
     vlock = running_lock_voltage(first, kvco, target)
     vstart = vlock + PRESET
 
@@ -652,7 +656,7 @@ def run(env, folder, fref=FREF, pump_off=False, alongside=None):
     hints = hints_from(env, folder, band, "settle.ic")
     stop = SETTLE + (CYCLES + 3) / fref
     text = loop_deck(env, band, vstart, stepped_reference(env, fref), stop, "loop.txt", fref, top, hints,
-                     (phase_end(fref), ""))
+                     (phase_end(fref), ""), share)
     main = partial(ngspice, folder, "loop", text, end_time(stop, 1 / (fref * DIVIDE) / STEPS_PER_CYCLE))
     seconds, beside = beside_main(main, alongside, band, vlock, fref)
     step_time = step_start(folder / "loop.txt") + STEP
@@ -811,20 +815,29 @@ def nearest_errors(ref_edges, fb_edges):
 
 
 def lock_voltage_run(env, folder, band, vstart, fref, top):
-    """The settling run from vstart, or from up to 3 mV to either side.
+    """The settling run from vstart, or from up to 3 mV to either side, with
+    vdd33 starting at each share of VDD33_STARTS; returns the run, its start
+    voltage and its vdd33 share.
 
     The whole loop's initial solution failed at fast from 1.09232 V with the
     10.2 pF filter, after gmin and source stepping, and with the 0.25 pF
     replica reservoir it failed there from 1.09232, 1.09332 and 1.09132 V
     but converged from 1.09032 V, so the run is tried again a millivolt or
-    more away. The start does not enter the lock voltage that it finds."""
+    more away. With the drawn first divider it failed at fast from every
+    start within 3 mV of 1.09541 V, and converged from 1.09541 V with vdd33
+    starting at 0.9 of its value (Design failures, section 32). Neither the
+    start nor the share enters the lock voltage that the run finds, as vdd33
+    is at its value after 0.5 ns and the run settles for 16 ns."""
     for offset in START_OFFSETS:
-        try:
-            return settle(env, folder, band, vstart + offset, "settle", fref, top, SETTLE + 0.1e-9), vstart + offset
-        except SystemExit as error:
-            if "Transient op failed" not in str(error):
-                raise
-            print(f"loop: the lock-voltage run found no initial solution from {vstart + offset:.5f} V")
+        for share in VDD33_STARTS:
+            try:
+                first = settle(env, folder, band, vstart + offset, "settle", fref, top, SETTLE + 0.1e-9, start=share)
+                return first, vstart + offset, share
+            except SystemExit as error:
+                if "Transient op failed" not in str(error):
+                    raise
+                print(f"loop: the lock-voltage run found no initial solution from {vstart + offset:.5f} V "
+                      f"with vdd33 starting at {share:g} of its value")
     sys.exit(f"loop: the lock-voltage run found no initial solution within "
              f"{max(START_OFFSETS) * 1e3:g} mV of {vstart:.5f} V")
 
@@ -848,7 +861,7 @@ def two_run(env, folder, fref=FREF, alongside=None):
     band, vtuned, kvco = tune(env, folder, fref, tuned)
     tuning = spice.cpu_seconds() - started
 
-    settling, (first, vfirst, locking) = spice.side_by_side([
+    settling, (first, vfirst, share, locking) = spice.side_by_side([
         partial(settling_run, env, folder, band, vtuned, kvco, fref),
         partial(locking_run, env, folder, band, vtuned + PRESET, fref, top)])
     vlock = running_lock_voltage(first, kvco, target)
@@ -859,7 +872,8 @@ def two_run(env, folder, fref=FREF, alongside=None):
     delay = copy_error(folder / "settle.txt", env) - locked + LATE
     hints = hints_from(env, folder, band, "settle.ic")
     stop = SETTLE + (COUNTED + 3) / fref
-    text = loop_deck(env, band, vcycles, placed_reference(env, fref, delay), stop, "cycles.txt", fref, top, hints)
+    text = loop_deck(env, band, vcycles, placed_reference(env, fref, delay), stop, "cycles.txt", fref, top, hints,
+                     start=share)
     main = partial(ngspice, folder, "cycles", text, end_time(stop, time_step))
     seconds, beside = beside_main(main, alongside, band, vlock, fref)
     cycles = locked_cycles(folder / "cycles.txt", env, fref, step_start(folder / "cycles.txt"), locked)
@@ -919,15 +933,15 @@ def settling_run(env, folder, band, vtuned, kvco, fref):
 
 
 def locking_run(env, folder, band, vstart, fref, top):
-    """The lock-voltage run in the transistor loop, its start and its CPU seconds.
+    """The lock-voltage run in the transistor loop, its start, its vdd33 share and its CPU seconds.
 
     The ten-cycle run starts as far from this run's start as the lock
     voltage lies from where this run measured it, so that vctrl passes the
     lock voltage there.
     """
     started = spice.cpu_seconds()
-    first, vfirst = lock_voltage_run(env, folder, band, vstart, fref, top)
-    return first, vfirst, spice.cpu_seconds() - started
+    first, vfirst, share = lock_voltage_run(env, folder, band, vstart, fref, top)
+    return first, vfirst, share, spice.cpu_seconds() - started
 
 
 # ------------------------------------------------------------------------------

@@ -81,6 +81,35 @@ def run(folder, name, text, marks=()):
     return log, code, seconds, failed
 
 
+# Where Newton, gmin and source stepping find no operating point of the
+# oscillator with its static dividers (the divider chain's decks at fast,
+# Design failures, section 32), the deck is run again with its operating
+# point found by ngspice's transient of 4 ns from zero, with the supplies
+# ramped over the first 1 ns (optran). That transient's first step needs a
+# conductance at every node, which a 1 Tohm rshunt gives (1 pA a volt). The
+# rshunt stays out of the first try, because with it gmin stepping failed on
+# tuning decks at fast that converge without it.
+NO_OPERATING_POINT = "The operating point could not be simulated successfully"
+
+
+def op_by_transient(text):
+    """The deck with its operating point taken from ngspice's ramped transient."""
+    if text.count(".options method=") != 1 or text.count("\ntran ") != 1:
+        raise ValueError("op_by_transient: the deck has not one .options line and one tran line")
+    text = text.replace(".options method=", ".options rshunt=1e12 method=")
+    return text.replace("\ntran ", "\noptran 0 0 0 1p 4n 1n\ntran ")
+
+
+def run_or_ramp(folder, name, text, marks=()):
+    """run(), and where ngspice found no operating point, the deck again as
+    name_ramped with op_by_transient; the CPU seconds count both runs."""
+    log, code, seconds, failed = run(folder, name, text, marks)
+    if NO_OPERATING_POINT not in log:
+        return log, code, seconds, failed
+    log, code, more, failed = run(folder, f"{name}_ramped", op_by_transient(text), marks)
+    return log, code, seconds + more, failed
+
+
 def side_by_side(calls, workers=None):
     """Results of the calls, in their order, each run in its own thread.
 

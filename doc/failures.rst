@@ -1070,8 +1070,8 @@ pairs were set beside the clock followers, and the lanes of a pair were
 kept 3 um apart. The clock nets fell to 24 and 18 fF, the coupling to
 0.75 fF, and the block divides to 36 GHz (Drawn first divider, section 3).
 
-32. Operating point of the divider chain at fast (open)
-======================================================
+32. Operating point of the divider chain at fast
+================================================
 
 With the extracted div2_first in every bench, the chain deck of the model,
 cold-start and loop benches found no operating point at fast in the
@@ -1106,5 +1106,37 @@ either netlist, and the extraction's small shift of the lock voltage moved
 the benches onto points where it fails. In the same CI run, vco_bands at
 fast, whose decks hold the drawn block too, did not finish within its
 30 minutes: its log ends in the dynamic gmin stepping of its first
-operating point. A full set of nodesets from a converged solution is the lead,
-but it is not built into the decks yet.
+operating point.
+
+Cause. At fast and -40 C, Newton, gmin stepping and source stepping fail
+on the decks that hold the oscillator with its four static dividers, and
+ngspice's own fallback, a transient operating point of 10 us in 100 ns
+steps, fails at once. Which points converge changes from millivolt to
+millivolt of vctrl and with the start of vdd33: the loop's lock-voltage deck
+at fast (ngspice -b on its saved deck, 50 ps of transient) found no
+operating point from any of the seven start voltages 1.09241 to 1.09841 V
+with vdd33 starting at 0.75 or 0.85 of its value, and from two of them
+with 0.9 (1.09241 and 1.09541 V). During
+gmin stepping the VBIC transistors' self-heating received NaN. Forced
+latch states (.ic on every latch output of the four dividers) and
+balanced nodesets on them did not converge either, so the dividers'
+latches are not the only fragile part.
+
+Fix. Two fallbacks, each used only where the first try finds no operating
+point, so every deck that converged before runs as before:
+
+- The chain deck and the jitter estimate's oscillator deck are run again
+  with the operating point from ngspice's transient (optran) of 4 ns from
+  zero in 1 ps steps with the supplies ramped over 1 ns, and a 1 Tohm
+  rshunt, without which that transient's first step found a singular
+  matrix at a varactor's internal node (daystar/spice.py, run_or_ramp).
+  The rshunt is not in the first try, because with it gmin stepping failed
+  on tuning decks at fast that converge without it.
+- The loop's lock-voltage run tries vdd33 starting at 0.9 and 0.6 of its
+  value as well as 0.75 at each start voltage, and the main or ten-cycle
+  run takes the share that converged. The ramped transient does not serve
+  the whole loop: its VBIC self-heating received NaN and the transient
+  failed at once.
+
+vco_bands at fast took 11 minutes beside six other runs, so its time-out in
+signoff/pll.toml is 60 minutes.

@@ -70,9 +70,9 @@ def cpu_seconds():
     return spice.cpu_seconds()
 
 
-def run(folder, name, text):
+def run(folder, name, text, runner=spice.run):
     """Run one deck in folder and return its log. Any error line or exit code raises."""
-    log, code, _, failed = spice.run(folder, name, text, ("Timestep too small", "failed -"))
+    log, code, _, failed = runner(folder, name, text, ("Timestep too small", "failed -"))
     if code or failed:
         raise SimulationError(f"ngspice failed on {name}: {(failed or ['exit ' + str(code)])[0]}; "
                               f"see {Path(folder) / (name + '.log')}")
@@ -1097,7 +1097,7 @@ wrdata converter.txt v(div4_p) v(div4_n) v(cmos1) v(fb)
 def divider_delay(env, folder, band, volts):
     """Delay from a tank crossing to the feedback clock's rising edge."""
     folder = Path(folder)
-    run(folder, "chain", chain_deck(env, band, volts))
+    run(folder, "chain", chain_deck(env, band, volts), spice.run_or_ramp)
     wave = measure.read_wrdata(folder / "chain.txt")
     time = wave["time"]
     differential = {name: wave[f"v({name}_p)"] - wave[f"v({name}_n)"] for name in ("tank", "div1", "div2", "div3", "div4")}

@@ -70,9 +70,9 @@ def loop_bench():
     return module
 
 
-def ngspice(folder, name, text):
+def ngspice(folder, name, text, runner=spice.run):
     """Run one deck in folder; returns the log and the CPU seconds it took."""
-    log, code, seconds, failed = spice.run(folder, name, text)
+    log, code, seconds, failed = runner(folder, name, text)
     if code or failed:
         reason = (failed or [f"exit {code}"])[0]
         raise NoiseError(f"ngspice failed on {name}: {reason}; see {Path(folder) / (name + '.log')}")
@@ -634,7 +634,7 @@ def oscillator(env, folder, params):
     step = period / STEPS_PER_CYCLE
     deck = (body + kick_source("tank_p", kicks, charges) + ".control\nset num_threads=1\nset filetype=binary\n"
             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\nwrite isf.raw\n.endc\n.end\n")
-    _, cpu_isf = ngspice(folder, "isf", deck)
+    _, cpu_isf = ngspice(folder, "isf", deck, spice.run_or_ramp)
     _, vectors = read_raw(folder / "isf.raw")
     time = vectors["time"]
     vdiff = vectors["v(tank_p)"] - vectors["v(tank_n)"]

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import re
+import sys
 
 import numpy as np
 import pytest
@@ -383,10 +384,10 @@ def test_two_run_measures_beside_the_ten_cycles_at_the_loops_lock_voltage(monkey
         "chain": {}, "source": {}, "vstart": 1.09, "step": 30e-12, "step_time": 1e-9, "locked": -1e-12,
         "seconds": 1.0, "response": {"period": 2e-9, "errors": [], "lock_error": 1e-12}})
     monkeypatch.setattr(loop, "locking_run", lambda *args: order.append("locking") or (
-        {"vctrl": 1.10, "running": target + 3.3e6, "initial": 0.0}, 1.09, 1.0))
+        {"vctrl": 1.10, "running": target + 3.3e6, "initial": 0.0}, 1.09, 0.75, 1.0))
     monkeypatch.setattr(loop, "copy_error", lambda path, env: 0.0)
     monkeypatch.setattr(loop, "hints_from", lambda *args: "")
-    monkeypatch.setattr(loop, "loop_deck", lambda *args: "")
+    monkeypatch.setattr(loop, "loop_deck", lambda *args, **kwargs: "")
     monkeypatch.setattr(loop, "ngspice", lambda *args: order.append("cycles") or ("", 5.0))
     monkeypatch.setattr(loop, "step_start", lambda path: 0.0)
     monkeypatch.setattr(loop, "locked_cycles", lambda *args: {
@@ -402,3 +403,20 @@ def test_two_run_measures_beside_the_ten_cycles_at_the_loops_lock_voltage(monkey
     assert result["alongside"] == pytest.approx((4, 1.09, FREF, loop.TRIM))
     assert order.index("alongside") > order.index("locking")
     assert sorted(order[-2:]) == ["alongside", "cycles"]
+
+
+def test_the_lock_voltage_run_tries_each_vdd33_start_before_the_next_offset(monkeypatch, tmp_path):
+    """The first try that finds an initial solution is kept, with its start
+    voltage and vdd33 share."""
+    tried = []
+
+    def settle(env, folder, band, vstart, name, fref, top, stop, hints="", start=0.75):
+        tried.append((round(vstart, 5), start))
+        if len(tried) < 4:
+            sys.exit(f"loop: ngspice failed on {name}: Error: Transient op failed, timestep too small")
+        return {"vctrl": vstart}
+
+    monkeypatch.setattr(loop, "settle", settle)
+    first, vstart, share = loop.lock_voltage_run({}, tmp_path, 4, 1.1, FREF, None)
+    assert tried == [(1.1, 0.75), (1.1, 0.9), (1.1, 0.6), (1.101, 0.75)]
+    assert (vstart, share) == (pytest.approx(1.101), 0.75) and first == {"vctrl": vstart}

@@ -171,3 +171,46 @@ def test_a_nested_branch_counts_in_its_caller(tmp_path):
 
     seconds, counted = spice.side_by_side([outer])[0]
     assert counted == pytest.approx(seconds)
+
+
+RAMPED = """* RC at DC
+v1 a 0 1
+r1 a b 1k
+c1 b 0 1p
+.options method=trap klu
+.control
+tran 1p 10p
+.endc
+.end
+"""
+
+
+def test_op_by_transient_adds_the_shunt_and_the_ramped_transient():
+    text = spice.op_by_transient(RAMPED)
+    assert ".options rshunt=1e12 method=trap klu\n" in text
+    assert "\noptran 0 0 0 1p 4n 1n\ntran 1p 10p\n" in text
+
+
+def test_op_by_transient_refuses_a_deck_with_two_runs():
+    with pytest.raises(ValueError, match="one tran line"):
+        spice.op_by_transient(RAMPED.replace("tran 1p 10p", "tran 1p 10p\ntran 1p 20p"))
+
+
+def test_run_or_ramp_runs_once_where_the_operating_point_converges(tmp_path):
+    log, code, _, failed = spice.run_or_ramp(tmp_path, "rc", RAMPED)
+    assert code == 0 and failed == []
+    assert not (tmp_path / "rc_ramped.sp").exists()
+
+
+def test_run_or_ramp_runs_the_ramped_deck_after_a_failed_operating_point(monkeypatch, tmp_path):
+    runs = []
+
+    def stand_in(folder, name, text, marks=()):
+        runs.append((name, text))
+        log = spice.NO_OPERATING_POINT if len(runs) == 1 else "done"
+        return log, 0, 2.0, []
+
+    monkeypatch.setattr(spice, "run", stand_in)
+    log, _, seconds, _ = spice.run_or_ramp(tmp_path, "rc", RAMPED)
+    assert [name for name, _ in runs] == ["rc", "rc_ramped"]
+    assert "optran" in runs[1][1] and log == "done" and seconds == 4.0
