@@ -1140,3 +1140,10 @@ point, so every deck that converged before runs as before:
 
 vco_bands at fast took 11 minutes beside six other runs, so its time-out in
 signoff/pll.toml is 60 minutes.
+
+In the clean-clone CI run of 209d2cf every bench gave its figures at fast.
+The ramped transient served the chain decks of the model, cold-start and
+loop benches and the oscillator decks of the three jitter estimates at
+fast, and the lock-voltage run at fast took vdd33 starting at 0.9 after
+0.75 had failed; no deck of the spec check at typ or slow needed either
+fallback (the planted faults' runs were not looked at).

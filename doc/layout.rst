@@ -119,3 +119,30 @@ now limit it are the slave followers' outputs, which carry about 27 to
 
 The current moves by less than 1%, as the bias is set by the mirrors and
 not by the wiring. The currents of 72b9137 were read at 32 GHz.
+
+4. Back in the loop
+===================
+
+In the clean-clone CI run of 209d2cf, every bench of signoff/pll.toml
+that holds div2_first simulated its extraction, and the rows held as they
+did on schematics alone (the clean-clone CI runs of 2960505 and, for the
+model rows, 40efebc):
+
+==================  ===================  ===================
+Row                 Schematics           Extracted div2_first
+==================  ===================  ===================
+lock_typ            3.962 ps             0.888 ps
+lock_corners        10.007 ps, slow      11.884 ps, slow
+model_agreement     16.90 %, slow        13.35 %, typ
+power               117.49 mW            117.66 mW
+bandwidth           9.284 MHz, typ       8.916 MHz, typ
+phase_margin        52.07 deg, slow      51.99 deg, slow
+div2_range          2 at every point     2 at every point
+ref_spur            -42.38 dBc, slow     -44.60 dBc, slow
+==================  ===================  ===================
+
+phase_margin misses at slow on both netlists and stands in
+signoff/pending. At fast the decks that hold the oscillator with its four
+dividers found no operating point with the extraction; they fall back to
+ngspice's ramped transient or to another start of vdd33 (Design failures,
+section 32).

@@ -55,6 +55,33 @@ def read_table(folder):
     return found
 
 
+def drawn_in_benches(name):
+    """For each bench of a configuration, the drawn cells (those with a
+    layout key) that it holds: those of its cell list, or those that its
+    deck instantiates."""
+    config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
+    held = {}
+    for bench in config.get("bench", []):
+        if "deck" in bench:
+            words = (ROOT / bench["deck"]).read_text().split()
+            held[bench["name"]] = [cell for cell in drawn if cell in words]
+        else:
+            cells = bench.get("cell", [])
+            held[bench["name"]] = [cell for cell in drawn if cell in ([cells] if isinstance(cells, str) else cells)]
+    return held
+
+
+def netlist_text(row, kinds, held):
+    """signoff's netlist kinds of a row, with the drawn cells that its bench
+    simulates extracted where signoff names the rest a schematic."""
+    text = ", ".join(sorted(kinds)) or "-"
+    drawn = held.get(row["figure"].split(".")[0], [])
+    if drawn and "schematic" in kinds:
+        text += f" ({', '.join(drawn)} extracted)"
+    return text
+
+
 def read_values(folder):
     values = {}
     with open(folder / "spec" / "values.csv", newline="") as handle:
@@ -73,7 +100,7 @@ def table(folder):
 
 def table_rows(folder, name):
     """Cells of the results table for one configuration's rows."""
-    found, netlists = read_table(folder), read_values(folder)
+    found, netlists, held = read_table(folder), read_values(folder), drawn_in_benches(name)
     body = []
     for row in rows(name):
         entry = found.get(row.get("about", row["name"]))
@@ -82,7 +109,7 @@ def table_rows(folder, name):
         worst = entry["Worst"] or "none"
         figure = f"{worst} {entry['Unit']}".strip() if worst != "none" else "none"
         where = entry["Where"] or "-"
-        netlist = ", ".join(sorted(netlists.get(row["name"], []))) or "-"
+        netlist = netlist_text(row, netlists.get(row["name"], set()), held)
         body.append((row["name"], figure, limit_text(row), where, netlist, entry["Status"]))
     return body
 

@@ -28,91 +28,76 @@ connects them with the coil. `layout/div2_first.py` draws div2_first
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit 2960505
-(`.ci/run` with an empty HOME, which runs `signoff run signoff/pll.toml`
-whole, in 94 minutes on 8 cores; the four planted faults were caught),
-which ended in SIGNOFF OPEN with 21 of 23 spec items met. Every figure but
-model_agreement's repeats the clean-clone CI run of 43b0729 exactly.
-Every netlist is a schematic, since no block is drawn yet. At typ
-and slow the loop rows come from the whole transistor loop with every analog
-block as transistors. At fast the whole loop takes over 30 minutes, so the
-bench takes the specification's two-run method: lock_error_ps comes from the
-settling run, whose oscillator and HBT dividers are behavioural, and power
-and model_error_pct from ten reference cycles of the whole transistor loop.
-The model rows come from the loop model fitted to block simulations at the
-same corner (doc/model.rst), the logic rows from Icarus, and the flow rows
-from the stock OpenROAD flow (doc/flow.rst). Rows not met stand in
-`signoff/pending` with their reasons.
+Every figure below is from the clean-clone CI run of commit 209d2cf
+(`.ci/run` with an empty HOME, which runs `signoff run` on
+signoff/div2_first.toml and signoff/pll.toml, each whole, in 53 minutes on
+8 cores). The drawn block's configuration ended in SIGNOFF PASS (0 DRC
+errors, LVS match, divide_alone and input_load met, its layout fault
+caught). The PLL's ended in SIGNOFF OPEN: 21 of 23 spec items met, and
+phase_margin and static_phase missed, both in `signoff/pending` with their
+reasons; its four planted faults were caught.
 
-Rows changed since the clean-clone CI run of 7b0fd3f, and why:
+**Netlists.** div2_first is simulated from its extracted layout
+(capacitance with coupling, written by signoff from the GDS) in every bench
+that holds it: the loop, model, cold-start, spur, vco_bands and div2 benches
+of the PLL and the drawn block's own benches. Every other block is a
+schematic, so signoff reads those PLL rows as "on the schematic"; the
+Netlist column names the rows that hold the extracted block. pfd_cp, hold
+and phase_monitor hold no divider, and the logic and flow rows have no
+transistor netlist.
 
-- phase_margin, bandwidth and jitter now count the pump's capacitance at
-  vctrl while it switches in lock. The replica amplifier's reservoir went
-  from 2 pF to 0.25 pF with twice its tail currents, which cut that share
-  from about 330 fF to 48 to 127 fF, but the margin at slow (52.81 degrees)
-  still misses 55 after three recorded attempts. The jitter's pump and bias
-  sources are windowed by their own spectra, and its transfers come from
-  the same loop as the phase margin.
-- model_agreement now compares the model with transistors at every corner,
-  at fast with the ten transistor cycles of the two-run method. It first
-  missed 20% at slow (21.63%) and at fast (56.51%, CI run of 43b0729). The
-  model now starts from the lock voltage that the compared run shows before
-  its step, and at fast it is measured at the ten-cycle loop's own lock
-  voltage and stepped as that loop's pump is, which gave 7.93% at typ,
-  16.86% at slow and 3.35% at fast (Loop model, section 6.1).
-- ref_spur is met at every corner with the new reservoir (-42.38 dBc at
-  slow against -41.94 before), and the trim table was regenerated.
-- setup_slack, hold_slack and route_violations are new, from the flow bench.
-- logic_cases grew from 19 to 28 with the repairs of the lock detector (the
-  asynchronous wide flag, the doubling runs after a loss, the end-band
-  attempts with their deadline, the testbench's own trim table).
+**Methods.** At typ and slow the loop rows come from the whole transistor
+loop. At fast the whole loop takes over 30 minutes, so the bench takes the
+specification's two-run method: lock_error_ps comes from the settling run,
+whose oscillator and HBT dividers are behavioural, and power and
+model_error_pct from ten reference cycles of the whole transistor loop
+with the extracted divider. The model rows come from the loop model fitted
+to block simulations at the same corner (doc/model.rst), the logic rows
+from Icarus, and the flow rows from the stock OpenROAD flow (doc/flow.rst).
 
-The model rows (model_agreement, bandwidth, phase_margin and jitter) are from the clean-clone CI run
-of 40efebc, whose pump switching run drives 60 mV at a 20 ps step (Loop model, section 2.1), read
-from its bench logs before its planted faults had run. Every other row is from the run of 2960505,
-and the run of 40efebc printed the same loop, lock and cold-start figures where it had finished them.
+| Row | Worst figure | Limit | Where | Netlist | Status |
+|-----|--------------|-------|-------|---------|--------|
+| lock_typ | 0.888 ps | at most 25 ps | typ | div2_first extracted | met |
+| lock_corners | 11.884 ps (0.888 to 11.884) | at most 25 ps | slow | div2_first extracted | met |
+| model_agreement | 13.35 % (4.75 to 13.35) | at most 20 % | typ | div2_first extracted | met |
+| power | 117.66 mW | at most 150 mW | typ | div2_first extracted | met |
+| bandwidth | 8.916 MHz (8.916 to 10.886) | 8 to 12 MHz | typ | div2_first extracted | met |
+| phase_margin | 51.99 deg (51.99 to 59.39) | at least 55 deg | slow | div2_first extracted | pending |
+| jitter (estimate) | 0.1962 ps (0.1518 to 0.1962) | at most 1.5 ps | slow | div2_first extracted | met |
+| jitter_stretch (estimate) | 0.1962 ps (0.1518 to 0.1962) | at most 1.2 ps | slow | div2_first extracted | met (stretch) |
+| cold_start | 14.402 us (11.59 to 14.402) | at most 20 us | typ | div2_first extracted | met |
+| logic_bench | 0 | at most 0 | no corner | RTL | met |
+| logic_cases | 28 | at least 6 | no corner | RTL | met |
+| reset_unknowns | 0 | at most 0 | no corner | RTL | met |
+| setup_slack | 1.579 ns | at least 0 ns | flow's slow corner | routed logic | met |
+| hold_slack | 0.110 ns | at least 0 ns | flow's fast corner | routed logic | met |
+| route_violations | 0 | at most 0 | flow | routed logic | met |
+| bands_low | 15.322 GHz (13.934 to 15.322) | at most 15.6 GHz | fast | div2_first extracted | met |
+| bands_high | 16.755 GHz (16.755 to 18.076) | at least 16.4 GHz | slow | div2_first extracted | met |
+| bands_overlap | 55.391 % (55.391 to 60.512) | at least 30 % | slow | div2_first extracted | met |
+| output_swing | 710.73 mV (710.73 to 1236.4) | at least 400 mV | slow | div2_first extracted | met |
+| div2_range | 2 at every point | 1.99 to 2.01 | every point | div2_first extracted | met |
+| ref_spur | -44.60 dBc (-50.57 to -44.60) | at most -42 dBc | slow | div2_first extracted | met |
+| static_phase | -37.665 ps (-37.665 to 20.947) | -20 to 20 ps | fast sample 4 | schematics | pending |
+| hold_pull (project) | 9.5191 mV (7.6451 to 9.5191) | at most 10 mV | fast | schematics | met |
+| monitor_threshold (project) | 165.04 ps (165.04 to 233.4) | 140 to 260 ps | fast | schematics | met |
+| divide_alone (drawn block) | 2 at every point | 1.99 to 2.01 | every point | div2_first extracted | met |
+| input_load (drawn block, project) | 16.008 fF (14.285 to 16.008) | at most 26 fF | slow | div2_first extracted | met |
 
-The first divide-by-2 is now drawn, and every figure in the table below
-comes from runs before it was: each names its run, and their netlists are
-schematics. The clean-clone CI run of a34c87c signed the drawn block off
-alone (`signoff run signoff/div2_first.toml`, SIGNOFF PASS: 0 DRC errors,
-LVS match, divide_alone 2 at every corner, frequency and temperature,
-input_load 16.008 fF at slow against at most 26 fF, the layout fault
-caught). In the same run's PLL check, on the extracted block, div2_range
-was 2 at every point, and the loop bench gave lock_error_ps 0.888 at typ
-and 11.884 at slow, power_mw 117.658 at typ and model_error_pct 13.35 and
-12.50, read from its bench logs. At fast the model, cold-start and loop
-benches found no operating point of the divider chain, and vco_bands did
-not finish in its 30 minutes (Design failures, section 32), so the PLL
-check ended in ERROR with 12 of 23 items passed, and the rows are not yet
-taken from the extracted block.
-
-| Row | Worst figure | Limit | Where | Run | Status |
-|-----|--------------|-------|-------|-----|--------|
-| lock_typ | 3.962 ps | at most 25 ps | typ | CI 2960505 | met |
-| lock_corners | 10.007 ps (3.962 to 10.007) | at most 25 ps | slow | CI 2960505 | met |
-| model_agreement | 16.90 % (3.29 to 16.90) | at most 20 % | slow | CI 40efebc | met |
-| power | 117.49 mW | at most 150 mW | typ | CI 2960505 | met |
-| bandwidth | 9.284 MHz (9.284 to 10.660) | 8 to 12 MHz | typ | CI 40efebc | met |
-| phase_margin | 52.07 deg (52.07 to 60.12) | at least 55 deg | slow | CI 40efebc | pending |
-| jitter (estimate) | 0.1964 ps (0.1640 to 0.1964) | at most 1.5 ps | slow | CI 40efebc | met |
-| jitter_stretch (estimate) | 0.1964 ps (0.1640 to 0.1964) | at most 1.2 ps | slow | CI 40efebc | met (stretch) |
-| cold_start | 14.402 us (13.698 to 14.402) | at most 20 us | every corner | CI 2960505 | met |
-| logic_bench | 0 | at most 0 | no corner | CI 2960505 | met |
-| logic_cases | 28 | at least 6 | no corner | CI 2960505 | met |
-| reset_unknowns | 0 | at most 0 | no corner | CI 2960505 | met |
-| setup_slack | 1.579 ns | at least 0 ns | flow's slow corner | CI 2960505 | met |
-| hold_slack | 0.110 ns | at least 0 ns | flow's fast corner | CI 2960505 | met |
-| route_violations | 0 | at most 0 | flow | CI 2960505 | met |
-| bands_low | 15.322 GHz (13.915 to 15.322) | at most 15.6 GHz | fast | CI 2960505 | met |
-| bands_high | 16.73 GHz (16.73 to 18.089) | at least 16.4 GHz | slow | CI 2960505 | met |
-| bands_overlap | 55.376 % (55.376 to 60.507) | at least 30 % | slow | CI 2960505 | met |
-| output_swing | 709.42 mV (709.42 to 1234.1) | at least 400 mV | slow | CI 2960505 | met |
-| div2_range | 2 at every point | 1.99 to 2.01 | every point | CI 2960505 | met |
-| ref_spur | -42.38 dBc (-48.58 to -42.38) | at most -42 dBc | slow | CI 2960505 | met |
-| static_phase | -37.665 ps (-37.665 to 20.947) | -20 to 20 ps | fast sample 4 | CI 2960505 | pending |
-| hold_pull (project) | 9.5191 mV (7.6451 to 9.5191) | at most 10 mV | fast | CI 2960505 | met |
-| monitor_threshold (project) | 165.04 ps (165.04 to 233.4) | 140 to 260 ps | fast | CI 2960505 | met |
+Against the last runs on schematics alone (the clean-clone CI runs of
+2960505 and, for the model rows, 40efebc), the drawn divider moved
+lock_typ from 3.962 to 0.888 ps, lock_corners from 10.007 to 11.884 ps at
+slow, model_agreement from 16.90 % at slow to 13.35 % at typ, power from
+117.49 to 117.66 mW, bandwidth's low end from 9.284 to 8.916 MHz, phase
+margin at slow from 52.07 to 51.99 degrees, and ref_spur at slow from
+-42.38 to -44.60 dBc and the jitter estimate from 0.1964 to 0.1962 ps;
+cold_start's worst stays 14.402 us, the band rows moved by less than
+0.2%, and the logic, flow, static_phase, hold and monitor rows are
+unchanged. At fast
+the decks that hold the oscillator with its four dividers found no
+operating point by Newton with the extracted block; they fall back to
+ngspice's ramped transient or to another start of vdd33 (Design failures,
+section 32).
 
 The locked loop's offset comes mostly from the PFD and pump at the loop's
 own edges. fb is driven by a three-stage driver in div2_cmos, since a slow fb
@@ -123,9 +108,10 @@ corner (PFD and charge pump, section 5).
 The jitter figures are estimates from .noise and the oscillator's impulse
 sensitivity, 10 kHz to 100 MHz with the reference left out; ngspice has no
 periodic noise analysis (doc/noise.rst). The logic figures use the generated
-trim table. The four planted faults (uncrossed divider feedback, wrong-way
-band search, fine compare on the wrong-side neighbour, halved pump output
-mirror) are checked by every `signoff run`.
+trim table. The four planted faults of the PLL (uncrossed divider
+feedback, wrong-way band search, fine compare on the wrong-side neighbour,
+halved pump output mirror) and the drawn block's open latch tail are
+checked by every `signoff run` of their configuration.
 The CPU time of every bench at every corner is in doc/cpu_time.rst, and the
 lock transient at typ in doc/plots/lock_typ.png (the loop bench at typ on
 0b95f41, whose transistor circuits are those of b6823f7, before the 0.25 pF
