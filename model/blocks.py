@@ -28,6 +28,9 @@ VMID = 1.2
 WINDOW = (0.6, 1.8)
 BANDS = 16
 CODES = 16
+TRIM_UNITS = 24            # always-on units of the trim ladder, 32 at code 8
+TRIM_MIDDLE = 8
+NOMINAL_CURRENT = 500e-6
 TOP = ROOT / "circuits" / "pll_top.spice"
 TABLE = ROOT / "rtl" / "trim_table.sv"
 
@@ -192,29 +195,73 @@ def filter_parts(env):
 
 
 def pump_switches(env):
-    """Gate nets of the pump's UP and DN out switches.
+    """Gate nets of the pump's steered pairs, ((UP out, UP dump), (DN out, DN dump)).
 
     An out switch is a MOS with one channel terminal on the output port and
-    the other on a node inside the block. The hold switch goes to a port
-    (vmid), and a dummy has both terminals on the output, so neither counts.
+    the other on a node inside the block, its pair's common source. The hold
+    switch goes to a port (vmid), and a dummy has both terminals on the
+    output, so neither counts. The dump switch of each pair joins the same
+    common source to the replica node, which is the one inner node that both
+    pairs reach.
     """
     ports, elements = subcircuit(netlist_text(env), "charge_pump")
     output = ports[4]
-    gates = {"p": set(), "n": set()}
-    for item in elements:
-        kind = MOS.fullmatch(item.model)
-        if not kind or len(item.nodes) != 4:
-            continue
+    devices = [(item, MOS.fullmatch(item.model)[2]) for item in elements
+               if MOS.fullmatch(item.model) and len(item.nodes) == 4]
+    outs = {"p": [], "n": []}
+    for item, kind in devices:
         drain, gate, source, _ = item.nodes
         channel = {drain, source}
         if output in channel and len(channel) == 2:
-            other = (channel - {output}).pop()
-            if other not in ports:
-                gates[kind[2]].add(gate)
-    if len(gates["p"]) != 1 or len(gates["n"]) != 1:
-        raise SimulationError(f"the pump's out switches have gates {sorted(gates['p'])} (UP) and "
-                              f"{sorted(gates['n'])} (DN), one of each expected")
-    return gates["p"].pop(), gates["n"].pop()
+            inner = (channel - {output}).pop()
+            if inner not in ports:
+                outs[kind].append((gate, inner, item.name))
+    if len(outs["p"]) != 1 or len(outs["n"]) != 1:
+        raise SimulationError(f"the pump's out switches have gates {sorted(g for g, _, _ in outs['p'])} (UP) and "
+                              f"{sorted(g for g, _, _ in outs['n'])} (DN), one of each expected")
+
+    # candidates for each pair's dump switch, by the node they reach
+    reach = {}
+    for kind in ("p", "n"):
+        gate, inner, name = outs[kind][0]
+        for item, other_kind in devices:
+            drain, other_gate, source, _ = item.nodes
+            channel = {drain, source}
+            if other_kind != kind or item.name == name or inner not in channel or len(channel) != 2:
+                continue
+            far = (channel - {inner}).pop()
+            if far not in ports and far != output:
+                reach.setdefault(kind, {}).setdefault(far, []).append(other_gate)
+    common = set(reach.get("p", {})) & set(reach.get("n", {}))
+    if len(common) != 1:
+        raise SimulationError(f"the pump's pairs share {len(common)} replica nodes ({sorted(common)}), one expected")
+    replica = common.pop()
+    pairs = []
+    for kind in ("p", "n"):
+        dumps = reach[kind][replica]
+        if len(dumps) != 1:
+            raise SimulationError(f"the pump's {'UP' if kind == 'p' else 'DN'} pair has {len(dumps)} dump switches "
+                                  f"to {replica}, one expected")
+        pairs.append((outs[kind][0][0], dumps[0]))
+    return tuple(pairs)
+
+
+def switch_drives(wave, gates, prefix="xcp."):
+    """Each pair's drive, positive while its out switch has the stronger gate.
+
+    The UP out switch is a PMOS, so it leads its dump switch while its gate
+    is the lower one, and the DN out switch is an NMOS, which leads while its
+    gate is the higher one. Each drive crosses zero where its pair commutes.
+    """
+    (up_out, up_dump), (down_out, down_dump) = gates
+    up = np.asarray(wave[f"v({prefix}{up_dump})"], dtype=float) - np.asarray(wave[f"v({prefix}{up_out})"], dtype=float)
+    down = np.asarray(wave[f"v({prefix}{down_out})"], dtype=float) - np.asarray(wave[f"v({prefix}{down_dump})"],
+                                                                              dtype=float)
+    return up, down
+
+
+def gate_vectors(gates, prefix="xcp."):
+    return " ".join(f"v({prefix}{net})" for pair in gates for net in pair)
 
 
 NUMBER = r"4'(?:d\d+|h[0-9a-fA-F]|b[01]{4})|\d+"
@@ -538,31 +585,23 @@ ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
     return values
 
 
-def pump_static_deck(env, volts, side):
-    """Pump alone with its inputs held and its output at volts.
+def pump_static_deck(env, volts, side, trim):
+    """Pump alone, idle, with its output at volts, at DC and small signal.
 
-    A DC sweep gives the output current at every trim code, with UP on
-    (state 0) and then DN on (state 1). Separate operating points took about
-    1 s each, nearly all in gmin stepping, where the sweep starts each point
-    from the last. The small-signal run follows with both switches off
-    (state 2) at code 8.
+    The PFD's drivers are held at their idle levels (up and dn low), which the
+    AC-coupled gates ignore at DC, so the operating point is the pump's own
+    idle state with both out switches off.
     """
-    high12, high25 = float(env["VDD12"]), float(env["VDD"])
-    levels = {"hold": 0, "en": 1}
-    trims = "".join(f"btrim{k} trim{k}_drive 0 v = {high12:g} * (floor(v(code) / {2 ** k} + 0.01) - 2 * floor(v(code) / {2 ** (k + 1)} + 0.01))\n"
-                    f"xr_trim{k} trim{k}_drive trim{k}_in vss rppd w=1u l=3.85u\n"
-                    f"xls_trim{k} trim{k}_in trim{k} vdd12 vdd25 vss level_shift\n" for k in range(4))
-    drives = {"up": "v(state) < 0.5", "up_b": "v(state) > 0.5", "dn": "v(state) > 0.5 && v(state) < 1.5",
-              "dn_b": "v(state) < 0.5 || v(state) > 1.5"}
-    drive_lines = "".join(f"bin_{name} {name}_drive 0 v = ({condition}) ? {high25:g} : 0\n"
-                          f"xr_in_{name} {name}_drive {name} vss rppd w=2u l=1.4u\n" for name, condition in drives.items())
-    states = loop.directives(".nodeset", shifter_states(env, levels | pump_levels(8)))
-    return f"""* pump at DC and small signal, vctrl {volts:.4f} V, corner {env['CORNER']}
+    high12 = float(env["VDD12"])
+    levels = {"hold": 0, "en": 1} | pump_levels(trim)
+    drives = {"up": 0.0, "up_b": high12, "dn": 0.0, "dn_b": high12}
+    drive_lines = "".join(f"vin_{name} {name}_drive 0 {level:g}\n"
+                          f"xr_in_{name} {name}_drive {name} vss rppd w=2u l=1.4u\n" for name, level in drives.items())
+    states = loop.directives(".nodeset", shifter_states(env, levels))
+    return f"""* idle pump at DC and small signal, vctrl {volts:.4f} V, trim {trim}, corner {env['CORNER']}
 .include {env['HEADER']}
 .include {env['NETLIST']}
-{supplies(env)}{control(env, levels)}{trims}{BIAS}{bias_loads({'ib_cp'})}
-vcode code 0 8
-vstate state 0 2
+{supplies(env)}{control(env, levels)}{BIAS}{bias_loads({'ib_cp'})}
 {drive_lines}
 xcp up up_b dn dn_b out trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 vout out 0 dc {volts:.5f} ac 1
@@ -571,9 +610,9 @@ xstandin standin 0 cap_cmim w={side:.3f}u l={side:.3f}u
 {loop.bias_hints('xbias')}{states}.options method=trap klu
 .control
 set num_threads=1
-dc vcode 0 {CODES - 1} 1 vstate 0 1 1
-let output = i(vout)
-print output
+op
+let idle_current = i(vout)
+print idle_current
 ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
 let pump_f = imag(-i(vout)) / (2 * pi * {AC_FREQUENCY:g})
 let pump_s = real(-i(vout))
@@ -586,31 +625,20 @@ print standin_f
 """
 
 
-def sweep_values(log, name, count):
-    """The column of a printed DC sweep vector, in index order."""
-    rows = re.findall(rf"(?m)^(\d+)\s+(\S+)\s+(\S+)\s*$", log.split(f"{name}", 1)[-1]) if name in log else []
-    values = {}
-    for index, _, value in rows:
-        try:
-            values.setdefault(int(index), float(value))
-        except ValueError:
-            raise SimulationError(f"the sweep of {name} holds {value!r}, not a number") from None
-    if sorted(values) != list(range(count)):
-        raise SimulationError(f"the sweep of {name} printed {len(values)} points, {count} expected")
-    return [values[index] for index in range(count)]
+def pump_static(env, folder, volts, side, trim, name):
+    log = run(folder, name, pump_static_deck(env, volts, side, trim))
+    return {"idle_current": printed(log, "idle_current"), "c_out": printed(log, "pump_f"),
+            "g_out": printed(log, "pump_s"), "c_standin": printed(log, "standin_f")}
 
 
-def pump_static(env, folder, volts, side, name):
-    log = run(folder, name, pump_static_deck(env, volts, side))
-    output = sweep_values(log, "output", 2 * CODES)
-    up, down = output[:CODES], [-value for value in output[CODES:]]
-    result = {"up": up, "dn": down, "c_out": printed(log, "pump_f"), "g_out": printed(log, "pump_s"),
-              "c_standin": printed(log, "standin_f")}
-    if not all(value > 0 for value in up + down):
-        raise SimulationError(f"the pump's DC output current is not positive at every code ({name})")
-    if not all(b > a for a, b in zip(up, up[1:])) or not all(b > a for a, b in zip(down, down[1:])):
-        raise SimulationError(f"the pump's DC current does not rise with the trim code ({name})")
-    return result
+def code_scale(code, trim):
+    """Pump current at a trim code over that at another, from the trim ladder.
+
+    The always-on sources never leave the pump at DC, so no DC sweep can read
+    the current per code, and the ladder of unit mirrors sets it as
+    Icp = Inom (24 + code) / 32.
+    """
+    return (TRIM_UNITS + code) / (TRIM_UNITS + trim)
 
 
 # ------------------------------------------------------------------------------
@@ -692,8 +720,7 @@ def pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, cmos_dela
     items = [f"v(vctrl)={start[0]:.5f}", f"v(xlf.{parts['zero']})={start[1]:.5f}"]
     items += [f"v(xpfd.{node})={rail[level]:g}" for node, level in loop.PFD_IDLE]
     items += shifter_states(env, levels)
-    up, down = gates
-    vectors = f"v(ref) v(fb) v(vctrl) v(xlf.{parts['zero']}) v(xcp.{up}) v(xcp.{down})"
+    vectors = f"v(ref) v(fb) v(vctrl) v(xlf.{parts['zero']}) {gate_vectors(gates)}"
     return f"""* pump charge at fb offset {offset * 1e12:+.1f} ps, vctrl {start[0]:.4f} V, trim {trim}, corner {env['CORNER']}
 .include {env['HEADER']}
 .include {env['NETLIST']}
@@ -716,10 +743,10 @@ wrdata {data} {vectors}
 """
 
 
-def pulses(time, gate, level, active_low):
-    """(on, off) times of the switch's pulses at its gate."""
-    on = measure.crossings(time, gate, level, "fall" if active_low else "rise")
-    off = measure.crossings(time, gate, level, "rise" if active_low else "fall")
+def pulses(time, drive):
+    """(on, off) times of a pair's pulses, where its drive crosses zero."""
+    on = measure.crossings(time, drive, 0.0, "rise")
+    off = measure.crossings(time, drive, 0.0, "fall")
     pairs = []
     for start in on:
         later = off[off > start]
@@ -728,7 +755,7 @@ def pulses(time, gate, level, active_low):
     return pairs
 
 
-def block_figures(time, ref, fb, vctrl, zero, gate_up, gate_down, fref, c1, c_vctrl, high12, high25):
+def block_figures(time, ref, fb, vctrl, zero, drive_up, drive_down, fref, c1, c_vctrl, high12):
     """Charge a cycle over the counted cycles of one block, and the UP/DN overlap and delays of each cycle.
 
     The charge is that on C1 and on every capacitance at vctrl, read where
@@ -746,8 +773,8 @@ def block_figures(time, ref, fb, vctrl, zero, gate_up, gate_down, fref, c1, c_vc
 
     ref_edges = measure.crossings(time, ref, high12 / 2, "rise")
     fb_edges = measure.crossings(time, fb, high12 / 2, "rise")
-    ups = pulses(time, gate_up, high25 / 2, active_low=True)
-    downs = pulses(time, gate_down, high25 / 2, active_low=False)
+    ups = pulses(time, drive_up)
+    downs = pulses(time, drive_down)
     overlaps, delays, phases = [], [], []
     for cycle in counted:
         start, end = samples[cycle], samples[cycle + 1]
@@ -795,15 +822,14 @@ def pump_gain(env, folder, parts, volts, trim, fref, side, filter_found, c_vctrl
     """
     folder = Path(folder)
     gates = pump_switches(env)
-    up, down = gates
 
     def block(label, offset, delay, charge):
         start = preset(volts, charge, fref, filter_found["r1"], filter_found["c1"], c_vctrl)
         run(folder, label, pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, delay, f"{label}.txt"))
         wave = measure.read_wrdata(folder / f"{label}.txt")
         return block_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(vctrl)"],
-                             wave[f"v(xlf.{parts['zero']})"], wave[f"v(xcp.{up})"], wave[f"v(xcp.{down})"],
-                             fref, filter_found["c1"], c_vctrl, float(env["VDD12"]), float(env["VDD"]))
+                             wave[f"v(xlf.{parts['zero']})"], *switch_drives(wave, gates),
+                             fref, filter_found["c1"], c_vctrl, float(env["VDD12"]))
 
     early = block(f"{name}_early", -OFFSET, CMOS_DELAY, -current * OFFSET)
     delay = CMOS_DELAY + early["phase"] + OFFSET
@@ -875,8 +901,7 @@ def pump_switching_deck(env, parts, volts, trim, fref, side, gates, offset, cmos
     items += [f"v(xpfd.{node})={rail[level]:g}" for node, level in loop.PFD_IDLE]
     items += shifter_states(env, levels)
     clock = ref if clocked else []
-    up, down = gates
-    vectors = f"v(ref) v(fb) v(vctrl) i(vdrive) v(xcp.{up}) v(xcp.{down})"
+    vectors = f"v(ref) v(fb) v(vctrl) i(vdrive) {gate_vectors(gates)}"
     state = "switching" if clocked else "idle"
     return f"""* pump {state} with vctrl driven at {fref / SWITCH_CYCLES / 1e6:.3f} MHz, vctrl {volts:.4f} V, trim {trim}, corner {env['CORNER']}
 .include {env['HEADER']}
@@ -900,7 +925,7 @@ wrdata {data} {vectors}
 """
 
 
-def switching_run(time, ref, fb, gate_up, gate_down, fref, clocked, high12, high25):
+def switching_run(time, ref, fb, drive_up, drive_down, fref, clocked, high12):
     """Checks that the pump switched once each way in every counted cycle, or never when idle.
 
     Returns the mean phase of fb against ref over the counted cycles, or None when idle.
@@ -908,8 +933,8 @@ def switching_run(time, ref, fb, gate_up, gate_down, fref, clocked, high12, high
     _, _, samples = switching_timing(fref)
     if time[-1] < samples[-1]:
         raise measure.WaveformError(f"the switching run ends at {time[-1]:.4g} s, before its last sample")
-    ups = pulses(time, gate_up, high25 / 2, active_low=True)
-    downs = pulses(time, gate_down, high25 / 2, active_low=False)
+    ups = pulses(time, drive_up)
+    downs = pulses(time, drive_down)
     if not clocked:
         if any(samples[0] <= pulse[0] < samples[-1] for pulse in ups + downs):
             raise measure.WaveformError("the idle pump switched while ref and fb stayed low")
@@ -963,7 +988,6 @@ def pump_switching(env, folder, parts, volts, trim, fref, side, gain, name):
     """
     folder = Path(folder)
     gates = pump_switches(env)
-    up, down = gates
 
     # clocked and idle side by side
     def deck(clocked):
@@ -971,8 +995,8 @@ def pump_switching(env, folder, parts, volts, trim, fref, side, gain, name):
         run(folder, label, pump_switching_deck(env, parts, volts, trim, fref, side, gates, gain["offset"],
                                                gain["cmos_delay"], clocked, f"{label}.txt"))
         wave = measure.read_wrdata(folder / f"{label}.txt")
-        found = switching_run(wave["time"], wave["v(ref)"], wave["v(fb)"], wave[f"v(xcp.{up})"],
-                              wave[f"v(xcp.{down})"], fref, clocked, float(env["VDD12"]), float(env["VDD"]))
+        found = switching_run(wave["time"], wave["v(ref)"], wave["v(fb)"], *switch_drives(wave, gates),
+                              fref, clocked, float(env["VDD12"]))
         return wave, found
 
     (switching, phase), (idle, _) = spice.side_by_side([partial(deck, True), partial(deck, False)])
@@ -1174,23 +1198,22 @@ def measure_point(env, folder, parts, found, band, vlock, kvco, target, trim):
     fref = target / DIVIDE
     c_osc = oscillator_load(env, folder, band, vlock)
     side = standin_side(c_osc)
-    static = pump_static(env, folder, vlock, side, f"pump_static_b{band}")
+    static = pump_static(env, folder, vlock, side, trim, f"pump_static_b{band}")
     wires = found["c2"] + found["wire"] + found["top"]
-    current = (static["up"][trim] + static["dn"][trim]) / 2
+    current = NOMINAL_CURRENT * code_scale(trim, TRIM_MIDDLE)
     gain = pump_gain(env, folder, parts, vlock, trim, fref, side, found, wires + static["c_out"] + static["c_standin"],
                      current, f"pump_gain_b{band}")
     switching = pump_switching(env, folder, parts, vlock, trim, fref, side, gain, f"pump_switch_b{band}")
 
-    # gain at every code, scaled by the DC current
-    total = static["up"][trim] + static["dn"][trim]
-    per_code = [gain["icp"] * (up + down) / total for up, down in zip(static["up"], static["dn"])]
+    # gain at every code, scaled by the trim ladder
+    per_code = [gain["icp"] * code_scale(code, trim) for code in range(CODES)]
     idle = wires + static["c_out"] + c_osc
     return {"n": DIVIDE, "fref": fref, "target": target, "band": band, "vlock": vlock, "kvco": kvco, "trim": trim,
             "icp": gain["icp"], "offset": gain["offset"], "r1": found["r1"], "c1": found["c1"],
             "c2": idle + switching["c"], "c2_idle": idle, "reset": gain["reset"], "pfd_delay": gain["pfd_delay"],
             "c2_parts": {"filter": found["c2"], "wire": found["wire"] + found["top"], "oscillator": c_osc,
                          "pump_idle": static["c_out"], "pump_switching": switching["c"]},
-            "switching": switching, "icp_per_code": per_code, "dc_current": current}
+            "switching": switching, "icp_per_code": per_code, "idle_current": static["idle_current"]}
 
 
 def add_delay(results, chain):

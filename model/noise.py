@@ -764,7 +764,7 @@ def front(env, folder, params):
     reference cycle."""
     folder = Path(folder)
     body, stop = front_deck(env, params)
-    fref, vdd = float(params["fref"]), float(env["VDD"])
+    fref = float(params["fref"])
     _, cpu_tran = ngspice(folder, "front", body + ".control\nset num_threads=1\nset filetype=binary\n"
                           f"tran {FRONT_STEP:.4e} {stop:.4e} 0 {FRONT_STEP:.4e}\nwrite front.raw\n.endc\n.end\n")
     _, vectors = read_raw(folder / "front.raw")
@@ -773,11 +773,12 @@ def front(env, folder, params):
     # switch gates around the last reference edge
     edge = 1e-9 + FRONT_CYCLES / fref
     window = (edge - 0.1 / fref, edge + 0.75 / fref)
-    up, down = vectors["v(xcp.gu_b)"], vectors["v(xcp.gd)"]
-    up_on, up_slope_on = crossing(time, up, vdd / 2, "fall", *window)
-    up_off, up_slope_off = crossing(time, up, vdd / 2, "rise", up_on, window[1])
-    down_on, down_slope_on = crossing(time, down, vdd / 2, "rise", *window)
-    down_off, down_slope_off = crossing(time, down, vdd / 2, "fall", down_on, window[1])
+    gates = blocks.pump_switches(env)
+    up, down = blocks.switch_drives(vectors, gates)
+    up_on, up_slope_on = crossing(time, up, 0.0, "rise", *window)
+    up_off, up_slope_off = crossing(time, up, 0.0, "fall", up_on, window[1])
+    down_on, down_slope_on = crossing(time, down, 0.0, "rise", *window)
+    down_off, down_slope_off = crossing(time, down, 0.0, "fall", down_on, window[1])
     both = (max(up_on, down_on) + min(up_off, down_off)) / 2
     if min(up_off, down_off) <= max(up_on, down_on):
         raise NoiseError("the UP and DN pulses do not overlap at the lock point")
@@ -787,9 +788,11 @@ def front(env, folder, params):
     if "vctrl" not in holds:
         raise NoiseError("vctrl is not among the held nodes")
     points = [(values_at(time, vectors, holds, both), "v(vctrl_sense)", BASEBAND_SWEEP)]
-    gates = (("xcp.gu_b", up_on, up_slope_on), ("xcp.gu_b", up_off, up_slope_off),
-             ("xcp.gd", down_on, down_slope_on), ("xcp.gd", down_off, down_slope_off))
-    points += [(values_at(time, vectors, holds, instant), f"v({node})", EDGE_SWEEP) for node, instant, _ in gates]
+    (up_out, up_dump), (down_out, down_dump) = gates
+    up_drive, down_drive = f"v(xcp.{up_dump},xcp.{up_out})", f"v(xcp.{down_out},xcp.{down_dump})"
+    edges = ((up_drive, up_on, up_slope_on), (up_drive, up_off, up_slope_off),
+             (down_drive, down_on, down_slope_on), (down_drive, down_off, down_slope_off))
+    points += [(values_at(time, vectors, holds, instant), drive, EDGE_SWEEP) for drive, instant, _ in edges]
     text = frozen_deck(body, holds, {"vctrl"}, {"vctrl_sense": (("vctrl", 1),)}, env)
     _, cpu_frozen = ngspice(folder, "front_noise", text + frozen_control(holds, points, "front"))
 
@@ -801,7 +804,7 @@ def front(env, folder, params):
 
     # PFD and driver edges; each edge taken alone, so a common reset path counts twice
     variance = 0.0
-    for k, (_, _, slope) in enumerate(gates, 1):
+    for k, (_, _, slope) in enumerate(edges, 1):
         frequencies_edge, devices = device_densities(folder / f"front{k}.raw")
         own = {device: value for device, value in devices.items() if block_of(device) in ("xpfd", "xcp")}
         variance += edge_jitter(frequencies_edge, own, slope, fref)

@@ -19,9 +19,14 @@ Xw2  zero  vss  cparasitic c=5f
 """
 
 PUMP = """.subckt charge_pump up up_b dn dn_b out trim0 trim1 trim2 trim3 hold vmid ib vdd25 vss
-Xsuo   out    gu_b   pu     vdd25  sg13_hv_pmos w=40u  l=0.4u ng=4
-Xsdo   out    gd     nd     vss    sg13_hv_nmos w=14u  l=0.45u ng=2
-Xdmu   out    gu     out    vdd25  sg13_hv_pmos w=40u  l=0.4u ng=4
+Xpsrc  pu     pg     vdd25  vdd25  sg13_hv_pmos w=100u l=1u ng=10
+Xsuo   out    gu     pu     vdd25  sg13_hv_pmos w=20u  l=0.4u ng=2
+Xsud   rep    gu_d   pu     vdd25  sg13_hv_pmos w=20u  l=0.4u ng=2
+Xncas  nd     ncg    nc     vss    sg13_hv_nmos w=40u  l=0.45u ng=4
+Xnsnk  nc     nref   vss    vss    sg13_hv_nmos w=100u l=1u ng=10
+Xsdo   out    gd     nd     vss    sg13_hv_nmos w=8u   l=0.45u ng=2
+Xsdd   rep    gd_d   nd     vss    sg13_hv_nmos w=8u   l=0.45u ng=2
+Xdmu   out    gx     out    vdd25  sg13_hv_pmos w=4u   l=0.4u
 Xhn    out    hold_i vmid   vss    sg13_hv_nmos w=14u  l=0.45u ng=2
 Xan1   an_d   out    an_t   vss    sg13_hv_nmos w=10u  l=1u
 .ends charge_pump
@@ -62,7 +67,27 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_pump_out_switches_are_found(tmp_path):
-    assert blocks.pump_switches(netlist(tmp_path, PUMP)) == ("gu_b", "gd")
+    assert blocks.pump_switches(netlist(tmp_path, PUMP)) == (("gu", "gu_d"), ("gd", "gd_d"))
+
+
+def test_pump_without_a_shared_replica_node_fails(tmp_path):
+    split = PUMP.replace("Xsdd   rep ", "Xsdd   rep2 ")
+    with pytest.raises(blocks.SimulationError):
+        blocks.pump_switches(netlist(tmp_path, split))
+
+
+def test_switch_drives_are_positive_while_the_out_switch_leads():
+    wave = {"v(xcp.gu)": np.array([1.9, 1.5]), "v(xcp.gu_d)": np.array([1.5, 1.9]),
+            "v(xcp.gd)": np.array([0.6, 1.0]), "v(xcp.gd_d)": np.array([1.0, 0.6])}
+    up, down = blocks.switch_drives(wave, (("gu", "gu_d"), ("gd", "gd_d")))
+    assert list(up) == pytest.approx([-0.4, 0.4])
+    assert list(down) == pytest.approx([-0.4, 0.4])
+
+
+def test_code_scale_follows_the_trim_ladder():
+    assert blocks.code_scale(8, 8) == 1
+    assert blocks.code_scale(0, 8) == pytest.approx(0.75)
+    assert blocks.code_scale(15, 8) == pytest.approx(39 / 32)
 
 
 def test_pump_with_two_up_switches_fails(tmp_path):
@@ -83,16 +108,6 @@ def test_printed_value_is_read():
 def test_missing_or_garbled_value_fails(log):
     with pytest.raises(blocks.SimulationError):
         blocks.printed(log, "load_f")
-
-
-def test_sweep_is_read_in_index_order():
-    log = "output\nIndex   v-sweep   output\n1\t1.0\t-2.0e-4\n0\t0.0\t-1.0e-4\n2\t2.0\t-3.0e-4\n"
-    assert blocks.sweep_values(log, "output", 3) == pytest.approx([-1e-4, -2e-4, -3e-4])
-
-
-def test_short_sweep_fails():
-    with pytest.raises(blocks.SimulationError):
-        blocks.sweep_values("output\n0\t0.0\t-1.0e-4\n", "output", 2)
 
 
 # ------------------------------------------------------------------------------
