@@ -85,7 +85,8 @@ def run_band(band, folder):
         number = r"[-+]?\d[\d.]*(?:[eE][-+]?\d+)?"
         points = [(float(volts), float(freq) / 1e9)
                   for volts, freq in re.findall(rf"(?m)^curve {band} ({number}) ({number})$", done.stdout)]
-        failed = "rror" in done.stdout + done.stderr or "too small" in done.stdout + done.stderr
+        # node names such as xdiv1.mirror hold "rror", so only error lines count
+        failed = re.search(r"(?mi)^\s*error\b|too small", done.stdout + done.stderr) is not None
         if done.returncode == 0 and not failed and len(points) == len(STEPS):
             return points
     sys.exit(f"plot_tuning: band {band} failed at every vdd33 start\n" + done.stdout[-2000:] + done.stderr[-2000:])

@@ -72,14 +72,34 @@ def drawn_in_benches(name):
     return held
 
 
+# Benches whose figures come from the loop model, fed with what it measured
+# on the blocks, and the figure that compares the model with the transistors.
+MODEL_BENCHES = {"model", "cold_start"}
+COMPARISONS = {"loop.model_error_pct"}
+
+
 def netlist_text(row, kinds, held):
     """signoff's netlist kinds of a row, with the drawn cells that its bench
-    simulates extracted where signoff names the rest a schematic."""
+    simulates extracted where signoff names the rest a schematic, and the
+    model where the figure is the model's."""
     text = ", ".join(sorted(kinds)) or "-"
-    drawn = held.get(row["figure"].split(".")[0], [])
+    bench = row["figure"].split(".")[0]
+    drawn = held.get(bench, [])
     if drawn and "schematic" in kinds:
         text += f" ({', '.join(drawn)} extracted)"
+    if bench in MODEL_BENCHES:
+        text = f"model on {text} blocks"
+    elif row["figure"] in COMPARISONS:
+        text = f"model against {text}"
     return text
+
+
+def figure_text(row, worst, unit):
+    """The worst figure, labelled where the row's figure is an estimate."""
+    if worst == "none":
+        return "none"
+    text = f"{worst} {unit}".strip()
+    return f"{text} (estimate)" if "estimate" in row["figure"] else text
 
 
 def read_values(folder):
@@ -106,8 +126,7 @@ def table_rows(folder, name):
         entry = found.get(row.get("about", row["name"]))
         if entry is None:
             sys.exit(f"results_table: row {row['name']} is not in the run's table")
-        worst = entry["Worst"] or "none"
-        figure = f"{worst} {entry['Unit']}".strip() if worst != "none" else "none"
+        figure = figure_text(row, entry["Worst"] or "none", entry["Unit"])
         where = entry["Where"] or "-"
         netlist = netlist_text(row, netlists.get(row["name"], set()), held)
         body.append((row["name"], figure, limit_text(row), where, netlist, entry["Status"]))
