@@ -14,7 +14,7 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-include models/models.mk
+include model/models.mk
 
 build: models layout
 
@@ -34,7 +34,7 @@ test: build pytest
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 pytest:
-	$(PYTHON) -m pytest -q tests models
+	$(PYTHON) -m pytest -q tests model
 
 signoff: build
 	signoff run $(DRAWN) && signoff run $(CONFIG)

@@ -20,8 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from benches import loop  # noqa: E402
-from daystar import measure, spice  # noqa: E402
+from daystar import loop_decks, measure, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run conditions
@@ -64,12 +63,12 @@ def common(env, band, hold):
     for name in ("ib_buf", "ib_div1", "ib_div2", "ib_div3", "ib_div4"):
         lines.append(f"xload_{name} {name} {name} vss vss npn13G2 Nx=1 selft=0")
     lines.append("xload_ib_cvt ib_cvt ib_cvt vss vss sg13_lv_nmos w=4u l=1u")
-    return "\n".join(lines) + "\n" + loop.bias_hints("xbias")
+    return "\n".join(lines) + "\n" + loop_decks.bias_hints("xbias")
 
 
 def load_deck(env, band, volts):
     """Small-signal capacitance of the oscillator at vctrl, in the loop bench's tuning deck."""
-    text = loop.tuning_deck(env, band, volts)
+    text = loop_decks.tuning_deck(env, band, volts)
     source = f"vtune tune_drive 0 {volts:g}\nxr_tune tune_drive vctrl vss rppd w=1u l=3.85u\n"
     control = text[text.index(".control"):text.index(".endc")]
     if source not in text:
@@ -121,12 +120,12 @@ wrdata {save} v(vctrl) v(xlf.zero)
 # the level shifters start from .ic instead, as in the loop bench.
 def initial_states(env, band, vstart):
     rail = {0: 0.0, "core": float(env["VDD12"]), "io": float(env["VDD"])}
-    states = [(f"xpfd.{node}", rail[level]) for node, level in loop.PFD_IDLE]
+    states = [(f"xpfd.{node}", rail[level]) for node, level in loop_decks.PFD_IDLE]
     for name, bit in control_levels(band, hold=0).items():
         states += [(f"xls_{name}.hi", rail["io"] if bit else 0.0), (f"xls_{name}.hi_b", 0.0 if bit else rail["io"])]
     items = [f"v(vctrl)={vstart:.5f}", f"v(xlf.zero)={vstart:.5f}"]
     items += [f"v({node})={volts:g}" for node, volts in states]
-    return loop.directives(".ic", items)
+    return loop_decks.directives(".ic", items)
 
 
 # ------------------------------------------------------------------------------
@@ -160,7 +159,7 @@ def charge_per_cycle(folder, name):
 def main():
     env = environment()
     folder = Path(env["DIR"])
-    band, vlock, kvco = loop.tune(env, folder)
+    band, vlock, kvco = loop_decks.tune(env, folder)
     if not 0.6 <= vlock <= 1.8:
         sys.exit(f"spur: band {band} needs vctrl {vlock:.3f} V for 16 GHz, outside 0.6 to 1.8 V")
     vstart = vlock

@@ -19,8 +19,8 @@ that the transistor loop cannot run in time: the cold start from reset
 1. Design
 =========
 
-The cells are in models/loop_cells.spice and the oscillators in
-models/vco_banded.va (cold start) and models/vco_behav.va (phase step). The
+The cells are in model/loop_cells.spice and the oscillators in
+model/vco_banded.va (cold start) and model/vco_behav.va (phase step). The
 oscillator emits the phase of the fourth divider's output (f / 16), so a
 20 us cold start takes about a million time points. An adc_bridge turns that
 output into a digital clock, and XSPICE d_fdiv stages give fb (divide by 2),
@@ -36,7 +36,7 @@ below.
      - Set by
    * - Oscillator
      - vco_banded: 1/f\ :sup:`2` quadratic in vctrl for each of 16 bands
-     - Tuning decks of benches/loop.py at the corner (section 2)
+     - Tuning decks of daystar/loop_decks.py at the corner (section 2)
    * - Dividers
      - d_fdiv, f / 16 to fb, fb to fb4, ref to ref4
      - N = 32

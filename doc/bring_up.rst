@@ -15,15 +15,15 @@ negative error means fb leads.
 1. Behavioural loop
 ===================
 
-The oscillator is a Verilog-A model (models/vco_behav.va) compiled by OpenVAF
-into build/models/vco_behav.osdi by the rule in models/models.mk. Its
+The oscillator is a Verilog-A model (model/vco_behav.va) compiled by OpenVAF
+into build/models/vco_behav.osdi by the rule in model/models.mk. Its
 frequency is f0 + kvco (vctrl - v0) + kvco2 (vctrl - v0)\ :sup:`2`. The phase
 is integrated on a unit capacitor and the output is the sine of the phase of
 f / divide, so divide=16 gives the fourth divider's 1 GHz output and
 divide=1 the tank. OpenVAF's event and delay operators are not used, because
 they compile but are wrong.
 
-The remaining cells are in models/loop_cells.spice. The feedback divider is an
+The remaining cells are in model/loop_cells.spice. The feedback divider is an
 XSPICE d_fdiv between an adc_bridge and a dac_bridge. The PFD is a pair of
 d_dff flip-flops reset by a d_and whose 200 ps delay sets the reset pulse.
 The pump is a pair of matched current sources, and the filter is R1, C1 and C2
@@ -57,11 +57,11 @@ the default is 1 ns. The loop values are listed below.
 2. Phase-step run
 =================
 
-models/loop_behav.sp starts with vctrl 20 mV above the lock voltage
+model/loop_behav.sp starts with vctrl 20 mV above the lock voltage
 (6.6 MHz high) and fb leading ref by 30 ps, so the two disturbances add. It
 runs 40 reference cycles, prints the per-cycle error and writes it with
-wrdata. models/loop_behav_hold.sp is the same run with the pump held off.
-The per-cycle error is measured by models/phase_error.ctl, which fails the run
+wrdata. model/loop_behav_hold.sp is the same run with the pump held off.
+The per-cycle error is measured by model/phase_error.ctl, which fails the run
 when a reference cycle has no fb edge. Both decks use a 0.25 ps time step,
 because the adc bridges place edges on the time grid. The results are listed
 below.
@@ -73,11 +73,11 @@ below.
      - Cycle 1 (ps)
      - Worst of cycles 31 to 40 (ps)
      - CPU time
-   * - models/loop_behav.sp
+   * - model/loop_behav.sp
      - -30.18
      - +1.12
      - 3.0 s
-   * - models/loop_behav_hold.sp
+   * - model/loop_behav_hold.sp
      - -30.18
      - -62.38
      - 3.0 s
@@ -91,7 +91,7 @@ every cycle at the same CPU time.
 3. Swapping in transistor blocks
 ================================
 
-models/swap.py runs the loop with chosen groups of blocks as their transistor
+model/swap.py runs the loop with chosen groups of blocks as their transistor
 subcircuits from circuits/ and the rest as the model. The groups are listed
 below in the order in which they were swapped.
 
@@ -231,7 +231,7 @@ whole loop has therefore not yet been run from a settled pump. A run from zero
 would need a settle of some hundreds of nanoseconds at about 12 s of CPU time
 a simulated nanosecond, and it was not run.
 
-The whole transistor loop is now the bench loop (benches/loop.py, run by
+The whole transistor loop is now the bench loop (daystar/loop_decks.py, run by
 model/pll_model.py loop, which adds the model comparison), which
 starts from an operating point as failures section 7.3 describes. It finds
 the lock voltage in the loop itself, which at typ lies 30 mV above the

@@ -360,12 +360,14 @@ its state.
        that attempt fails.
      - Cases end_band0_14p664 and end_band15_17p327. Closed.
    * - A1
-     - benches/loop.py and the model import each other, and models/ sits
+     - benches/loop.py and the model imported each other, and models/ sat
        beside model/.
      - low
      - One folder for the model, and the deck builders that both use in one
        module below them.
-     - Open. Taken with the redesign of the PFD and pump.
+     - The model is in model/, and the loop decks, runs and checks in
+       daystar/loop_decks.py. tests/test_layers.py fails when benches/ and
+       model/ import each other. Closed.
    * - F1
      - With the switching figure in C2 the phase margin falls below 55
        degrees unless the switching share is budgeted.

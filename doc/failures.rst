@@ -9,7 +9,7 @@ Design failures
 Each failure met while the blocks and the loop were designed is listed below
 with its symptom, its cause and its fix, grouped by block. Where the run that
 showed it is known, it is named with its corner. Decks under benches/ and
-models/ are in the project, and the other deck names are hand runs outside it.
+model/ are in the project, and the other deck names are hand runs outside it.
 Every run is a schematic simulation in ngspice 45.
 
 1. Bias block
@@ -425,7 +425,7 @@ with dynamic gmin stepping running first.
    near 4.7e13. The phase is pinned to phase0 while the time is zero.
 
 2. ngspice ended with a segmentation fault and an empty log in the first deck
-   of models/swap.py, because bench bias currents for absent blocks fed
+   of model/swap.py, because bench bias currents for absent blocks fed
    floating nodes. swap.py sources only the currents that a present block
    receives, and it fails on the exit code.
 
@@ -441,7 +441,7 @@ with dynamic gmin stepping running first.
 ---------------------------
 
 Groups of transistor blocks were swapped into the behavioural loop with
-models/swap.py at typ (Loop bring-up, section 3). Each swap and what it broke
+model/swap.py at typ (Loop bring-up, section 3). Each swap and what it broke
 are listed below.
 
 1. cmos (cml_to_cmos, div2_cmos). The -30 ps step grew to -114 ps by cycle 4
@@ -492,12 +492,12 @@ are listed below.
    solutions. The converter's replica is tapped so that its inverting input
    rests 20 mV above the other (200 ohm rppd, about three sigma of pair
    mismatch), and its output pull-down is 1x to win back the duty cycle.
-   benches/loop.py also starts every flip-flop and level shifter in a set
+   daystar/loop_decks.py also starts every flip-flop and level shifter in a set
    state with .ic.
 
 2. In the decks that hold the oscillator or the model tank, the divider chain
    has no DC solution at full vdd33 (section 2, entry 5, and section 7.2,
-   entries 2 and 3). benches/loop.py and models/swap.py start vdd33 at three
+   entries 2 and 3). daystar/loop_decks.py and model/swap.py start vdd33 at three
    quarters of its value and ramp it to full in 0.5 ns, and
    benches/vco_bands.sp starts it at 90%.
 

@@ -6,15 +6,18 @@ Transistor loop runs
 
 The whole-loop bench (benches/loop.py) closes the whole loop on transistors
 at one corner and steps its reference phase from near lock. Every figure that
-it prints comes from the runs below, made in its own run folder. The sign-off
-bench loop runs it at typ and slow. At fast it takes the specification's
-two-run method of section 5 instead, because the whole loop there took 1971 s
-of CPU (about 36 minutes of wall time) in the clean-clone CI run of b6823f7,
-over the 30 minutes a corner, while typ and slow took 1378 and 1271 s.
-Section 6 gives the runs that tried to fit the whole loop there. The
-corners of the two-run method are listed in TWO_RUN_CORNERS of
-benches/loop.py. ``make loop-whole`` runs the whole loop at fast (or at the
-corner given by CORNER) outside CI.
+it prints comes from the runs below, made in its own run folder. The decks,
+runs and checks are in daystar/loop_decks.py, which the model's benches also
+use. The sign-off bench loop (model/pll_model.py loop) runs the whole loop at
+typ and slow. At fast it takes the specification's two-run method of section
+5 instead, because the whole loop there took 1971 s of CPU (about 36 minutes
+of wall time) in the clean-clone CI run of b6823f7, over the 30 minutes a
+corner, while typ and slow took 1378 and 1271 s. Section 6 gives the runs
+that tried to fit the whole loop there. The corners of the two-run method are
+listed in TWO_RUN_CORNERS of daystar/loop_decks.py. The two-run method's
+settling run is the model's, so it is run by the sign-off bench only, never
+by benches/loop.py. ``make loop-whole`` runs the whole loop at fast (or at
+the corner given by CORNER) outside CI.
 
 The oscillator is tuned first with the tuning deck, which holds the oscillator
 with the loads that it has in the loop. A band search at vmid (1.2 V) finds the

@@ -37,7 +37,7 @@ The benches are listed below.
        the logic (model/behavioural.py)
    * - loop
      - pll_model.py loop
-     - lock_error_ps and power_mw from the transistor loop (benches/loop.py),
+     - lock_error_ps and power_mw from the transistor loop (daystar/loop_decks.py),
        and model_error_pct from the behavioural loop run from the same
        preset and step (section 6)
 
@@ -423,7 +423,7 @@ from 7 to 8, band 7 from 4 to 3, and bands 8 and 9 from 2 to 1.
 6. Model agreement and cold start
 =================================
 
-The loop bench runs the transistor loop of benches/loop.py, then measures a
+The loop bench runs the transistor loop of daystar/loop_decks.py, then measures a
 lock point at the loop's own band, lock voltage and trim, and runs the
 behavioural loop with it from the same preset and the same 30 ps step. The
 preset is the transistor run's start less the lock voltage that the run

@@ -13,15 +13,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import loop as transistor_loop  # noqa: E402
-from daystar import spice  # noqa: E402
+from daystar import loop_decks, spice  # noqa: E402
 from daystar.measure import WaveformError, phase_errors  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Model settings
 # ------------------------------------------------------------------------------
 
-MODELS = ROOT / "models"
+MODELS = ROOT / "model"
 CELLS = MODELS / "loop_cells.spice"
 RTL = ROOT / "rtl"
 
@@ -95,7 +94,7 @@ def printed(log, name):
 
 
 def compile_model(folder, name):
-    """Build one of models/*.va into the run folder."""
+    """Build one of model/*.va into the run folder."""
     target = folder / f"{name}.osdi"
     done = subprocess.run(["openvaf", str(MODELS / f"{name}.va"), "-o", str(target)],
                           capture_output=True, text=True)
@@ -385,7 +384,7 @@ def phase_step(env, folder, params, preset, step, cycles):
     osdi = compile_model(folder, "vco_behav")
     fref = params["fref"]
     vstart = params["vlock"] + preset
-    settle = transistor_loop.SETTLE
+    settle = loop_decks.SETTLE
 
     # settling run, ref one bridge delay after fb, so the error reads zero
     copied = "Aref fb ref copy\n.model copy d_buffer(rise_delay=1p fall_delay=1p input_load=1f)\n"
@@ -447,7 +446,6 @@ def settling_deck(env, band, vstart, reference, stop, save, step, top, source, o
 
     source holds f0, kvco and v0 of the oscillator, and the swing, common
     mode, edge and delay of the divider chain's output."""
-    loop = transistor_loop
     gain = edge_gain(source["edge"], source["f0"] / DIVIDE)
     shape = f"{source['swing'] / 4:.6g} * tanh({gain:.6g} * (v(osc_p) - v(osc_n))) / {math.tanh(gain):.9g}"
     saved = " v(phase)" if "bphase" in reference else ""
@@ -455,8 +453,8 @@ def settling_deck(env, band, vstart, reference, stop, save, step, top, source, o
 .include {env['HEADER']}
 .include {env['NETLIST']}
 .include {top}
-{loop.supplies(env)}
-{loop.control_bits(env, band, loop.TRIM)}
+{loop_decks.supplies(env)}
+{loop_decks.control_bits(env, band, loop_decks.TRIM)}
 {reference}
 xtop ref div4_p div4_n fb fb4 ref4 vctrl band_in0 band_in1 band_in2 band_in3
 + trim_in0 trim_in1 trim_in2 trim_in3 hold_in en_in vdd25 vdd33 vdd12 vss pll_settle
@@ -482,15 +480,15 @@ bdiv4_n div4_drive_n 0 v = {source['common']:.6g} - {shape}
 xr_div4_p div4_drive_p div4_p vss rppd w=1u l=2u
 xr_div4_n div4_drive_n div4_n vss rppd w=1u l=2u
 
-.ic v(vctrl)={vstart:.5f} v({loop.FILTER_ZERO})={vstart:.5f}
-{loop.initial_states(env, band, loop.TRIM)}.options method=trap klu
+.ic v(vctrl)={vstart:.5f} v({loop_decks.FILTER_ZERO})={vstart:.5f}
+{loop_decks.initial_states(env, band, loop_decks.TRIM)}.options method=trap klu
 .save v(ref) v(fb) v(vctrl) i(vdd25) i(vdd33) i(vdd12){saved}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 pre_osdi {osdi}
-tran {step:.4e} {loop.end_time(stop, step):.9e} 0 {step:.4e}
+tran {step:.4e} {loop_decks.end_time(stop, step):.9e} 0 {step:.4e}
 wrdata {save} v(ref) v(fb) v(vctrl) i(vdd25) i(vdd33) i(vdd12){saved}
 .endc
 .end
@@ -523,7 +521,7 @@ def measure_oscillator(env, folder, points, measured):
     loop bench's tuning deck, at every point not yet in measured."""
     for band, volts in points:
         if (band, volts) not in measured:
-            measured[(band, volts)] = transistor_loop.frequency(env, folder, band, volts)
+            measured[(band, volts)] = loop_decks.frequency(env, folder, band, volts)
     return measured
 
 

@@ -16,8 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import loop  # noqa: E402
-from daystar import measure, spice  # noqa: E402
+from daystar import loop_decks, measure, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Conditions
@@ -338,7 +337,7 @@ class TuningRuns:
                 future = self.runs[key] = Future()
         if owner:
             try:
-                log = run(folder, f"tune_b{band}_v{volts:.3f}", loop.tuning_deck(env, band, volts))
+                log = run(folder, f"tune_b{band}_v{volts:.3f}", loop_decks.tuning_deck(env, band, volts))
                 future.set_result(printed(log, "frequency"))
             except Exception as error:
                 future.set_exception(error)
@@ -457,7 +456,7 @@ class Tuner:
 
 def oscillator_load_deck(env, band, volts):
     """The loop bench's tuning deck, with vctrl driven for a small-signal run."""
-    text = loop.tuning_deck(env, band, volts)
+    text = loop_decks.tuning_deck(env, band, volts)
     source = f"vtune tune_drive 0 {volts:g}\nxr_tune tune_drive vctrl vss rppd w=1u l=3.85u\n"
     if source not in text or ".control" not in text:
         raise SimulationError("the loop bench's tuning deck no longer drives vctrl through xr_tune")
@@ -556,7 +555,7 @@ def pump_static_deck(env, volts, side):
               "dn_b": "v(state) < 0.5 || v(state) > 1.5"}
     drive_lines = "".join(f"bin_{name} {name}_drive 0 v = ({condition}) ? {high25:g} : 0\n"
                           f"xr_in_{name} {name}_drive {name} vss rppd w=2u l=1.4u\n" for name, condition in drives.items())
-    states = loop.directives(".nodeset", shifter_states(env, levels | pump_levels(8)))
+    states = loop_decks.directives(".nodeset", shifter_states(env, levels | pump_levels(8)))
     return f"""* pump at DC and small signal, vctrl {volts:.4f} V, corner {env['CORNER']}
 .include {env['HEADER']}
 .include {env['NETLIST']}
@@ -568,7 +567,7 @@ xcp up up_b dn dn_b out trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge
 vout out 0 dc {volts:.5f} ac 1
 vstandin standin 0 dc 0 ac 1
 xstandin standin 0 cap_cmim w={side:.3f}u l={side:.3f}u
-{loop.bias_hints('xbias')}{states}.options method=trap klu
+{loop_decks.bias_hints('xbias')}{states}.options method=trap klu
 .control
 set num_threads=1
 dc vcode 0 {CODES - 1} 1 vstate 0 1 1
@@ -678,9 +677,9 @@ def reference_clock(high, ref, period):
 def divider_states(env):
     """.ic lines of the fb and ref dividers, in the states that the loop bench gives them."""
     rail = {0: 0.0, "core": float(env["VDD12"]), "io": float(env["VDD"])}
-    items = [f"v({node.replace('xtop.', '')})={rail[level]:g}" for node, level in loop.STORAGE
+    items = [f"v({node.replace('xtop.', '')})={rail[level]:g}" for node, level in loop_decks.STORAGE
              if node.startswith(("xtop.xdivc.", "xtop.xfb4.", "xtop.xref4."))]
-    return loop.directives(".ic", items)
+    return loop_decks.directives(".ic", items)
 
 
 def pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, cmos_delay=CMOS_DELAY, data="pump.txt"):
@@ -690,7 +689,7 @@ def pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, cmos_dela
     high = float(env["VDD12"])
     rail = {0: 0.0, "core": high, "io": float(env["VDD"])}
     items = [f"v(vctrl)={start[0]:.5f}", f"v(xlf.{parts['zero']})={start[1]:.5f}"]
-    items += [f"v(xpfd.{node})={rail[level]:g}" for node, level in loop.PFD_IDLE]
+    items += [f"v(xpfd.{node})={rail[level]:g}" for node, level in loop_decks.PFD_IDLE]
     items += shifter_states(env, levels)
     up, down = gates
     vectors = f"v(ref) v(fb) v(vctrl) v(xlf.{parts['zero']}) v(xcp.{up}) v(xcp.{down})"
@@ -703,7 +702,7 @@ xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
 xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 xlf vctrl vss loop_filter
 xstandin vctrl vss cap_cmim w={side:.3f}u l={side:.3f}u
-{top_wires(parts)}{loop.bias_hints('xbias')}{loop.directives('.ic', items)}{divider_states(env)}.options method=trap klu
+{top_wires(parts)}{loop_decks.bias_hints('xbias')}{loop_decks.directives('.ic', items)}{divider_states(env)}.options method=trap klu
 .save {vectors}
 .control
 set num_threads=1
@@ -872,7 +871,7 @@ def pump_switching_deck(env, parts, volts, trim, fref, side, gates, offset, cmos
     high = float(env["VDD12"])
     rail = {0: 0.0, "core": high, "io": float(env["VDD"])}
     items = [f"v(vctrl)={volts:.5f}"]
-    items += [f"v(xpfd.{node})={rail[level]:g}" for node, level in loop.PFD_IDLE]
+    items += [f"v(xpfd.{node})={rail[level]:g}" for node, level in loop_decks.PFD_IDLE]
     items += shifter_states(env, levels)
     clock = ref if clocked else []
     up, down = gates
@@ -887,7 +886,7 @@ xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
 xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 {filter_driven(parts)}xstandin vctrl vss cap_cmim w={side:.3f}u l={side:.3f}u
 {top_wires(parts)}vdrive drive 0 dc {volts:.5f} sin({volts:.5f} {SWITCH_DRIVE:g} {fref / SWITCH_CYCLES:.6e} 0 0 0)
-{loop.bias_hints('xbias')}{loop.directives('.ic', items)}{divider_states(env)}.options method=trap klu
+{loop_decks.bias_hints('xbias')}{loop_decks.directives('.ic', items)}{divider_states(env)}.options method=trap klu
 .save {vectors}
 .control
 set num_threads=1
@@ -1003,7 +1002,7 @@ xw_cmos1  cmos1  vss cparasitic c=6f
 
 def chain_deck(env, band, volts):
     """The tuning deck with the rest of the divider chain behind div2, as in the loop."""
-    text = loop.tuning_deck(env, band, volts)
+    text = loop_decks.tuning_deck(env, band, volts)
     loads = ["xload_div3 ib_div3 ib_div3 vss vss npn13G2 Nx=1\n", "xload_div4 ib_div4 ib_div4 vss vss npn13G2 Nx=1\n",
              "xload_cvt  ib_cvt  ib_cvt  vss vss sg13_lv_nmos w=4u l=1u\n"]
     for line in loads:
@@ -1014,7 +1013,7 @@ def chain_deck(env, band, volts):
     vectors = "v(tank_p) v(tank_n) v(div1_p) v(div1_n) v(div2_p) v(div2_n) v(div3_p) v(div3_n) v(div4_p) v(div4_n)"
     text = text.replace(".save v(tank_p) v(tank_n)", f".save {vectors}")
     control_block = text[text.index(".control"):text.index(".endc")]
-    step = 1 / (DIVIDE * 500e6) / loop.STEPS_PER_CYCLE
+    step = 1 / (DIVIDE * 500e6) / loop_decks.STEPS_PER_CYCLE
     return text.replace(control_block, f""".control
 set num_threads=1
 set wr_singlescale
@@ -1043,9 +1042,9 @@ def stage_delays(time, inputs, outputs, start, least=2):
 def converter_states(env):
     """.ic lines for the flip-flops behind the converter and the PFD, as the loop bench starts them."""
     rail = {0: 0.0, "core": float(env["VDD12"]), "io": float(env["VDD"])}
-    items = [f"v({node.replace('xtop.', '')})={rail[level]:g}" for node, level in loop.STORAGE
+    items = [f"v({node.replace('xtop.', '')})={rail[level]:g}" for node, level in loop_decks.STORAGE
              if node.startswith(("xtop.xdivc.", "xtop.xfb4.", "xtop.xpfd."))]
-    return loop.directives(".ic", items)
+    return loop_decks.directives(".ic", items)
 
 
 def converter_deck(env, swing, common, edge):
@@ -1081,7 +1080,7 @@ xfb4 fb fb4 vdd12 vss div4_cmos
 vref_low ref_low 0 0
 xr_ref ref_low ref vss rppd w=2u l=1.4u
 xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
-{loop.bias_hints('xbias')}{converter_states(env)}.options method=trap klu
+{loop_decks.bias_hints('xbias')}{converter_states(env)}.options method=trap klu
 .save v(div4_p) v(div4_n) v(cmos1) v(fb)
 .control
 set num_threads=1

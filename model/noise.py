@@ -9,7 +9,6 @@ reference is left out.
 """
 
 import argparse
-import importlib.util
 import math
 import sys
 from functools import partial
@@ -20,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from daystar import measure, spice  # noqa: E402
+from daystar import loop_decks, measure, spice  # noqa: E402
 from model import blocks, linear  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -61,14 +60,6 @@ class NoiseError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-def loop_bench():
-    """benches/loop.py, whose tuning deck is the oscillator deck here."""
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 def ngspice(folder, name, text, runner=spice.run):
     """Run one deck in folder; returns the log and the CPU seconds it took."""
@@ -612,7 +603,7 @@ STAGES = (("div1", "div1_p", "div1_n", None, 2, "xdiv1"), ("div2", "div2_p", "di
 
 def oscillator_body(env, params):
     """The loop bench's tuning deck at the lock point with the divider chain up to the converter, up to .control."""
-    text = loop_bench().tuning_deck(env, int(params["band"]), float(params["vlock"]))
+    text = loop_decks.tuning_deck(env, int(params["band"]), float(params["vlock"]))
     if text.count(".control") != 1 or "\nikick " not in text:
         raise NoiseError("the loop bench's tuning deck no longer has one .control block and the start kick")
     body = text.split(".control")[0]
@@ -943,7 +934,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--plot", type=Path, help="write the phase noise by source to this PNG")
     args = parser.parse_args()
-    env = loop_bench().environment()
+    env = loop_decks.environment()
     folder = Path(env["DIR"])
     try:
         params = lock_point(env, folder)

@@ -15,8 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import loop  # noqa: E402
-from daystar import measure, spice  # noqa: E402
+from daystar import loop_decks, measure, spice  # noqa: E402
 from model import behavioural, blocks, linear, noise  # noqa: E402
 
 TARGETS = (15.6e9, 16.0e9, 16.4e9)
@@ -96,6 +95,44 @@ def place(folder, name):
 
 
 # ------------------------------------------------------------------------------
+# Settling run of the two-run method
+# ------------------------------------------------------------------------------
+
+def settling_run(env, folder, band, vtuned, kvco, fref):
+    """The settling run, its oscillator fitted to the tuning deck at its lock point."""
+    target = fref * loop_decks.DIVIDE
+    started = spice.cpu_seconds()
+    chain_folder = folder / "chain"
+    chain_folder.mkdir(exist_ok=True)
+    try:
+        chain = blocks.divider_delay(env, chain_folder, band, vtuned)
+    except blocks.SimulationError as error:
+        sys.exit(f"loop: {error}")
+    chain_wave = measure.read_wrdata(chain_folder / "chain.txt", ["v(div4_p)", "v(div4_n)"])
+    window = chain_wave["time"] > blocks.CHAIN_FROM
+    common = float(np.mean((chain_wave["v(div4_p)"] + chain_wave["v(div4_n)"])[window] / 2))
+    source = {"f0": target, "kvco": kvco, "v0": vtuned, "swing": chain["div4_swing"], "common": common,
+              "edge": chain["div4_edge"], "delay": chain["hbt"]}
+    try:
+        osdi = behavioural.compile_model(folder, "vco_behav")
+        vstart = vtuned + loop_decks.PRESET
+        stop = loop_decks.SETTLE + (loop_decks.CYCLES + 3) / fref
+        text = behavioural.settling_deck(env, band, vstart, loop_decks.stepped_reference(env, fref), stop, "settling.txt",
+                                         loop_decks.SETTLING_STEP, loop_decks.settling_top(folder), source, osdi)
+    except behavioural.ModelError as error:
+        sys.exit(f"loop: {error}")
+    loop_decks.ngspice(folder, "settling", text, loop_decks.end_time(stop, loop_decks.SETTLING_STEP))
+    step_time = loop_decks.step_start(folder / "settling.txt") + loop_decks.STEP
+    response = loop_decks.step_response(folder / "settling.txt", step_time, env)
+    errors = response["errors"]
+    step = errors[loop_decks.BEFORE - 1] - errors[loop_decks.BEFORE]
+    if abs(step - loop_decks.STEP) > loop_decks.STEP_TOLERANCE:
+        sys.exit(f"loop: the settling run's step came out {step * 1e12:.2f} ps, not {loop_decks.STEP * 1e12:g} ps")
+    return {"chain": chain, "source": source, "vstart": vstart, "response": response, "step": step,
+            "step_time": step_time, "locked": float(errors[-1]), "seconds": spice.cpu_seconds() - started}
+
+
+# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
@@ -149,7 +186,7 @@ def bench_cold_start(env, folder):
 
 
 def bench_loop(env, folder):
-    two_run = env["CORNER"] in loop.TWO_RUN_CORNERS
+    two_run = env["CORNER"] in loop_decks.TWO_RUN_CORNERS
 
     # The model's block runs need only the lock point, so they run beside
     # the main run, or beside the ten-cycle run at that loop's own lock
@@ -161,11 +198,11 @@ def bench_loop(env, folder):
         return params, clock
 
     if two_run:
-        transistor = loop.two_run(env, folder, alongside=lock_point)
-        loop.report_two_run(transistor)
+        transistor = loop_decks.two_run(env, folder, settling_run, alongside=lock_point)
+        loop_decks.report_two_run(transistor)
     else:
-        transistor = loop.run(env, folder, alongside=lock_point)
-        loop.report(transistor)
+        transistor = loop_decks.run(env, folder, alongside=lock_point)
+        loop_decks.report(transistor)
     params, clock = transistor["alongside"]
     describe(params)
     # The oscillator is still settling when the lock-voltage run reads the
@@ -173,7 +210,7 @@ def bench_loop(env, folder):
     # compared run shows over its own cycles before the step.
     if two_run:
         placed = transistor["cycles"]
-        preset, step, cycles = transistor["vstart_cycles"] - transistor["vlock_step"], placed["displacement"], loop.COUNTED
+        preset, step, cycles = transistor["vstart_cycles"] - transistor["vlock_step"], placed["displacement"], loop_decks.COUNTED
     else:
         preset, step, cycles = transistor["vstart"] - transistor["vlock_step"], STEP, CYCLES
     started = spice.cpu_seconds()
@@ -214,7 +251,7 @@ def main():
     # benches give way to it on a shared machine and take the idle cores.
     if args.bench != "loop":
         os.nice(YIELD)
-    env = loop.environment()
+    env = loop_decks.environment()
     folder = Path(env["DIR"]).resolve()
     try:
         BENCHES[args.bench](env, folder)

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from daystar import loop_decks  # noqa: E402
 from model import blocks, linear  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast")
@@ -223,10 +224,9 @@ CELLS = ["bias", "vco", "coil", "out_buffer", "div2_first", "div2_hbt", "cml_to_
 
 def measure_points():
     """Lock points at the corner that signoff sets, printed as the model bench prints them."""
-    from benches import loop
     from model import pll_model
 
-    env = loop.environment()
+    env = loop_decks.environment()
     try:
         points = blocks.measure_targets(env, Path(env["DIR"]), pll_model.TARGETS)
     except blocks.SimulationError as error:

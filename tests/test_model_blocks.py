@@ -237,7 +237,7 @@ class FakeTuning:
 
     def __init__(self, monkeypatch, fails=()):
         self.made, self.fails = [], set(fails)
-        monkeypatch.setattr(blocks.loop, "tuning_deck", lambda env, band, volts: f"{band} {volts:.4f}")
+        monkeypatch.setattr(blocks.loop_decks, "tuning_deck", lambda env, band, volts: f"{band} {volts:.4f}")
         monkeypatch.setattr(blocks, "run", self.run)
 
     def run(self, folder, name, text):

@@ -40,7 +40,7 @@ TUNE_POINTS     = (1.0, 1.2, 1.4)
 TUNE_TIME       = 8e-9
 VARACTORS       = 111e-15
 OSDI            = ROOT / "build" / "models" / "vco_behav.osdi"
-OSDI_SOURCE     = ROOT / "models" / "vco_behav.va"
+OSDI_SOURCE     = ROOT / "model" / "vco_behav.va"
 KIT_OSDI        = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 
 BIAS_CURRENTS = {
@@ -277,7 +277,7 @@ def deck(args, swapped, cells, ref_delay, release, stop, save, vstart=None):
     return f"""* loop with {', '.join(swapped) or 'no'} groups as transistors
 .include {args.header}
 {includes}
-.include {ROOT / 'models' / 'loop_cells.spice'}
+.include {ROOT / 'model' / 'loop_cells.spice'}
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and control bits
