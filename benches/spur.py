@@ -96,7 +96,7 @@ vref ref_drive 0 pulse(0 {high:g} 1n 30p 30p 970p 2n)
 vfb fb_drive 0 pulse(0 {high:g} {1e-9 + offset:.6e} 30p 30p 970p 2n)
 xr_ref ref_drive ref vss rppd w=2u l=1.4u
 xr_fb fb_drive fb vss rppd w=2u l=1.4u
-xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
+xpfd ref fb up up_b dn dn_b vdd12 vss pfd
 xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 xlf vctrl vss loop_filter
 xload_ib_vco ib_vco ib_vco vss vss npn13G2 Nx=1 selft=0

@@ -244,9 +244,9 @@ xr_ref ref_drive ref vss rppd w=4u l=0.51u
 """
 
 
-# PFD flip-flops and latches in their idle state, ref and fb low
+# PFD flip-flops and the drivers' aligning pairs in their idle state, ref and fb low
 PFD_IDLE = (("mu_b", 0), ("mu", "core"), ("qu_b", "core"), ("qu", 0), ("md_b", 0), ("md", "core"),
-            ("qd_b", "core"), ("qd", 0), ("lun", 0), ("lun_b", "io"), ("ldn", 0), ("ldn_b", "io"))
+            ("qd_b", "core"), ("qd", 0), ("ua", 0), ("ut", "core"), ("da", 0), ("dt", "core"))
 
 # Flip-flops and latches start in a set state: with every storage node free the
 # whole loop's operating point has many solutions and Newton finds none of them.

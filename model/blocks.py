@@ -725,7 +725,7 @@ def pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, cmos_dela
 .include {env['NETLIST']}
 {supplies(env)}{control(env, levels)}{BIAS}{bias_loads({'ib_cp'})}
 {reference_clock(high, ref, period)}{feedback_clock(high, ref, offset, fref, cmos_delay)}
-xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
+xpfd ref fb up up_b dn dn_b vdd12 vss pfd
 xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 xlf vctrl vss loop_filter
 xstandin vctrl vss cap_cmim w={side:.3f}u l={side:.3f}u
@@ -907,7 +907,7 @@ def pump_switching_deck(env, parts, volts, trim, fref, side, gates, offset, cmos
 .include {env['NETLIST']}
 {supplies(env)}{control(env, levels)}{BIAS}{bias_loads({'ib_cp'})}
 {reference_clock(high, clock, period)}{feedback_clock(high, clock, offset, fref, cmos_delay)}
-xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
+xpfd ref fb up up_b dn dn_b vdd12 vss pfd
 xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 {filter_driven(parts)}xstandin vctrl vss cap_cmim w={side:.3f}u l={side:.3f}u
 {top_wires(parts)}vdrive drive 0 dc {volts:.5f} sin({volts:.5f} {SWITCH_DRIVE:g} {fref / SWITCH_CYCLES:.6e} 0 0 0)
@@ -1103,7 +1103,7 @@ xw_fb fb vss cparasitic c=5f
 xfb4 fb fb4 vdd12 vss div4_cmos
 vref_low ref_low 0 0
 xr_ref ref_low ref vss rppd w=2u l=1.4u
-xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
+xpfd ref fb up up_b dn dn_b vdd12 vss pfd
 {loop_decks.bias_hints('xbias')}{converter_states(env)}.options method=trap klu
 .save v(div4_p) v(div4_n) v(cmos1) v(fb)
 .control

@@ -734,7 +734,7 @@ xload_div2 ib_div2 ib_div2 vss vss npn13G2 Nx=1 selft=0
 xload_div3 ib_div3 ib_div3 vss vss npn13G2 Nx=1 selft=0
 xload_div4 ib_div4 ib_div4 vss vss npn13G2 Nx=1 selft=0
 xload_cvt ib_cvt ib_cvt vss vss sg13_lv_nmos w=10u l=0.5u
-xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
+xpfd ref fb up up_b dn dn_b vdd12 vss pfd
 xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 xlf vctrl vss loop_filter
 xload_varactor vss vctrl vss vss sg13_hv_nmos w=10u l=2u
@@ -742,7 +742,7 @@ xw_vctrl vctrl vss cparasitic c=8f
 .ic v(vctrl)={vlock:.5f} v(xlf.zero)={vlock:.5f}
 .ic v(xpfd.mu_b)=0 v(xpfd.mu)={vdd12:g} v(xpfd.qu_b)={vdd12:g} v(xpfd.qu)=0
 .ic v(xpfd.md_b)=0 v(xpfd.md)={vdd12:g} v(xpfd.qd_b)={vdd12:g} v(xpfd.qd)=0
-.ic v(xpfd.lun)=0 v(xpfd.lun_b)={vdd:g} v(xpfd.ldn)=0 v(xpfd.ldn_b)={vdd:g}
+.ic v(xpfd.ua)=0 v(xpfd.ut)={vdd12:g} v(xpfd.da)=0 v(xpfd.dt)={vdd12:g}
 .ic {levels}
 .ic v(xls_hold.hi)=0 v(xls_hold.hi_b)={vdd:g} v(xls_en.hi)={vdd:g} v(xls_en.hi_b)=0
 .options method=trap klu

@@ -231,7 +231,7 @@ def core_section(args, swapped, release):
             "* the oscillator's varactors, 111 fF at vctrl 1.2 V (typ, small signal)\n"
             "xvaractors vctrl vss cap_cmim w=8.6u l=8.6u\n")
         return varactors + """
-xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
+xpfd ref fb up up_b dn dn_b vdd12 vss pfd
 xcp  up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 xlf  vctrl vss loop_filter
 xw_fb    fb    vss cparasitic c=5f
