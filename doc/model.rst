@@ -79,7 +79,9 @@ oscillator carries the loads it has in the loop.
    * - c2_idle
      - Every capacitance at vctrl with the pump idle: the filter's shunt
        capacitor and wire loads, the top level's vctrl wire, the pump's
-       output (AC run of the pump alone with its output held at vlock) and
+       output (AC run of the pump alone, idle at the lock point's code, with
+       its output held at vlock; at DC the AC-coupled gates sit at their
+       restored idle levels, so both out switches are off) and
        the oscillator's varactors (AC run of the oscillator deck at vlock)
    * - c2
      - c2_idle plus the pump's switching share, which is read while the
@@ -95,10 +97,12 @@ oscillator carries the loads it has in the loop.
        over the change of phase read at half swing of the PFD inputs, and
        the offset is the phase that would give no charge.
    * - icp_per_code
-     - The gain at the table's code scaled by the pump's DC current (UP and
-       DN mean) at each code, from a DC sweep of the code at vlock
+     - The gain at the table's code scaled by the trim ladder,
+       Icp = Inom (24 + code) / 32. The pump's sources are always on, so
+       no DC sweep reaches the current that an out switch passes
    * - reset
-     - Overlap of the UP and DN pulses at the switch gates
+     - Overlap of the UP and DN pulses at the switches, each pulse lasting
+       while the out switch's gate leads its dump switch's gate
    * - delay
      - Tank to fb, plus fb or ref to the switch gate. The HBT stages are
        timed in the oscillator deck with the whole divider chain behind
@@ -108,14 +112,18 @@ oscillator carries the loads it has in the loop.
 
 The pump switches are found in the netlist as the MOS devices with one
 channel terminal on the pump's output and the other on a node inside the
-pump, so the gain is measured on the pump as drawn. This is what lets a
+pump, and each one's dump switch as the device that joins the same node to
+the replica node, the one inner node that both pairs reach. A pair
+commutes where its two gates cross, so the gain is measured on the pump as
+drawn. This is what lets a
 change of the pump's output mirror move the model's bandwidth (section 7).
 
 2.1 Pump capacitance in lock
 ----------------------------
 
-Each out switch connects its node inside the pump (pu or nd) to vctrl once
-a reference cycle, and the replica amplifier restores that node afterwards.
+Each out switch connects its pair's common source (pu or nd) to vctrl once
+a reference cycle, and the dump switch returns it to the replica node
+afterwards.
 When the replica node lags vctrl, every pulse moves a charge that follows
 the slope of vctrl, so the switching pump loads vctrl with more than its
 idle capacitance. The model reads that share at each lock point.
@@ -642,10 +650,12 @@ The model rests on the following approximations.
 * The gain is measured over 60 ps about zero phase, the span of the loop
   bench's step, so it is the gain of the loop in lock and after that step. A larger phase error meets a gain
   that the linear model does not hold.
-* The gain at codes other than the table's is scaled by the DC current.
+* The gain at codes other than the table's is scaled by the trim ladder.
   The model bench measures each lock point at its own code, so only the
-  trim table relies on the scaling. At typ it read 2% to 5% above the
-  gain measured at the chosen code.
+  trim table relies on the scaling. On the first pump, whose DC currents
+  a sweep could read, the ladder's ratio stood within 0.7% of the measured
+  one at code 15 against code 0 (the model bench at typ in the clean-clone
+  CI run of 209d2cf).
 * Kvco is the secant at the lock point, so the slope over the tuning range
   of a drifting loop is not covered.
 * The divider chain is timed at the lock point nearest 16 GHz only, and its
