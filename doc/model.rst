@@ -79,9 +79,9 @@ oscillator carries the loads it has in the loop.
    * - c2_idle
      - Every capacitance at vctrl with the pump idle: the filter's shunt
        capacitor and wire loads, the top level's vctrl wire, the pump's
-       output (AC run of the pump alone, idle at the lock point's code, with
-       its output held at vlock; at DC the AC-coupled gates sit at their
-       restored idle levels, so both out switches are off) and
+       output (AC run of the pump alone at rest, at the lock point's code,
+       with its output held at vlock; at DC the AC-coupled gates sit at
+       their restored levels and each pair splits its current) and
        the oscillator's varactors (AC run of the oscillator deck at vlock)
    * - c2
      - c2_idle plus the pump's switching share, which is read while the
@@ -138,9 +138,12 @@ of the sine (50 cycles) is fitted with a polynomial and the sine, and the
 admittance at vctrl is j omega Q / V. The same deck then runs with ref and
 fb held low. The switching share is the imaginary part of the difference of
 the two admittances over omega, and the in-phase part is printed beside it.
-The clocked run is checked for one UP and one DN pulse in every counted
-cycle and for fb within 10 ps of the lock offset, and the idle run for no
-pulse.
+The idle run holds the pump in the same state at rest as the AC run of
+c2_idle, so the two readings of that state cancel and c2 is the whole
+capacitance in lock. The clocked run is checked for one UP and one DN pulse
+in every counted cycle and for fb within 10 ps of the lock offset, and the
+idle run for no edge (neither pair's drive, the difference of its two
+gates, moves by more than 50 mV).
 
 The bandwidth, the phase margin, the noise transfers (Random-jitter
 estimate) and the behavioural loop of the loop and cold-start benches all

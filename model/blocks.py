@@ -585,11 +585,11 @@ ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
 
 
 def pump_static_deck(env, volts, side, trim):
-    """Pump alone, idle, with its output at volts, at DC and small signal.
+    """Pump alone at rest, with its output at volts, at DC and small signal.
 
     The PFD's drivers are held at their idle levels (up and dn low), which the
-    AC-coupled gates ignore at DC, so the operating point is the pump's own
-    idle state with both out switches off.
+    AC-coupled gates do not pass at DC, so the gates sit at their restored
+    levels and each pair splits its current, as in the idle switching run.
     """
     high12 = float(env["VDD12"])
     levels = {"hold": 0, "en": 1} | pump_levels(trim)
@@ -857,6 +857,7 @@ SWITCH_DRIVE = 60e-3       # source amplitude, about 50 mV at vctrl, far above t
 SWITCH_STEP = 20e-12       # 0.4 mV of step noise on vctrl, under 1% of the drive
 IDLE_STEP = 100e-12
 SWITCH_PHASE_TOLERANCE = 10e-12
+IDLE_DRIVE = 50e-3           # an edge through the coupling capacitors moves a drive by about 1 V
 
 
 def switching_timing(fref):
@@ -927,17 +928,25 @@ wrdata {data} {vectors}
 def switching_run(time, ref, fb, drive_up, drive_down, fref, clocked, high12):
     """Checks that the pump switched once each way in every counted cycle, or never when idle.
 
+    At rest the AC-coupled gates sit at their restored levels and each pair
+    splits its current, so its drive stays near zero. The idle run must keep
+    both drives within IDLE_DRIVE of their first counted value.
+
     Returns the mean phase of fb against ref over the counted cycles, or None when idle.
     """
     _, _, samples = switching_timing(fref)
     if time[-1] < samples[-1]:
         raise measure.WaveformError(f"the switching run ends at {time[-1]:.4g} s, before its last sample")
+    if not clocked:
+        counted = (time >= samples[0]) & (time <= samples[-1])
+        for label, drive in (("UP", drive_up), ("DN", drive_down)):
+            moved = np.max(np.abs(drive[counted] - drive[counted][0]))
+            if moved > IDLE_DRIVE:
+                raise measure.WaveformError(f"the idle pump's {label} drive moved by {moved * 1e3:.0f} mV while "
+                                            "ref and fb stayed low")
+        return None
     ups = pulses(time, drive_up)
     downs = pulses(time, drive_down)
-    if not clocked:
-        if any(samples[0] <= pulse[0] < samples[-1] for pulse in ups + downs):
-            raise measure.WaveformError("the idle pump switched while ref and fb stayed low")
-        return None
     ref_edges = measure.crossings(time, ref, high12 / 2, "rise")
     fb_edges = measure.crossings(time, fb, high12 / 2, "rise")
     phases = []
