@@ -26,11 +26,18 @@ layout:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# Both configurations run whole, and the run fails if either does.
-test: build pytest
+# The tests and both configurations run whole, and the run fails if any of
+# them does. The tests and the drawn block's run go beside the PLL's run,
+# whose spec check is bound by the CPU time of its benches, so they add
+# little to it. Their logs are printed after it.
+test: build
+	@mkdir -p build/test
 	status=0; \
-	signoff run $(DRAWN) || status=1; \
+	$(PYTHON) -m pytest -q tests model > build/test/pytest.log 2>&1 & tests=$$!; \
+	signoff run $(DRAWN) > build/test/drawn.log 2>&1 & drawn=$$!; \
 	signoff run $(CONFIG) || status=1; \
+	wait $$drawn || status=1; echo "---- $(DRAWN) ----"; cat build/test/drawn.log; \
+	wait $$tests || status=1; echo "---- pytest ----"; cat build/test/pytest.log; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 pytest:

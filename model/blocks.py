@@ -1158,6 +1158,11 @@ class Clock:
     def add(self, part, seconds):
         self.parts[part] = self.parts.get(part, 0.0) + seconds
 
+    def move(self, part, other, seconds):
+        """Seconds counted under part that belong to other."""
+        self.add(part, -seconds)
+        self.add(other, seconds)
+
 
 def filter_and_wires(env, folder):
     parts = filter_parts(env)
@@ -1200,8 +1205,14 @@ def add_delay(results, chain):
     return results
 
 
-def measure_targets(env, folder, targets, table=None, clock=None):
-    """Loop parameters (the contract's dict, SI units) of each output frequency, with the trim of its band."""
+def measure_targets(env, folder, targets, table=None, clock=None, alongside=None):
+    """Loop parameters (the contract's dict, SI units) of each output frequency, with the trim of its band.
+
+    alongside(point), where given, runs beside the lock points with each
+    point's target, fref, band, vlock, kvco and trim. What it returns is
+    kept under "alongside" of that point, and the CPU seconds of its runs
+    under "alongside_cpu".
+    """
     folder, clock = Path(folder), clock or Clock()
     table = trim_table() if table is None else table
     parts, found = filter_and_wires(env, folder)
@@ -1227,11 +1238,23 @@ def measure_targets(env, folder, targets, table=None, clock=None):
     calls = [partial(measure_point, env, folder, parts, found, band, vlock, kvco, target, table[band])
              for target, band, vlock, kvco in points]
     calls.append(partial(divider_delay, env, folder, chain_band, chain_volts))
-    *results, chain = spice.side_by_side(calls)
+
+    def beside(point):
+        started = spice.cpu_seconds()
+        return alongside(point), spice.cpu_seconds() - started
+
+    if alongside is not None:
+        calls += [partial(beside, {"target": target, "fref": target / DIVIDE, "band": band, "vlock": vlock,
+                                   "kvco": kvco, "trim": table[band]})
+                  for target, band, vlock, kvco in points]
+    done = spice.side_by_side(calls)
+    results, chain, extra = done[:len(points)], done[len(points)], done[len(points) + 1:]
     clock.mark("lock points and divider delay")
     tuning = runs.at_vmid()
     for item in results:
         item["tuning"] = dict(tuning)
+    for item, (value, seconds) in zip(results, extra):
+        item |= {"alongside": value, "alongside_cpu": seconds}
     return add_delay(results, chain)
 
 

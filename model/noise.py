@@ -804,17 +804,25 @@ def front(env, folder, params):
 # Estimate
 # ------------------------------------------------------------------------------
 
-def estimate(env, folder, params):
-    """Random-jitter estimate at one lock point, 10 kHz to 100 MHz, reference left out."""
+def simulate(env, folder, params):
+    """The oscillator's and the front end's runs at one lock point.
+
+    They need only its target, band, lock voltage and trim, so they can run
+    before the pump and filter are measured."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    loop_values(params)
-    for key in ("band", "vlock", "trim"):
+    for key in ("target", "fref", "band", "vlock", "trim"):
         if key not in params:
             raise NoiseError(f"lock point lacks {key}")
-    carrier, fref = float(params["target"]), float(params["fref"])
+    return spice.side_by_side([partial(oscillator, env, folder, params), partial(front, env, folder, params)])
 
-    tank, pump = spice.side_by_side([partial(oscillator, env, folder, params), partial(front, env, folder, params)])
+
+def estimate(env, folder, params, runs=None):
+    """Random-jitter estimate at one lock point, 10 kHz to 100 MHz, reference
+    left out, from the runs of simulate() where they were made beforehand."""
+    loop_values(params)
+    tank, pump = runs if runs is not None else simulate(env, folder, params)
+    carrier, fref = float(params["target"]), float(params["fref"])
     offsets = tank["offsets"]
     shape = transfers(params, offsets)
 

@@ -6,7 +6,6 @@
 import argparse
 import os
 import sys
-from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -138,7 +137,19 @@ def settling_run(env, folder, band, vtuned, kvco, fref):
 
 def bench_model(env, folder):
     clock = blocks.Clock()
-    points = blocks.measure_targets(env, folder, TARGETS, clock=clock)
+
+    # The noise runs need only the lock point, so they go beside the pump and
+    # filter runs. A failed one is reported with the estimates, after the
+    # loop figures, as before.
+    def noise_runs(point):
+        try:
+            return noise.simulate(env, place(folder, f"noise_{point['target'] / 1e9:.1f}"), point)
+        except noise.NoiseError as error:
+            return error
+
+    points = blocks.measure_targets(env, folder, TARGETS, clock=clock, alongside=noise_runs)
+    clock.move("lock points and divider delay", "noise at the lock points",
+               sum(params["alongside_cpu"] for params in points))
     for params in points:
         describe(params)
         bandwidth, margin = linear.figures(params)
@@ -147,11 +158,13 @@ def bench_model(env, folder):
         print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
         print(f"phase_margin_deg = {margin:.2f}")
 
-    # the three estimates side by side
-    calls = [partial(noise.estimate, env, place(folder, f"noise_{params['target'] / 1e9:.1f}"), params)
-             for params in points]
     try:
-        results = spice.side_by_side(calls)
+        results = []
+        for params in points:
+            if isinstance(params["alongside"], noise.NoiseError):
+                raise params["alongside"]
+            results.append(noise.estimate(env, folder / f"noise_{params['target'] / 1e9:.1f}", params,
+                                          params["alongside"]))
         worst = noise.worst_by_source(results)
     except noise.NoiseError as error:
         sys.exit(f"model: a jitter estimate failed ({error})")

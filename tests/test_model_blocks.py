@@ -279,3 +279,25 @@ def test_lock_voltage_and_kvco_of_a_straight_band(monkeypatch, tmp_path):
     vlock, kvco = blocks.Tuner({}, tmp_path).lock(5, 16.1e9)
     assert vlock == pytest.approx(blocks.VMID + (16.1e9 - 15.2e9 - 5 * 165e6) / 400e6)
     assert kvco == pytest.approx(400e6)
+
+
+def test_runs_alongside_the_lock_points_get_each_point(monkeypatch, tmp_path):
+    FakeTuning(monkeypatch)
+    monkeypatch.setattr(blocks, "filter_and_wires", lambda env, folder: ({}, {}))
+    monkeypatch.setattr(blocks, "measure_point", lambda env, folder, parts, found, band, vlock, kvco, target, trim:
+                        {"band": band, "vlock": vlock, "target": target, "pfd_delay": 0.0})
+    monkeypatch.setattr(blocks, "divider_delay", lambda env, folder, band, volts:
+                        {"hbt": 0.0, "converter": 0.0, "cmos": 0.0})
+    seen = []
+
+    def alongside(point):
+        seen.append(point)
+        return point["band"]
+
+    table = list(range(16))
+    points = blocks.measure_targets({}, tmp_path, (15.6e9, 16.4e9), table, alongside=alongside)
+    assert [item["alongside"] for item in points] == [item["band"] for item in points]
+    for item, point in zip(points, sorted(seen, key=lambda point: point["target"])):
+        assert (point["band"], point["vlock"], point["target"]) == (item["band"], item["vlock"], item["target"])
+        assert point["trim"] == table[item["band"]] and point["fref"] == item["target"] / blocks.DIVIDE
+    assert all(item["alongside_cpu"] == 0 for item in points)

@@ -292,3 +292,18 @@ def test_device_sum_must_match_total(tmp_path):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.read_raw(tmp_path / "absent.raw")
+
+
+def test_an_estimate_simulates_only_without_earlier_runs(monkeypatch):
+    called = []
+
+    def simulate(env, folder, params):
+        called.append(params)
+        raise noise.NoiseError("simulated")
+
+    monkeypatch.setattr(noise, "simulate", simulate)
+    with pytest.raises(noise.NoiseError, match="simulated"):
+        noise.estimate({}, None, PARAMS)
+    with pytest.raises(KeyError, match="offsets"):
+        noise.estimate({}, None, PARAMS, ({}, {}))
+    assert called == [PARAMS]
