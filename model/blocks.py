@@ -1093,8 +1093,11 @@ wrdata converter.txt v(div4_p) v(div4_n) v(cmos1) v(fb)
 """
 
 
-def divider_delay(env, folder, band, volts):
-    """Delay from a tank crossing to the feedback clock's rising edge."""
+def divider_delay(env, folder, band, volts, converter=True):
+    """Delay from a tank crossing to the feedback clock's rising edge.
+
+    Without the converter, only the HBT dividers' delay and div4's swing and
+    edge are measured, and the converter's run is left out."""
     folder = Path(folder)
     run(folder, "chain", chain_deck(env, band, volts), spice.run_or_ramp)
     wave = measure.read_wrdata(folder / "chain.txt")
@@ -1119,6 +1122,8 @@ def divider_delay(env, folder, band, volts):
     highs = measure.crossings(time, differential["div4"], 0.3 * swing, "both")
     spans = [abs(float(highs[np.argmin(abs(highs - edge))] - low[np.argmin(abs(low - edge))])) for edge in rising]
     edge = float(np.median(spans)) / 0.6
+    if not converter:
+        return {"hbt": hbt, "div4_swing": swing, "div4_edge": edge}
 
     run(folder, "converter", converter_deck(env, swing, common, edge))
     wave = measure.read_wrdata(folder / "converter.txt")

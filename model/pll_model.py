@@ -104,7 +104,8 @@ def settling_run(env, folder, band, vtuned, kvco, fref):
     chain_folder = folder / "chain"
     chain_folder.mkdir(exist_ok=True)
     try:
-        chain = blocks.divider_delay(env, chain_folder, band, vtuned)
+        # the settling run takes the HBT chain only, so the converter's run is left out
+        chain = blocks.divider_delay(env, chain_folder, band, vtuned, converter=False)
     except blocks.SimulationError as error:
         sys.exit(f"loop: {error}")
     chain_wave = measure.read_wrdata(chain_folder / "chain.txt", ["v(div4_p)", "v(div4_n)"])
