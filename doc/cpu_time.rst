@@ -152,9 +152,10 @@ three corners, two corners at a time, and in the clean-clone CI run of
 b6823f7 it took 1144 s while six of the eight cores stood idle. The model
 therefore runs its band searches for the three output frequencies side by
 side (each search sees only its own points, and a point that two searches ask
-for is run once), then the three lock points with the divider chain, then
-the three jitter estimates, each with its oscillator and front-end runs side
-by side. Every ngspice run reports its own CPU time from wait4, so the CPU
+for is run once), then the three lock points with the divider chain and,
+beside them since 590b1b0 (section 9.1), the three jitter estimates' runs,
+each with its oscillator and front-end runs side by side. Every ngspice run
+reports its own CPU time from wait4, so the CPU
 figures of runs side by side are their own. The results of one model run at
 fast are listed below, from ``signoff sim -j 1 signoff/pll.toml model
 --corner fast`` on a machine otherwise almost idle.
@@ -251,3 +252,195 @@ finish, so their time-out in signoff/pll.toml is 80 minutes. The pump's
 clocked and idle switching runs go side by side at every lock point, which
 shortens the model bench under the planted fault of the halved pump mirror,
 where few runs share the machine.
+
+8. Clean-clone CI run of 209d2cf
+================================
+
+The clean-clone CI run of 209d2cf (``.ci/run`` on eight cores) took 53
+minutes. Its parts are listed below in seconds of wall time, taken from the
+reports and the file times under build/.
+
+==========================================  =====
+Part                                        Wall
+==========================================  =====
+pytest (tests and model)                    74
+signoff/div2_first.toml                     44
+signoff/pll.toml, spec check                2,353
+signoff/pll.toml, planted faults            716
+==========================================  =====
+
+8.1 Spec check
+--------------
+
+signoff starts the bench jobs in the order of the rows of the
+specification's limits, each on one of its cores. No key of a bench orders
+or splits its jobs (minutes is only a time-out), so the locked rows fix
+that order. The rows of the loop,
+model and cold-start benches come first, so those nine jobs start first,
+and the ninth (cold_start at fast) waited until 1,128 s for the first of
+them to end. Each of the nine runs its own simulations side by side, so
+the eight cores stayed busy, and the other benches' jobs filled them from
+1,198 s until the last hold job ended at 2,352 s. The check is therefore
+bound by the CPU time of all the benches (about 18,000 s against 18,800 s
+of eight cores), and a second saved in any bench saves about an eighth of
+a second of it. The benches are listed below with the CPU seconds that the
+command benches print and the sum of the wall times of their jobs.
+
+==============  ====  =====  =====  =====  ========
+Bench           Jobs  typ    slow   fast   Job wall
+==============  ====  =====  =====  =====  ========
+loop            3     1,731  1,692  1,715  4,233
+model           3     1,442  1,098  1,328  3,716
+cold_start      3     852    766    1,009  3,726
+pfd_cp          24                         2,230
+vco_bands       3                          1,653
+spur            3                          702
+hold            3                          634
+div2            30                         623
+phase_monitor   3                          255
+flow            1                          246
+logic           1                          48
+==============  ====  =====  =====  =====  ========
+
+The parts of the three command benches are listed below in the CPU
+seconds that they print. At fast the loop bench takes the two-run method,
+whose ten cycles stand in the row of the main run and whose settling run
+has its own row.
+
+==========  =====================================  =====  =====  =====
+Bench       Part                                   typ    slow   fast
+==========  =====================================  =====  =====  =====
+loop        tuning                                 78     91     139
+loop        lock-voltage run                       229    227    345
+loop        settling run (two-run method)                        261
+loop        main run, or ten cycles                1,221  1,172  709
+loop        model's lock point and step            203    202    261
+model       tuning                                 225    227    330
+model       lock points and divider delay          502    502    620
+model       noise at the lock points               715    368    377
+cold_start  tuning                                 202    148    239
+cold_start  lock points and divider delay          344    345    443
+cold_start  oscillator fit and cold starts         305    272    327
+==========  =====================================  =====  =====  =====
+
+The pump's clocked and idle switching runs took 27% of the wall time of
+the runs of the model bench at typ and 31% of cold_start's. cold_start
+measures the lock points at 15.6 and 16.4 GHz that the model bench
+measures too, with the same decks, but a bench shares no results with
+another (section 6).
+
+8.2 Planted faults
+------------------
+
+Each of the four planted faults is run by signoff with a quarter of the
+cores, so the halved pump mirror ran the model bench at typ and slow side
+by side, and at fast once slow had ended. The faults took 716 s, which is
+363 s of the model bench at slow and then 351 s at fast, while the other
+three faults ended within 305 s. In every model run the noise runs
+followed the lock points. The stages of the runs at slow and fast are
+listed below in seconds from the bench's start.
+
+==================================  ==========  ==========
+Stage                               slow        fast
+==================================  ==========  ==========
+tuning                              0 to 99     0 to 124
+lock points and divider delay       99 to 255   124 to 258
+noise runs                          255 to 363  258 to 350
+==================================  ==========  ==========
+
+9. Changes for the CI time
+==========================
+
+9.1 Noise runs beside the lock points
+-------------------------------------
+
+The jitter estimate's oscillator and front-end runs need only the lock
+point's band, lock voltage and trim, which the tuning gives. The model
+bench now starts them beside the pump, filter and divider-chain runs, and
+computes the estimates from their results once the loop parameters are
+known. The decks are the same, so every figure is too. The model bench at
+typ, ``DAYSTAR_WORKERS=1 signoff sim -j 1 signoff/pll.toml model --corner
+typ --out /work/runs/model/NAME``, printed the figures of the CI run exactly
+on both commits listed below. The runs shared the machine with up to five
+other simulations.
+
+======================================  ======================  ======================
+Quantity                                006c713 (before)        590b1b0 (after)
+======================================  ======================  ======================
+bandwidth_mhz at 15.6, 16.0, 16.4 GHz   9.319, 9.948, 8.916     9.319, 9.948, 8.916
+phase_margin_deg                        58.40, 57.03, 59.25     58.40, 57.03, 59.25
+jitter_estimate_ps                      0.1659, 0.1678, 0.1624  0.1659, 0.1678, 0.1624
+CPU of the bench (s)                    1,081.8                 1,108.4
+Wall time, one run at a time (s)        1,099                   1,116
+======================================  ======================  ======================
+
+Only the printed CPU times of the noise runs differ, by up to 8%, with
+the load of the machine. The bench's time after the tuning, with every run
+of a stage side by side, follows from the time of each run. It is listed
+below in seconds, at typ from the run of 590b1b0 and at slow and fast from
+the planted fault's runs in the CI run of 209d2cf.
+
+======  ===========================  =================
+Corner  Lock points, then the noise  Noise beside them
+======  ===========================  =================
+typ     284                          175
+slow    250                          143
+fast    215                          123
+======  ===========================  =================
+
+The planted fault of the halved pump mirror would then take about 240 s at
+slow and 250 s at fast, or about 490 s where it took 714 s, before the
+sharing of the cores adds to it. The spec check keeps its CPU time.
+
+9.2 Tests beside the PLL's run
+------------------------------
+
+``make test`` now runs pytest and ``signoff run signoff/div2_first.toml``
+beside ``signoff run signoff/pll.toml`` and prints their logs after it.
+That takes their 118 s of wall time off the CI run, and adds their CPU time
+to a spec check that is bound by CPU, about 15 s of it.
+
+9.3 A run that no figure used
+-----------------------------
+
+The settling run of the two-run method takes the HBT dividers' delay and
+div4's swing and edge from the divider chain's run, but not the
+converter's and CMOS divider's delays, which the converter's run behind it
+measured. That run (5 to 6 s at fast in the CI run) is now left out there.
+The model's lock point beside the ten cycles still runs the converter.
+
+9.4 Cuts not made
+-----------------
+
+The clocked switching run settles for 20 reference cycles before its 50
+measured ones (SWITCH_SETTLE in model/blocks.py), while the pump's inner
+nodes settle in about 8. The pump's switching share of C2 was read again
+with blocks.switching_share from the wrdata of the model bench at typ in
+the CI run of 209d2cf, over the 50 cycles that follow fewer settling
+cycles, as a shorter run would give them. The share is listed below in
+femtofarads for 20 (as run), 12, 10 and 8 settling cycles. It moved by
+tens of femtofarads, so the settling span is not overlong and was kept.
+
+==========  ======  ======  ======  ======
+Lock point  20      12      10      8
+==========  ======  ======  ======  ======
+15.6 GHz    95.2    97.3    106.5   111.8
+16.0 GHz    84.4    53.1    42.1    37.7
+16.4 GHz    136.3   124.0   124.3   123.6
+==========  ======  ======  ======  ======
+
+Every other run of the model, cold-start and loop benches feeds a row or a
+printed figure, and no run is made twice inside a bench. A coarser step
+was not tried, since the loop's figures are printed to 0.001 ps and
+0.01%.
+
+9.5 Expected CI time
+--------------------
+
+With these changes the CI run should take about 2,370 s of spec check
+(2,353 s and the tests' CPU) and roughly 500 to 550 s of planted faults, or
+about 48 minutes. That is an estimate from the runs above, not a CI run,
+and it misses the 45 minutes by about 3. The spec check would need about
+2,400 s less CPU time across the benches. The pump's redesign can give it
+where it cuts the switching runs (roughly 2,000 s of CPU in the CI run, at
+six lock points a corner) or pfd_cp's 24 samples (2,230 s of job time).

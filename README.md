@@ -133,10 +133,10 @@ comparison, and plots its lock transient:
 make loop
 ```
 
-The tests draw div2_first, run the measurement code's cases, then
+The tests draw div2_first, then run the measurement code's cases and
 `signoff run signoff/div2_first.toml` (the drawn block alone: DRC, LVS,
-extraction and its benches) and `signoff run signoff/pll.toml` (the PLL),
-each whole, then print `signoff/pending`:
+extraction and its benches) beside `signoff run signoff/pll.toml` (the PLL),
+each whole, then print the logs of the first two and `signoff/pending`:
 
 ```
 python3 -m pip install -r requirements.txt && make test
