@@ -1126,8 +1126,11 @@ wrdata converter.txt v(div4_p) v(div4_n) v(cmos1) v(fb)
 """
 
 
-def divider_delay(env, folder, band, volts):
-    """Delay from a tank crossing to the feedback clock's rising edge."""
+def divider_delay(env, folder, band, volts, converter=True):
+    """Delay from a tank crossing to the feedback clock's rising edge.
+
+    Without the converter, only the HBT dividers' delay and div4's swing and
+    edge are measured, and the converter's run is left out."""
     folder = Path(folder)
     run(folder, "chain", chain_deck(env, band, volts), spice.run_or_ramp)
     wave = measure.read_wrdata(folder / "chain.txt")
@@ -1152,6 +1155,8 @@ def divider_delay(env, folder, band, volts):
     highs = measure.crossings(time, differential["div4"], 0.3 * swing, "both")
     spans = [abs(float(highs[np.argmin(abs(highs - edge))] - low[np.argmin(abs(low - edge))])) for edge in rising]
     edge = float(np.median(spans)) / 0.6
+    if not converter:
+        return {"hbt": hbt, "div4_swing": swing, "div4_edge": edge}
 
     run(folder, "converter", converter_deck(env, swing, common, edge))
     wave = measure.read_wrdata(folder / "converter.txt")
@@ -1190,6 +1195,11 @@ class Clock:
 
     def add(self, part, seconds):
         self.parts[part] = self.parts.get(part, 0.0) + seconds
+
+    def move(self, part, other, seconds):
+        """Seconds counted under part that belong to other."""
+        self.add(part, -seconds)
+        self.add(other, seconds)
 
 
 def filter_and_wires(env, folder):
@@ -1232,8 +1242,14 @@ def add_delay(results, chain):
     return results
 
 
-def measure_targets(env, folder, targets, table=None, clock=None):
-    """Loop parameters (the contract's dict, SI units) of each output frequency, with the trim of its band."""
+def measure_targets(env, folder, targets, table=None, clock=None, alongside=None):
+    """Loop parameters (the contract's dict, SI units) of each output frequency, with the trim of its band.
+
+    alongside(point), where given, runs beside the lock points with each
+    point's target, fref, band, vlock, kvco and trim. What it returns is
+    kept under "alongside" of that point, and the CPU seconds of its runs
+    under "alongside_cpu".
+    """
     folder, clock = Path(folder), clock or Clock()
     table = trim_table() if table is None else table
     parts, found = filter_and_wires(env, folder)
@@ -1259,11 +1275,23 @@ def measure_targets(env, folder, targets, table=None, clock=None):
     calls = [partial(measure_point, env, folder, parts, found, band, vlock, kvco, target, table[band])
              for target, band, vlock, kvco in points]
     calls.append(partial(divider_delay, env, folder, chain_band, chain_volts))
-    *results, chain = spice.side_by_side(calls)
+
+    def beside(point):
+        started = spice.cpu_seconds()
+        return alongside(point), spice.cpu_seconds() - started
+
+    if alongside is not None:
+        calls += [partial(beside, {"target": target, "fref": target / DIVIDE, "band": band, "vlock": vlock,
+                                   "kvco": kvco, "trim": table[band]})
+                  for target, band, vlock, kvco in points]
+    done = spice.side_by_side(calls)
+    results, chain, extra = done[:len(points)], done[len(points)], done[len(points) + 1:]
     clock.mark("lock points and divider delay")
     tuning = runs.at_vmid()
     for item in results:
         item["tuning"] = dict(tuning)
+    for item, (value, seconds) in zip(results, extra):
+        item |= {"alongside": value, "alongside_cpu": seconds}
     return add_delay(results, chain)
 
 

@@ -6,7 +6,6 @@
 import argparse
 import os
 import sys
-from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -105,7 +104,8 @@ def settling_run(env, folder, band, vtuned, kvco, fref):
     chain_folder = folder / "chain"
     chain_folder.mkdir(exist_ok=True)
     try:
-        chain = blocks.divider_delay(env, chain_folder, band, vtuned)
+        # the settling run takes the HBT chain only, so the converter's run is left out
+        chain = blocks.divider_delay(env, chain_folder, band, vtuned, converter=False)
     except blocks.SimulationError as error:
         sys.exit(f"loop: {error}")
     chain_wave = measure.read_wrdata(chain_folder / "chain.txt", ["v(div4_p)", "v(div4_n)"])
@@ -138,7 +138,19 @@ def settling_run(env, folder, band, vtuned, kvco, fref):
 
 def bench_model(env, folder):
     clock = blocks.Clock()
-    points = blocks.measure_targets(env, folder, TARGETS, clock=clock)
+
+    # The noise runs need only the lock point, so they go beside the pump and
+    # filter runs. A failed one is reported with the estimates, after the
+    # loop figures, as before.
+    def noise_runs(point):
+        try:
+            return noise.simulate(env, place(folder, f"noise_{point['target'] / 1e9:.1f}"), point)
+        except noise.NoiseError as error:
+            return error
+
+    points = blocks.measure_targets(env, folder, TARGETS, clock=clock, alongside=noise_runs)
+    clock.move("lock points and divider delay", "noise at the lock points",
+               sum(params["alongside_cpu"] for params in points))
     for params in points:
         describe(params)
         bandwidth, margin = linear.figures(params)
@@ -147,11 +159,13 @@ def bench_model(env, folder):
         print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
         print(f"phase_margin_deg = {margin:.2f}")
 
-    # the three estimates side by side
-    calls = [partial(noise.estimate, env, place(folder, f"noise_{params['target'] / 1e9:.1f}"), params)
-             for params in points]
     try:
-        results = spice.side_by_side(calls)
+        results = []
+        for params in points:
+            if isinstance(params["alongside"], noise.NoiseError):
+                raise params["alongside"]
+            results.append(noise.estimate(env, folder / f"noise_{params['target'] / 1e9:.1f}", params,
+                                          params["alongside"]))
         worst = noise.worst_by_source(results)
     except noise.NoiseError as error:
         sys.exit(f"model: a jitter estimate failed ({error})")
