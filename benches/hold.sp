@@ -60,7 +60,7 @@ Xload_cvt  ib_cvt  ib_cvt  vss vss  sg13_lv_nmos w=10u l=0.5u
 * PFD, pump and filter
 * ------------------------------------------------------------------------------
 
-Xpfd       ref fb up up_b dn dn_b vdd12 vdd25 vss  pfd
+Xpfd       ref fb up up_b dn dn_b vdd12 vss  pfd
 Xcp        up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss  charge_pump
 Xlf        vctrl vss  loop_filter
 
@@ -72,12 +72,13 @@ Xw_vctrl   vctrl vss  cparasitic c=8f
 * as impedances.
 Iprobe     vss   vctrl  dc 0 ac 1
 
-* The flip-flops and latches have several DC states. The hints give the idle
-* state, and a 1 Tohm shunt at every node lets the Newton steps settle.
+* The flip-flops and the drivers' aligning pairs have several DC states. The
+* hints give the idle state, and a 1 Tohm shunt at every node lets the Newton
+* steps settle.
 .options rshunt=1e12
 .nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qu_b)={vdd12} v(xpfd.qd_b)={vdd12} v(xpfd.rst_b)={vdd12}
-.nodeset v(xpfd.lun)=0 v(xpfd.ldn)=0 v(xpfd.lun_b)={vdd} v(xpfd.ldn_b)={vdd}
-.nodeset v(up)=0 v(dn)=0 v(up_b)={vdd} v(dn_b)={vdd}
+.nodeset v(xpfd.ua)=0 v(xpfd.da)=0 v(xpfd.ut)={vdd12} v(xpfd.dt)={vdd12}
+.nodeset v(up)=0 v(dn)=0 v(up_b)={vdd12} v(dn_b)={vdd12}
 
 * The bias loops, closed on the filter through the hold switch, missed the
 * operating point at slow without hints. Every node of the bias block gets

@@ -62,18 +62,21 @@ Xload_cvt  ib_cvt  ib_cvt  vss vss  sg13_lv_nmos w=10u l=0.5u
 * PFD, pump and filter
 * ------------------------------------------------------------------------------
 
-Xpfd       ref fb up up_b dn dn_b vdd12 vdd25 vss  pfd
+Xpfd       ref fb up up_b dn dn_b vdd12 vss  pfd
 Xcp        up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss  charge_pump
 Xlf        vctrl vss  loop_filter
 
 * The initial solution failed in 9 of 24 runs with the hold switch presetting
 * the filter (NaN in the bias core after gmin and source stepping). The filter,
-* every flip-flop and latch and every level shifter start from .ic instead,
-* as in the loop bench, and hold stays low.
+* every flip-flop and every level shifter start from .ic instead, as in the
+* loop bench, and hold stays low.
 .ic v(vctrl)={vctrl0} v(xlf.zero)={vctrl0}
 .ic v(xpfd.mu_b)=0 v(xpfd.mu)={vdd12} v(xpfd.qu_b)={vdd12} v(xpfd.qu)=0
 .ic v(xpfd.md_b)=0 v(xpfd.md)={vdd12} v(xpfd.qd_b)={vdd12} v(xpfd.qd)=0
-.ic v(xpfd.lun)=0 v(xpfd.lun_b)={vdd} v(xpfd.ldn)=0 v(xpfd.ldn_b)={vdd}
+.ic v(xpfd.ua)=0 v(xpfd.ut)={vdd12} v(xpfd.da)=0 v(xpfd.dt)={vdd12}
+* The pump's coupled gates start near their idle levels, since the clamps
+* of the out switches restore them only during pulses.
+.ic v(xcp.gu)={vdd - 0.6} v(xcp.gu_d)={vdd - 1.7} v(xcp.gd)=0.3 v(xcp.gd_d)=1.4
 .ic v(xls_t0.hi)=0 v(xls_t0.hi_b)={vdd} v(xls_t1.hi)=0 v(xls_t1.hi_b)={vdd}
 .ic v(xls_t2.hi)=0 v(xls_t2.hi_b)={vdd} v(xls_t3.hi)={vdd} v(xls_t3.hi_b)=0
 .ic v(xls_hold.hi)=0 v(xls_hold.hi_b)={vdd} v(xls_en.hi)={vdd} v(xls_en.hi_b)=0
@@ -100,7 +103,7 @@ set done  = 0
 foreach vc 0.6 1.2 1.8
   alterparam vctrl0=$vc
 
-  foreach dt -20 20
+  foreach dt -20 20 0
     alterparam dt_fb=$dt
     reset
     tran 5p 14n
@@ -112,17 +115,17 @@ foreach vc 0.6 1.2 1.8
     meas tran v0 find v(vctrl)    at=8.8n
     let q = (15.3e-12*(zb - za) + 0.45e-12*(vb - va)) / 3
 
-    * Pulses at the switch gates around the ref edge at 9 ns, from the time
-    * each gate spends past half supply, so a missing pulse reads as zero
-    * width and zero arrival instead of a failed measure.
+    * Each pair conducts toward out while its out gate is past its dump gate
+    * (gu below gu_d, gd above gd_d). The time spent so around the ref edge at
+    * 9 ns gives the crossings, and a missing pulse reads as zero width and
+    * zero arrival instead of a failed measure.
     let half12 = v(vdd12)[0] / 2
-    let half25 = v(vdd25)[0] / 2
     let refwin = (time gt 8.5n) * (time lt 9.5n)
     let refint = integ(refwin * (v(ref) gt half12))
     let t_ref  = 9.5n - refint[length(refint) - 1]
     let win    = (time gt 8.8n) * (time lt 10.8n)
-    let up_on  = win * (v(xcp.gu_b) lt half25)
-    let dn_on  = win * (v(xcp.gd) gt half25)
+    let up_on  = win * (v(xcp.gu) lt v(xcp.gu_d))
+    let dn_on  = win * (v(xcp.gd) gt v(xcp.gd_d))
     let up_int = integ(up_on)
     let up_mom = integ(up_on * time)
     let dn_int = integ(dn_on)
@@ -138,17 +141,12 @@ foreach vc 0.6 1.2 1.8
       let dn_at = dn_mom[length(dn_mom) - 1] / dn_w - dn_w / 2 - t_ref
     end
 
-    * charge moved and returned within the cycle, net drift removed
-    let q_t   = 15.3e-12*(v(xlf.zero) - z0) + 0.45e-12*(v(vctrl) - v0) - q * (time - 8.8n) / 2n
-    let moved = vecmax(win * q_t)
-    let back  = vecmax(-1 * win * q_t)
-    if back > moved
-      let moved = back
-    end
-
-    * lowest drain voltage of the sink and of the source within the cycle
+    * lowest drain voltage of the sink and of the source, and the swing of
+    * the two tails, within the cycle
     let sink_low   = vecmin(v(xcp.nd) + 10 * (1 - win))
     let source_low = vecmin(v(vdd25) - v(xcp.pu) + 10 * (1 - win))
+    let pu_swing   = vecmax(v(xcp.pu) - 10 * (1 - win)) - vecmin(v(xcp.pu) + 10 * (1 - win))
+    let nd_swing   = vecmax(v(xcp.nd) - 10 * (1 - win)) - vecmin(v(xcp.nd) + 10 * (1 - win))
 
     if $dt < 0
       set q_lead = "$&q"
@@ -156,12 +154,30 @@ foreach vc 0.6 1.2 1.8
       set lead_dn_w = "$&dn_w"
       set lead_up_at = "$&up_at"
       set lead_dn_at = "$&dn_at"
-      set lead_moved = "$&moved"
       set lead_sink = "$&sink_low"
       set lead_source = "$&source_low"
     end
+    if $dt > 0
+      set q_lag = "$&q"
+      set lag_up_w = "$&up_w"
+      set lag_dn_w = "$&dn_w"
+      set lag_up_at = "$&up_at"
+      set lag_dn_at = "$&dn_at"
+      set lag_sink = "$&sink_low"
+      set lag_source = "$&source_low"
+    end
   end
-  let q_lag  = q
+
+  * The run with fb on ref gives the charge moved and returned within the
+  * cycle, net drift removed, free of the charge that the +-20 ps runs move
+  * on purpose.
+  let q_t   = 15.3e-12*(v(xlf.zero) - z0) + 0.45e-12*(v(vctrl) - v0) - q * (time - 8.8n) / 2n
+  let moved = vecmax(win * q_t)
+  let back  = vecmax(-1 * win * q_t)
+  if back > moved
+    let moved = back
+  end
+  let q_lag  = $q_lag
   let q_lead = $q_lead
 
   * UP must gain charge as fb lags, or the pump does not act
@@ -174,41 +190,43 @@ foreach vc 0.6 1.2 1.8
     let count = $done + 1
     set done = "$&count"
 
-    * Diagnostics at the switch gates (UP at gu_b, DN at gd). The arrival
-    * skew is the mean of the two runs, in which the fb shift cancels, and is
-    * positive when UP is late. The gate-width term is the fb offset at which
-    * the UP and DN gate pulses are equally wide, and the rest of the offset
-    * is the UP/DN current mismatch over the reset pulse plus the net switch
-    * charge over Icp, which the bench does not separate.
+    * The skew is taken from the mean arrival of the two runs, in which the
+    * fb shift cancels, and is positive when UP is late. The gate-width term
+    * is the fb offset at which the UP and DN pulses at the pairs are equally
+    * wide, and the rest of the offset is the UP/DN current mismatch over the
+    * reset pulse plus the net switch charge over Icp.
     let gain_ua  = 1e6 * (q_lag - q_lead) / 40e-12
-    let skew_ps  = 1e12 * ((up_at - dn_at) + ($lead_up_at - $lead_dn_at)) / 2
-    let moved_fc = 1e15 * (moved + $lead_moved) / 2
-    let up_arr   = 1e12 * (up_at + $lead_up_at) / 2
-    let dn_arr   = 1e12 * (dn_at + $lead_dn_at) / 2
+    let up_arr   = 1e12 * ($lag_up_at + $lead_up_at) / 2
+    let dn_arr   = 1e12 * ($lag_dn_at + $lead_dn_at) / 2
+    let skew_ps  = up_arr - dn_arr
+    let moved_fc = 1e15 * moved
     let w1 = 1e12 * $lead_up_w
     let w2 = 1e12 * $lead_dn_w
-    let w3 = 1e12 * up_w
-    let w4 = 1e12 * dn_w
-    echo vctrl $vc V gates: UP $&w1 ps / DN $&w2 ps wide at fb -20 ps and UP $&w3 ps / DN $&w4 ps at +20 ps
-    echo vctrl $vc V gates: UP arrives $&up_arr ps / DN $&dn_arr ps after ref / skew $&skew_ps ps
+    let w3 = 1e12 * $lag_up_w
+    let w4 = 1e12 * $lag_dn_w
+    echo vctrl $vc V pairs: UP $&w1 ps / DN $&w2 ps wide at fb -20 ps and UP $&w3 ps / DN $&w4 ps at +20 ps
+    echo vctrl $vc V pairs: UP crosses $&up_arr ps / DN $&dn_arr ps after ref / skew $&skew_ps ps
     echo vctrl $vc V pump: gain $&gain_ua uA / charge moved and returned $&moved_fc fC per edge
-    let sink_mv   = 1e3 * sink_low
-    let source_mv = 1e3 * source_low
-    if $lead_sink < sink_low
+    let sink_mv   = 1e3 * $lag_sink
+    let source_mv = 1e3 * $lag_source
+    if $lead_sink < $lag_sink
       let sink_mv = 1e3 * $lead_sink
     end
-    if $lead_source < source_low
+    if $lead_source < $lag_source
       let source_mv = 1e3 * $lead_source
     end
+    let pu_mv = 1e3 * pu_swing
+    let nd_mv = 1e3 * nd_swing
     echo vctrl $vc V headroom: sink drain down to $&sink_mv mV / source drain down to $&source_mv mV below vdd25
+    echo vctrl $vc V tails at fb on ref: pu swings $&pu_mv mV / nd swings $&nd_mv mV
     let d1 = w1 - w2
     let d2 = w3 - w4
     if d2 > d1
       let width_ps = -20 - d1 * 40 / (d2 - d1)
       let rest_ps  = error_ps - width_ps
-      echo vctrl $vc V offset terms: gate widths $&width_ps ps / current mismatch over reset and injected charge $&rest_ps ps
+      echo vctrl $vc V offset terms: pulse widths $&width_ps ps / current mismatch over reset and injected charge $&rest_ps ps
     else
-      echo vctrl $vc V offset terms: the gate widths do not follow the fb delay
+      echo vctrl $vc V offset terms: the pulse widths do not follow the fb delay
     end
   else
     echo vctrl $vc V: the net charge does not rise with the fb delay

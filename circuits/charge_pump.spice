@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* charge_pump.spice    replica-steered charge pump with 4-bit trim
+* charge_pump.spice    steered-pair charge pump with 4-bit trim
 * ------------------------------------------------------------------------------
 .subckt charge_pump up up_b dn dn_b out trim0 trim1 trim2 trim3 hold vmid ib vdd25 vss
 
@@ -29,66 +29,82 @@ Xcnb   nref   vss    cap_cmim w=20u l=20u                          $ 0.6 pF hold
 * Current sources
 * ------------------------------------------------------------------------------
 
-Xpsrc  pu     tsum   vdd25  vdd25  sg13_hv_pmos w=400u l=2u   ng=40 $ 500 uA, saturated down to 0.4 V at ss
-Xnsnk  nd     nref   vss    vss    sg13_hv_nmos w=360u l=3u   ng=40 $ 500 uA, saturated down to 0.4 V at ss
+Xpsrc  pu     tsum   vdd25  vdd25  sg13_hv_pmos w=400u l=2u   ng=40 $ 500 uA, always on
+Xnsnk  nd     nref   vss    vss    sg13_hv_nmos w=360u l=3u   ng=40 $ 500 uA, always on
 
 * ------------------------------------------------------------------------------
-* Steering switches
+* Steering pairs
 * ------------------------------------------------------------------------------
 
-Xsuo   out    gu_b   pu     vdd25  sg13_hv_pmos w=40u  l=0.4u ng=4  $ 0.12 V drop at vctrl 1.8 V, ss
-Xsud   rep    gu     pu     vdd25  sg13_hv_pmos w=40u  l=0.4u ng=4  $ same as Xsuo, so pu stays put
-Xsdo   out    gd     nd     vss    sg13_hv_nmos w=14u  l=0.45u ng=2 $ 0.05 V drop at vctrl 0.6 V
-Xsdd   rep    gd_b   nd     vss    sg13_hv_nmos w=14u  l=0.45u ng=2 $ same as Xsdo
-
-* Each dummy turns on as its out switch turns off and takes back the channel
-* charge, which grows with vctrl for UP and shrinks with it for DN.
-Xdmu   out    gu     out    vdd25  sg13_hv_pmos w=40u  l=0.4u ng=4  $ area of Xsuo, set by simulation
-Xdmd   out    gd_b   out    vss    sg13_hv_nmos w=20u  l=0.45u ng=2 $ 1.4x Xsdo, set by simulation
+Xsuo   out    gu     pu     vdd25  sg13_hv_pmos w=48u  l=0.4u ng=4  $ gate area of Xsdo, so both pairs swing alike
+Xsud   rep    gu_d   pu     vdd25  sg13_hv_pmos w=48u  l=0.4u ng=4  $ same as Xsuo, so pu stays put
+Xsdo   out    gd     nd     vss    sg13_hv_nmos w=40u  l=0.45u ng=4 $ 0.2 V drop at vctrl 0.6 V
+Xsdd   rep    gd_d   nd     vss    sg13_hv_nmos w=40u  l=0.45u ng=4 $ same as Xsdo
 
 * ------------------------------------------------------------------------------
-* Switch drivers
+* Gate coupling
 * ------------------------------------------------------------------------------
 
-* Every input presents 16 um of gate, so the PFD outputs see equal loads. The
-* dump switches lag the out switches by a stage, so the current commutes
-* through both at the leading edge.
+* Each gate sees the 1.2 V driver through 0.8 pF against about 0.13 pF of
+* its own, which gives a swing of about 1 V.
+Xcgu   up_b   gu     cap_cmim w=22.7u l=22.7u                      $ 0.8 pF
+Xcgud  up     gu_d   cap_cmim w=22.7u l=22.7u                      $ 0.8 pF
+Xcgd   dn     gd     cap_cmim w=22.7u l=22.7u                      $ 0.8 pF
+Xcgdd  dn_b   gd_d   cap_cmim w=22.7u l=22.7u                      $ 0.8 pF
 
-* hold is buffered, so the shifter driving it sees 3 um of gate
+* ------------------------------------------------------------------------------
+* Gate levels
+* ------------------------------------------------------------------------------
+
+* The on level of each pair is the gate of a diode-connected switch replica
+* at 1/20 of the switch's current and width, one rppd drop (about 0.45 V,
+* constant because Icp is a voltage over an rppd) from the supply, so that
+* the tail sits that drop from its rail.
+Xlpb   vgu_s  vdd25  vss    rppd w=0.5u l=36u                      $ about 18 kohm
+Xlpd   vgu    vgu    vgu_s  vdd25  sg13_hv_pmos w=2.4u l=0.4u      $ 1/20 of Xsuo
+Xlps   vgu    nref   vss    vss    sg13_hv_nmos w=20u  l=3u   ng=2  $ 28 uA, replica and clamp reference
+Xlnb   vgd_s  vss    vss    rppd w=0.5u l=36u                      $ about 18 kohm
+Xlnd   vgd    vgd    vgd_s  vss    sg13_hv_nmos w=2u   l=0.45u     $ 1/20 of Xsdo
+Xlns   vgd    tsum   vdd25  vdd25  sg13_hv_pmos w=22u  l=2u   ng=2  $ 28 uA, replica and clamp reference
+
+* ------------------------------------------------------------------------------
+* Level restoration
+* ------------------------------------------------------------------------------
+
+* Each on level is restored by a one-way clamp referred to its replica, and a
+* small current pulls the gate toward the clamp between pulses. The clamp of
+* an out switch conducts only during the pulse, about 0.12 of the cycle in
+* lock, so it is seven times the width of the dump switch's clamp and both
+* restore the same level.
+Xcur   vcu    vcu    vgu    vss    sg13_hv_nmos w=6u   l=0.45u     $ clamp reference, as Xcud
+Xcus   vcu    tsum   vdd25  vdd25  sg13_hv_pmos w=2u   l=2u        $ 2.5 uA
+Xcuo   vdd25  vcu    gu     vss    sg13_hv_nmos w=42u  l=0.45u ng=4 $ out clamp, 7x
+Xcud   vdd25  vcu    gu_d   vss    sg13_hv_nmos w=6u   l=0.45u     $ dump clamp
+Xpuo   gu     nref   vss    vss    sg13_hv_nmos w=2u   l=3u        $ 2.8 uA pull-down
+Xpud   gu_d   nref   vss    vss    sg13_hv_nmos w=2u   l=3u        $ 2.8 uA pull-down
+
+Xcdr   vcd    vcd    vgd    vdd25  sg13_hv_pmos w=6u   l=0.4u      $ clamp reference, as Xcdd
+Xcds   vcd    nref   vss    vss    sg13_hv_nmos w=2u   l=3u        $ 2.8 uA
+Xcdo   vss    vcd    gd     vdd25  sg13_hv_pmos w=42u  l=0.4u ng=4 $ out clamp, 7x
+Xcdd   vss    vcd    gd_d   vdd25  sg13_hv_pmos w=6u   l=0.4u      $ dump clamp
+Xpdo   gd     tsum   vdd25  vdd25  sg13_hv_pmos w=2u   l=2u        $ 2.5 uA pull-up
+Xpdd   gd_d   tsum   vdd25  vdd25  sg13_hv_pmos w=2u   l=2u        $ 2.5 uA pull-up
+
+* ------------------------------------------------------------------------------
+* Hold
+* ------------------------------------------------------------------------------
+
 Xhi1   hold_n hold   vss    vss    sg13_hv_nmos w=1u   l=0.45u      $ light load on the hold input
 Xhi2   hold_n hold   vdd25  vdd25  sg13_hv_pmos w=2u   l=0.4u       $ 2:1
-Xhi3   hold_i hold_n vss    vss    sg13_hv_nmos w=4u   l=0.45u      $ drives 60 um of heads and switch gate
+Xhi3   hold_i hold_n vss    vss    sg13_hv_nmos w=4u   l=0.45u      $ drives the hold switch
 Xhi4   hold_i hold_n vdd25  vdd25  sg13_hv_pmos w=8u   l=0.4u       $ 2:1
-Xhi5   hold_b hold_i vss    vss    sg13_hv_nmos w=4u   l=0.45u      $ drives 60 um of feet and switch gate
+Xhi5   hold_b hold_i vss    vss    sg13_hv_nmos w=4u   l=0.45u      $ drives the hold switch
 Xhi6   hold_b hold_i vdd25  vdd25  sg13_hv_pmos w=8u   l=0.4u       $ 2:1
 
-* UP out, gu_b = not(up and hold_b)
-Xgu1   gu_b   up     gu_n   vss    sg13_hv_nmos w=8u   l=0.45u      $ turn-on edge into 40 um of gate
-Xgu2   gu_n   hold_b vss    vss    sg13_hv_nmos w=12u  l=0.45u ng=2 $ static foot, wider than Xgu1
-Xgu3   gu_b   up     vdd25  vdd25  sg13_hv_pmos w=8u   l=0.4u       $ turn-off edge
-Xgu4   gu_b   hold_b vdd25  vdd25  sg13_hv_pmos w=2u   l=0.4u       $ static
-
-* UP dump, gu = not(up_b or hold)
-Xgv1   gu     up_b   vss    vss    sg13_hv_nmos w=4u   l=0.45u      $ turn-on edge
-Xgv2   gu     hold_i vss    vss    sg13_hv_nmos w=2u   l=0.45u      $ static
-Xgv3   gv_p   hold_i vdd25  vdd25  sg13_hv_pmos w=24u  l=0.4u ng=4  $ static head, twice Xgv4
-Xgv4   gu     up_b   gv_p   vdd25  sg13_hv_pmos w=12u  l=0.4u ng=2  $ turn-off edge into 80 um of gate
-
-* DN out, gd = dn and hold_b
-Xgd1   gd_x   dn     gd_n   vss    sg13_hv_nmos w=8u   l=0.45u      $ same input as Xgu1
-Xgd2   gd_n   hold_b vss    vss    sg13_hv_nmos w=12u  l=0.45u ng=2 $ static foot
-Xgd3   gd_x   dn     vdd25  vdd25  sg13_hv_pmos w=8u   l=0.4u       $ same input as Xgu3
-Xgd4   gd_x   hold_b vdd25  vdd25  sg13_hv_pmos w=2u   l=0.4u       $ static
-Xgd5   gd     gd_x   vss    vss    sg13_hv_nmos w=5u   l=0.45u      $ turn-off edge, sets the UP/DN balance
-Xgd6   gd     gd_x   vdd25  vdd25  sg13_hv_pmos w=7u   l=0.4u       $ turn-on edge, sets the UP/DN balance
-
-* DN dump, gd_b = dn_b or hold
-Xge1   gd_y   dn_b   vss    vss    sg13_hv_nmos w=4u   l=0.45u      $ same input as Xgv1
-Xge2   gd_y   hold_i vss    vss    sg13_hv_nmos w=2u   l=0.45u      $ static
-Xge3   ge_p   hold_i vdd25  vdd25  sg13_hv_pmos w=24u  l=0.4u ng=4  $ static head
-Xge4   gd_y   dn_b   ge_p   vdd25  sg13_hv_pmos w=12u  l=0.4u ng=2  $ same input as Xgv4
-Xge5   gd_b   gd_y   vss    vss    sg13_hv_nmos w=4u   l=0.45u      $ turn-off edge into 34 um of gate
-Xge6   gd_b   gd_y   vdd25  vdd25  sg13_hv_pmos w=8u   l=0.4u       $ turn-on edge
+* Under hold both out switches are forced off against their coupled pulses,
+* and the sources run into the replica node through the dump switches.
+Xhgu   gu     hold_b vdd25  vdd25  sg13_hv_pmos w=4u   l=0.4u       $ holds gu at vdd25
+Xhgd   gd     hold_i vss    vss    sg13_hv_nmos w=2u   l=0.45u      $ holds gd at vss
 
 * ------------------------------------------------------------------------------
 * Replica amplifier

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
-* pfd.spice    tri-state PFD with matched 2.5 V outputs
+* pfd.spice    tri-state PFD with identical complementary drivers
 * ------------------------------------------------------------------------------
-.subckt pfd ref fb up up_b dn dn_b vdd12 vdd25 vss
+.subckt pfd ref fb up up_b dn dn_b vdd12 vss
 
 * ------------------------------------------------------------------------------
 * Input buffers
@@ -39,7 +39,7 @@ Xus5  qu_b   rst_b  vdd12  vdd12  sg13_lv_pmos w=6u   l=0.13u   $ reset edge set
 Xus6  us_p   ref_c  vdd12  vdd12  sg13_lv_pmos w=1u l=0.13u   $ keeper
 Xus7  us_p   mu     vdd12  vdd12  sg13_lv_pmos w=1u l=0.13u   $ keeper
 Xus8  qu_b   qu     us_p   vdd12  sg13_lv_pmos w=1u l=0.13u   $ keeper
-Xus9  qu     qu_b   vss    vss    sg13_lv_nmos w=4u   l=0.13u   $ drives reset gate, keepers, shifter
+Xus9  qu     qu_b   vss    vss    sg13_lv_nmos w=4u   l=0.13u   $ drives reset gate, keepers, driver
 Xus10 qu     qu_b   vdd12  vdd12  sg13_lv_pmos w=8u   l=0.13u   $ 2:1
 
 * ------------------------------------------------------------------------------
@@ -85,83 +85,51 @@ Xrd1  rst_b  rs_c   vss    vss    sg13_lv_nmos w=8u   l=0.13u   $ drives both fl
 Xrd2  rst_b  rs_c   vdd12  vdd12  sg13_lv_pmos w=1u l=0.13u   $ weak, low threshold speeds the assertion
 
 * ------------------------------------------------------------------------------
-* Shifter bias
+* UP driver
 * ------------------------------------------------------------------------------
 
-* vcas sits one threshold above vdd12, so a pass device conducts while its
-* 1.2 V side is low and turns off once its 2.5 V side has passed vdd12.
-Xvr   vdd25  vcas   vss    rppd w=0.5u l=80u                    $ about 40 kohm, 10 uA
-Xvd   vcas   vcas   vdd12  vss    sg13_hv_nmos w=16u  l=0.45u   $ wide, near threshold at 10 uA
-Xvc   vcas   vss    cap_cmim w=12u l=12u                        $ 0.2 pF against pass-gate kicks
+* The true side passes an inverter and the complement a transmission gate of
+* about the same delay, and a weak cross-coupled pair pulls the two into step,
+* so up and up_b cross at one instant.
+Xub1  ubq    qu     vss    vss    sg13_lv_nmos w=2u   l=0.13u   $ light load on the flip-flop
+Xub2  ubq    qu     vdd12  vdd12  sg13_lv_pmos w=4u   l=0.13u   $ 2:1
+Xua1  ua     ubq    vss    vss    sg13_lv_nmos w=3u   l=0.13u   $ true side
+Xua2  ua     ubq    vdd12  vdd12  sg13_lv_pmos w=6u   l=0.13u   $ 2:1
+Xut1  ubq    vdd12  ut     vss    sg13_lv_nmos w=3u   l=0.13u   $ complement side, delay of Xua1
+Xut2  ubq    vss    ut     vdd12  sg13_lv_pmos w=6u   l=0.13u   $ complement side
+Xux1  ua     ut     vss    vss    sg13_lv_nmos w=0.5u l=0.13u   $ weak pair aligns ua and ut
+Xux2  ua     ut     vdd12  vdd12  sg13_lv_pmos w=1u   l=0.13u   $ weak pair aligns ua and ut
+Xux3  ut     ua     vss    vss    sg13_lv_nmos w=0.5u l=0.13u   $ weak pair aligns ua and ut
+Xux4  ut     ua     vdd12  vdd12  sg13_lv_pmos w=1u   l=0.13u   $ weak pair aligns ua and ut
+Xuo1  up_b   ua     vss    vss    sg13_lv_nmos w=8u   l=0.13u   $ drives the coupling capacitor of gu
+Xuo2  up_b   ua     vdd12  vdd12  sg13_lv_pmos w=16u  l=0.13u   $ 2:1
+Xuo3  up     ut     vss    vss    sg13_lv_nmos w=8u   l=0.13u   $ same as Xuo1
+Xuo4  up     ut     vdd12  vdd12  sg13_lv_pmos w=16u  l=0.13u   $ same as Xuo2
 
 * ------------------------------------------------------------------------------
-* UP shifter
+* DN driver
 * ------------------------------------------------------------------------------
 
-Xul1  lux    qu     vss    vss    sg13_lv_nmos w=2u   l=0.13u   $ buffer keeps the reset loop light
-Xul2  lux    qu     vdd12  vdd12  sg13_lv_pmos w=4u   l=0.13u   $ 2:1
-Xul3  luy    qu_b   vss    vss    sg13_lv_nmos w=2u   l=0.13u   $ buffer keeps the reset loop light
-Xul4  luy    qu_b   vdd12  vdd12  sg13_lv_pmos w=4u   l=0.13u   $ 2:1
-Xul5  luh    lux    vss    vss    sg13_lv_nmos w=6u   l=0.13u   $ sinks the latch current through the pass gate
-Xul6  luh    lux    vdd12  vdd12  sg13_lv_pmos w=12u   l=0.13u   $ precharges the latch node to vdd12
-Xul7  lul    luy    vss    vss    sg13_lv_nmos w=6u   l=0.13u   $ complement of Xul5
-Xul8  lul    luy    vdd12  vdd12  sg13_lv_pmos w=12u   l=0.13u   $ complement of Xul6
-Xul9  luh    lul    vss    vss    sg13_lv_nmos w=0.6u l=0.13u   $ weak pair aligns luh and lul
-Xul10 luh    lul    vdd12  vdd12  sg13_lv_pmos w=1.2u l=0.13u   $ weak pair aligns luh and lul
-Xul11 lul    luh    vss    vss    sg13_lv_nmos w=0.6u l=0.13u   $ weak pair aligns luh and lul
-Xul12 lul    luh    vdd12  vdd12  sg13_lv_pmos w=1.2u l=0.13u   $ weak pair aligns luh and lul
-Xul13 lun    vcas   luh    vss    sg13_hv_nmos w=6u   l=0.45u   $ pass gate, 2 V of drive when pulling low
-Xul14 lun_b  vcas   lul    vss    sg13_hv_nmos w=6u   l=0.45u   $ pass gate
-Xul15 lun_b  lun    vss    vss    sg13_hv_nmos w=1u   l=0.45u   $ latch
-Xul16 lun_b  lun    vdd25  vdd25  sg13_hv_pmos w=2u   l=0.4u    $ latch, weaker than the pass-gate pull-down
-Xul17 lun    lun_b  vss    vss    sg13_hv_nmos w=1u   l=0.45u   $ latch
-Xul18 lun    lun_b  vdd25  vdd25  sg13_hv_pmos w=2u   l=0.4u    $ latch
-Xul19 lua    lun_b  vss    vss    sg13_hv_nmos w=2u   l=0.45u   $ light load on the latch node
-Xul20 lua    lun_b  vdd25  vdd25  sg13_hv_pmos w=4u   l=0.4u    $ 2:1
-Xul21 lub    lua    vss    vss    sg13_hv_nmos w=4u   l=0.45u   $ taper x2
-Xul22 lub    lua    vdd25  vdd25  sg13_hv_pmos w=8u   l=0.4u    $ 2:1
-Xul23 up     lub    vss    vss    sg13_hv_nmos w=8u   l=0.45u   $ 16 um pump input and the up_b inverter
-Xul24 up     lub    vdd25  vdd25  sg13_hv_pmos w=16u  l=0.4u ng=2 $ 2:1
-Xul25 up_b   up     vss    vss    sg13_hv_nmos w=8u   l=0.45u   $ same drive as up
-Xul26 up_b   up     vdd25  vdd25  sg13_hv_pmos w=16u  l=0.4u ng=2 $ 2:1
-
-* ------------------------------------------------------------------------------
-* DN shifter
-* ------------------------------------------------------------------------------
-
-Xdl1  ldx    qd     vss    vss    sg13_lv_nmos w=2u   l=0.13u   $ copy of the UP shifter
-Xdl2  ldx    qd     vdd12  vdd12  sg13_lv_pmos w=4u   l=0.13u   $ copy of the UP shifter
-Xdl3  ldy    qd_b   vss    vss    sg13_lv_nmos w=2u   l=0.13u   $ copy of the UP shifter
-Xdl4  ldy    qd_b   vdd12  vdd12  sg13_lv_pmos w=4u   l=0.13u   $ copy of the UP shifter
-Xdl5  ldh    ldx    vss    vss    sg13_lv_nmos w=6u   l=0.13u   $ copy of the UP shifter
-Xdl6  ldh    ldx    vdd12  vdd12  sg13_lv_pmos w=12u   l=0.13u   $ copy of the UP shifter
-Xdl7  ldl    ldy    vss    vss    sg13_lv_nmos w=6u   l=0.13u   $ copy of the UP shifter
-Xdl8  ldl    ldy    vdd12  vdd12  sg13_lv_pmos w=12u   l=0.13u   $ copy of the UP shifter
-Xdl9  ldh    ldl    vss    vss    sg13_lv_nmos w=0.6u l=0.13u   $ copy of the UP shifter
-Xdl10 ldh    ldl    vdd12  vdd12  sg13_lv_pmos w=1.2u l=0.13u   $ copy of the UP shifter
-Xdl11 ldl    ldh    vss    vss    sg13_lv_nmos w=0.6u l=0.13u   $ copy of the UP shifter
-Xdl12 ldl    ldh    vdd12  vdd12  sg13_lv_pmos w=1.2u l=0.13u   $ copy of the UP shifter
-Xdl13 ldn    vcas   ldh    vss    sg13_hv_nmos w=6u   l=0.45u   $ copy of the UP shifter
-Xdl14 ldn_b  vcas   ldl    vss    sg13_hv_nmos w=6u   l=0.45u   $ copy of the UP shifter
-Xdl15 ldn_b  ldn    vss    vss    sg13_hv_nmos w=1u   l=0.45u   $ copy of the UP shifter
-Xdl16 ldn_b  ldn    vdd25  vdd25  sg13_hv_pmos w=2u   l=0.4u    $ copy of the UP shifter
-Xdl17 ldn    ldn_b  vss    vss    sg13_hv_nmos w=1u   l=0.45u   $ copy of the UP shifter
-Xdl18 ldn    ldn_b  vdd25  vdd25  sg13_hv_pmos w=2u   l=0.4u    $ copy of the UP shifter
-Xdl19 lda    ldn_b  vss    vss    sg13_hv_nmos w=2u   l=0.45u   $ copy of the UP shifter
-Xdl20 lda    ldn_b  vdd25  vdd25  sg13_hv_pmos w=4u   l=0.4u    $ copy of the UP shifter
-Xdl21 ldb    lda    vss    vss    sg13_hv_nmos w=4u   l=0.45u   $ copy of the UP shifter
-Xdl22 ldb    lda    vdd25  vdd25  sg13_hv_pmos w=8u   l=0.4u    $ copy of the UP shifter
-Xdl23 dn     ldb    vss    vss    sg13_hv_nmos w=8u   l=0.45u   $ copy of the UP shifter
-Xdl24 dn     ldb    vdd25  vdd25  sg13_hv_pmos w=16u  l=0.4u ng=2 $ copy of the UP shifter
-Xdl25 dn_b   dn     vss    vss    sg13_hv_nmos w=8u   l=0.45u   $ copy of the UP shifter
-Xdl26 dn_b   dn     vdd25  vdd25  sg13_hv_pmos w=16u  l=0.4u ng=2 $ copy of the UP shifter
+Xdb1  dbq    qd     vss    vss    sg13_lv_nmos w=2u   l=0.13u   $ copy of the UP driver
+Xdb2  dbq    qd     vdd12  vdd12  sg13_lv_pmos w=4u   l=0.13u   $ copy of the UP driver
+Xda1  da     dbq    vss    vss    sg13_lv_nmos w=3u   l=0.13u   $ copy of the UP driver
+Xda2  da     dbq    vdd12  vdd12  sg13_lv_pmos w=6u   l=0.13u   $ copy of the UP driver
+Xdt1  dbq    vdd12  dt     vss    sg13_lv_nmos w=3u   l=0.13u   $ copy of the UP driver
+Xdt2  dbq    vss    dt     vdd12  sg13_lv_pmos w=6u   l=0.13u   $ copy of the UP driver
+Xdx1  da     dt     vss    vss    sg13_lv_nmos w=0.5u l=0.13u   $ copy of the UP driver
+Xdx2  da     dt     vdd12  vdd12  sg13_lv_pmos w=1u   l=0.13u   $ copy of the UP driver
+Xdx3  dt     da     vss    vss    sg13_lv_nmos w=0.5u l=0.13u   $ copy of the UP driver
+Xdx4  dt     da     vdd12  vdd12  sg13_lv_pmos w=1u   l=0.13u   $ copy of the UP driver
+Xdo1  dn_b   da     vss    vss    sg13_lv_nmos w=8u   l=0.13u   $ copy of the UP driver
+Xdo2  dn_b   da     vdd12  vdd12  sg13_lv_pmos w=16u  l=0.13u   $ copy of the UP driver
+Xdo3  dn     dt     vss    vss    sg13_lv_nmos w=8u   l=0.13u   $ copy of the UP driver
+Xdo4  dn     dt     vdd12  vdd12  sg13_lv_pmos w=16u  l=0.13u   $ copy of the UP driver
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
 Xw1   rst_b  vss    cparasitic c=3f                             $ reset line to both flip-flops
-Xw2   vcas   vss    cparasitic c=2f                             $ bias line to four pass gates
 Xw3   up     vss    cparasitic c=4f                             $ route to the pump, about 40 um
 Xw4   up_b   vss    cparasitic c=4f                             $ route to the pump
 Xw5   dn     vss    cparasitic c=4f                             $ route to the pump

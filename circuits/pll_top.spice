@@ -66,7 +66,7 @@ xw_cmos1  cmos1  vss cparasitic c=3f
 * Phase detector, pump and filter
 * ------------------------------------------------------------------------------
 
-xpfd ref fb up up_b dn dn_b vdd12 vdd25 vss pfd
+xpfd ref fb up up_b dn dn_b vdd12 vss pfd
 xcp  up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 xlf  vctrl vss loop_filter
 

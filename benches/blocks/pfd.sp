@@ -44,14 +44,14 @@ Xload_d3  ib_div3 ib_div3 vss vss  npn13G2 Nx=1 selft=0
 Xload_d4  ib_div4 ib_div4 vss vss  npn13G2 Nx=1 selft=0
 Xload_cvt ib_cvt  ib_cvt  vss vss  sg13_lv_nmos w=10u l=0.5u
 
-Xdut      ref fb up up_b dn dn_b vdd12 vdd25 vss  pfd
+Xdut      ref fb up up_b dn dn_b vdd12 vss  pfd
 Xcp       up up_b dn dn_b vctrl trim_lo trim_lo trim_lo trim_hi trim_lo vmid ib_cp vdd25 vss  charge_pump
 Xlf       vctrl vss  loop_filter
 
-* Operating-point hints for the flip-flops and shifter latches, and a 1 Tohm
+* Operating-point hints for the flip-flops and driver pairs, and a 1 Tohm
 * shunt at every node, as in the pfd_cp bench.
 .nodeset v(xdut.qu)=0 v(xdut.qd)=0 v(xdut.qu_b)={vdd12} v(xdut.qd_b)={vdd12} v(xdut.rst_b)={vdd12}
-.nodeset v(xdut.lun)=0 v(xdut.ldn)=0 v(xdut.lun_b)={vdd} v(xdut.ldn_b)={vdd}
+.nodeset v(xdut.ua)=0 v(xdut.da)=0 v(xdut.ut)={vdd12} v(xdut.dt)={vdd12}
 .options rshunt=1e12
 .ic v(vctrl)=1.2 v(xlf.zero)=1.2
 
@@ -65,20 +65,18 @@ set num_threads=1
 tran 2p 9n
 
 meas tran v12 find v(vdd12) at=1n
-meas tran v25 find v(vdd25) at=1n
 let half12 = v12 / 2
-let half25 = v25 / 2
 meas tran t_ref   when v(ref)=$&half12 rise=1 td=6.9n
 meas tran q_rise  when v(xdut.qu)=$&half12 rise=1 td=6.9n
 meas tran q_fall  when v(xdut.qu)=$&half12 fall=1 td=6.9n
-meas tran up_rise when v(up)=$&half25 rise=1 td=6.9n
-meas tran up_fall when v(up)=$&half25 fall=1 td=6.9n
-meas tran dn_rise when v(dn)=$&half25 rise=1 td=6.9n
-meas tran dn_fall when v(dn)=$&half25 fall=1 td=6.9n
-meas tran ub_fall when v(up_b)=$&half25 fall=1 td=6.9n
-meas tran ub_rise when v(up_b)=$&half25 rise=1 td=6.9n
-meas tran db_fall when v(dn_b)=$&half25 fall=1 td=6.9n
-meas tran db_rise when v(dn_b)=$&half25 rise=1 td=6.9n
+meas tran up_rise when v(up)=$&half12 rise=1 td=6.9n
+meas tran up_fall when v(up)=$&half12 fall=1 td=6.9n
+meas tran dn_rise when v(dn)=$&half12 rise=1 td=6.9n
+meas tran dn_fall when v(dn)=$&half12 fall=1 td=6.9n
+meas tran ub_fall when v(up_b)=$&half12 fall=1 td=6.9n
+meas tran ub_rise when v(up_b)=$&half12 rise=1 td=6.9n
+meas tran db_fall when v(dn_b)=$&half12 fall=1 td=6.9n
+meas tran db_rise when v(dn_b)=$&half12 rise=1 td=6.9n
 meas tran i12 avg i(vvdd12) from=5n to=9n
 
 let reset_pulse_ps  = 1e12 * (q_fall - q_rise)
