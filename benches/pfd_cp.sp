@@ -74,9 +74,10 @@ Xlf        vctrl vss  loop_filter
 .ic v(xpfd.mu_b)=0 v(xpfd.mu)={vdd12} v(xpfd.qu_b)={vdd12} v(xpfd.qu)=0
 .ic v(xpfd.md_b)=0 v(xpfd.md)={vdd12} v(xpfd.qd_b)={vdd12} v(xpfd.qd)=0
 .ic v(xpfd.ua)=0 v(xpfd.ut)={vdd12} v(xpfd.da)=0 v(xpfd.dt)={vdd12}
-* The pump's coupled gates start near their idle levels, since the clamps
-* of the out switches restore them only during pulses.
-.ic v(xcp.gu)={vdd - 0.6} v(xcp.gu_d)={vdd - 1.7} v(xcp.gd)=0.3 v(xcp.gd_d)=1.4
+* The pump's coupled gates start near their idle levels, on the side that
+* their clamps correct within a few cycles, since between pulses only a
+* 10 uA current moves them the other way.
+.ic v(xcp.gu)={vdd - 0.85} v(xcp.gu_d)={vdd - 1.85} v(xcp.gd)=0.7 v(xcp.gd_d)=1.65
 .ic v(xls_t0.hi)=0 v(xls_t0.hi_b)={vdd} v(xls_t1.hi)=0 v(xls_t1.hi_b)={vdd}
 .ic v(xls_t2.hi)=0 v(xls_t2.hi_b)={vdd} v(xls_t3.hi)={vdd} v(xls_t3.hi_b)=0
 .ic v(xls_hold.hi)=0 v(xls_hold.hi_b)={vdd} v(xls_en.hi)={vdd} v(xls_en.hi_b)=0
@@ -117,28 +118,41 @@ foreach vc 0.6 1.2 1.8
 
     * Each pair conducts toward out while its out gate is past its dump gate
     * (gu below gu_d, gd above gd_d). The time spent so around the ref edge at
-    * 9 ns gives the crossings, and a missing pulse reads as zero width and
-    * zero arrival instead of a failed measure.
+    * 9 ns, with each crossing placed by linear interpolation between time
+    * points, gives the pulse, and a missing pulse reads as zero width and zero
+    * arrival instead of a failed measure.
     let half12 = v(vdd12)[0] / 2
     let refwin = (time gt 8.5n) * (time lt 9.5n)
     let refint = integ(refwin * (v(ref) gt half12))
     let t_ref  = 9.5n - refint[length(refint) - 1]
     let win    = (time gt 8.8n) * (time lt 10.8n)
-    let up_on  = win * (v(xcp.gu) lt v(xcp.gu_d))
-    let dn_on  = win * (v(xcp.gd) gt v(xcp.gd_d))
-    let up_int = integ(up_on)
-    let up_mom = integ(up_on * time)
-    let dn_int = integ(dn_on)
-    let dn_mom = integ(dn_on * time)
-    let up_w   = up_int[length(up_int) - 1]
-    let dn_w   = dn_int[length(dn_int) - 1]
+    let nt     = length(time)
+    let ta     = time[0,nt-2]
+    let tb     = time[1,nt-1]
+    let span   = (tb - ta) * (ta gt 8.8n) * (tb lt 10.8n)
+    let mid    = (ta + tb) / 2
+
+    let du     = v(xcp.gu_d) - v(xcp.gu)
+    let da     = du[0,nt-2]
+    let db     = du[1,nt-1]
+    let part   = (da gt 0)*(db gt 0) + (da gt 0)*(db le 0)*(da/(da-db+(da eq db))) + (da le 0)*(db gt 0)*(db/(db-da+(da eq db)))
+    let up_w   = mean(part * span) * (nt - 1)
+    let up_mom = mean(part * span * mid) * (nt - 1)
+
+    let dd     = v(xcp.gd) - v(xcp.gd_d)
+    let da     = dd[0,nt-2]
+    let db     = dd[1,nt-1]
+    let part   = (da gt 0)*(db gt 0) + (da gt 0)*(db le 0)*(da/(da-db+(da eq db))) + (da le 0)*(db gt 0)*(db/(db-da+(da eq db)))
+    let dn_w   = mean(part * span) * (nt - 1)
+    let dn_mom = mean(part * span * mid) * (nt - 1)
+
     let up_at  = 0
     let dn_at  = 0
     if up_w > 0
-      let up_at = up_mom[length(up_mom) - 1] / up_w - up_w / 2 - t_ref
+      let up_at = up_mom / up_w - up_w / 2 - t_ref
     end
     if dn_w > 0
-      let dn_at = dn_mom[length(dn_mom) - 1] / dn_w - dn_w / 2 - t_ref
+      let dn_at = dn_mom / dn_w - dn_w / 2 - t_ref
     end
 
     * lowest drain voltage of the sink and of the source, and the swing of

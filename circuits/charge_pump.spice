@@ -72,23 +72,31 @@ Xlns   vgd    tsum   vdd25  vdd25  sg13_hv_pmos w=22u  l=2u   ng=2  $ 28 uA, rep
 * ------------------------------------------------------------------------------
 
 * Each on level is restored by a one-way clamp referred to its replica, and a
-* small current pulls the gate toward the clamp between pulses. The clamp of
-* an out switch conducts only during the pulse, about 0.12 of the cycle in
-* lock, so it is seven times the width of the dump switch's clamp and both
-* restore the same level.
+* 10 uA current pulls the gate back toward the clamp between pulses. The clamp
+* of an out switch conducts only during the pulse, so it is four times the
+* width of the dump switch's clamp. The ratio was set by simulation so that
+* UP and DN move the same charge per pulse in lock, because the out gates
+* keep part of their undershoot through the pulse.
 Xcur   vcu    vcu    vgu    vss    sg13_hv_nmos w=6u   l=0.45u     $ clamp reference, as Xcud
 Xcus   vcu    tsum   vdd25  vdd25  sg13_hv_pmos w=2u   l=2u        $ 2.5 uA
-Xcuo   vdd25  vcu    gu     vss    sg13_hv_nmos w=42u  l=0.45u ng=4 $ out clamp, 7x
+Xcuo   vdd25  vcu    gu     vss    sg13_hv_nmos w=24u  l=0.45u ng=4 $ out clamp, 4x
 Xcud   vdd25  vcu    gu_d   vss    sg13_hv_nmos w=6u   l=0.45u     $ dump clamp
-Xpuo   gu     nref   vss    vss    sg13_hv_nmos w=2u   l=3u        $ 2.8 uA pull-down
-Xpud   gu_d   nref   vss    vss    sg13_hv_nmos w=2u   l=3u        $ 2.8 uA pull-down
+Xpuo   gu     nref   vss    vss    sg13_hv_nmos w=8u   l=3u        $ 11 uA pull-down
+Xpud   gu_d   nref   vss    vss    sg13_hv_nmos w=8u   l=3u        $ 11 uA pull-down
 
 Xcdr   vcd    vcd    vgd    vdd25  sg13_hv_pmos w=6u   l=0.4u      $ clamp reference, as Xcdd
 Xcds   vcd    nref   vss    vss    sg13_hv_nmos w=2u   l=3u        $ 2.8 uA
-Xcdo   vss    vcd    gd     vdd25  sg13_hv_pmos w=42u  l=0.4u ng=4 $ out clamp, 7x
+Xcdo   vss    vcd    gd     vdd25  sg13_hv_pmos w=24u  l=0.4u ng=4 $ out clamp, 4x
 Xcdd   vss    vcd    gd_d   vdd25  sg13_hv_pmos w=6u   l=0.4u      $ dump clamp
-Xpdo   gd     tsum   vdd25  vdd25  sg13_hv_pmos w=2u   l=2u        $ 2.5 uA pull-up
-Xpdd   gd_d   tsum   vdd25  vdd25  sg13_hv_pmos w=2u   l=2u        $ 2.5 uA pull-up
+Xpdo   gd     tsum   vdd25  vdd25  sg13_hv_pmos w=8u   l=2u        $ 10 uA pull-up
+Xpdd   gd_d   tsum   vdd25  vdd25  sg13_hv_pmos w=8u   l=2u        $ 10 uA pull-up
+
+* The clamps' gate capacitance couples every gate edge into the references,
+* which then followed the gates and stopped restoring, so all four are held.
+Xdcu   vdd25  vcu    cap_cmim w=26u l=26u                          $ 1 pF
+Xdcd   vcd    vss    cap_cmim w=26u l=26u                          $ 1 pF
+Xdgu   vdd25  vgu    cap_cmim w=18u l=18u                          $ 0.5 pF
+Xdgd   vgd    vss    cap_cmim w=18u l=18u                          $ 0.5 pF
 
 * ------------------------------------------------------------------------------
 * Hold
