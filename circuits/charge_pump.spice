@@ -98,6 +98,11 @@ Xdcd   vcd    vss    cap_cmim w=26u l=26u                          $ 1 pF
 Xdgu   vdd25  vgu    cap_cmim w=18u l=18u                          $ 0.5 pF
 Xdgd   vgd    vss    cap_cmim w=18u l=18u                          $ 0.5 pF
 
+* The DN pair's gates load the driver less than the UP pair's, and DN
+* crossed 5 to 8 ps early at typ, so both DN inputs carry 20 fF more.
+Xbdn   dn     vss    cap_cmim w=3.6u l=3.6u                        $ 20 fF
+Xbdnb  dn_b   vss    cap_cmim w=3.6u l=3.6u                        $ 20 fF
+
 * ------------------------------------------------------------------------------
 * Hold
 * ------------------------------------------------------------------------------
@@ -109,10 +114,19 @@ Xhi4   hold_i hold_n vdd25  vdd25  sg13_hv_pmos w=8u   l=0.4u       $ 2:1
 Xhi5   hold_b hold_i vss    vss    sg13_hv_nmos w=4u   l=0.45u      $ drives the hold switch
 Xhi6   hold_b hold_i vdd25  vdd25  sg13_hv_pmos w=8u   l=0.4u       $ 2:1
 
-* Under hold both out switches are forced off against their coupled pulses,
-* and the sources run into the replica node through the dump switches.
+* Under hold both out switches are forced off and both tails are tied to the
+* replica node, since a full PFD pulse opens the dump switch and the tail
+* would otherwise run to its rail.
 Xhgu   gu     hold_b vdd25  vdd25  sg13_hv_pmos w=4u   l=0.4u       $ holds gu at vdd25
 Xhgd   gd     hold_i vss    vss    sg13_hv_nmos w=2u   l=0.45u      $ holds gd at vss
+Xhpu   pu     hold_b rep    vdd25  sg13_hv_pmos w=40u  l=0.4u ng=4  $ 0.3 V at 500 uA
+Xhnd   nd     hold_i rep    vss    sg13_hv_nmos w=10u  l=0.45u ng=2 $ 0.3 V at 500 uA
+
+* The out gates still take the full coupled edge under hold, and their
+* overlap capacitance to out put 21 mV spikes on vctrl. Each dump gate, which
+* moves the other way, couples the same charge back through a capacitor.
+Xkgu   gu_d   out    cap_cmim w=2.3u l=2.3u                          $ 8 fF, set by the hold bench
+Xkgd   gd_d   out    cap_cmim w=2.3u l=2.3u                          $ 8 fF, set by the hold bench
 
 * ------------------------------------------------------------------------------
 * Replica amplifier

@@ -1147,3 +1147,57 @@ loop benches and the oscillator decks of the three jitter estimates at
 fast, and the lock-voltage run at fast took vdd33 starting at 0.9 after
 0.75 had failed; no deck of the spec check at typ or slow needed either
 fallback (the planted faults' runs were not looked at).
+
+33. PFD drive and steered pump
+==============================
+
+1. The first PFD shifted each flip-flop output to 2.5 V through about six hv
+   stages of 100 to 130 ps each at slow, and its PMOS out switch needed an
+   active-low gate where the NMOS switch needed an active-high one, so UP
+   and DN were not one structure. The switch gates were skewed by 38 to
+   75 ps, 34 to 106 fC moved at every edge, static_phase reached -36 ps and
+   the gain at vctrl 0.6 V was 45% of its vmid value. The PFD now runs on
+   vdd12 alone with one identical complementary driver per output, and each
+   pair of switches commutes at the crossing of its true and complement
+   gate, both AC-coupled from that driver (PFD and charge pump, section 1).
+
+2. In the first cut of the steered pump (commit e07f713) the out gates
+   started from their DC level, which is the on level, and their clamps
+   restored them by only about 40 mV a cycle, because they conduct only
+   during a pulse. Within the pfd_cp run the static offset was -24.7 ps at
+   0.6 V and +35.1 ps at 1.2 V at typ, 31 to 42 fC moved per edge and the
+   tails swung 0.33 to 0.53 V. The bench now starts each coupled gate near
+   its idle level, on the side its clamp corrects, and the out clamps were
+   made three times as wide.
+
+3. The out gates then still drifted away from their clamp level by 6 to
+   7 mV a cycle (design runs of the pfd_cp circuit at typ, 1.2 V, 60 ns).
+   The clamps' gate capacitance coupled every gate edge into the clamp
+   references, and vcu fell from 1.56 to 1.30 V during each pulse, so the
+   clamp followed the gate. vcu and vcd are held by 1 pF and the replica
+   levels vgu and vgd by 0.5 pF.
+
+4. Once settled, UP moved 3.0 to 7.6 fC more per pulse than DN over the
+   three corners and vctrl 0.6 to 1.8 V (same design runs). The out gates
+   keep part of their undershoot through the pulse, so the out switches are
+   driven harder than the dump switches. Wider DN switches (+11.6 fC at
+   typ, 1.2 V, against +6.4 fC), drivers twice as strong (+18.6 fC), 100 fF
+   more at nd (no change), a smaller DN gate swing (no change) and drivers
+   with fast falling edges for UP and fast rising edges for DN (+5.5 fC)
+   did not help. The out clamps were cut from seven to four times the dump
+   clamps' width, which left -4.9 to +4.8 fC.
+
+5. The DN pair crossed 5 to 8 ps ahead of the UP pair at typ, because its
+   gates load the driver less. dn and dn_b carry 20 fF more inside the pump,
+   which left 1 to 3 ps.
+
+6. Under hold the out gates still take the full coupled edge of every PFD
+   pulse, and their overlap capacitance to out put spikes of 21 mV on vctrl
+   in the hold bench (``signoff sim -j 1 signoff/pll.toml hold --corner
+   typ`` on commit 5d88dc0 and on later working trees). Tying both tails to
+   the replica node left 21.0 mV, and shorting each pair's gates through
+   4 um switches left 21.3 mV, since such a switch cannot follow an edge into
+   0.8 pF. A capacitor from each dump gate to out, which moves the other
+   way, brought the pull to HOLD_FIX.
+
+7. The gain still falls at the ends of the window. HOLD_GAIN_TEXT

@@ -68,7 +68,7 @@ drop is constant over the corners, because Icp is a voltage across an rppd,
 and it is the drain voltage that the source (or sink) keeps while its
 switch is saturated.
 
-hold forces gu to vdd25 and gd to vss, so both currents run to the replica
+hold shorts each pair's gates and ties them and both tails to the replica
 node, and ties out to vmid through the CMOS hold switch of the previous pump
 (under 1 kohm). The 4-bit trim sets Icp = 500 uA x (1 + (trim - 8) / 32)
 through the reference mirror, and the replicas and clamp references are
