@@ -4,10 +4,10 @@ pfd_cp testbench: static phase error of PFD, pump and filter
 * pfd_cp.sp    static phase error before trim, at three vctrl
 * ------------------------------------------------------------------------------
 
-* The filter starts at vctrl0 and the pump runs into it with fb 20 ps early
-* and 20 ps late. The net charge per reference cycle at each offset is read
-* from the drift of the filter, and the offset of zero charge is found by
-* linear interpolation. It is positive when fb lags ref.
+* The filter starts at vctrl0 and the pump runs into it with fb 20 ps early,
+* 20 ps late and on ref. The net charge per reference cycle at each offset is
+* read from the drift of the filter, and the offset of zero charge is found
+* by linear interpolation from the first two. It is positive when fb lags ref.
 
 .param vctrl0  = 1.2
 .param dt_fb   = 0

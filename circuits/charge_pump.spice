@@ -125,8 +125,8 @@ Xhnd   nd     hold_i rep    vss    sg13_hv_nmos w=10u  l=0.45u ng=2 $ 0.3 V at 5
 * The out gates still take the full coupled edge under hold, and their
 * overlap capacitance to out put 21 mV spikes on vctrl. Each dump gate, which
 * moves the other way, couples the same charge back through a capacitor.
-Xkgu   gu_d   out    cap_cmim w=2.3u l=2.3u                          $ 8 fF, set by the hold bench
-Xkgd   gd_d   out    cap_cmim w=2.3u l=2.3u                          $ 8 fF, set by the hold bench
+Xkgu   gu_d   out    cap_cmim w=2.3u l=2.3u                        $ 8 fF, set by the hold bench
+Xkgd   gd_d   out    cap_cmim w=2.3u l=2.3u                        $ 8 fF, set by the hold bench
 
 * ------------------------------------------------------------------------------
 * Replica amplifier

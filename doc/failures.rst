@@ -1198,6 +1198,29 @@ fallback (the planted faults' runs were not looked at).
    the replica node left 21.0 mV, and shorting each pair's gates through
    4 um switches left 21.3 mV, since such a switch cannot follow an edge into
    0.8 pF. A capacitor from each dump gate to out, which moves the other
-   way, brought the pull to HOLD_FIX.
+   way, was tried at 8, 10 and 14 fF (and 8 fF for UP with 6 or 10 fF for
+   DN). 8 fF on both gave the lowest pull, 9.1 mV with UP at full width and
+   10.5 mV with DN at full width, and 14 fF gave 16.9 mV. The row is still
+   missed, at 10.51 mV at typ, 12.41 mV at slow and 11.66 mV at fast (PFD and
+   charge pump, section 5).
 
-7. The gain still falls at the ends of the window. HOLD_GAIN_TEXT
+7. The gain falls by 11 to 25% at vctrl 0.6 V against 1.2 V in the pfd_cp
+   runs with mismatch, and by 13% in design runs of 60 ns at typ, where the gate levels
+   have settled. At 0.6 V the DN out switch and the DN dump switch are in
+   triode and vctrl dips by 0.08 V within a pulse, and the DN charge then
+   changed by only 7.9 fC for 40 ps of phase against 11.0 fC at 1.2 V.
+   Source and sink at 1 um length with their width cut to keep W/L (a third
+   of the drain area on the tails) gave -10% at 0.6 V but a static offset of
+   -15.2 ps, and were not kept.
+
+8. 10.5 to 42.3 fC moves and returns at each edge at 1.2 and 1.8 V (7.0 to
+   12.3 fC at 0.6 V). At the symmetric crossing of a pair both switches are nearly off,
+   because the coupled swing (about 1.1 V) is larger than the overdrive of
+   either switch (0.4 to 0.65 V), so each tail carries the current for the
+   crossing and returns it through whichever switch is on after it. The DN
+   pair's current fell to 0 to 85 uA at its crossings and the UP pair's to
+   about 90 uA. Half-width dummies on out driven by the dump gates changed
+   the net charge by under 1 fC, and drivers with fast falling edges for UP
+   and fast rising edges for DN, which made the UP crossing make before
+   break (239 uA at the crossing), left DN breaking and were not kept,
+   since the drivers are to be identical.

@@ -13,21 +13,22 @@ The PFD is a tri-state detector on vdd12 alone. Two static flip-flops with
 their data tied high are set by ref and fb and cleared together through a
 NAND, an RC delay of rppd and cap_cmim (about 2.9 kohm and 14 fF) and a reset
 driver. Each flip-flop output feeds its own complementary driver, and the UP
-and DN drivers are the same circuit with the same load. In each driver the
-true side passes an inverter and the complement a transmission gate of about
-the same delay, a weak cross-coupled pair pulls the two into step, and two
-equal inverters give up and up_b (or dn and dn_b) at 1.2 V. No hv stage lies
-between the phase decision and the pump.
+and DN drivers are the same circuit. In each driver the true side passes an
+inverter and the complement a transmission gate of about the same delay, a
+weak cross-coupled pair pulls the two into step, and two equal inverters give
+up and up_b (or dn and dn_b) at 1.2 V. No hv stage lies between the phase
+decision and the pump.
 
 The pump has an always-on PMOS source and NMOS sink of 500 uA, each steered
 by a pair of switches between the output and a replica node that a
 unity-gain amplifier holds at vctrl. The four switch gates are AC-coupled
 from the drivers through 0.8 pF cap_cmim each, as listed below, so each pair
 commutes at the crossing of a true and complement signal from one driver.
+The coupled swing is about 1.1 V.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 16 20 50
+   :widths: 14 18 16 52
 
    * - Gate
      - Switch
@@ -36,44 +37,50 @@ commutes at the crossing of a true and complement signal from one driver.
    * - gu
      - UP out (PMOS)
      - up_b
-     - low, restored to vgu during the pulse
+     - low, restored toward vgu during the pulse
    * - gu_d
      - UP dump (PMOS)
      - up
-     - low, restored to vgu while idle
+     - low, restored toward vgu while idle
    * - gd
      - DN out (NMOS)
      - dn
-     - high, restored to vgd during the pulse
+     - high, restored toward vgd during the pulse
    * - gd_d
      - DN dump (NMOS)
      - dn_b
-     - high, restored to vgd while idle
+     - high, restored toward vgd while idle
 
 A gate that is only AC-coupled and biased through a resistor settles with
 its average at the bias. In lock the out switch is on for about 0.12 of the
 cycle and the dump switch for the rest, so their on levels would differ by
-about 0.76 of the swing, and the tail would move by that much at every pulse.
-Each on level is therefore restored instead by a one-way clamp (a source
-follower, NMOS for the UP gates and PMOS for the DN gates) referred to a
-replica, while a 2.5 to 2.8 uA current pulls the gate toward the clamp
-between pulses. Since the clamp of an out switch conducts only during the
-pulse, it is seven times as wide as the clamp of its dump switch, so that
-both carry the same current density in lock and restore the same level.
+about 0.76 of the swing, and the tail would move by that much at every
+pulse. Each on level is therefore restored instead by a one-way clamp (a
+source follower, NMOS for the UP gates and PMOS for the DN gates) referred
+to a replica, while a current of about 10 uA pulls the gate back toward the
+clamp between pulses. The clamp of an out switch conducts only during the
+pulse, so it is four times as wide as the clamp of its dump switch. The
+ratio was set by simulation so that UP and DN move the same charge per pulse
+in lock.
 
 The restored levels come from diode-connected replicas of the switches at
 1/20 of their width and current, so they follow the threshold at every
 corner. Each replica sits one rppd drop (about 0.45 V) from its rail. That
 drop is constant over the corners, because Icp is a voltage across an rppd,
-and it is the drain voltage that the source (or sink) keeps while its
-switch is saturated.
+and it is the drain voltage that the source (or sink) keeps while its switch
+is saturated. The clamp references and replica levels are held by 0.5 to
+1 pF of cap_cmim against the gate edges.
 
-hold shorts each pair's gates and ties them and both tails to the replica
-node, and ties out to vmid through the CMOS hold switch of the previous pump
-(under 1 kohm). The 4-bit trim sets Icp = 500 uA x (1 + (trim - 8) / 32)
-through the reference mirror, and the replicas and clamp references are
-taken from the trimmed mirror as well. The replica amplifier is that of the
-previous pump (0.25 pF reservoir, 300 uA and 200 uA tails).
+The 4-bit trim sets Icp = 500 uA x (1 + (trim - 8) / 32) through the
+reference mirror, from which the replicas and clamp references are taken as
+well. hold forces gu to vdd25 and gd to vss, ties both tails to the replica
+node and ties out to vmid through the CMOS hold switch of the previous pump
+(373 ohm at typ). The out gates still take the coupled edges under hold, so a
+capacitor of 8 fF from each dump gate to out returns the charge that the out
+switch's overlap capacitance couples. The replica amplifier is that of the
+previous pump (0.25 pF reservoir, 300 uA and 200 uA tails). The DN inputs
+carry 20 fF more than the UP inputs, because the DN pair's gates load the
+driver less, and DN crossed 5 to 8 ps early without them.
 
 2. Nets
 =======
@@ -83,7 +90,7 @@ state. The storage and coupled nodes and their idle levels are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 30 22 48
 
    * - Net
      - Idle level
@@ -107,23 +114,26 @@ state. The storage and coupled nodes and their idle levels are listed below.
      - vdd12
      - driver pair, complement side
    * - xcp.gu
-     - vdd25 - 0.6 V
+     - vdd25 - 0.85 V
      - UP out gate, off
    * - xcp.gu_d
-     - vdd25 - 1.7 V
+     - vdd25 - 1.85 V
      - UP dump gate, on
    * - xcp.gd
-     - 0.3 V
+     - 0.7 V
      - DN out gate, off
    * - xcp.gd_d
-     - 1.4 V
+     - 1.65 V
      - DN dump gate, on
 
-The gate levels are approximate. The clamps of the out switches restore
-their gates only during pulses, by about 40 mV a cycle, so a deck that
-starts them at zero charge on the coupling capacitors needs tens of cycles
-before the UP and DN on levels agree. The same recovery follows the release
-of hold, since gu and gd are then at the rails.
+The gate levels are starting values on the side that the clamps correct
+within a few cycles. Settled, gu is 0.70 to 0.85 V below vdd25, gu_d 1.75 to
+1.85 V below, gd 0.46 to 0.69 V and gd_d 1.47 to 1.64 V over the corners
+(design runs of the pfd_cp circuit of 60 ns with fb on ref). From the other
+side only the 10 uA pulls move a gate, at about 10 mV a cycle. This is the
+case after hold is released, when gu is at vdd25 and gd at vss. At 11 uA
+into about 0.95 pF the 0.7 V that gu must fall takes about 60 ns, and the
+out switches reach their lock levels only then.
 
 3. Measured figures
 ===================
@@ -134,142 +144,285 @@ of the filter. Its zero-charge phase is the static offset and the change of
 charge over the 40 ps is the gain. A third run with fb on ref gives the
 charge moved and returned within the cycle. The skew is the difference of
 the instants at which gu crosses gu_d and gd crosses gd_d after the ref
-edge. It is read from a 5 ps time step, so it resolves about 2.5 ps.
+edge, each placed by interpolation between time points.
 
-The figures without mismatch at each corner are listed below beside their
-targets. They come from
-``signoff sim -j 1 signoff/pll.toml pfd_cp --corner C --samples 0`` on the
-circuits and bench of commit e07f713.
+The figures below are ranges over the bench's eight mismatch samples at
+each corner, from ``signoff sim -j 1 signoff/pll.toml pfd_cp --corner C`` on
+commit e9433a7.
+
+The typical corner over 8 samples is listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 17 17 17 17
+   :widths: 28 18 18 18 18
 
    * - Quantity
-     - vctrl
-     - typ
-     - slow
-     - fast
+     - 0.6 V
+     - 1.2 V
+     - 1.8 V
      - Target
    * - Skew, UP minus DN
-     - 0.6 V
-     - 0 ps
-     - 5 ps
-     - 2.5 ps
+     - -10.0 to 7.1 ps
+     - -9.2 to 8.3 ps
+     - -7.8 to 9.6 ps
      - 5 ps at most
-   * -
-     - 1.2 V
-     - 5 ps
-     - 5 ps
-     - 2.5 ps
-     -
-   * -
-     - 1.8 V
-     - 5 ps
-     - 10 ps
-     - 5 ps
-     -
    * - Charge moved and returned
-     - 0.6 V
-     - 10.8 fC
-     - 14.0 fC
-     - 8.7 fC
+     - 7.8 to 12.2 fC
+     - 10.5 to 23.3 fC
+     - 26.8 to 35.9 fC
      - 12 fC at most
-   * -
-     - 1.2 V
-     - 11.0 fC
-     - 11.7 fC
-     - 13.8 fC
-     -
-   * -
-     - 1.8 V
-     - 21.8 fC
-     - 28.3 fC
-     - 22.3 fC
-     -
    * - Gain
-     - 0.6 V
-     - 779 uA
-     - 771 uA
-     - 805 uA
+     - 594 to 632 uA
+     - 750 to 780 uA
+     - 670 to 734 uA
      - within 10% of 1.2 V
-   * -
-     - 1.2 V
-     - 890 uA
-     - 822 uA
-     - 1014 uA
-     -
-   * -
-     - 1.8 V
-     - 788 uA
-     - 548 uA
-     - 908 uA
-     -
    * - Static offset
-     - 0.6 V
-     - -14.8 ps
-     - -22.6 ps
-     - -12.1 ps
+     - -19.1 to 3.2 ps
+     - -10.8 to 11.3 ps
+     - -8.5 to 13.4 ps
      - within 15 ps
-   * -
+   * - Gain against 1.2 V
+     - -21.4 to -17.5 %
+     - 
+     - -10.9 to -5.9 %
+     - within 10%
+
+The slow corner over 8 samples is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Quantity
+     - 0.6 V
      - 1.2 V
-     - -11.2 ps
-     - -18.8 ps
-     - -4.9 ps
-     -
-   * -
      - 1.8 V
-     - -9.5 ps
-     - -14.2 ps
-     - -2.3 ps
-     -
+     - Target
+   * - Skew, UP minus DN
+     - -16.9 to 8.8 ps
+     - -15.1 to 11.1 ps
+     - -11.3 to 14.4 ps
+     - 5 ps at most
+   * - Charge moved and returned
+     - 7.0 to 11.5 fC
+     - 11.4 to 21.3 fC
+     - 36.8 to 42.3 fC
+     - 12 fC at most
+   * - Gain
+     - 568 to 661 uA
+     - 728 to 773 uA
+     - 498 to 671 uA
+     - within 10% of 1.2 V
+   * - Static offset
+     - -24.7 to 3.0 ps
+     - -20.9 to 7.4 ps
+     - -19.1 to 10.4 ps
+     - within 15 ps
+   * - Gain against 1.2 V
+     - -24.3 to -10.7 %
+     - 
+     - -32.7 to -13.2 %
+     - within 10%
 
-The pairs cross 338 ps (typ), 478 to 488 ps (slow) and 248 to 253 ps (fast)
-after the ref edge, and their pulses are 225 to 265 ps wide at typ and 275
-to 315 ps at slow with fb 20 ps off ref. The tails swing 110 to 145 mV at
-typ, 62 to 153 mV at slow and 175 to 207 mV at fast within the cycle.
+The fast corner over 8 samples is listed below.
 
-The figures with the bench's eight mismatch samples are given in section 6.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Quantity
+     - 0.6 V
+     - 1.2 V
+     - 1.8 V
+     - Target
+   * - Skew, UP minus DN
+     - -6.0 to 5.7 ps
+     - -5.7 to 6.2 ps
+     - -5.2 to 6.6 ps
+     - 5 ps at most
+   * - Charge moved and returned
+     - 7.4 to 12.3 fC
+     - 16.2 to 28.5 fC
+     - 25.5 to 36.4 fC
+     - 12 fC at most
+   * - Gain
+     - 610 to 670 uA
+     - 795 to 826 uA
+     - 738 to 791 uA
+     - within 10% of 1.2 V
+   * - Static offset
+     - -13.4 to 3.5 ps
+     - -0.5 to 17.4 ps
+     - 1.8 to 19.4 ps
+     - within 15 ps
+   * - Gain against 1.2 V
+     - -24.9 to -18.9 %
+     - 
+     - -7.8 to -4.2 %
+     - within 10%
 
 4. UP headroom
 ==============
 
 At vdd25 2.375 V, 125 C (slow) and vctrl 1.8 V the source and its out switch
-share 0.575 V. The budget is listed below.
+share 0.575 V. The budget is listed below. The source's figure is the drain
+voltage at which its current is 1% (or 2%) below its saturated value at
+500 uA, and the switch's is its drop at 500 uA with its gate at the on level
+of the slow corner (0.46 V). Both come from DC sweeps of the devices alone
+at the slow corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 44 20 18 18
 
    * - Device
      - Vdsat or drop
      - Allowed
      - Margin
-   * - Source (Xpsrc, 400 um by 2 um)
-     - KNEE_SRC
-     - SRC_ALLOWED
-     - SRC_MARGIN
+   * - Source (Xpsrc, 400 um by 2 um), within 1%
+     - 477 mV
+     - 514 mV
+     - 37 mV
+   * - Source, within 2%
+     - 386 mV
+     - 514 mV
+     - 128 mV
    * - UP out switch (Xsuo), drop at 500 uA
-     - SW_DROP
-     - SW_ALLOWED
-     - SW_MARGIN
-   * - Total
-     - TOTAL
+     - 61 mV
+     - 61 mV
+     - in triode
+   * - Total, source within 1%
+     - 538 mV
      - 575 mV
-     - TOTAL_MARGIN
+     - 37 mV
 
-The out switch is in triode at this point, since its on level (vgu) is set
-for a tail 0.45 V below vdd25 and vctrl is within 0.13 V of that tail. The
-source keeps the current as long as it stays above its knee, and the gain
-at 1.8 V at slow (548 uA against 822 uA at 1.2 V) shows that it does not
-over the whole pulse.
+The out switch is in triode at this point, because an hv PMOS saturated at
+500 uA with a drain margin that fits here would be about 400 um wide, with
+twice the gate and drain capacitance that the coupling and vctrl allow. The
+source keeps its current within 1% with the switch's drop in series. During
+the crossings the tail rises by up to 0.17 V at slow, and the source then
+leaves that margin for a few tens of picoseconds.
 
-5. Power
-========
+5. Hold and power
+=================
 
-POWER_TEXT
+The hold bench runs the PFD with full-width pulses (ref and fb 1 ns apart)
+while hold is high and reads the largest pull of vctrl off vmid. The figures
+are listed below, each from ``signoff sim -j 1 signoff/pll.toml hold
+--corner C`` on the circuits of commit e9433a7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Quantity
+     - typ
+     - slow
+     - fast
+   * - vctrl_pull_mv (at most 10 mV)
+     - 10.51 mV
+     - 12.41 mV
+     - 11.66 mV
+   * - Hold switch resistance
+     - 373 ohm
+     - 745 ohm
+     - 197 ohm
+
+The supply currents of the pfd_cp deck at typ with fb on ref (bias block and
+control shifters included, averaged over three reference cycles) are listed
+below. The previous figures are from the same deck with the PFD and pump of
+commit 73eb952, the new ones with those of commit e9433a7, both design runs
+of ngspice outside signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Supply
+     - Previous
+     - New
+     - Change
+   * - vdd25
+     - 3.843 mA
+     - 2.821 mA
+     - -1.022 mA
+   * - vdd12
+     - 0.516 mA
+     - 0.737 mA
+     - +0.221 mA
+   * - Power
+     - 10.23 mW
+     - 7.94 mW
+     - -2.29 mW
+
+The hv shifter chain and its bias are gone from vdd25, and the drivers of
+the coupling capacitors add to vdd12.
 
 6. Missed targets
 =================
 
-MISSED_TEXT
+The targets that the circuits of commit e9433a7 miss are listed below with
+their best figures, from the runs of sections 3 and 5. The attempts made on
+each are recorded in Design failures, section 33.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 58
+
+   * - Target
+     - Limit
+     - Best figure
+   * - Skew at the switches
+     - 5 ps
+     - 1 to 3 ps at typ without mismatch (design runs), but -17 to +14 ps
+       over the mismatch samples, most of it from the flip-flops and
+       drivers, whose lv devices are small
+   * - Static offset
+     - 15 ps (row 20 ps)
+     - -24.7 ps at slow and -19.1 ps at typ (sample 2 at 0.6 V), +19.4 ps
+       at fast (sample 5 at 1.8 V). In sample 2 at slow the pulse widths
+       account for -8.6 ps and the current mismatch with the injected
+       charge for -16.0 ps
+   * - Charge moved and returned
+     - 12 fC
+     - 7.0 to 12.3 fC at 0.6 V, but 10.5 to 28.5 fC at 1.2 V and 25.5 to
+       42.3 fC at 1.8 V, since both switches of a pair are nearly off at
+       their crossing and the tail carries the current through it
+   * - Gain over 0.6 to 1.8 V
+     - 10%
+     - -11 to -25% at 0.6 V at every corner, and -13 to -33% at 1.8 V at
+       slow
+   * - Arrival at the switches
+     - about 300 ps
+     - 331 to 346 ps at typ, 470 to 493 ps at slow and 247 to 257 ps at fast
+   * - hold_pull
+     - 10 mV
+     - 10.51 mV at typ, 12.41 mV at slow, 11.66 mV at fast
+   * - UP out switch saturated at 1.8 V, slow
+     - saturated
+     - in triode with 61 mV across it (section 4)
+
+The reference spur meets its planned -50 dBc at every corner. The spur
+bench names the PFD's ports and storage nodes in benches/spur.py and
+benches/loop.py, which still name those of the previous PFD, so it was run
+on a copy of commit e9433a7 in which both name the nets of section 2 (with
+the pump's gates started as there), by
+``signoff sim -j 1 signoff/pll.toml spur --corner C``. The figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Quantity
+     - typ
+     - slow
+     - fast
+   * - ref_spur (at most -42 dBc, -50 planned)
+     - -53.95 dBc
+     - -52.48 dBc
+     - -60.28 dBc
+   * - Static offset in the spur bench
+     - +0.67 ps
+     - -3.71 ps
+     - +7.06 ps
