@@ -1224,3 +1224,13 @@ fallback (the planted faults' runs were not looked at).
    and fast rising edges for DN, which made the UP crossing make before
    break (239 uA at the crossing), left DN breaking and were not kept,
    since the drivers are to be identical.
+
+9. The static offset reaches -24.7 ps at slow and -19.1 ps at typ in
+   mismatch sample 2 of the pfd_cp bench, with -8.6 ps of it in the pulse
+   widths at slow and the rest in the current mismatch and injected charge.
+   With every clamp and clamp reference four times as wide, the same sample
+   gave -24.3 ps at slow and -18.4 ps at typ (``signoff sim -j 1
+   signoff/pll.toml pfd_cp --corner C`` on a copy of commit cbc21f9 with
+   that change), so the clamps are not the main term, and the change was not
+   kept. The PFD's flip-flops and drivers, whose lv devices are small, and
+   the current mirrors remain to be separated.
