@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 DRAWN  := signoff/div2_first.toml
 
-.PHONY: all build layout test pytest signoff pending loop loop-whole plots clean vco-table logic logic-synth flow crossings trim-table phase-noise-plot
+.PHONY: all build layout test pytest signoff pending loop loop-whole kvco plots clean vco-table logic logic-synth flow crossings trim-table phase-noise-plot
 
 all: build
 
@@ -72,6 +72,28 @@ loop-whole: build
 	signoff sim -j 1 build/loop_whole/loop_whole.toml loop_whole --corner $(CORNER) \
 	    --out build/loop_whole/$(CORNER) || status=$$?; \
 	cat build/loop_whole/$(CORNER)/spec/loop_whole/$(CORNER)/command.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Oscillator gain flatness outside CI
+# ------------------------------------------------------------------------------
+
+# Kvco over vctrl 0.9 to 1.5 V on one band at one corner (about 2 min), band 8
+# and typ unless KVCO_BAND and KVCO_CORNER are given. The band is written into
+# a copy of the deck, because signoff passes no parameter to a deck bench.
+KVCO_BAND   ?= 8
+KVCO_CORNER ?= typ
+KVCO_DIR    := build/kvco/band$(KVCO_BAND)
+
+kvco: layout
+	@mkdir -p $(KVCO_DIR)
+	sed 's/^\.param band=8$$/.param band=$(KVCO_BAND)/' benches/kvco.sp > $(KVCO_DIR)/kvco.sp
+	printf '%s\n' 'include = "signoff/pll.toml"' '[[bench]]' 'name = "kvco"' \
+	    'deck = "$(KVCO_DIR)/kvco.sp"' 'minutes = 20' > $(KVCO_DIR)/kvco.toml
+	@status=0; \
+	signoff sim -j 1 $(KVCO_DIR)/kvco.toml kvco --corner $(KVCO_CORNER) \
+	    --out $(KVCO_DIR)/$(KVCO_CORNER) || status=$$?; \
+	grep -h -e '^band' -e '^kvco' -e '^error' -e '_mhz\|_pct\|_ghz' $(KVCO_DIR)/$(KVCO_CORNER)/spec/kvco/$(KVCO_CORNER)/*.log; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Control logic
