@@ -223,6 +223,78 @@ with dynamic gmin stepping running first.
    its first steps. Self-heating is off in the vco and out_buffer mirrors,
    which it warms by about 1 K.
 
+10. Kvco is not flat within 5% over vmid +-0.3 V (0.9 to 1.5 V) on the 16.0
+    GHz band of typ and fast, and it is flat at slow. benches/kvco.sp steps
+    vctrl by 0.1 V in one transient, times ten cycles at each point and prints
+    the spread as half the range of the six step slopes over their mean. The
+    figures below are from ``make kvco KVCO_BAND=B KVCO_CORNER=C`` on commit
+    a77edcb.
+
+    The figures for the present design are listed below.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner, band
+         - Tank
+         - Kvco per step, 0.9 to 1.5 V
+         - Spread
+       * - typ, band 8
+         - 2.57 Vpp
+         - 331, 373, 392, 410, 402, 358 MHz/V
+         - 10.5%
+       * - slow, band 12
+         - 2.02 Vpp
+         - 383, 402, 414, 419, 409, 381 MHz/V
+         - 4.7%
+       * - fast, band 4
+         - 3.15 Vpp
+         - 258, 299, 344, 368, 398, 387 MHz/V
+         - 20.4%
+       * - slow, band 8
+         - 1.67 Vpp
+         - 327, 330, 334, 372, 409, 375 MHz/V
+         - 11.6%
+       * - fast, band 8
+         - 3.48 Vpp
+         - 277, 335, 373, 422, 443, 421 MHz/V
+         - 22.0%
+
+    The 4.4% at typ of item 1 is not reproduced with the blocks as they are
+    now. Separate runs at each vctrl, the form of the earlier hand deck, give
+    the same shape at typ within 3 MHz a point, but the bias block's first
+    step stopped at 1.0 V at every vdd33 start, so the bench solves one
+    operating point and steps vtune through the hold switch.
+
+    Every slice adds a bump of Kvco about its step, smeared by the gate swing
+    (half the tank swing, 0.8 to 1.7 Vpp over the corners), and the offsets
+    are fixed fractions of vdd25. At fast, vdd25 is 5% high and the swing is
+    1.6 times that at slow, so the steps and bumps move up and Kvco at 0.9 V
+    falls to 0.75 of its mean. The top slice already sits at vdd25, so no bump
+    can be placed above about 1.6 V, and Kvco falls at 1.4 to 1.5 V at typ.
+
+    Attempt 1 moved weight to the bottom of the window by swapping the sizes
+    of slices 1 and 3 (slice 1 6.6 um with 36 fF, slice 3 4.4 um with 24 fF),
+    which leaves the capacitance at the window ends, and so the band set,
+    nearly unchanged. On a scratch copy of commit a77edcb it gave 10.1% at typ
+    band 8 (360, 378, 372, 368, 345, 307 MHz/V), 8.5% at slow band 12 (387,
+    365, 356, 352, 348, 326 MHz/V) and 12.5% at fast band 4 (295, 325, 350,
+    364, 381, 347 MHz/V). Kvco at the bottom was mended at typ and fast, but
+    the top fell and slow got worse, so circuits/vco.spice is unchanged.
+    vco_bands was not run for it.
+
+    The flatness is out of reach with offsets that are fixed fractions of
+    vdd25. The step of one slice, read from its small-signal capacitance at 16
+    GHz with its gate at 1.6 and 2.4 V (cv.sp, slice 1 alone), lies 0.82 to 0.94 V below the gate
+    bias at typ, 0.86 to 0.98 V at slow and 0.78 to 0.88 V at fast. With the
+    5% supply change on the ladder, every step moves down by 0.12 to 0.17 V at
+    slow and up by 0.13 to 0.18 V at fast, half of the +-0.3 V window. Gate
+    biases that track the threshold rather than vdd25 would hold the lower
+    three slices, but a step at 1.6 V needs a gate at 2.58 V at slow, above
+    its 2.375 V vdd25, and the tank swing still changes the width of every
+    bump by 1.6 times between slow and fast. A slice bias above vdd25, or
+    control of the tank swing, would be needed.
+
 3. Divider chain
 ================
 
