@@ -223,14 +223,15 @@ with dynamic gmin stepping running first.
    its first steps. Self-heating is off in the vco and out_buffer mirrors,
    which it warms by about 1 K.
 
-10. Kvco is not flat within 5% over vmid +-0.3 V (0.9 to 1.5 V) on the 16.0
-    GHz band of typ and fast, and it is flat at slow. benches/kvco.sp steps
+10. Kvco was not flat within 5% over vmid +-0.3 V (0.9 to 1.5 V) on the 16.0
+    GHz band of typ and fast while the slice gates sat at fixed fractions of
+    vdd25, and it was flat at slow. benches/kvco.sp steps
     vctrl by 0.1 V in one transient, times ten cycles at each point and prints
     the spread as half the range of the six step slopes over their mean. The
     figures below are from ``make kvco KVCO_BAND=B KVCO_CORNER=C`` on commit
     a77edcb.
 
-    The figures for the present design are listed below.
+    The figures for slices biased at fixed fractions of vdd25 are listed below.
 
     .. list-table::
        :header-rows: 1
@@ -283,17 +284,119 @@ with dynamic gmin stepping running first.
     the top fell and slow got worse, so circuits/vco.spice is unchanged.
     vco_bands was not run for it.
 
-    The flatness is out of reach with offsets that are fixed fractions of
-    vdd25. The step of one slice, read from its small-signal capacitance at 16
-    GHz with its gate at 1.6 and 2.4 V (cv.sp, slice 1 alone), lies 0.82 to 0.94 V below the gate
-    bias at typ, 0.86 to 0.98 V at slow and 0.78 to 0.88 V at fast. With the
-    5% supply change on the ladder, every step moves down by 0.12 to 0.17 V at
-    slow and up by 0.13 to 0.18 V at fast, half of the +-0.3 V window. Gate
-    biases that track the threshold rather than vdd25 would hold the lower
-    three slices, but a step at 1.6 V needs a gate at 2.58 V at slow, above
-    its 2.375 V vdd25, and the tank swing still changes the width of every
-    bump by 1.6 times between slow and fast. A slice bias above vdd25, or
-    control of the tank swing, would be needed.
+    Offsets that are fixed fractions of vdd25 cannot hold the flatness. The
+    step of one slice, read from its small-signal capacitance at 16 GHz with
+    its gate at 1.6 and 2.4 V (cv.sp, slice 1 alone), lies 0.82 to 0.94 V
+    below the gate bias at typ, 0.86 to 0.98 V at slow and 0.78 to 0.88 V at
+    fast. With the 5% supply change on the ladder, every step moves down by
+    0.12 to 0.17 V at slow and up by 0.13 to 0.18 V at fast, half of the +-0.3
+    V window.
+
+    Attempt 2 biased slices 1 to 3 from the threshold. Each gate bias is the
+    Vgs of a diode-connected replica of the slice device (sg13_hv_nmos, 4.4 um
+    by 0.45 um in four fingers) whose source stands on a tap of an rppd ladder
+    from vdd25, so the replica carries the body effect of a step at the tap's
+    voltage. Each replica is fed from vdd25 through rppd (170, 125 and 28 kohm
+    from round b on, 6 to 12 uA). Its Vgs is 0.80 to 0.92 V at typ, about 0.01
+    V more at slow and 0.04 V less at fast (operating point of the bias
+    network alone), which follows the step offsets above within 0.04 V. Slice
+    4 stays at vdd25, because a replica there leaves its feed no headroom at
+    slow. Round a kept the step positions and sizes of the fixed fractions.
+    Rounds b to e refitted the taps and slice widths, each from a quasi-static
+    model (the C-V curves above averaged over the gate swing) corrected by the
+    measured residual of the round before. Rounds f and g took the linear
+    blend of rounds c to f whose measured Kvco, blended alike, was flattest.
+    Every coupling capacitor stays at 6 fF per 1.1 um of slice width. The
+    rounds ran on scratch copies of commit 7016a04 with only
+    circuits/vco.spice changed (uncommitted working tree), with ``make kvco
+    KVCO_BAND=B KVCO_CORNER=C``.
+
+    The rounds of attempt 2 are listed below, with the taps at typ and the
+    widths of slices 1 to 4.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Round
+         - Taps at typ
+         - Slice widths
+         - typ, band 8
+         - slow, band 12
+         - fast, band 4
+       * - a
+         - 0.721, 0.901, 1.361 V
+         - 4.4, 8.8, 6.6, 7.7 um
+         - 11.0%
+         - 6.7%
+         - 15.8%
+       * - b
+         - 0.585, 0.889, 1.420 V
+         - 6.6, 7.7, 3.3, 8.8 um
+         - 9.8%
+         - 9.7%
+         - 8.7%
+       * - c
+         - 0.620, 0.902, 1.355 V
+         - 8.69, 6.6, 2.86, 8.36 um
+         - 6.7%
+         - 7.0%
+         - 5.0%
+       * - d
+         - 0.662, 0.938, 1.280 V
+         - 8.97, 5.74, 3.66, 8.15 um
+         - 6.7%
+         - 4.6%
+         - 4.0%
+       * - e
+         - 0.690, 0.941, 1.254 V
+         - 8.73, 5.58, 1.99, 10.23 um
+         - 4.4%
+         - 7.0%
+         - 3.8%
+       * - f
+         - 0.704, 0.958, 1.223 V
+         - 8.93, 5.19, 2.82, 9.60 um
+         - 4.6%
+         - 4.2%
+         - 5.1%
+       * - g
+         - 0.696, 0.952, 1.236 V
+         - 8.91, 5.34, 2.82, 9.48 um
+         - 3.91%
+         - 4.99%
+         - 4.88%
+
+    Round g gave 334, 338, 320, 330, 334, 312 MHz/V at typ (3.91%), 364, 337,
+    344, 372, 361, 342 at slow (4.99%) and 282, 304, 298, 300, 312, 292 at
+    fast (4.88%). The mean Kvco falls from 378 to 328 MHz/V at typ, from 401
+    to 354 at slow and from 342 to 299 at fast, because less slice capacitance
+    steps inside the window.
+
+    Attempt 3 used five slices, four on replica biases (taps 0.653, 0.827,
+    1.148 and 1.306 V at typ, widths 6.72, 5.18, 4.64 and 2.73 um) and the top
+    one at vdd25 (8.23 um), placed by the model corrected with the residual of
+    round d. It gave 8.1% at slow (367, 350, 361, 387, 378, 328 MHz/V) and
+    3.6% at fast (292, 313, 308, 296, 307, 295 MHz/V). At typ the transient
+    stopped at 1e-14 s in the start-up of the bias block (xbias.xqs, "Timestep
+    too small"), so the bench printed no figure there.
+
+    Round g is the built design (circuits/vco.spice, Varactor slices, commit
+    5595260). It meets 5% at the three corners, but with 0.01 point to spare
+    at slow and 0.1 point at fast. Round f, within 0.15 um of it in every
+    width and 0.013 V in every tap, gave 5.1% at fast. The remaining spread
+    comes from three sources that the replicas do not remove: the taps still
+    follow vdd25 by 5% (0.03 to 0.06 V), the top slice at vdd25 moves its step
+    from about 1.40 V at slow to 1.75 V at fast, and the gate swing widens
+    every bump by 1.6 times from slow to fast. From round d on, each refit
+    that lowered one corner raised another. Taps from a supply-independent
+    level (such as vmid, which the oscillator does not receive) would remove
+    the first source.
+
+    vco_bands at fast on round g gave bands_low 15.376 GHz, bands_high 18.114
+    GHz, a least overlap of 56.2% and an output swing of 1237 mV, all met
+    (``signoff sim -j 1 signoff/pll.toml vco_bands --corner fast`` on the
+    circuit of commit 5595260, before it was committed). The bands move up by
+    16 to 70 MHz at the window ends against the fixed fractions.
 
 3. Divider chain
 ================
