@@ -392,11 +392,12 @@ with dynamic gmin stepping running first.
     level (such as vmid, which the oscillator does not receive) would remove
     the first source.
 
-    vco_bands at fast on round g gave bands_low 15.376 GHz, bands_high 18.114
-    GHz, a least overlap of 56.2% and an output swing of 1237 mV, all met
-    (``signoff sim -j 1 signoff/pll.toml vco_bands --corner fast`` on the
-    circuit of commit 5595260, before it was committed). The bands move up by
-    16 to 70 MHz at the window ends against the fixed fractions.
+    vco_bands on round g met every row. At fast it gave bands_low 15.376 GHz,
+    bands_high 18.114 GHz, a least overlap of 56.2% and an output swing of
+    1237 mV, and at slow 13.967 GHz, 16.775 GHz, 52.4% and 711 mV (``signoff
+    sim -j 1 signoff/pll.toml vco_bands --corner C`` on the circuit of commit
+    5595260, before it was committed). The bands move up by 16 to 70 MHz at
+    the window ends against the fixed fractions.
 
 3. Divider chain
 ================
