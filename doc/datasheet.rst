@@ -21,8 +21,9 @@ npn13G2 HBTs (div2_first with its input buffer, then three div2_hbt), a
 CML-to-CMOS converter and a CMOS divide-by-2, so N is /2 /2 /2 /2 in CML and
 then /2 in CMOS. The static CML divider, with master and slave latches in
 series and the slave's output crossed back to the master, is the signature
-of the design. A tri-state PFD drives a replica-steered charge pump into a
-passive second-order filter. Two CMOS divide-by-4 stages give ref4 and fb4 to
+of the design. A tri-state PFD on 1.2 V drives a charge pump of steered
+pairs with always-on sources, whose gates are AC-coupled from identical
+1.2 V drivers, into a passive second-order filter. Two CMOS divide-by-4 stages give ref4 and fb4 to
 the control logic (rtl/, Control logic datasheet), which brings the blocks up,
 searches the 16 bands, sets the pump trim from the band code and detects lock
 by slip and by the phase monitor's flag. The logic is placed and routed by
@@ -102,8 +103,8 @@ levels, and each passes through its own level_shift to 2.5 V.
    * - vdd25
      - supply
      - 2.5 V
-     - Oscillator, output buffer, bias, charge pump, PFD shifters, level
-       shifters, and the coil's centre tap
+     - Oscillator, output buffer, bias, charge pump, level shifters, and
+       the coil's centre tap
    * - vdd33
      - supply
      - 3.3 V
@@ -111,7 +112,7 @@ levels, and each passes through its own level_shift to 2.5 V.
    * - vdd12
      - supply
      - 1.2 V
-     - Converter, CMOS dividers, PFD core, level shifter inputs
+     - Converter, CMOS dividers, PFD, level shifter inputs
    * - vss
      - supply
      - 0 V

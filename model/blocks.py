@@ -201,7 +201,8 @@ def pump_switches(env):
     switch goes to a port (vmid), and a dummy has both terminals on the
     output, so neither counts. The dump switch of each pair joins the same
     common source to the replica node, which is the one inner node that both
-    pairs reach.
+    pairs reach, and the PFD drives its gate, directly or through a coupling
+    capacitor, so a hold switch between the same nodes does not count.
     """
     ports, elements = subcircuit(netlist_text(env), "charge_pump")
     output = ports[4]
@@ -231,6 +232,16 @@ def pump_switches(env):
             far = (channel - {inner}).pop()
             if far not in ports and far != output:
                 reach.setdefault(kind, {}).setdefault(far, []).append(other_gate)
+    # a switch whose gate the PFD drives, through a coupling capacitor or directly
+    inputs = set(ports[:4])
+    driven = set(inputs)
+    for item in elements:
+        if item.model in CAPACITORS and len(item.nodes) == 2 and inputs & set(item.nodes):
+            driven |= set(item.nodes) - inputs
+    reach = {kind: {far: driven_gates for far, gates in found.items()
+                    if (driven_gates := [gate for gate in gates if gate in driven])}
+             for kind, found in reach.items()}
+
     common = set(reach.get("p", {})) & set(reach.get("n", {}))
     if len(common) != 1:
         raise SimulationError(f"the pump's pairs share {len(common)} replica nodes ({sorted(common)}), one expected")

@@ -26,6 +26,12 @@ Xncas  nd     ncg    nc     vss    sg13_hv_nmos w=40u  l=0.45u ng=4
 Xnsnk  nc     nref   vss    vss    sg13_hv_nmos w=100u l=1u ng=10
 Xsdo   out    gd     nd     vss    sg13_hv_nmos w=8u   l=0.45u ng=2
 Xsdd   rep    gd_d   nd     vss    sg13_hv_nmos w=8u   l=0.45u ng=2
+Xhpu   pu     hold_b rep    vdd25  sg13_hv_pmos w=40u  l=0.4u ng=4
+Xhnd   nd     hold_i rep    vss    sg13_hv_nmos w=10u  l=0.45u ng=2
+Xcgu   up_b   gu     cap_cmim w=22.7u l=22.7u
+Xcgud  up     gu_d   cap_cmim w=22.7u l=22.7u
+Xcgd   dn     gd     cap_cmim w=22.7u l=22.7u
+Xcgdd  dn_b   gd_d   cap_cmim w=22.7u l=22.7u
 Xdmu   out    gx     out    vdd25  sg13_hv_pmos w=4u   l=0.4u
 Xhn    out    hold_i vmid   vss    sg13_hv_nmos w=14u  l=0.45u ng=2
 Xan1   an_d   out    an_t   vss    sg13_hv_nmos w=10u  l=1u
@@ -68,6 +74,12 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_pump_out_switches_are_found(tmp_path):
     assert blocks.pump_switches(netlist(tmp_path, PUMP)) == (("gu", "gu_d"), ("gd", "gd_d"))
+
+
+def test_pump_dump_switch_needs_a_driven_gate(tmp_path):
+    undriven = PUMP.replace("Xcgud  up     gu_d", "Xcgud  vss    gu_d")
+    with pytest.raises(blocks.SimulationError):
+        blocks.pump_switches(netlist(tmp_path, undriven))
 
 
 def test_pump_without_a_shared_replica_node_fails(tmp_path):
