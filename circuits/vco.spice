@@ -53,61 +53,46 @@ Xfixed_n tank_n vss cap_cmim w=11.07u l=11.07u  $ 186 fF, band 15 reaches 17.5 G
 * Varactor slices
 * ------------------------------------------------------------------------------
 
-* Each slice steps its capacitance where vctrl is about one threshold below
-* its gate bias, with the body effect of vctrl itself. Slices 1 to 3 take
-* their gate from a diode replica of the slice device standing on a ladder
-* tap, so the step stays at the tap when the threshold moves with process
-* and temperature. Slice 4 is biased at vdd25, because a replica there would
-* leave its feed no headroom at slow. Taps and widths were fitted in
-* simulation for Kvco within 5% over 0.9 to 1.5 V at every corner.
-Xladder3       vdd25   off3    vss       rppd w=1u l=65.33u                         $ off3 at 1.236 V at typ, replica currents included
-Xladder2       off3    off2    vss       rppd w=1u l=12.43u                         $ off2 at 0.952 V at typ, replica currents included
-Xladder1       off2    off1    vss       rppd w=1u l=10.47u                         $ off1 at 0.696 V at typ, replica currents included
-Xladder0       off1    vss     vss       rppd w=1u l=27.16u                         $ 30 kohm in all, 83 uA from vdd25
-Xoff_decap1    off1    vss               cap_cmim w=18u l=18u                       $ 490 fF, filters the ladder's noise
-Xoff_decap2    off2    vss               cap_cmim w=18u l=18u                       $ 490 fF, filters the ladder's noise
-Xoff_decap3    off3    vss               cap_cmim w=18u l=18u                       $ 490 fF, filters the ladder's noise
+* Each slice steps its capacitance where vctrl is about 0.85 V below its gate
+* bias, a little less at low vctrl because of the body effect. The offsets and
+* sizes below hold Kvco within 5% from 0.9 to 1.5 V at the typical corner.
+Xladder3       vdd25   vk3     vss       rppd w=1u l=10.885u                        $ vk3 at 0.906 vdd25
+Xladder2       vk3     vk2     vss       rppd w=1u l=24.462u                        $ vk2 at 0.694 vdd25
+Xladder1       vk2     vk1     vss       rppd w=1u l=9.5u                           $ vk1 at 0.611 vdd25
+Xladder0       vk1     vss     vss       rppd w=1u l=70.538u                        $ 30 kohm in all, 83 uA
+Xladder_decap1 vk1     vss               cap_cmim w=18u l=18u                       $ 490 fF, filters the ladder's noise
+Xladder_decap2 vk2     vss               cap_cmim w=18u l=18u                       $ 490 fF, filters the ladder's noise
+Xladder_decap3 vk3     vss               cap_cmim w=18u l=18u                       $ 490 fF, filters the ladder's noise
 
-* threshold replicas
-Xfeed1         vdd25   vk1     vss       rppd w=0.5u l=326.92u                      $ 170 kohm, 6 uA at typ
-Xfeed2         vdd25   vk2     vss       rppd w=0.5u l=240.38u                      $ 125 kohm, 6 uA at typ
-Xfeed3         vdd25   vk3     vss       rppd w=0.5u l=53.85u                       $ 28 kohm, 12 uA at typ, 0.33 V of headroom
-Xreplica1      vk1     vk1     off1 vss  sg13_hv_nmos w=4.4u l=0.45u ng=4           $ slice fingers, Vgs 0.81 V near the step offset
-Xreplica2      vk2     vk2     off2 vss  sg13_hv_nmos w=4.4u l=0.45u ng=4           $ slice fingers, Vgs 0.85 V near the step offset
-Xreplica3      vk3     vk3     off3 vss  sg13_hv_nmos w=4.4u l=0.45u ng=4           $ slice fingers, Vgs 0.93 V near the step offset
-Xvk_decap1     vk1     vss               cap_cmim w=18u l=18u                       $ 490 fF, filters the replica's noise
-Xvk_decap2     vk2     vss               cap_cmim w=18u l=18u                       $ 490 fF, filters the replica's noise
-Xvk_decap3     vk3     vss               cap_cmim w=18u l=18u                       $ 490 fF, filters the replica's noise
-
-* slice 1, step near vctrl 0.7 V
-Xslice_cap_p1  tank_p  gate_p1           cap_cmim w=5.692u l=5.692u                 $ 49 fF, about twice the slice's largest C
-Xslice_cap_n1  tank_n  gate_n1           cap_cmim w=5.692u l=5.692u                 $ 49 fF, about twice the slice's largest C
-Xslice_p1      vctrl   gate_p1 vctrl vss sg13_hv_nmos w=8.91u l=0.45u ng=8 rfmode=1 $ fitted weight 8.1 units of 1.1 um
-Xslice_n1      vctrl   gate_n1 vctrl vss sg13_hv_nmos w=8.91u l=0.45u ng=8 rfmode=1 $ fitted weight 8.1 units of 1.1 um
+* slice 1, step near vctrl 0.73 V
+Xslice_cap_p1  tank_p  gate_p1           cap_cmim w=3.983u l=3.983u                 $ 24 fF, about twice the slice's largest C
+Xslice_cap_n1  tank_n  gate_n1           cap_cmim w=3.983u l=3.983u                 $ 24 fF, about twice the slice's largest C
+Xslice_p1      vctrl   gate_p1 vctrl vss sg13_hv_nmos w=4.4u l=0.45u ng=4 rfmode=1  $ weight 0.57 of the Kvco sum
+Xslice_n1      vctrl   gate_n1 vctrl vss sg13_hv_nmos w=4.4u l=0.45u ng=4 rfmode=1  $ weight 0.57 of the Kvco sum
 Xslice_bias_p1 gate_p1 vk1     vss       rppd w=0.5u l=40u                          $ 21 kohm, a light load on the tank
 Xslice_bias_n1 gate_n1 vk1     vss       rppd w=0.5u l=40u                          $ 21 kohm, a light load on the tank
 
-* slice 2, step near vctrl 0.95 V
-Xslice_cap_p2  tank_p  gate_p2           cap_cmim w=4.405u l=4.405u                 $ 29 fF, about twice the slice's largest C
-Xslice_cap_n2  tank_n  gate_n2           cap_cmim w=4.405u l=4.405u                 $ 29 fF, about twice the slice's largest C
-Xslice_p2      vctrl   gate_p2 vctrl vss sg13_hv_nmos w=5.335u l=0.45u ng=5 rfmode=1 $ fitted weight 4.85 units of 1.1 um
-Xslice_n2      vctrl   gate_n2 vctrl vss sg13_hv_nmos w=5.335u l=0.45u ng=5 rfmode=1 $ fitted weight 4.85 units of 1.1 um
+* slice 2, step near vctrl 0.9 V
+Xslice_cap_p2  tank_p  gate_p2           cap_cmim w=5.633u l=5.633u                 $ 48 fF, about twice the slice's largest C
+Xslice_cap_n2  tank_n  gate_n2           cap_cmim w=5.633u l=5.633u                 $ 48 fF, about twice the slice's largest C
+Xslice_p2      vctrl   gate_p2 vctrl vss sg13_hv_nmos w=8.8u l=0.45u ng=8 rfmode=1  $ weight 1.14 of the Kvco sum
+Xslice_n2      vctrl   gate_n2 vctrl vss sg13_hv_nmos w=8.8u l=0.45u ng=8 rfmode=1  $ weight 1.14 of the Kvco sum
 Xslice_bias_p2 gate_p2 vk2     vss       rppd w=0.5u l=40u                          $ 21 kohm, a light load on the tank
 Xslice_bias_n2 gate_n2 vk2     vss       rppd w=0.5u l=40u                          $ 21 kohm, a light load on the tank
 
-* slice 3, step near vctrl 1.24 V
-Xslice_cap_p3  tank_p  gate_p3           cap_cmim w=3.2u l=3.2u                     $ 15 fF, about twice the slice's largest C
-Xslice_cap_n3  tank_n  gate_n3           cap_cmim w=3.2u l=3.2u                     $ 15 fF, about twice the slice's largest C
-Xslice_p3      vctrl   gate_p3 vctrl vss sg13_hv_nmos w=2.816u l=0.45u ng=3 rfmode=1 $ fitted weight 2.56 units of 1.1 um
-Xslice_n3      vctrl   gate_n3 vctrl vss sg13_hv_nmos w=2.816u l=0.45u ng=3 rfmode=1 $ fitted weight 2.56 units of 1.1 um
+* slice 3, step near vctrl 1.35 V
+Xslice_cap_p3  tank_p  gate_p3           cap_cmim w=4.878u l=4.878u                 $ 36 fF, about twice the slice's largest C
+Xslice_cap_n3  tank_n  gate_n3           cap_cmim w=4.878u l=4.878u                 $ 36 fF, about twice the slice's largest C
+Xslice_p3      vctrl   gate_p3 vctrl vss sg13_hv_nmos w=6.6u l=0.45u ng=6 rfmode=1  $ weight 0.86 of the Kvco sum
+Xslice_n3      vctrl   gate_n3 vctrl vss sg13_hv_nmos w=6.6u l=0.45u ng=6 rfmode=1  $ weight 0.86 of the Kvco sum
 Xslice_bias_p3 gate_p3 vk3     vss       rppd w=0.5u l=40u                          $ 21 kohm, a light load on the tank
 Xslice_bias_n3 gate_n3 vk3     vss       rppd w=0.5u l=40u                          $ 21 kohm, a light load on the tank
 
 * slice 4, step near vctrl 1.6 V, gate at vdd25
-Xslice_cap_p4  tank_p  gate_p4           cap_cmim w=5.872u l=5.872u                 $ 52 fF, about twice the slice's largest C
-Xslice_cap_n4  tank_n  gate_n4           cap_cmim w=5.872u l=5.872u                 $ 52 fF, about twice the slice's largest C
-Xslice_p4      vctrl   gate_p4 vctrl vss sg13_hv_nmos w=9.482u l=0.45u ng=9 rfmode=1 $ fitted weight 8.62 units of 1.1 um
-Xslice_n4      vctrl   gate_n4 vctrl vss sg13_hv_nmos w=9.482u l=0.45u ng=9 rfmode=1 $ fitted weight 8.62 units of 1.1 um
+Xslice_cap_p4  tank_p  gate_p4           cap_cmim w=5.269u l=5.269u                 $ 42 fF, about twice the slice's largest C
+Xslice_cap_n4  tank_n  gate_n4           cap_cmim w=5.269u l=5.269u                 $ 42 fF, about twice the slice's largest C
+Xslice_p4      vctrl   gate_p4 vctrl vss sg13_hv_nmos w=7.7u l=0.45u ng=7 rfmode=1  $ weight 1.00 of the Kvco sum
+Xslice_n4      vctrl   gate_n4 vctrl vss sg13_hv_nmos w=7.7u l=0.45u ng=7 rfmode=1  $ weight 1.00 of the Kvco sum
 Xslice_bias_p4 gate_p4 vdd25   vss       rppd w=0.5u l=40u                          $ 21 kohm, a light load on the tank
 Xslice_bias_n4 gate_n4 vdd25   vss       rppd w=0.5u l=40u                          $ 21 kohm, a light load on the tank
 

@@ -235,9 +235,8 @@ references.
      - 5 mA tail
      - Core 2 x Nx=4, bases AC-coupled by 97 fF at 0.64 vdd25, tail
        5 x Nx=10 with 192 ohm, fixed 186 fF a side, bank 12.3, 23.1, 44.7
-       and 88.1 fF a side with 10 um switches a unit, slices 8.91, 5.34,
-       2.82 and 9.48 um, the first three on threshold replicas over taps at
-       0.278, 0.381 and 0.494 vdd25, the last at vdd25
+       and 88.1 fF a side with 10 um switches a unit, slices 4.4, 8.8, 6.6
+       and 7.7 um biased at 0.611, 0.694, 0.906 and 1.0 vdd25
    * - coil
      - Centre-tapped tank coil, pi model
      - ideal L, R, C
@@ -379,10 +378,10 @@ Kvco is above the plan because the slope falls at both ends of the window and
 each band must still tune 400 MHz there. The Kvco row is from the varactor
 slices on fixed fractions of vdd25, which gave a spread of 10.5% at typ (band
 8), 4.7% at slow (band 12) and 20.4% at fast (band 4) over 0.9 to 1.5 V
-(``make kvco KVCO_BAND=B KVCO_CORNER=C`` on commit a77edcb). With gate biases
-that follow the slice threshold the spread is 3.91%, 4.99% and 4.88%, and the
-mean Kvco over the window is 328, 354 and 299 MHz/V (the same command on the
-circuit of commit 5595260, run before it was committed). The trim table is
+(``make kvco KVCO_BAND=B KVCO_CORNER=C`` on commit a77edcb). Gate biases
+that follow the slice threshold gave 3.91%, 4.99% and 4.88%, but stopped the
+bias block's start-up at typ and were not kept (Design failures, section 2,
+item 10). The trim table is
 sloped rather than flat, because the pump's gain is 14% above its DC current
 at slow and 6% below it at fast.
 

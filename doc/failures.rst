@@ -380,9 +380,9 @@ with dynamic gmin stepping running first.
     stopped at 1e-14 s in the start-up of the bias block (xbias.xqs, "Timestep
     too small"), so the bench printed no figure there.
 
-    Round g is the built design (circuits/vco.spice, Varactor slices, commit
-    5595260). It meets 5% at the three corners, but with 0.01 point to spare
-    at slow and 0.1 point at fast. Round f, within 0.15 um of it in every
+    Round g (commit 5595260) meets 5% at the three corners, but with 0.01
+    point to spare at slow and 0.1 point at fast, and it was taken out again
+    (next paragraph but two). Round f, within 0.15 um of it in every
     width and 0.013 V in every tap, gave 5.1% at fast. The remaining spread
     comes from three sources that the replicas do not remove: the taps still
     follow vdd25 by 5% (0.03 to 0.06 V), the top slice at vdd25 moves its step
@@ -398,6 +398,18 @@ with dynamic gmin stepping running first.
     sim -j 1 signoff/pll.toml vco_bands --corner C`` on the circuit of commit
     5595260, before it was committed). The bands move up by 16 to 70 MHz at
     the window ends against the fixed fractions.
+
+    At typ the same circuit stopped every run at 1e-14 s in the start-up of
+    the bias block (xbias.xqs, "Timestep too small"): vco_bands printed no
+    figure (``signoff sim -j 1 signoff/pll.toml vco_bands --corner typ`` on
+    the circuit of 5595260), the tuning plot failed on band 0 at every vdd33
+    start, and the transistor loop at typ stopped at 12.5 fs and, in its
+    settling run, at 16.1 ns. The replica ladders draw 6 to 12 uA from vdd25
+    as it ramps, where the bias block's start-up sense transistor is at its
+    stiffest (Crossings of the ranges, section 4.1). The slices on fixed
+    fractions of vdd25 were put back, so the flatness stays open with its
+    three attempts. The best figures are those of round g, and the built
+    design keeps 10.5%, 4.7% and 20.4%.
 
 3. Divider chain
 ================
