@@ -404,9 +404,10 @@ with dynamic gmin stepping running first.
     figure (``signoff sim -j 1 signoff/pll.toml vco_bands --corner typ`` on
     the circuit of 5595260), the tuning plot failed on band 0 at every vdd33
     start, and the transistor loop at typ stopped at 12.5 fs and, in its
-    settling run, at 16.1 ns. The replica ladders draw 6 to 12 uA from vdd25
-    as it ramps, where the bias block's start-up sense transistor is at its
-    stiffest (Crossings of the ranges, section 4.1). The slices on fixed
+    settling run, at 16.1 ns. The stops are in the same start-up sense
+    transistor as those at slow_cold (Crossings of the ranges, section 4.1),
+    and their path from the replica ladders, which draw 6 to 12 uA from
+    vdd25, was not traced. The slices on fixed
     fractions of vdd25 were put back, so the flatness stays open with its
     three attempts. The best figures are those of round g, and the built
     design keeps 10.5%, 4.7% and 20.4%.
