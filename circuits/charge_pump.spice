@@ -152,8 +152,13 @@ Xcrep  rep    vss    cap_cmim w=13u l=13u                          $ 0.25 pF, do
 * Hold switch
 * ------------------------------------------------------------------------------
 
-Xhn    out    hold_i vmid   vss    sg13_hv_nmos w=14u  l=0.45u ng=2 $ with Xhp under 1 kohm at vmid 1.2 V, ss
-Xhp    out    hold_b vmid   vdd25  sg13_hv_pmos w=28u  l=0.4u ng=4  $ with Xhn under 1 kohm
+* The coupled gate edges still leave spikes of a few femtocoulombs on out
+* under hold. The switch is three times the width that its resistance alone
+* needs, so that they decay within the edge, and vmid is held by a capacitor
+* so that the charge does not move it.
+Xhn    out    hold_i vmid   vss    sg13_hv_nmos w=42u  l=0.45u ng=6 $ with Xhp about 125 ohm at typ
+Xhp    out    hold_b vmid   vdd25  sg13_hv_pmos w=84u  l=0.4u ng=12 $ with Xhn, 3x the 1 kohm need
+Xdvm   vmid   vss    cap_cmim w=36.5u l=36.5u                      $ 2 pF, 2 ns behind the bias block's 1 kohm
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -163,5 +168,24 @@ Xw1    pu     vss    cparasitic c=5f                               $ source to s
 Xw2    nd     vss    cparasitic c=5f                               $ sink to switches
 Xw3    rep    vss    cparasitic c=5f                               $ replica node across the core
 Xw4    out    vss    cparasitic c=5f                               $ switches to the output pin
+
+* ------------------------------------------------------------------------------
+* Release boost
+* ------------------------------------------------------------------------------
+
+* Hold leaves gu near vdd25 and gd near vss, about 0.85 V beyond their idle
+* levels, and the 10 uA pulls alone took 60 ns to bring them back. For about
+* 7 ns after hold falls, 100 uA pulls each out gate toward its idle level.
+* An overshoot is taken back by the gate's clamp at the next pulse.
+Xrlr   hold_i hr     vss    rppd w=0.5u l=120u                     $ about 60 kohm
+Xrlc   hr     vss    cap_cmim w=8u l=8u                            $ about 100 fF, 6 ns with Xrlr
+Xrli1  hr_b   hr     vss    vss    sg13_hv_nmos w=1u   l=0.45u      $ delayed hold, inverted
+Xrli2  hr_b   hr     vdd25  vdd25  sg13_hv_pmos w=2u   l=0.4u       $ 2:1
+Xbu1   gu     hr     bu1    vss    sg13_hv_nmos w=4u   l=0.45u      $ window switch
+Xbu2   bu1    hold_b bu2    vss    sg13_hv_nmos w=4u   l=0.45u      $ window switch
+Xbu3   bu2    nref   vss    vss    sg13_hv_nmos w=72u  l=3u   ng=8  $ 9x Xpuo, 100 uA
+Xbd1   gd     hr_b   bd1    vdd25  sg13_hv_pmos w=8u   l=0.4u       $ window switch
+Xbd2   bd1    hold_i bd2    vdd25  sg13_hv_pmos w=8u   l=0.4u       $ window switch
+Xbd3   bd2    tsum   vdd25  vdd25  sg13_hv_pmos w=80u  l=2u   ng=8  $ 10x Xpdo, 100 uA
 
 .ends charge_pump
