@@ -173,10 +173,11 @@ Xw4    out    vss    cparasitic c=5f                               $ switches to
 * Release boost
 * ------------------------------------------------------------------------------
 
-* Hold leaves gu near vdd25 and gd near vss, about 0.85 V beyond their idle
-* levels, and the 10 uA pulls alone took 60 ns to bring them back. For about
-* 7 ns after hold falls, 100 uA pulls each out gate toward its idle level.
-* An overshoot is taken back by the gate's clamp at the next pulse.
+* Hold leaves gu near vdd25 and gd near vss, 0.65 to 0.85 V beyond their
+* idle levels, and the 10 uA pulls alone took 65 ns to bring them back. For
+* about 7 ns after hold falls, 100 uA on gu and 80 uA on gd pull them toward
+* their idle levels. An overshoot on gd turns the DN out switch partly on
+* between pulses, so its pull is the smaller.
 Xrlr   hold_i hr     vss    rppd w=0.5u l=120u                     $ about 60 kohm
 Xrlc   hr     vss    cap_cmim w=8u l=8u                            $ about 100 fF, 6 ns with Xrlr
 Xrli1  hr_b   hr     vss    vss    sg13_hv_nmos w=1u   l=0.45u      $ delayed hold, inverted
@@ -186,6 +187,6 @@ Xbu2   bu1    hold_b bu2    vss    sg13_hv_nmos w=4u   l=0.45u      $ window swi
 Xbu3   bu2    nref   vss    vss    sg13_hv_nmos w=72u  l=3u   ng=8  $ 9x Xpuo, 100 uA
 Xbd1   gd     hr_b   bd1    vdd25  sg13_hv_pmos w=8u   l=0.4u       $ window switch
 Xbd2   bd1    hold_i bd2    vdd25  sg13_hv_pmos w=8u   l=0.4u       $ window switch
-Xbd3   bd2    tsum   vdd25  vdd25  sg13_hv_pmos w=80u  l=2u   ng=8  $ 10x Xpdo, 100 uA
+Xbd3   bd2    tsum   vdd25  vdd25  sg13_hv_pmos w=64u  l=2u   ng=8  $ 8x Xpdo, 80 uA, no overshoot at typ
 
 .ends charge_pump
