@@ -1234,3 +1234,41 @@ fallback (the planted faults' runs were not looked at).
    that change), so the clamps are not the main term, and the change was not
    kept. The PFD's flip-flops and drivers, whose lv devices are small, and
    the current mirrors remain to be separated.
+
+10. Under hold the pull came from fast spikes on vctrl at the ends of the
+    PFD pulses, and from vmid moving with vctrl behind the bias block's
+    1 kohm. Design runs of the hold deck at typ (both fb lags, 300 ns) gave
+    the following. A 2 pF capacitor on vmid alone gave 7.4 mV with DN at full
+    width but 11.3 mV with UP at full width, where the largest spike came at
+    the end of the short DN pulse that follows each UP pulse. A dump gate
+    capacitor of 4.5 to 12 fF on either pair instead of 8 fF left 10.3 to
+    13.8 mV. Holding the out gates by one-way clamps, so that they stay off
+    the substrate diodes that clip their coupled edges, was dropped, because
+    after a long idle the first coupled edge would turn the out switch on
+    before such a clamp can follow. Keeping the out gates at their restored
+    levels under hold cannot work while the tails are tied to the replica
+    node, since an out switch that is on then takes most of the tail current
+    into out, at about 120 ohm against the 600 ohm of the tail's hold switch.
+    With the vmid capacitor and the hold switch twice and three times as
+    wide, UP gave 8.9 and 7.3 mV, and the three-times switch was kept (PFD and charge pump,
+    section 5).
+
+11. After hold is released, gu is about 0.85 V above its idle level and gd
+    about 0.65 V below it, and the 10 uA pulls took about 65 ns to bring
+    them within 30 mV, while vctrl fell by 180 mV with fb on ref (design runs
+    of the hold deck with fb on ref and hold falling at 100 ns, typ, on the
+    circuits of commit e9433a7 with the vmid capacitor). A pull of 100 to 155 uA on each out
+    gate for about 7 ns after hold falls settled gu within 12 to 22 ns. With
+    100 uA on gd it overshot to 0.94 V, which turns the DN out switch
+    partly on between pulses, and vctrl fell by 160 mV. With 40 to 60 uA it
+    stopped short, and gd then took 26 to 36 ns.
+
+12. All lv widths of the PFD doubled lengthened both pulses by about 45 ps
+    (typ, mismatch sample 1, vctrl 1.2 V), because the reset driver's gate is
+    part of the reset delay's RC, and the charge moved per edge rose from
+    18.6 to 28.5 fC with the gain down from 753 to 647 uA. Doubling only the
+    drivers and the flip-flops' output inverters lengthened them by about
+    25 ps, with 28.6 fC and 650 uA. Neither was kept. The static offset of
+    every sample stays within 0.6 ps of its value on commit e9433a7, at
+    -24.8 ps at slow (sample 2) and +19.6 ps at fast (sample 5) on commit
+    8a5d76d (PFD and charge pump, section 3).
