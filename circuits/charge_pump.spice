@@ -173,8 +173,8 @@ Xw4    out    vss    cparasitic c=5f                               $ switches to
 * Release boost
 * ------------------------------------------------------------------------------
 
-* Hold leaves gu near vdd25 and gd near vss, 0.65 to 0.85 V beyond their
-* idle levels, and the 10 uA pulls alone took 65 ns to bring them back. For
+* Hold leaves gu near vdd25 and gd near vss, 0.5 to 1 V beyond their idle
+* levels, and the 10 uA pulls alone took 65 ns to bring them back. For
 * about 7 ns after hold falls, 100 uA on gu and 80 uA on gd pull them toward
 * their idle levels. An overshoot on gd turns the DN out switch partly on
 * between pulses, so its pull is the smaller.

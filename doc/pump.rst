@@ -86,8 +86,9 @@ carry 20 fF more than the UP inputs, because the DN pair's gates load the
 driver less, and DN crossed 5 to 8 ps early without them.
 
 An out gate must stay off under hold for a full coupled swing, so gu sits
-about 0.85 V above its idle level and gd about 0.65 V below it when hold
-falls. The 10 uA pulls alone took about 60 ns to close that gap. For about
+0.78 to 0.98 V above its idle level and gd 0.54 to 0.83 V below it when hold
+falls (section 5). The 10 uA pulls alone took about 65 ns at typ to close
+that gap. For about
 7 ns after hold falls, a window of hold and its RC-delayed copy (about
 60 kohm and 100 fF) switches on a pull of 100 uA on gu and 80 uA on gd,
 taken from the same mirrors as the 10 uA pulls. The pull on gd is the
@@ -322,8 +323,8 @@ leaves that margin for a few tens of picoseconds.
 The hold bench runs the PFD with full-width pulses (ref and fb 1 ns apart)
 while hold is high and reads the largest pull of vctrl off vmid. The figures
 are listed below, each from ``signoff sim -j 1 signoff/pll.toml hold
---corner C`` on commit 8a5d76d. The later change of the release pull on gd
-is off under hold.
+--corner C`` on commit b883d13, and commit 8a5d76d gave the same figures
+to 0.01 mV.
 
 .. list-table::
    :header-rows: 1
