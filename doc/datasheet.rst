@@ -286,20 +286,25 @@ references.
      - Dynamic only
      - Two div2_cmos flip-flops, 2x output on the second
    * - pfd
-     - Tri-state PFD with RC reset delay and matched shifters to 2.5 V
-     - sg13_lv, sg13_hv, rppd, cap_cmim
-     - 10 uA (vcas)
+     - Tri-state PFD with RC reset delay and identical complementary
+       drivers for UP and DN, all on 1.2 V
+     - sg13_lv, rppd, cap_cmim
+     - Dynamic only
      - Static flip-flops with data tied high at 2x unit widths, reset RC
-       2.9 kohm and 14 fF, hv pass gates at vcas one threshold above vdd12,
-       hv latch and three inverters to up, up_b, dn and dn_b
+       2.9 kohm and 14 fF, each output to an inverter and a matched
+       transmission gate pulled into step by a weak cross-coupled pair,
+       then equal inverters to up, up_b, dn and dn_b
    * - charge_pump
-     - Replica-steered pump with 4-bit trim and hold switch
-     - sg13_hv, cap_cmim
-     - 500 uA pump, 350 uA replica amplifiers, 200 uA reference (code 8)
+     - Always-on source and sink steered by switch pairs whose gates are
+       AC-coupled from the PFD's drivers, 4-bit trim and hold switch
+     - sg13_hv, rppd, cap_cmim
+     - 500 uA pump, 350 uA replica amplifiers, 200 uA reference (code 8),
+       plus the gate references and pulls
      - Itrim = 3.125 uA x (24 + code), source 400u/2u, sink 360u/3u,
-       switches 40u/0.4u PMOS and 14u/0.45u NMOS with dummies on out,
-       complementary replica amplifiers with 2 pF at rep, hold switch
-       14u NMOS and 28u PMOS to vmid
+       switches 48u/0.4u PMOS and 40u/0.45u NMOS, 0.8 pF coupling to each
+       gate, on levels restored by clamps referred to switch replicas,
+       complementary replica amplifiers, hold switch to vmid of about
+       125 ohm (PFD and charge pump datasheet)
    * - loop_filter
      - Passive second-order filter
      - rppd, cap_cmim
