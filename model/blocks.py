@@ -596,11 +596,12 @@ ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
 
 
 def pump_static_deck(env, volts, side, trim):
-    """Pump alone at rest, with its output at volts, at DC and small signal.
+    """Pump alone at rest with its output at volts, and the oscillator's stand-in, at DC and small signal.
 
     The PFD's drivers are held at their idle levels (up and dn low), which the
     AC-coupled gates do not pass at DC, so the gates sit at their restored
-    levels and each pair splits its current, as in the idle switching run.
+    levels and each pair splits its current. The run gives that current at
+    rest and the stand-in's capacitance.
     """
     high12 = float(env["VDD12"])
     levels = {"hold": 0, "en": 1} | pump_levels(trim)
@@ -624,11 +625,7 @@ op
 let idle_current = i(vout)
 print idle_current
 ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
-let pump_f = imag(-i(vout)) / (2 * pi * {AC_FREQUENCY:g})
-let pump_s = real(-i(vout))
 let standin_f = imag(-i(vstandin)) / (2 * pi * {AC_FREQUENCY:g})
-print pump_f
-print pump_s
 print standin_f
 .endc
 .end
@@ -637,8 +634,7 @@ print standin_f
 
 def pump_static(env, folder, volts, side, trim, name):
     log = run(folder, name, pump_static_deck(env, volts, side, trim))
-    return {"idle_current": printed(log, "idle_current"), "c_out": printed(log, "pump_f"),
-            "g_out": printed(log, "pump_s"), "c_standin": printed(log, "standin_f")}
+    return {"idle_current": printed(log, "idle_current"), "c_standin": printed(log, "standin_f")}
 
 
 def code_scale(code, trim):
@@ -866,9 +862,7 @@ SWITCH_SETTLE = 20        # the pump's inner nodes settle in about 8 cycles
 SWITCH_PERIODS = 1
 SWITCH_DRIVE = 60e-3       # source amplitude, about 50 mV at vctrl, far above the drift and step noise
 SWITCH_STEP = 20e-12       # 0.4 mV of step noise on vctrl, under 1% of the drive
-IDLE_STEP = 100e-12
 SWITCH_PHASE_TOLERANCE = 10e-12
-IDLE_DRIVE = 50e-3           # an edge through the coupling capacitors moves a drive by about 1 V
 
 
 def switching_timing(fref):
@@ -896,29 +890,23 @@ def filter_driven(parts):
     return "\n".join(lines) + "\n"
 
 
-def pump_switching_deck(env, parts, volts, trim, fref, side, gates, offset, cmos_delay, clocked, data):
-    """PFD, pump and filter at the lock point, with a sine in place of C1.
-
-    With clocked false ref and fb stay low, so the pump is idle in an
-    otherwise identical deck, and the run takes a longer step.
-    """
+def pump_switching_deck(env, parts, volts, trim, fref, side, gates, offset, cmos_delay, data):
+    """PFD, pump and filter at the lock point, with a sine in place of C1."""
     period, ref, samples = switching_timing(fref)
     stop = samples[-1] + 50e-12
-    step = SWITCH_STEP if clocked else IDLE_STEP
+    step = SWITCH_STEP
     levels = pump_levels(trim)
     high = float(env["VDD12"])
     rail = {0: 0.0, "core": high, "io": float(env["VDD"])}
     items = [f"v(vctrl)={volts:.5f}"]
     items += [f"v(xpfd.{node})={rail[level]:g}" for node, level in loop_decks.PFD_IDLE]
     items += shifter_states(env, levels)
-    clock = ref if clocked else []
     vectors = f"v(ref) v(fb) v(vctrl) i(vdrive) {gate_vectors(gates)}"
-    state = "switching" if clocked else "idle"
-    return f"""* pump {state} with vctrl driven at {fref / SWITCH_CYCLES / 1e6:.3f} MHz, vctrl {volts:.4f} V, trim {trim}, corner {env['CORNER']}
+    return f"""* pump switching with vctrl driven at {fref / SWITCH_CYCLES / 1e6:.3f} MHz, vctrl {volts:.4f} V, trim {trim}, corner {env['CORNER']}
 .include {env['HEADER']}
 .include {env['NETLIST']}
 {supplies(env)}{control(env, levels)}{BIAS}{bias_loads({'ib_cp'})}
-{reference_clock(high, clock, period)}{feedback_clock(high, clock, offset, fref, cmos_delay)}
+{reference_clock(high, ref, period)}{feedback_clock(high, ref, offset, fref, cmos_delay)}
 xpfd ref fb up up_b dn dn_b vdd12 vss pfd
 xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 {filter_driven(parts)}xstandin vctrl vss cap_cmim w={side:.3f}u l={side:.3f}u
@@ -936,26 +924,14 @@ wrdata {data} {vectors}
 """
 
 
-def switching_run(time, ref, fb, drive_up, drive_down, fref, clocked, high12):
-    """Checks that the pump switched once each way in every counted cycle, or never when idle.
+def switching_run(time, ref, fb, drive_up, drive_down, fref, high12):
+    """Checks that the pump switched once each way in every counted cycle.
 
-    At rest the AC-coupled gates sit at their restored levels and each pair
-    splits its current, so its drive stays near zero. The idle run must keep
-    both drives within IDLE_DRIVE of their first counted value.
-
-    Returns the mean phase of fb against ref over the counted cycles, or None when idle.
+    Returns the mean phase of fb against ref over the counted cycles.
     """
     _, _, samples = switching_timing(fref)
     if time[-1] < samples[-1]:
         raise measure.WaveformError(f"the switching run ends at {time[-1]:.4g} s, before its last sample")
-    if not clocked:
-        counted = (time >= samples[0]) & (time <= samples[-1])
-        for label, drive in (("UP", drive_up), ("DN", drive_down)):
-            moved = np.max(np.abs(drive[counted] - drive[counted][0]))
-            if moved > IDLE_DRIVE:
-                raise measure.WaveformError(f"the idle pump's {label} drive moved by {moved * 1e3:.0f} mV while "
-                                            "ref and fb stayed low")
-        return None
     ups = pulses(time, drive_up)
     downs = pulses(time, drive_down)
     ref_edges = measure.crossings(time, ref, high12 / 2, "rise")
@@ -974,55 +950,44 @@ def switching_run(time, ref, fb, drive_up, drive_down, fref, clocked, high12):
     return float(np.mean(phases))
 
 
-def switching_share(switching, idle, fref):
-    """The pump's switching share of C2 from the wrdata of the clocked and the idle run.
+def node_capacitance(wave, fref):
+    """Capacitance and conductance at vctrl from the wrdata of the clocked run.
 
-    Each run's admittance at vctrl is read at the sine's frequency, and the
-    share is the difference, whose imaginary part over omega is a
-    capacitance and whose real part is a conductance.
+    The admittance at vctrl is read at the sine's frequency, and its
+    imaginary part over omega is the whole node's capacitance in lock.
     """
     _, _, samples = switching_timing(fref)
     frequency = fref / SWITCH_CYCLES
-    found = {}
-    for label, wave in (("switching", switching), ("idle", idle)):
-        try:
-            time, vctrl, current = wave["time"], wave["v(vctrl)"], -np.asarray(wave["i(vdrive)"], dtype=float)
-        except (KeyError, TypeError, ValueError):
-            raise measure.WaveformError(f"the {label} run lacks time, v(vctrl) or i(vdrive)") from None
-        if time[-1] < samples[-1]:
-            raise measure.WaveformError(f"the {label} run ends at {time[-1]:.4g} s, before its last sample")
-        found[label] = measure.admittance(time, vctrl, current, frequency, samples)
+    try:
+        time, vctrl, current = wave["time"], wave["v(vctrl)"], -np.asarray(wave["i(vdrive)"], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise measure.WaveformError("the switching run lacks time, v(vctrl) or i(vdrive)") from None
+    if time[-1] < samples[-1]:
+        raise measure.WaveformError(f"the switching run ends at {time[-1]:.4g} s, before its last sample")
+    found = measure.admittance(time, vctrl, current, frequency, samples)
     omega = 2 * np.pi * frequency
-    share = found["switching"] - found["idle"]
-    return {"c": share.imag / omega, "g": share.real, "frequency": frequency,
-            "c_node_switching": found["switching"].imag / omega, "c_node_idle": found["idle"].imag / omega}
+    return {"c": found.imag / omega, "g": found.real, "frequency": frequency}
 
 
 def pump_switching(env, folder, parts, volts, trim, fref, side, gain, name):
-    """The pump's capacitance at vctrl while it switches at the lock offset, above its idle value.
+    """The capacitance at vctrl while the pump switches at the lock offset.
 
-    The deck runs twice, clocked at the lock point's offset and idle, and
-    the difference of the two admittances at vctrl is the pump's, since
-    everything else in the deck is the same.
+    At rest the AC-coupled gates settle where each pair splits its current,
+    a state that the loop never meets, so no idle run is taken as a
+    reference and the node is read whole in lock.
     """
     folder = Path(folder)
     gates = pump_switches(env)
-
-    # clocked and idle side by side
-    def deck(clocked):
-        label = f"{name}_{'switching' if clocked else 'idle'}"
-        run(folder, label, pump_switching_deck(env, parts, volts, trim, fref, side, gates, gain["offset"],
-                                               gain["cmos_delay"], clocked, f"{label}.txt"))
-        wave = measure.read_wrdata(folder / f"{label}.txt")
-        found = switching_run(wave["time"], wave["v(ref)"], wave["v(fb)"], *switch_drives(wave, gates),
-                              fref, clocked, float(env["VDD12"]))
-        return wave, found
-
-    (switching, phase), (idle, _) = spice.side_by_side([partial(deck, True), partial(deck, False)])
+    label = f"{name}_switching"
+    run(folder, label, pump_switching_deck(env, parts, volts, trim, fref, side, gates, gain["offset"],
+                                           gain["cmos_delay"], f"{label}.txt"))
+    wave = measure.read_wrdata(folder / f"{label}.txt")
+    phase = switching_run(wave["time"], wave["v(ref)"], wave["v(fb)"], *switch_drives(wave, gates),
+                          fref, float(env["VDD12"]))
     if abs(phase - gain["offset"]) > SWITCH_PHASE_TOLERANCE:
         raise measure.WaveformError(f"fb sits {phase * 1e12:+.1f} ps from ref in the switching run, against "
                                     f"the lock offset of {gain['offset'] * 1e12:+.1f} ps")
-    return switching_share(switching, idle, fref) | {"phase": phase}
+    return node_capacitance(wave, fref) | {"phase": phase}
 
 
 # ------------------------------------------------------------------------------
@@ -1222,7 +1187,8 @@ def measure_point(env, folder, parts, found, band, vlock, kvco, target, trim):
     """Pump, oscillator load and the capacitance at vctrl at one lock point, as the contract's dict.
 
     c2 is the capacitance that the loop sees, with the pump switching at the
-    lock offset, and c2_idle the same with the pump idle.
+    lock offset. The switching run reads the whole node, and the pump's part
+    is what remains after the filter, the wires and the oscillator's stand-in.
     """
     fref = target / DIVIDE
     c_osc = oscillator_load(env, folder, band, vlock)
@@ -1230,18 +1196,25 @@ def measure_point(env, folder, parts, found, band, vlock, kvco, target, trim):
     static = pump_static(env, folder, vlock, side, trim, f"pump_static_b{band}")
     wires = found["c2"] + found["wire"] + found["top"]
     current = NOMINAL_CURRENT * code_scale(trim, TRIM_MIDDLE)
-    gain = pump_gain(env, folder, parts, vlock, trim, fref, side, found, wires + static["c_out"] + static["c_standin"],
+
+    # The pump's own capacitance, about 0.1 pF in lock, is left out of the
+    # gain run's charge, which is read between pulses where vctrl moves by
+    # a few mV a cycle.
+    gain = pump_gain(env, folder, parts, vlock, trim, fref, side, found, wires + static["c_standin"],
                      current, f"pump_gain_b{band}")
     switching = pump_switching(env, folder, parts, vlock, trim, fref, side, gain, f"pump_switch_b{band}")
+    pump = switching["c"] - wires - static["c_standin"]
+    c2 = wires + c_osc + pump
+    if not c2 > 0:
+        raise SimulationError(f"the capacitance at vctrl in lock reads {c2 * 1e15:.0f} fF at band {band}")
 
     # gain at every code, scaled by the trim ladder
     per_code = [gain["icp"] * code_scale(code, trim) for code in range(CODES)]
-    idle = wires + static["c_out"] + c_osc
     return {"n": DIVIDE, "fref": fref, "target": target, "band": band, "vlock": vlock, "kvco": kvco, "trim": trim,
             "icp": gain["icp"], "offset": gain["offset"], "r1": found["r1"], "c1": found["c1"],
-            "c2": idle + switching["c"], "c2_idle": idle, "reset": gain["reset"], "pfd_delay": gain["pfd_delay"],
+            "c2": c2, "reset": gain["reset"], "pfd_delay": gain["pfd_delay"],
             "c2_parts": {"filter": found["c2"], "wire": found["wire"] + found["top"], "oscillator": c_osc,
-                         "pump_idle": static["c_out"], "pump_switching": switching["c"]},
+                         "pump": pump},
             "switching": switching, "icp_per_code": per_code, "idle_current": static["idle_current"]}
 
 

@@ -70,11 +70,11 @@ def describe(params):
     print("  icp by trim code: " + " ".join(f"{value * 1e6:.2f}" for value in params["icp_per_code"]) + " uA")
     switching = params["switching"]
     print(f"  filter: r1 {params['r1'] / 1e3:.3f} kohm, c1 {params['c1'] * 1e12:.3f} pF, c2 {params['c2'] * 1e15:.0f} fF "
-          f"with the pump switching, {params['c2_idle'] * 1e15:.0f} fF idle")
+          "with the pump switching")
     print(f"  c2 by part: filter {parts['filter'] * 1e15:.0f}, wires {parts['wire'] * 1e15:.0f}, oscillator "
-          f"{parts['oscillator'] * 1e15:.0f}, pump idle {parts['pump_idle'] * 1e15:.0f}, pump switching "
-          f"{parts['pump_switching'] * 1e15:.0f} fF (at {switching['frequency'] / 1e6:.2f} MHz with fb at "
-          f"{switching['phase'] * 1e12:+.1f} ps, in phase {switching['g'] * 1e6:.2f} uS)")
+          f"{parts['oscillator'] * 1e15:.0f}, pump {parts['pump'] * 1e15:.0f} fF in lock (at "
+          f"{switching['frequency'] / 1e6:.2f} MHz with fb at {switching['phase'] * 1e12:+.1f} ps, node in phase "
+          f"{switching['g'] * 1e6:.2f} uS)")
     print(f"  delay {params['delay'] * 1e12:.0f} ps (HBT dividers {chain['hbt'] * 1e12:.0f}, converter "
           f"{chain['converter'] * 1e12:.0f}, CMOS divider {chain['cmos'] * 1e12:.0f}, PFD to switch "
           f"{params['pfd_delay'] * 1e12:.0f} ps) plus sampling {linear.sampling_delay(params['fref']) * 1e12:.0f} ps, "
@@ -154,8 +154,6 @@ def bench_model(env, folder):
     for params in points:
         describe(params)
         bandwidth, margin = linear.figures(params)
-        idle_bandwidth, idle_margin = linear.figures(params | {"c2": params["c2_idle"]})
-        print(f"  with the idle c2: {idle_bandwidth / 1e6:.3f} MHz, {idle_margin:.2f} deg")
         print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
         print(f"phase_margin_deg = {margin:.2f}")
 

@@ -216,26 +216,25 @@ def driven(tmp_path_factory):
             "lagging": driven_run(root / "lagging", "cshare vctrl lag 400f\nrlag lag 0 10k", ripple=True)}
 
 
-def test_share_of_a_known_capacitor(driven):
-    single = blocks.switching_share(driven["single"], driven["idle"], FREF)
-    double = blocks.switching_share(driven["double"], driven["idle"], FREF)
-    assert single["c"] * 1e15 == pytest.approx(200, rel=0.02)
-    assert double["c"] * 1e15 == pytest.approx(400, rel=0.02)
+def test_node_capacitance_of_a_known_capacitor(driven):
+    idle = blocks.node_capacitance(driven["idle"], FREF)
+    single = blocks.node_capacitance(driven["single"], FREF)
+    double = blocks.node_capacitance(driven["double"], FREF)
+    assert idle["c"] * 1e15 == pytest.approx(400, rel=0.02)
+    assert (single["c"] - idle["c"]) * 1e15 == pytest.approx(200, rel=0.02)
+    assert (double["c"] - idle["c"]) * 1e15 == pytest.approx(400, rel=0.02)
     assert abs(single["g"]) < 0.2e-6
-    assert single["c_node_idle"] * 1e15 == pytest.approx(400, rel=0.02)
 
 
-def test_share_of_a_lagging_capacitor_has_its_conductance(driven):
+def test_node_capacitance_of_a_lagging_capacitor_has_its_conductance(driven):
     # 400 fF behind 10 kohm: tau 4 ns, so 400 fF / (1 + (omega tau)^2) and an in-phase part
     omega = 2 * np.pi * FREF / blocks.SWITCH_CYCLES
     tau = 10e3 * 400e-15
-    found = blocks.switching_share(driven["lagging"], driven["idle"], FREF)
-    assert found["c"] * 1e15 == pytest.approx(400 / (1 + (omega * tau) ** 2), rel=0.02)
-    assert found["g"] * 1e6 == pytest.approx(1e2 * (omega * tau) ** 2 / (1 + (omega * tau) ** 2), rel=0.05)
-
-
-def test_swapped_runs_read_a_negative_share(driven):
-    assert blocks.switching_share(driven["idle"], driven["single"], FREF)["c"] * 1e15 == pytest.approx(-200, rel=0.02)
+    idle = blocks.node_capacitance(driven["idle"], FREF)
+    found = blocks.node_capacitance(driven["lagging"], FREF)
+    assert (found["c"] - idle["c"]) * 1e15 == pytest.approx(400 / (1 + (omega * tau) ** 2), rel=0.02)
+    assert (found["g"] - idle["g"]) * 1e6 == pytest.approx(1e2 * (omega * tau) ** 2 / (1 + (omega * tau) ** 2),
+                                                           rel=0.05)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -245,7 +244,7 @@ def test_swapped_runs_read_a_negative_share(driven):
 ])
 def test_damaged_switching_run_fails(driven, damage, message):
     with pytest.raises(WaveformError, match=message):
-        blocks.switching_share(damage(driven["single"]), driven["idle"], FREF)
+        blocks.node_capacitance(damage(driven["single"]), FREF)
 
 
 def test_filter_without_c1_drives_r1(tmp_path):

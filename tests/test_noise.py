@@ -226,8 +226,8 @@ def test_vctrl_current_refers_to_pump_gain():
 
 
 def test_noise_loop_is_the_phase_margin_loop():
-    # the switched C2 differs from the idle one, so reading the wrong one shows
-    params = PARAMS | {"c2": 0.45e-12, "c2_idle": 0.32e-12}
+    # a C2 other than the default, so a loop that ignores it shows
+    params = PARAMS | {"c2": 0.45e-12}
     bandwidth, margin = linear.figures(params)
     gain = noise.open_loop_gain(params, np.array([bandwidth]))[0]
     assert abs(gain) == pytest.approx(1, rel=1e-6)
