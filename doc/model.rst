@@ -76,16 +76,11 @@ oscillator carries the loads it has in the loop.
      - Each element of loop_filter alone in a 10 MHz AC run at the corner.
        The netlist is parsed for the roles: the one resistor from vctrl is
        R1, and the capacitors on its far node make C1.
-   * - c2_idle
-     - Every capacitance at vctrl with the pump idle: the filter's shunt
-       capacitor and wire loads, the top level's vctrl wire, the pump's
-       output (AC run of the pump alone at rest, at the lock point's code,
-       with its output held at vlock; at DC the AC-coupled gates sit at
-       their restored levels and each pair splits its current) and
-       the oscillator's varactors (AC run of the oscillator deck at vlock)
    * - c2
-     - c2_idle plus the pump's switching share, which is read while the
-       pump switches in lock (section 2.1)
+     - Every capacitance at vctrl with the pump switching in lock (section
+       2.1): the filter's shunt capacitor and wire loads, the top level's
+       vctrl wire, the pump, and the oscillator's varactors (AC run of the
+       oscillator deck at vlock)
    * - icp, offset
      - PFD, pump and filter with the oscillator's capacitance at vctrl. The
        reference comes through the loop bench's own resistor, and fb from
@@ -123,33 +118,42 @@ change of the pump's output mirror move the model's bandwidth (section 7).
 
 Each out switch connects its pair's common source (pu or nd) to vctrl once
 a reference cycle, and the dump switch returns it to the replica node
-afterwards.
-When the replica node lags vctrl, every pulse moves a charge that follows
-the slope of vctrl, so the switching pump loads vctrl with more than its
-idle capacitance. The model reads that share at each lock point.
+afterwards. When the replica node lags vctrl, every pulse moves a charge
+that follows the slope of vctrl, so the switching pump loads vctrl with
+more than its own node capacitance. The model reads the whole node in lock
+at each lock point.
 
 PFD, pump and filter run at the lock point's trim and offset, with C1
 replaced by a sine source of 60 mV at fref/50 (9.75 to 10.25 MHz, near the
 loop's bandwidth) behind R1, and the oscillator's capacitance at vctrl as a
-cap_cmim. The current into R1 is integrated to charge, and charge and vctrl
-are read once a reference cycle, where the switches are idle, so the
-ripple within the cycle drops out. After 20 cycles of settling, one period
-of the sine (50 cycles) is fitted with a polynomial and the sine, and the
-admittance at vctrl is j omega Q / V. The same deck then runs with ref and
-fb held low. The switching share is the imaginary part of the difference of
-the two admittances over omega, and the in-phase part is printed beside it.
-The idle run holds the pump in the same state at rest as the AC run of
-c2_idle, so the two readings of that state cancel and c2 is the whole
-capacitance in lock. The clocked run is checked for one UP and one DN pulse
-in every counted cycle and for fb within 10 ps of the lock offset, and the
-idle run for no edge (neither pair's drive, the difference of its two
-gates, moves by more than 50 mV).
+cap_cmim stand-in. The current into R1 is integrated to charge, and charge
+and vctrl are read once a reference cycle, where the switches are idle, so
+the ripple within the cycle drops out. After 20 cycles of settling, one
+period of the sine (50 cycles) is fitted with a polynomial and the sine, and
+the admittance at vctrl is j omega Q / V. Its imaginary part over omega is
+the node's capacitance, and the in-phase part is printed beside it. The
+pump's part is that capacitance less the filter's shunt capacitor, the wires
+and the stand-in, whose capacitance an AC run of the same cap_cmim gives,
+and c2 puts the oscillator's own capacitance in place of the stand-in. The
+run is checked for one UP and one DN pulse in every counted cycle and for
+fb within 10 ps of the lock offset.
+
+The first pump was read as its idle capacitance plus a switching share, the
+difference of this run and the same deck with ref and fb held low. The
+redesigned pump has no such idle state: with ref and fb held low its
+AC-coupled gates settle at their restored levels, where each pair splits
+its current, and the replica amplifier then closes a loop through both
+pairs. An AC run of the pump in that state read -90 to -106 fF at typ and
+-175 to -256 fF at fast, while the whole node read 253 to 325 fF in lock at
+the same points (make trim-table on d573bbd, the node read again from its
+switching runs), so the
+state at rest is no reference for the loop.
 
 The bandwidth, the phase margin, the noise transfers (Random-jitter
 estimate) and the behavioural loop of the loop and cold-start benches all
 take c2. The spur bench does not use the model, since it simulates PFD,
 pump and filter at 500 MHz as transistors, where the switching share is not
-a capacitor. The model bench prints the margin with c2_idle as well.
+a capacitor.
 
 At slow the clocked run takes 351 to 509 s of CPU and the idle run 27 to
 37 s (``signoff sim -j 1 signoff/pll.toml model --corner slow --out
