@@ -146,8 +146,7 @@ its current, and the replica amplifier then closes a loop through both
 pairs. An AC run of the pump in that state read -90 to -106 fF at typ and
 -175 to -256 fF at fast, while the whole node read 253 to 325 fF in lock at
 the same points (make trim-table on d573bbd, the node read again from its
-switching runs), so the
-state at rest is no reference for the loop.
+switching runs), so the state at rest is no reference for the loop.
 
 The bandwidth, the phase margin, the noise transfers (Random-jitter
 estimate) and the behavioural loop of the loop and cold-start benches all
