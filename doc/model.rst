@@ -262,6 +262,11 @@ and the budget's 220 uA and 700 uA cases.
 4. Results
 ==========
 
+This section and sections 4.1 and 6 record the model on the first PFD and
+pump, whose switch drive crossed six hv stages. The model's figures on the
+redesigned pump (PFD and charge pump datasheet) are those of the sign-off
+run named in the datasheet's results table.
+
 The figures are listed below for each lock point, from the runs
 "signoff sim -j 1 signoff/pll.toml model --corner C" with the replica
 amplifier of commit 5b38e92 (PFD and charge pump, section 7), each run on a
