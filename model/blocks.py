@@ -890,11 +890,10 @@ def filter_driven(parts):
     return "\n".join(lines) + "\n"
 
 
-def pump_switching_deck(env, parts, volts, trim, fref, side, gates, offset, cmos_delay, data):
+def pump_switching_deck(env, parts, volts, trim, fref, side, gates, offset, cmos_delay, data, step=SWITCH_STEP):
     """PFD, pump and filter at the lock point, with a sine in place of C1."""
     period, ref, samples = switching_timing(fref)
     stop = samples[-1] + 50e-12
-    step = SWITCH_STEP
     levels = pump_levels(trim)
     high = float(env["VDD12"])
     rail = {0: 0.0, "core": high, "io": float(env["VDD"])}
@@ -979,8 +978,20 @@ def pump_switching(env, folder, parts, volts, trim, fref, side, gain, name):
     folder = Path(folder)
     gates = pump_switches(env)
     label = f"{name}_switching"
-    run(folder, label, pump_switching_deck(env, parts, volts, trim, fref, side, gates, gain["offset"],
-                                           gain["cmos_delay"], f"{label}.txt"))
+
+    def deck(step):
+        return pump_switching_deck(env, parts, volts, trim, fref, side, gates, gain["offset"], gain["cmos_delay"],
+                                   f"{label}.txt", step)
+
+    # The bias block's start-up sense transistor, deep in saturation, can
+    # stop a run with a time step too small (Design failures, section 34);
+    # the run is taken again once at half the step.
+    try:
+        run(folder, label, deck(SWITCH_STEP))
+    except SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        run(folder, f"{label}_fine", deck(SWITCH_STEP / 2))
     wave = measure.read_wrdata(folder / f"{label}.txt")
     phase = switching_run(wave["time"], wave["v(ref)"], wave["v(fb)"], *switch_drives(wave, gates),
                           fref, float(env["VDD12"]))
