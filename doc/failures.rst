@@ -1461,3 +1461,37 @@ fallback (the planted faults' runs were not looked at).
     every sample stays within 0.6 ps of its value on commit e9433a7, at
     -24.8 ps at slow (sample 2) and +19.6 ps at fast (sample 5) on commit
     8a5d76d (PFD and charge pump, section 3).
+
+34. Loop model on the steered pump
+==================================
+
+1. The model found each out switch's pulses where its gate crossed half of
+   vdd25. The steered pump's gates swing about 1 V about their restored
+   levels, so a pulse is now read where a pair's two gates cross (the out
+   gate against its dump gate), and the pairs are found in the netlist.
+   The hold ties from each tail to the replica node first counted as a
+   second dump switch ("the pump's UP pair has 2 dump switches to rep",
+   loop bench at typ on ec2e5b8), so a dump switch must also have its gate
+   driven by the PFD, through a coupling capacitor or directly.
+
+2. The gain at each trim code was scaled by a DC sweep of the pump with UP
+   and then DN held on. The AC-coupled gates pass no DC, so the sweep
+   cannot switch the pump, and the scale now comes from the trim ladder,
+   Icp = Inom (24 + code) / 32 (Loop model, section 2).
+
+3. The pump's capacitance at vctrl was its idle AC reading plus a switching
+   share read against a run with ref and fb held low. At rest the steered
+   pump's pairs split their current and the replica amplifier closes a loop
+   through them, and the AC run read -90 to -106 fF at typ and -175 to
+   -256 fF at fast, which made C2 negative at fast and stopped the trim
+   table ("the lock point at 15.6 GHz lacks c1, c2, r1", make trim-table on
+   d573bbd). C2 is now the whole node read in lock by the switching run,
+   253 to 325 fF at the same points, and the idle run is gone.
+
+4. A switching run at typ (band 6, 15.6 GHz) stopped at 46.4 ns with a
+   time step too small in the bias block's start-up sense transistor
+   (xbias.xqs), once the gain run's charge no longer held the pump's
+   reading at rest (make trim-table on 15ef393). The same point had run
+   through with the earlier charge bookkeeping, whose offset and fb timing
+   differ slightly, and the cause in xqs was not traced. A stopped
+   switching run is taken again once at half its 20 ps step.
