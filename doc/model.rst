@@ -433,11 +433,11 @@ the bandwidth and phase margin at its chosen code.
 rtl/trim_table.sv and the testbench's tb/trim_expected.svh are written by
 the generator and say so in their first lines. They are regenerated with
 make trim-table, which takes about 20 minutes, or from three logs of the
-model bench with --logs and --expected. The committed files were generated
-with --logs from the three runs of section 4, and they must be generated
-again whenever the pump or the filter changes. Against the previous table,
-bands 0 and 1 went from code 12 to 13, bands 2 to 4 from 12 to 14, band 5
-from 7 to 8, band 7 from 4 to 3, and bands 8 and 9 from 2 to 1.
+model bench with --logs and --expected. They must be generated again
+whenever the pump or the filter changes. The committed files were generated
+by make trim-table on commit 957fbcd, on the steered pump, and put every
+measured and inferred point at 9.73 to 10.49 MHz with 63.28 to 67.92
+degrees of phase margin.
 
 6. Model agreement and cold start
 =================================

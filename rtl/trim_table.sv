@@ -11,27 +11,27 @@
 // Bands that no point lands on (0, 15) take the code of the nearest band.
 //
 //   corner  GHz       band  trim   bw (MHz)  pm (deg)
-//   typ     15.60      6     4       9.53     58.42   measured
-//   typ     15.80      7     3      10.04     57.62   inferred
-//   typ     16.00      8     1      10.15     57.67   measured
-//   typ     16.13      9     1       9.84     58.00   inferred
-//   typ     16.27     10     2       9.87     57.64   inferred
-//   typ     16.40     11     1       9.23     58.67   measured
-//   slow    15.60     10     2      10.33     53.65   measured
-//   slow    15.80     11     1      10.55     53.19   inferred
-//   slow    16.00     12     0      10.74     52.82   measured
-//   slow    16.20     13     0      10.69     53.06   inferred
-//   slow    16.40     14     0      10.64     53.30   measured
-//   fast    15.60      1    13       9.94     59.81   measured
-//   fast    15.73      2    14      10.11     59.55   inferred
-//   fast    15.87      3    14      10.04     59.70   inferred
-//   fast    16.00      4    14       9.97     59.85   measured
-//   fast    16.20      5     8      10.13     59.02   inferred
-//   fast    16.40      6     4      10.43     58.26   measured
+//   typ     15.60      6     4       9.73     67.62   measured
+//   typ     15.80      7     4      10.17     67.32   inferred
+//   typ     16.00      8     2       9.89     67.92   measured
+//   typ     16.13      9     3      10.10     67.21   inferred
+//   typ     16.27     10     3       9.95     66.94   inferred
+//   typ     16.40     11     3       9.80     66.66   measured
+//   slow    15.60     10     3       9.82     64.44   measured
+//   slow    15.80     11     3      10.49     63.28   inferred
+//   slow    16.00     12     0       9.99     64.15   measured
+//   slow    16.20     13     0      10.07     64.37   inferred
+//   slow    16.40     14     0      10.15     64.59   measured
+//   fast    15.60      1    10       9.99     67.33   measured
+//   fast    15.73      2    10       9.97     67.41   inferred
+//   fast    15.87      3    10       9.96     67.49   inferred
+//   fast    16.00      4    10       9.94     67.57   measured
+//   fast    16.20      5     6       9.89     67.31   inferred
+//   fast    16.40      6     4      10.26     66.79   measured
 //
-// Runs: signoff sim -j 1 signoff/pll.toml model --corner typ
-//       signoff sim -j 1 signoff/pll.toml model --corner slow
-//       signoff sim -j 1 signoff/pll.toml model --corner fast
+// Runs: signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner typ
+//       signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner slow
+//       signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner fast
 module trim_table (
     input  logic [3:0] band,
     output logic [3:0] trim
@@ -39,18 +39,18 @@ module trim_table (
 
     always_comb
         case (band)
-            4'd0:     trim = 4'd13;
-            4'd1:     trim = 4'd13;
-            4'd2:     trim = 4'd14;
-            4'd3:     trim = 4'd14;
-            4'd4:     trim = 4'd14;
-            4'd5:     trim = 4'd8;
+            4'd0:     trim = 4'd10;
+            4'd1:     trim = 4'd10;
+            4'd2:     trim = 4'd10;
+            4'd3:     trim = 4'd10;
+            4'd4:     trim = 4'd10;
+            4'd5:     trim = 4'd6;
             4'd6:     trim = 4'd4;
-            4'd7:     trim = 4'd3;
-            4'd8:     trim = 4'd1;
-            4'd9:     trim = 4'd1;
-            4'd10:    trim = 4'd2;
-            4'd11:    trim = 4'd1;
+            4'd7:     trim = 4'd4;
+            4'd8:     trim = 4'd2;
+            4'd9:     trim = 4'd3;
+            4'd10:    trim = 4'd3;
+            4'd11:    trim = 4'd3;
             4'd12:    trim = 4'd0;
             4'd13:    trim = 4'd0;
             4'd14:    trim = 4'd0;

@@ -7,23 +7,23 @@
 // The same lock points and choice as the RTL table, written separately so
 // that the testbench holds the design to codes of its own.
 //
-// Runs: signoff sim -j 1 signoff/pll.toml model --corner typ
-//       signoff sim -j 1 signoff/pll.toml model --corner slow
-//       signoff sim -j 1 signoff/pll.toml model --corner fast
+// Runs: signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner typ
+//       signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner slow
+//       signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner fast
 function automatic integer trim_expected(input integer band);
     case (band)
-         0: trim_expected = 13;
-         1: trim_expected = 13;
-         2: trim_expected = 14;
-         3: trim_expected = 14;
-         4: trim_expected = 14;
-         5: trim_expected = 8;
+         0: trim_expected = 10;
+         1: trim_expected = 10;
+         2: trim_expected = 10;
+         3: trim_expected = 10;
+         4: trim_expected = 10;
+         5: trim_expected = 6;
          6: trim_expected = 4;
-         7: trim_expected = 3;
-         8: trim_expected = 1;
-         9: trim_expected = 1;
-        10: trim_expected = 2;
-        11: trim_expected = 1;
+         7: trim_expected = 4;
+         8: trim_expected = 2;
+         9: trim_expected = 3;
+        10: trim_expected = 3;
+        11: trim_expected = 3;
         12: trim_expected = 0;
         13: trim_expected = 0;
         14: trim_expected = 0;
