@@ -386,9 +386,7 @@ slices on fixed fractions of vdd25, which gave a spread of 10.5% at typ (band
 (``make kvco KVCO_BAND=B KVCO_CORNER=C`` on commit a77edcb). Gate biases
 that follow the slice threshold gave 3.91%, 4.99% and 4.88%, but stopped the
 bias block's start-up at typ and were not kept (Design failures, section 2,
-item 10). The trim table is
-sloped rather than flat, because the pump's gain is 14% above its DC current
-at slow and 6% below it at fast.
+item 10).
 
 6. Results
 ==========

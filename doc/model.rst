@@ -423,9 +423,8 @@ the code of the nearest band that one does. Ties go to the better worst
 phase margin and then to the code nearest 8.
 
 The table is not flat. The slow corner needs the lowest codes and the fast
-corner the highest, because the pump's gain at slow is 14% above its DC
-current and at fast 6% below it, while Kvco at 16 GHz is 415 MHz/V at slow
-and 327 MHz/V at fast. Each corner reaches the output range with its own
+corner the highest, because Kvco at 16 GHz is 421 MHz/V at slow and
+326 MHz/V at fast (make trim-table on 957fbcd). Each corner reaches the output range with its own
 bands (typ 6 to 11, slow 10 to 14, fast 1 to 6), so a table by band code can
 still trim each corner. The rows of the generated file list every point with
 the bandwidth and phase margin at its chosen code.
