@@ -54,14 +54,13 @@ bands_overlap (%)         at least 30     no figure   61.2      57.2       60.2
 output_swing (mV)         at least 400    no figure   994       1079       816
 div2_range (ratio)        1.99 to 2.01    2 (all 5)   2 (all 5) 2 (all 5)  2 (all 5)
 monitor_threshold (ps)    140 to 260      231.4       190.4     215.8      174.8
-static_phase (ps)         -20 to 20       -16.83      5.77      -10.29     17.35
-hold_pull (mV)            at most 10      7.29        8.65      8.79       8.47
+static_phase (ps)         -20 to 20       -7.46       -9.93     15.43      -6.76
+hold_pull (mV)            at most 10      6.83        8.00      6.65       6.62
 ========================= =============== =========== ========= ========== ==========
 
 static_phase is one nominal run at each crossing, with no mismatch samples.
-pfd_cp and hold were run again on commit b6823f7 (the loop filter of
-C1 15.3 pF and R1 11.9 kohm, and every bias node hinted in hold), and
-pfd_cp moved by under 0.3 ps.
+The static_phase and hold_pull figures are those of the steered pump and
+the PFD of one supply, from the same calls on commit 15ef393.
 
 The phase monitor printed the same threshold for fb late and for fb early at
 every crossing, because its two halves and the two bench sources are mirror
