@@ -125,6 +125,7 @@ def initial_states(env, band, vstart):
         states += [(f"xls_{name}.hi", rail["io"] if bit else 0.0), (f"xls_{name}.hi_b", 0.0 if bit else rail["io"])]
     items = [f"v(vctrl)={vstart:.5f}", f"v(xlf.zero)={vstart:.5f}"]
     items += [f"v({node})={volts:g}" for node, volts in states]
+    items += loop_decks.pump_idle(rail["io"])
     return loop_decks.directives(".ic", items)
 
 

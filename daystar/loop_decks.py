@@ -248,6 +248,17 @@ xr_ref ref_drive ref vss rppd w=4u l=0.51u
 PFD_IDLE = (("mu_b", 0), ("mu", "core"), ("qu_b", "core"), ("qu", 0), ("md_b", 0), ("md", "core"),
             ("qd_b", "core"), ("qd", 0), ("ua", 0), ("ut", "core"), ("da", 0), ("dt", "core"))
 
+# The pump's AC-coupled switch gates near their levels between pulses in lock,
+# as (node, supply, offset): at rest they sit at their restored on levels and
+# take about 2 reference cycles a time constant to reach these.
+PUMP_IDLE = (("gu", "io", -0.85), ("gu_d", "io", -1.85), ("gd", 0, 0.7), ("gd_d", 0, 1.65))
+
+
+def pump_idle(vdd, prefix="xcp."):
+    """.ic items of the pump's switch gates near their idle levels in lock."""
+    return [f"v({prefix}{node})={(vdd if supply == 'io' else 0.0) + offset:g}" for node, supply, offset in PUMP_IDLE]
+
+
 # Flip-flops and latches start in a set state: with every storage node free the
 # whole loop's operating point has many solutions and Newton finds none of them.
 # Entries are (node, level): 0 for ground, "core" for vdd12, "io" for vdd25.

@@ -44,7 +44,7 @@ RETRY_STEP = 0.02
 OFFSET = 30e-12            # fb early and late by the loop step, so the gain is that of the step's own span
 EDGE = 30e-12
 PUMP_START = 1e-9
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 6         # the pump's gates settle in about 2 cycles a time constant
 MEASURED_CYCLES = 3
 SAMPLE_BEFORE = 100e-12
 PUMP_STEP = 20e-12
@@ -725,6 +725,7 @@ def pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, cmos_dela
     rail = {0: 0.0, "core": high, "io": float(env["VDD"])}
     items = [f"v(vctrl)={start[0]:.5f}", f"v(xlf.{parts['zero']})={start[1]:.5f}"]
     items += [f"v(xpfd.{node})={rail[level]:g}" for node, level in loop_decks.PFD_IDLE]
+    items += loop_decks.pump_idle(float(env["VDD"]))
     items += shifter_states(env, levels)
     vectors = f"v(ref) v(fb) v(vctrl) v(xlf.{parts['zero']}) {gate_vectors(gates)}"
     return f"""* pump charge at fb offset {offset * 1e12:+.1f} ps, vctrl {start[0]:.4f} V, trim {trim}, corner {env['CORNER']}
@@ -899,6 +900,7 @@ def pump_switching_deck(env, parts, volts, trim, fref, side, gates, offset, cmos
     rail = {0: 0.0, "core": high, "io": float(env["VDD"])}
     items = [f"v(vctrl)={volts:.5f}"]
     items += [f"v(xpfd.{node})={rail[level]:g}" for node, level in loop_decks.PFD_IDLE]
+    items += loop_decks.pump_idle(float(env["VDD"]))
     items += shifter_states(env, levels)
     vectors = f"v(ref) v(fb) v(vctrl) i(vdrive) {gate_vectors(gates)}"
     return f"""* pump switching with vctrl driven at {fref / SWITCH_CYCLES / 1e6:.3f} MHz, vctrl {volts:.4f} V, trim {trim}, corner {env['CORNER']}

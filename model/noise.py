@@ -46,7 +46,7 @@ BASEBAND_SWEEP = (2, 1e4, 3.2e10)   # points a decade, first and last frequency
 EDGE_SWEEP = (2, 1e4, 1e11)
 
 FRONT_STEP = 2e-12          # s, transient step of the pump and PFD deck
-FRONT_CYCLES = 3            # reference cycles before the edge that is frozen
+FRONT_CYCLES = 6            # reference cycles before the edge that is frozen
 EDGE = 30e-12               # s, reference and feedback edges
 
 SOURCES = ("oscillator", "pump", "filter", "bias", "dividers")
@@ -743,6 +743,7 @@ xw_vctrl vctrl vss cparasitic c=8f
 .ic v(xpfd.mu_b)=0 v(xpfd.mu)={vdd12:g} v(xpfd.qu_b)={vdd12:g} v(xpfd.qu)=0
 .ic v(xpfd.md_b)=0 v(xpfd.md)={vdd12:g} v(xpfd.qd_b)={vdd12:g} v(xpfd.qd)=0
 .ic v(xpfd.ua)=0 v(xpfd.ut)={vdd12:g} v(xpfd.da)=0 v(xpfd.dt)={vdd12:g}
+.ic {" ".join(loop_decks.pump_idle(vdd))}
 .ic {levels}
 .ic v(xls_hold.hi)=0 v(xls_hold.hi_b)={vdd:g} v(xls_en.hi)={vdd:g} v(xls_en.hi_b)=0
 .options method=trap klu
