@@ -1495,3 +1495,15 @@ fallback (the planted faults' runs were not looked at).
    through with the earlier charge bookkeeping, whose offset and fb timing
    differ slightly, and the cause in xqs was not traced. A stopped
    switching run is taken again once at half its 20 ps step.
+
+5. model_agreement read 96.19%, 80.95% and 179.30% at typ, slow and fast in
+   a clean-clone CI run of f8b04a5, stopped before its planted faults. At
+   typ the model's offset was +23.41 ps while the transistor loop locked at
+   -0.58 ps, so the model settled 25 ps from where it started. The gain
+   runs began with the pump at rest, and over their six cycles the UP out
+   gate's level before each ref edge climbed from 0.78 to 1.62 V, about
+   0.6 of the remaining step a cycle, while the UP pulse narrowed from 288
+   to 237 ps, so the three counted cycles were read in that transient. The
+   model's decks and the spur bench now start the four gates near their
+   levels in lock (the values that pfd_cp starts them at), and the gain and
+   noise runs settle for six cycles instead of three.

@@ -86,8 +86,9 @@ oscillator carries the loads it has in the loop.
        reference comes through the loop bench's own resistor, and fb from
        div2_cmos clocked at twice fref, with the fb4 and ref4 dividers as
        loads, so both edges are those of the loop. fb is placed about 30 ps
-       early and then 30 ps late, the size of the loop bench's step. After
-       three cycles the charge on C1 and on vctrl is read 100 ps before each
+       early and then 30 ps late, the size of the loop bench's step. The
+       pump's AC-coupled gates start near their levels in lock, and after
+       six cycles the charge on C1 and on vctrl is read 100 ps before each
        of three reference edges. The gain is the change of charge per cycle
        over the change of phase read at half swing of the PFD inputs, and
        the offset is the phase that would give no charge.
