@@ -211,9 +211,9 @@ eight of the nine points (0.168 ps of 0.213 ps at typ and 16.0 GHz).
 
 The phase noise by source at typ and 16.0 GHz is shown below
 (doc/plots/phase_noise_typ.png). It was drawn by
-``DAYSTAR_WORKERS=1 make phase-noise-plot`` on the circuits of commit
-43b0729, whose stand-alone estimate at that lock point (0.1660 ps) equals
-the model bench's row above.
+``DAYSTAR_WORKERS=1 make phase-noise-plot`` on commit e35d31f, with the
+steered pump, and gives 0.1629 ps at that lock point (oscillator 0.026,
+pump 0.087, filter 0.021, bias 0.014 and dividers 0.133 ps), an estimate.
 
 .. image:: plots/phase_noise_typ.png
 
