@@ -1507,3 +1507,30 @@ fallback (the planted faults' runs were not looked at).
    model's decks and the spur bench now start the four gates near their
    levels in lock (the values that pfd_cp starts them at), and the gain and
    noise runs settle for six cycles instead of three.
+
+6. The clean-clone CI run of e35d31f ended in SIGNOFF FAIL for the PLL. With
+   the gates settled, the gain runs read 711, 731 and 671 uA at code 8 at
+   the loop bench's lock points of typ, slow and fast, about 1.4 times the
+   500 uA of the sources, because the PFD widens the pulses by more than
+   the phase step. The trim table of 957fbcd had been generated on the
+   unsettled gain, so bandwidth read 11.85 to 13.45 MHz (6 of 9 points
+   above 12 MHz), and the planted pump_mirror_half fault could then catch
+   nothing. The table generated again on e35d31f (make trim-table) puts slow
+   at trim 0, the lowest code, and still at 12.09 to 13.29 MHz, so the trim
+   range cannot hold the row. The pump's output current must be scaled
+   down by about 0.7, which was not done.
+
+   model_agreement read 50.72% at typ and 70.94% at slow, and the loop bench
+   at fast stopped ("the ten-cycle run failed its count or sign check"), so
+   lock_corners and model_agreement have no fast figure. At typ the
+   transistor loop moved 4.0 ps in the first cycle after the 30 ps step and
+   crossed zero at cycle 7, while the model moved 0.26 ps and settled
+   6 ps short of its start, so the transistors respond about 1.7 times
+   faster than the measured gain and C2 predict. The cause was not traced.
+   Two candidates are the pump's gain after a sudden change of duty, since
+   the AC-coupled gates shift their levels with the duty and the clamps
+   restore only the on levels, and C2 read at 10 MHz where the pulse sees a
+   smaller capacitance. phase_margin (57.20 to 65.77 degrees), jitter
+   (0.1513 to 0.1915 ps, an estimate), cold_start (14.402 us), power
+   (115.34 mW), lock_typ (4.631 ps), ref_spur (-53.34 dBc) and hold_pull
+   (7.09 mV) were met in the same run.

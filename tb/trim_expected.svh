@@ -12,18 +12,18 @@
 //       signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner fast
 function automatic integer trim_expected(input integer band);
     case (band)
-         0: trim_expected = 10;
-         1: trim_expected = 10;
-         2: trim_expected = 10;
-         3: trim_expected = 10;
-         4: trim_expected = 10;
-         5: trim_expected = 6;
-         6: trim_expected = 4;
-         7: trim_expected = 4;
-         8: trim_expected = 2;
-         9: trim_expected = 3;
-        10: trim_expected = 3;
-        11: trim_expected = 3;
+         0: trim_expected = 4;
+         1: trim_expected = 4;
+         2: trim_expected = 4;
+         3: trim_expected = 4;
+         4: trim_expected = 4;
+         5: trim_expected = 1;
+         6: trim_expected = 0;
+         7: trim_expected = 0;
+         8: trim_expected = 0;
+         9: trim_expected = 0;
+        10: trim_expected = 0;
+        11: trim_expected = 0;
         12: trim_expected = 0;
         13: trim_expected = 0;
         14: trim_expected = 0;
