@@ -28,6 +28,19 @@ connects them with the coil. `layout/div2_first.py` draws div2_first
 
 ## 2. Results
 
+The PFD and charge pump have since been redesigned (identical 1.2 V drivers,
+steered pairs with AC-coupled gates; doc/pump.rst). The clean-clone CI run
+of commit e35d31f on them ended in SIGNOFF FAIL for the PLL: bandwidth read
+13.453 MHz at slow (limit 12), the loop bench at fast stopped, so
+lock_corners and model_agreement have no fast figure, model_agreement read
+50.72% at typ and 70.94% at slow, and the planted pump_mirror_half fault
+could catch nothing while bandwidth failed. phase_margin (57.20 deg worst),
+ref_spur (-53.34 dBc), hold_pull (7.09 mV), lock_typ (4.631 ps), power
+(115.34 mW), cold_start (14.402 us) and the jitter estimate (0.1915 ps)
+were met in that run, and static_phase (-24.77 ps at slow sample 2) stays
+pending. The causes and the next steps are in doc/failures.rst, section 34.
+The table below is from the run on the first pump.
+
 Every figure below is from the clean-clone CI run of commit 209d2cf
 (`.ci/run` with an empty HOME, which runs `signoff run` on
 signoff/div2_first.toml and signoff/pll.toml, each whole, in 53 minutes on
