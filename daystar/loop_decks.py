@@ -296,6 +296,11 @@ def initial_states(env, band, trim):
     for name, bit in inputs.items():
         states += [(f"xtop.xls_{name}.hi", "io" if bit else 0), (f"xtop.xls_{name}.hi_b", 0 if bit else "io")]
     items = [f"v({node})={rail[level]:g}" for node, level in states]
+    # Left to the operating point, the pump's gates start at their levels at
+    # rest, where the switches pass tens of microamperes, and vctrl moved
+    # 70 to 170 mV in the first 10 ns while they settled (Design failures,
+    # section 34).
+    items += pump_idle(rail["io"], "xtop.xcp.")
     return ".ic " + "\n+ ".join(" ".join(items[k:k + 6]) for k in range(0, len(items), 6)) + "\n"
 
 

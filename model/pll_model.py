@@ -219,12 +219,17 @@ def bench_loop(env, folder):
     describe(params)
     # The oscillator is still settling when the lock-voltage run reads the
     # lock voltage, so each preset is taken from the lock voltage that the
-    # compared run shows over its own cycles before the step.
+    # compared run shows over its own cycles before the step. The model's
+    # vctrl stays where it starts while its reference is copied, and the
+    # transistor loop's does not, so the preset is vctrl's mean over those
+    # cycles, not its start (Design failures, section 34).
     if two_run:
         placed = transistor["cycles"]
-        preset, step, cycles = transistor["vstart_cycles"] - transistor["vlock_step"], placed["displacement"], loop_decks.COUNTED
+        preset, step, cycles = placed["vctrl_before"] - transistor["vlock_step"], placed["displacement"], loop_decks.COUNTED
     else:
-        preset, step, cycles = transistor["vstart"] - transistor["vlock_step"], STEP, CYCLES
+        preset, step, cycles = transistor["vctrl_before"] - transistor["vlock_step"], STEP, CYCLES
+    print(f"model preset {preset * 1e3:+.2f} mV from the lock voltage at the step, the compared run's vctrl "
+          "over its cycles before the step")
     started = spice.cpu_seconds()
     try:
         model = behavioural.phase_step(env, place(folder, "behavioural"), params, preset, step, cycles)

@@ -306,8 +306,9 @@ def bench_with_stand_ins(monkeypatch, tmp_path, corner, passed, model=None):
     result = {"band": 4, "vlock": 1.07, "vstart": 1.09, "fref": FREF, "trim": loop_decks.TRIM,
               "errors": [0.0] * behavioural.BEFORE_STEP + [-30e-12] * pll_model.CYCLES,
               "step_index": behavioural.BEFORE_STEP, "passed": passed,
-              "vlock_loop": 1.075, "vstart_cycles": 1.08, "vlock_step": 1.073, "cycles": {"errors": [-14e-12] * loop_decks.COUNTED, "copied_error": -0.5e-12,
-                                                  "displacement": 13.5e-12}}
+              "vctrl_before": 1.085, "vlock_loop": 1.075, "vstart_cycles": 1.08, "vlock_step": 1.073,
+              "cycles": {"errors": [-14e-12] * loop_decks.COUNTED, "copied_error": -0.5e-12,
+                         "displacement": 13.5e-12, "vctrl_before": 1.078}}
 
     # The two-run method measures the model's lock point at the ten-cycle
     # loop's own lock voltage, the whole loop at the lock-voltage run's.
@@ -333,12 +334,13 @@ def bench_with_stand_ins(monkeypatch, tmp_path, corner, passed, model=None):
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_the_whole_loop_runs_at_typ_and_slow(monkeypatch, tmp_path, corner):
-    """The model's preset is the start less the lock voltage at the step."""
+    """The model's preset is vctrl over the cycles before the step, not its
+    start, less the lock voltage at the step."""
     from model import pll_model
 
     called = bench_with_stand_ins(monkeypatch, tmp_path, corner, passed=False)
     assert called[0] == "run"
-    assert called[2] == pytest.approx((0.017, pll_model.STEP, pll_model.CYCLES), abs=1e-15)
+    assert called[2] == pytest.approx((0.012, pll_model.STEP, pll_model.CYCLES), abs=1e-15)
 
 
 def test_fast_takes_the_two_run_method(monkeypatch, tmp_path):
@@ -360,7 +362,7 @@ def test_fast_compares_the_model_with_the_ten_cycles_from_the_copied_edge(monkey
 
 def test_fast_model_takes_the_ten_cycle_preset_and_displacement(monkeypatch, tmp_path):
     called = bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=True)
-    assert called[2] == pytest.approx((0.007, 13.5e-12, loop_decks.COUNTED), abs=1e-15)
+    assert called[2] == pytest.approx((0.005, 13.5e-12, loop_decks.COUNTED), abs=1e-15)
 
 
 @pytest.mark.parametrize("corner, volts", [("fast", 1.075), ("slow", 1.07), ("typ", 1.07)])
