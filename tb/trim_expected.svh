@@ -12,22 +12,22 @@
 //       signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner fast
 function automatic integer trim_expected(input integer band);
     case (band)
-         0: trim_expected = 4;
-         1: trim_expected = 4;
-         2: trim_expected = 4;
-         3: trim_expected = 4;
-         4: trim_expected = 4;
-         5: trim_expected = 1;
-         6: trim_expected = 0;
-         7: trim_expected = 0;
-         8: trim_expected = 0;
-         9: trim_expected = 0;
-        10: trim_expected = 0;
-        11: trim_expected = 0;
-        12: trim_expected = 0;
-        13: trim_expected = 0;
-        14: trim_expected = 0;
-        15: trim_expected = 0;
+         0: trim_expected = 15;
+         1: trim_expected = 15;
+         2: trim_expected = 15;
+         3: trim_expected = 15;
+         4: trim_expected = 15;
+         5: trim_expected = 15;
+         6: trim_expected = 12;
+         7: trim_expected = 10;
+         8: trim_expected = 8;
+         9: trim_expected = 8;
+        10: trim_expected = 6;
+        11: trim_expected = 5;
+        12: trim_expected = 2;
+        13: trim_expected = 2;
+        14: trim_expected = 2;
+        15: trim_expected = 2;
         default: trim_expected = -1;
     endcase
 endfunction
