@@ -252,11 +252,14 @@ PFD_IDLE = (("mu_b", 0), ("mu", "core"), ("qu_b", "core"), ("qu", 0), ("md_b", 0
 # as (node, supply, offset): at rest they sit at their restored on levels and
 # take about 2 reference cycles a time constant to reach these.
 PUMP_IDLE = (("gu", "io", -0.85), ("gu_d", "io", -1.85), ("gd", 0, 0.7), ("gd_d", 0, 1.65))
+OUT_GATES = ("gu", "gd")
 
 
-def pump_idle(vdd, prefix="xcp."):
-    """.ic items of the pump's switch gates near their idle levels in lock."""
-    return [f"v({prefix}{node})={(vdd if supply == 'io' else 0.0) + offset:g}" for node, supply, offset in PUMP_IDLE]
+def pump_idle(vdd, prefix="xcp.", nodes=None):
+    """.ic items of the pump's switch gates near their idle levels in lock,
+    of every gate or of the named ones."""
+    return [f"v({prefix}{node})={(vdd if supply == 'io' else 0.0) + offset:g}" for node, supply, offset in PUMP_IDLE
+            if nodes is None or node in nodes]
 
 
 # Flip-flops and latches start in a set state: with every storage node free the
@@ -296,11 +299,13 @@ def initial_states(env, band, trim):
     for name, bit in inputs.items():
         states += [(f"xtop.xls_{name}.hi", "io" if bit else 0), (f"xtop.xls_{name}.hi_b", 0 if bit else "io")]
     items = [f"v({node})={rail[level]:g}" for node, level in states]
-    # Left to the operating point, the pump's gates start at their levels at
-    # rest, where the switches pass tens of microamperes, and vctrl moved
-    # 70 to 170 mV in the first 10 ns while they settled (Design failures,
-    # section 34).
-    items += pump_idle(rail["io"], "xtop.xcp.")
+    # Left to the operating point, the pump's out gates start at their
+    # restored on levels, where both out switches pass current, and vctrl
+    # moved 70 to 170 mV in the first 10 ns while they settled. The dump
+    # gates sit at their restored levels in lock as at rest, and held below
+    # them they stopped the operating point at fast (Design failures,
+    # section 34), so only the out gates are set.
+    items += pump_idle(rail["io"], "xtop.xcp.", OUT_GATES)
     return ".ic " + "\n+ ".join(" ".join(items[k:k + 6]) for k in range(0, len(items), 6)) + "\n"
 
 
