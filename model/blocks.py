@@ -609,13 +609,13 @@ def pump_static_deck(env, volts, side, trim):
     drive_lines = "".join(f"vin_{name} {name}_drive 0 {level:g}\n"
                           f"xr_in_{name} {name}_drive {name} vss rppd w=2u l=1.4u\n" for name, level in drives.items())
     states = loop_decks.directives(".nodeset", shifter_states(env, levels))
-    return f"""* idle pump at DC and small signal, vctrl {volts:.4f} V, trim {trim}, corner {env['CORNER']}
+    return f"""* pump at rest at DC, and the stand-in at small signal, vctrl {volts:.4f} V, trim {trim}, corner {env['CORNER']}
 .include {env['HEADER']}
 .include {env['NETLIST']}
 {supplies(env)}{control(env, levels)}{BIAS}{bias_loads({'ib_cp'})}
 {drive_lines}
 xcp up up_b dn dn_b out trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
-vout out 0 dc {volts:.5f} ac 1
+vout out 0 dc {volts:.5f}
 vstandin standin 0 dc 0 ac 1
 xstandin standin 0 cap_cmim w={side:.3f}u l={side:.3f}u
 {loop_decks.bias_hints('xbias')}{states}.options method=trap klu
