@@ -46,6 +46,7 @@ EDGE = 30e-12
 PUMP_START = 1e-9
 SETTLE_CYCLES = 6         # the pump's gates settle in about 2 cycles a time constant
 MEASURED_CYCLES = 3
+STEP_CYCLES = 3           # cycles read after fb steps onto ref, as the loop's pump sees a step
 SAMPLE_BEFORE = 100e-12
 PUMP_STEP = 20e-12
 CMOS_DELAY = 200e-12      # first guess of the CMOS divider's delay; the pump run reads the true fb edges
@@ -668,7 +669,7 @@ def clock_pwl(name, high, edges, period):
 
 def pump_timing(fref):
     period = 1 / fref
-    ref = [PUMP_START + k * period for k in range(SETTLE_CYCLES + MEASURED_CYCLES + 1)]
+    ref = [PUMP_START + k * period for k in range(SETTLE_CYCLES + MEASURED_CYCLES + STEP_CYCLES + 1)]
     samples = [edge - SAMPLE_BEFORE for edge in ref]
     return period, ref, samples
 
@@ -688,17 +689,19 @@ def preset(volts, charge, fref, r1, c1, c_vctrl):
     return vctrl, vctrl - lag
 
 
-def feedback_clock(high, ref, offset, fref, cmos_delay):
+def feedback_clock(high, ref, offset, fref, cmos_delay, onto_ref=None):
     """fb as the loop makes it: a CMOS divider by 2 from a clock at 2 fref.
 
     The divider's output rises on every other rising edge of its input, the
     first of them, so each of those edges comes cmos_delay before the wanted fb
     edge. fb and ref carry the loads that they have in the loop (the fb4 and
     ref4 dividers, the fb wire), so that their edges and the crossings that
-    define the phase error are those of the loop.
+    define the phase error are those of the loop. From the reference edge of
+    index onto_ref on, fb steps from offset onto ref.
     """
     half = 1 / (2 * fref)
-    edges = [edge + offset - cmos_delay + k * half for edge in ref[:-1] for k in (0, 1)]
+    shifts = [offset if onto_ref is None or index < onto_ref else 0.0 for index in range(len(ref) - 1)]
+    edges = [edge + shift - cmos_delay + k * half for edge, shift in zip(ref[:-1], shifts) for k in (0, 1)]
     return (f"{clock_pwl('cmos1', high, edges, half)}xdivc cmos1 fb vdd12 vss div2_cmos\n"
             f"xw_fb fb vss cparasitic c=5f\nxfb4 fb fb4 vdd12 vss div4_cmos\n")
 
@@ -732,7 +735,7 @@ def pump_gain_deck(env, parts, start, trim, fref, side, gates, offset, cmos_dela
 .include {env['HEADER']}
 .include {env['NETLIST']}
 {supplies(env)}{control(env, levels)}{BIAS}{bias_loads({'ib_cp'})}
-{reference_clock(high, ref, period)}{feedback_clock(high, ref, offset, fref, cmos_delay)}
+{reference_clock(high, ref, period)}{feedback_clock(high, ref, offset, fref, cmos_delay, SETTLE_CYCLES + MEASURED_CYCLES)}
 xpfd ref fb up up_b dn dn_b vdd12 vss pfd
 xcp up up_b dn dn_b vctrl trim0 trim1 trim2 trim3 hold vmid ib_cp vdd25 vss charge_pump
 xlf vctrl vss loop_filter
@@ -763,7 +766,9 @@ def pulses(time, drive):
 
 
 def block_figures(time, ref, fb, vctrl, zero, drive_up, drive_down, fref, c1, c_vctrl, high12):
-    """Charge a cycle over the counted cycles of one block, and the UP/DN overlap and delays of each cycle.
+    """Charge a cycle over the counted cycles of one block and over the
+    cycles after fb steps onto ref, and the UP/DN overlap and delays of each
+    counted cycle.
 
     The charge is that on C1 and on every capacitance at vctrl, read where
     the pump is idle, 100 ps before a reference edge.
@@ -776,14 +781,16 @@ def block_figures(time, ref, fb, vctrl, zero, drive_up, drive_down, fref, c1, c_
         return c1 * float(np.interp(at, time, zero)) + c_vctrl * float(np.interp(at, time, vctrl))
 
     counted = range(SETTLE_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES)
+    stepped = range(SETTLE_CYCLES + MEASURED_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES + STEP_CYCLES)
     per_cycle = [charge(samples[cycle + 1]) - charge(samples[cycle]) for cycle in counted]
+    step_cycle = [charge(samples[cycle + 1]) - charge(samples[cycle]) for cycle in stepped]
 
     ref_edges = measure.crossings(time, ref, high12 / 2, "rise")
     fb_edges = measure.crossings(time, fb, high12 / 2, "rise")
     ups = pulses(time, drive_up)
     downs = pulses(time, drive_down)
-    overlaps, delays, phases = [], [], []
-    for cycle in counted:
+    overlaps, delays, phases, step_phases = [], [], [], []
+    for cycle in [*counted, *stepped]:
         start, end = samples[cycle], samples[cycle + 1]
         up = [pulse for pulse in ups if start <= pulse[0] < end]
         down = [pulse for pulse in downs if start <= pulse[0] < end]
@@ -792,18 +799,31 @@ def block_figures(time, ref, fb, vctrl, zero, drive_up, drive_down, fref, c1, c_
         if len(up) != 1 or len(down) != 1 or ref_edge.size != 1 or fb_edge.size != 1:
             raise measure.WaveformError(f"cycle {cycle} of the pump run has {len(up)} UP and {len(down)} DN pulses, "
                                         f"{ref_edge.size} ref and {fb_edge.size} fb edges, one of each expected")
+        if cycle in stepped:
+            step_phases.append(fb_edge[0] - ref_edge[0])
+            continue
         overlaps.append(max(0.0, min(up[0][1], down[0][1]) - max(up[0][0], down[0][0])))
         delays += [up[0][0] - ref_edge[0], down[0][0] - fb_edge[0]]
         phases.append(fb_edge[0] - ref_edge[0])
     return {"charge": float(np.mean(per_cycle)), "per_cycle": per_cycle, "overlaps": overlaps, "delays": delays,
-            "phase": float(np.mean(phases))}
+            "phase": float(np.mean(phases)), "step_charge": float(np.mean(step_cycle)), "step_per_cycle": step_cycle,
+            "step_phase": float(np.mean(step_phases))}
 
 
 def gain_figures(early, late):
     """Pump gain, static offset, reset overlap and PFD delay from the early and late blocks.
 
     Each block's phase is fb less ref at half swing of the PFD's inputs, as the
-    loop bench reads its phase error, so the offset is the loop's.
+    loop bench reads its phase error, so the offset is the loop's. The
+    settled gain is the charge's change from the early block's counted
+    cycles to the late one's. The gain is that of the steps onto ref: the
+    change of charge over the change of phase from each block's counted
+    cycles to the cycles after its step, the mean of the two blocks. The
+    pump's AC-coupled gates follow the pulse widths over a few cycles, so a
+    step moves more charge than the settled gain gives (Loop model, section
+    2). The two steps land on ref from either side, so that lag enters their
+    charges with opposite signs, and their mean charge and phase give the
+    offset with the settled gain.
     """
     span = late["phase"] - early["phase"]
     if not span > 0:
@@ -812,8 +832,22 @@ def gain_figures(early, late):
     if not late["charge"] > early["charge"]:
         raise measure.WaveformError(f"the net charge does not rise with the fb delay ({early['charge']:.4g} C early, "
                                     f"{late['charge']:.4g} C late), so the pump does not act")
-    gain = (late["charge"] - early["charge"]) / span
-    return {"icp": gain, "offset": early["phase"] - early["charge"] / gain,
+    settled = (late["charge"] - early["charge"]) / span
+    steps = []
+    for name, block, sign in (("early", early, 1), ("late", late, -1)):
+        moved = sign * (block["step_phase"] - block["phase"])
+        if not moved > 0:
+            raise measure.WaveformError(f"fb moves {moved * 1e12:+.1f} ps at the {name} block's step onto ref, "
+                                        "not towards it")
+        gained = sign * (block["step_charge"] - block["charge"])
+        if not gained > 0:
+            raise measure.WaveformError(f"the net charge moves {gained:.4g} C the wrong way at the {name} block's "
+                                        "step onto ref, so the pump does not act")
+        steps.append(gained / moved)
+    centre_phase = (early["step_phase"] + late["step_phase"]) / 2
+    centre_charge = (early["step_charge"] + late["step_charge"]) / 2
+    return {"icp": float(np.mean(steps)), "icp_settled": settled, "icp_steps": steps,
+            "offset": centre_phase - centre_charge / settled,
             "reset": float(np.mean(early["overlaps"] + late["overlaps"])),
             "pfd_delay": float(np.mean(early["delays"] + late["delays"])),
             "q_early": early["charge"], "q_late": late["charge"],
@@ -1224,7 +1258,8 @@ def measure_point(env, folder, parts, found, band, vlock, kvco, target, trim):
     # gain at every code, scaled by the trim ladder
     per_code = [gain["icp"] * code_scale(code, trim) for code in range(CODES)]
     return {"n": DIVIDE, "fref": fref, "target": target, "band": band, "vlock": vlock, "kvco": kvco, "trim": trim,
-            "icp": gain["icp"], "offset": gain["offset"], "r1": found["r1"], "c1": found["c1"],
+            "icp": gain["icp"], "icp_settled": gain["icp_settled"], "offset": gain["offset"],
+            "r1": found["r1"], "c1": found["c1"],
             "c2": c2, "reset": gain["reset"], "pfd_delay": gain["pfd_delay"],
             "c2_parts": {"filter": found["c2"], "wire": found["wire"] + found["top"], "oscillator": c_osc,
                          "pump": pump},

@@ -65,7 +65,8 @@ def describe(params):
     parts = params["c2_parts"]
     print(f"lock point {params['target'] / 1e9:.1f} GHz (fref {params['fref'] / 1e6:.1f} MHz): band {params['band']} "
           f"at {params['vlock']:.4f} V, kvco {params['kvco'] / 1e6:.1f} MHz/V, trim {params['trim']}, "
-          f"icp {params['icp'] * 1e6:.1f} uA (at rest {params['idle_current'] * 1e6:+.2f} uA out), "
+          f"icp {params['icp'] * 1e6:.1f} uA after a step ({params['icp_settled'] * 1e6:.1f} settled, "
+          f"at rest {params['idle_current'] * 1e6:+.2f} uA out), "
           f"offset {params['offset'] * 1e12:+.2f} ps")
     print("  icp by trim code: " + " ".join(f"{value * 1e6:.2f}" for value in params["icp_per_code"]) + " uA")
     switching = params["switching"]

@@ -126,22 +126,41 @@ def test_missing_or_garbled_value_fails(log):
 # Gain and delay
 # ------------------------------------------------------------------------------
 
-def block(charge, phase=-20e-12):
-    return {"charge": charge, "overlaps": [250e-12], "delays": [300e-12], "phase": phase}
+def block(charge, phase=-20e-12, step_charge=0.0, step_phase=0.0):
+    return {"charge": charge, "overlaps": [250e-12], "delays": [300e-12], "phase": phase,
+            "step_charge": step_charge, "step_phase": step_phase}
+
+
+def linear_block(icp, offset, phase, step_phase=0.0, lag=0.0):
+    """A block of a pump whose charge is icp (phase - offset), and whose
+    charge after the step onto ref carries lag against the step's sign."""
+    return block(icp * (phase - offset), phase, icp * (step_phase - offset) - lag * (step_phase - phase), step_phase)
 
 
 def test_gain_and_offset_from_two_blocks():
     icp, offset = 500e-6, 3e-12
-    found = blocks.gain_figures(block(icp * (-20e-12 - offset)), block(icp * (20e-12 - offset), 20e-12))
+    found = blocks.gain_figures(linear_block(icp, offset, -20e-12), linear_block(icp, offset, 20e-12))
     assert found["icp"] == pytest.approx(icp)
+    assert found["icp_settled"] == pytest.approx(icp)
     assert found["offset"] == pytest.approx(offset)
 
 
 def test_gain_and_offset_from_the_phases_read():
     icp, offset = 500e-6, -17e-12
-    early, late = -31e-12, 12e-12
-    found = blocks.gain_figures(block(icp * (early - offset), early), block(icp * (late - offset), late))
+    found = blocks.gain_figures(linear_block(icp, offset, -31e-12, 1e-12), linear_block(icp, offset, 12e-12, -2e-12))
     assert found["icp"] == pytest.approx(icp)
+    assert found["offset"] == pytest.approx(offset)
+
+
+def test_a_step_moves_more_than_the_settled_gain_and_keeps_the_offset():
+    """The gates' lag adds 200 uA to each step's gain and enters the two
+    steps' charges with opposite signs, so the offset stays."""
+    icp, offset = 500e-6, 4e-12
+    early = block(icp * (-30e-12 - offset), -30e-12, icp * (0 - offset) + 200e-6 * 30e-12, 0.0)
+    late = block(icp * (30e-12 - offset), 30e-12, icp * (0 - offset) - 200e-6 * 30e-12, 0.0)
+    found = blocks.gain_figures(early, late)
+    assert found["icp_settled"] == pytest.approx(icp)
+    assert found["icp"] == pytest.approx(700e-6)
     assert found["offset"] == pytest.approx(offset)
 
 
@@ -158,6 +177,17 @@ def test_pump_that_does_not_act_fails():
 def test_swapped_blocks_fail():
     with pytest.raises(WaveformError):
         blocks.gain_figures(block(10e-15), block(-10e-15, 20e-12))
+
+
+@pytest.mark.parametrize("early_step, late_step", [(-11e-15, 0.0), (0.0, 11e-15)])
+def test_a_step_that_moves_charge_the_wrong_way_fails(early_step, late_step):
+    with pytest.raises(WaveformError, match="wrong way"):
+        blocks.gain_figures(block(-10e-15, -20e-12, early_step), block(10e-15, 20e-12, late_step))
+
+
+def test_a_step_away_from_ref_fails():
+    with pytest.raises(WaveformError, match="not towards it"):
+        blocks.gain_figures(block(-10e-15, -20e-12, 0.0, -25e-12), block(10e-15, 20e-12, 0.0, 0.0))
 
 
 def test_stage_delay_is_taken_from_the_latest_input_edge():
