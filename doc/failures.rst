@@ -1534,3 +1534,46 @@ fallback (the planted faults' runs were not looked at).
    (0.1513 to 0.1915 ps, an estimate), cold_start (14.402 us), power
    (115.34 mW), lock_typ (4.631 ps), ref_spur (-53.34 dBc) and hold_pull
    (7.09 mV) were met in the same run.
+
+7. Most of the model's slower response at typ came from the start of the
+   compared runs. The whole loop's operating point left the pump's out gates
+   at their restored on levels, where both out switches conduct, and in the
+   CI run of e35d31f vctrl fell about 70 mV at typ and 170 mV at fast in the
+   first 10 ns while the gates went to their levels in lock. It was still
+   moving at the step, so the transistor loop ran 23.75 MHz below the target
+   at typ there. The model's vctrl stays where it starts while its reference
+   is copied, and its preset was the transistor run's start less the lock
+   voltage at the step (+11 mV at typ), not vctrl over the cycles before the
+   step (-57 mV). A behavioural step run on that lock point with the second
+   preset followed the transistor loop within 0.3 ps over the first six
+   cycles. The same drift lifted vctrl by 4.47 mV over the ten cycles at
+   fast, so the ten-cycle run failed its sign check with fb early. The
+   model's preset is now vctrl over the compared run's cycles before the
+   step, and the whole loop starts the two out gates at their levels in
+   lock. Starting the dump gates too, past their clamps, left the whole
+   loop with no operating point at fast from 1.09541 V at every start of
+   vdd33 (loop bench at fast on 1183e35). The dump gates sit at their
+   restored levels in lock as at rest, so they are left to the operating
+   point. With that, the loop bench at fast on 606413b passed its count and
+   sign checks (fb early by 9.63 ps on the locked offset, vctrl down
+   7.41 mV), after its first start of 1.09541 V again found no operating
+   point and the next, 1 mV above, did.
+
+8. On the 350 uA sources (2e30f9e) the loop bench at typ on 1183e35 read
+   model_error_pct 29.66: the transistor loop still corrected its 30 ps step
+   about 1.5 times as fast as the model. Runs of the PFD, pump and filter
+   with fb stepped 30 ps from ref (Loop model, section 2) showed that the
+   pump remembers its pulse widths: the charge per cycle read 703, 644 and
+   583 uA a second of phase in the first three cycles after the step and
+   416 uA after twenty. Each out gate's on level is restored by a one-way
+   clamp against a 10 uA pull, so a wider pulse lets the clamp conduct for
+   longer and the gate's levels sink about 55 mV over some five cycles. The
+   model now reads icp from steps onto ref after its settled blocks, and
+   the offset from the mean of the two steps, which also removes the error
+   of extrapolating the offset from 30 ps away. The step gain is about 1.34
+   times the settled gain, so R1 is 1/1.34 of its 11.9 kohm (8.9 kohm,
+   rppd 1.34 um by 46 um), which keeps the bandwidth and adds 1 to 2
+   degrees of phase margin on the lock points of the trim table. A pump
+   whose gates keep their levels whatever the pulse width would need both
+   levels clamped or a restoring path much faster than a cycle, and was not
+   built.

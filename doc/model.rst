@@ -86,12 +86,17 @@ oscillator carries the loads it has in the loop.
        reference comes through the loop bench's own resistor, and fb from
        div2_cmos clocked at twice fref, with the fb4 and ref4 dividers as
        loads, so both edges are those of the loop. fb is placed about 30 ps
-       early and then 30 ps late, the size of the loop bench's step. The
-       pump's AC-coupled gates start near their levels in lock, and after
-       six cycles the charge on C1 and on vctrl is read 100 ps before each
-       of three reference edges. The gain is the change of charge per cycle
-       over the change of phase read at half swing of the PFD inputs, and
-       the offset is the phase that would give no charge.
+       early in one block and 30 ps late in another, the size of the loop
+       bench's step. The pump's AC-coupled gates start near their levels in
+       lock, and after six cycles the charge on C1 and on vctrl is read
+       100 ps before each of three reference edges. fb then steps onto ref
+       and three more cycles are read. The settled gain is the change of
+       charge per cycle from block to block over the change of phase read
+       at half swing of the PFD inputs. icp is the gain of the two steps
+       onto ref, each the change of charge per cycle over the change of
+       phase from the settled cycles to those after the step, and their
+       mean. The offset is the phase that would give no charge, from the
+       mean charge and phase after the two steps and the settled gain.
    * - icp_per_code
      - The gain at the table's code scaled by the trim ladder,
        Icp = Inom (24 + code) / 32. The pump's sources are always on, so
@@ -105,6 +110,24 @@ oscillator carries the loads it has in the loop.
        div2, the converter and the CMOS divider from a 1 GHz CML source with
        the swing and edge that div4 gave there. The chain is run once, at
        the lock point nearest 16 GHz.
+
+The step gain is taken because the pump remembers its pulse widths. Each
+out gate is AC-coupled and its on level is restored by a one-way clamp
+against a 10 uA pull, so a wider pulse leaves the clamp more time to
+conduct and the gate's levels settle about 55 mV lower over some five
+cycles. In runs of the PFD, pump and filter at typ with fb stepped 30 ps
+early from ref after ten cycles (scratch decks made from the pfd_cp bench
+without mismatch, on the circuits of commit 2e30f9e, not kept), the charge
+per cycle over the step read 703, 644 and 583 uA in the first three cycles
+and 416 uA after twenty; with fb 30 ps late, 711, 662, 610 and 478 uA. The
+loop's step response is carried by its first cycles. The loop bench at typ
+on commit 1183e35 read model_error_pct 29.66 with the settled gain, and a
+behavioural step run on the lock point that it printed, with 1.34 times
+that gain, followed its transistor loop within 12.34% (Design failures,
+section 34, item 8). At the loop's crossover near 10 MHz a first-order lag of
+about four cycles leaves roughly 1.15 times the settled gain, so the
+bandwidth read with the step gain is high by up to about 15%, the side on
+which the row's upper limit is judged.
 
 The pump switches are found in the netlist as the MOS devices with one
 channel terminal on the pump's output and the other on a node inside the
