@@ -1545,8 +1545,8 @@ fallback (the planted faults' runs were not looked at).
    is copied, and its preset was the transistor run's start less the lock
    voltage at the step (+11 mV at typ), not vctrl over the cycles before the
    step (-57 mV). A behavioural step run on that lock point with the second
-   preset followed the transistor loop within 0.3 ps over the first six
-   cycles. The same drift lifted vctrl by 4.47 mV over the ten cycles at
+   preset (a scratch run, not kept) followed the transistor loop within
+   0.3 ps over the first six cycles. The same drift lifted vctrl by 4.47 mV over the ten cycles at
    fast, so the ten-cycle run failed its sign check with fb early. The
    model's preset is now vctrl over the compared run's cycles before the
    step, and the whole loop starts the two out gates at their levels in
