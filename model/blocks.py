@@ -777,13 +777,8 @@ def block_figures(time, ref, fb, vctrl, zero, drive_up, drive_down, fref, c1, c_
     if time[-1] < samples[-1]:
         raise measure.WaveformError(f"the pump run ends at {time[-1]:.4g} s, before its last sample")
 
-    def charge(at):
-        return c1 * float(np.interp(at, time, zero)) + c_vctrl * float(np.interp(at, time, vctrl))
-
-    counted = range(SETTLE_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES)
-    stepped = range(SETTLE_CYCLES + MEASURED_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES + STEP_CYCLES)
-    per_cycle = [charge(samples[cycle + 1]) - charge(samples[cycle]) for cycle in counted]
-    step_cycle = [charge(samples[cycle + 1]) - charge(samples[cycle]) for cycle in stepped]
+    zero_at = [float(np.interp(at, time, zero)) for at in samples]
+    vctrl_at = [float(np.interp(at, time, vctrl)) for at in samples]
 
     ref_edges = measure.crossings(time, ref, high12 / 2, "rise")
     fb_edges = measure.crossings(time, fb, high12 / 2, "rise")
@@ -805,9 +800,21 @@ def block_figures(time, ref, fb, vctrl, zero, drive_up, drive_down, fref, c1, c_
         overlaps.append(max(0.0, min(up[0][1], down[0][1]) - max(up[0][0], down[0][0])))
         delays += [up[0][0] - ref_edge[0], down[0][0] - fb_edge[0]]
         phases.append(fb_edge[0] - ref_edge[0])
-    return {"charge": float(np.mean(per_cycle)), "per_cycle": per_cycle, "overlaps": overlaps, "delays": delays,
-            "phase": float(np.mean(phases)), "step_charge": float(np.mean(step_cycle)), "step_per_cycle": step_cycle,
-            "step_phase": float(np.mean(step_phases))}
+    figures = {"overlaps": overlaps, "delays": delays, "phase": float(np.mean(phases)),
+               "step_phase": float(np.mean(step_phases)), "zero_at": zero_at, "vctrl_at": vctrl_at}
+    return figures | block_charges(figures, c1, c_vctrl)
+
+
+def block_charges(figures, c1, c_vctrl):
+    """Charge a cycle of a block over its counted cycles and over those after
+    its step, from C1 and the capacitance c_vctrl at vctrl."""
+    charge = [c1 * zero + c_vctrl * vctrl for zero, vctrl in zip(figures["zero_at"], figures["vctrl_at"])]
+    counted = range(SETTLE_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES)
+    stepped = range(SETTLE_CYCLES + MEASURED_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES + STEP_CYCLES)
+    per_cycle = [charge[cycle + 1] - charge[cycle] for cycle in counted]
+    step_cycle = [charge[cycle + 1] - charge[cycle] for cycle in stepped]
+    return {"charge": float(np.mean(per_cycle)), "per_cycle": per_cycle,
+            "step_charge": float(np.mean(step_cycle)), "step_per_cycle": step_cycle}
 
 
 def gain_figures(early, late):
@@ -879,7 +886,20 @@ def pump_gain(env, folder, parts, volts, trim, fref, side, filter_found, c_vctrl
 
     # the late block starts from what the early one moved, plus the DC current over 2 OFFSET
     late = block(f"{name}_late", OFFSET, delay, early["charge"] + current * 2 * OFFSET)
-    return gain_figures(early, late) | {"cmos_delay": delay}
+    return gain_figures(early, late) | {"cmos_delay": delay, "blocks": (early, late)}
+
+
+def whole_node_gain(gain, c1, c_vctrl):
+    """The gain figures read again with the whole capacitance at vctrl.
+
+    The gain run counts the capacitance outside the pump at vctrl, which
+    leaves out the pump's own, about 0.1 pF in lock. Settled, vctrl moves
+    by a few mV a cycle, but over the cycles after a step it moves by the
+    change of R1's drop, about 50 mV, so the steps are read again once the
+    switching run has read the whole node.
+    """
+    early, late = (block | block_charges(block, c1, c_vctrl) for block in gain["blocks"])
+    return gain | gain_figures(early, late) | {"blocks": (early, late)}
 
 
 # ------------------------------------------------------------------------------
@@ -1250,6 +1270,7 @@ def measure_point(env, folder, parts, found, band, vlock, kvco, target, trim):
     gain = pump_gain(env, folder, parts, vlock, trim, fref, side, found, wires + static["c_standin"],
                      current, f"pump_gain_b{band}")
     switching = pump_switching(env, folder, parts, vlock, trim, fref, side, gain, f"pump_switch_b{band}")
+    gain = whole_node_gain(gain, found["c1"], switching["c"])
     pump = switching["c"] - wires - static["c_standin"]
     c2 = wires + c_osc + pump
     if not c2 > 0:

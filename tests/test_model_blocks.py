@@ -164,6 +164,31 @@ def test_a_step_moves_more_than_the_settled_gain_and_keeps_the_offset():
     assert found["offset"] == pytest.approx(offset)
 
 
+def sampled_block(phase, step_phase, zero_at, vctrl_at):
+    cycles = blocks.SETTLE_CYCLES + blocks.MEASURED_CYCLES + blocks.STEP_CYCLES + 1
+    assert len(zero_at) == len(vctrl_at) == cycles
+    figures = {"overlaps": [250e-12], "delays": [300e-12], "phase": phase, "step_phase": step_phase,
+               "zero_at": zero_at, "vctrl_at": vctrl_at}
+    return figures | blocks.block_charges(figures, 10e-12, 0.2e-12)
+
+
+def test_the_whole_node_adds_the_charge_that_vctrl_takes_over_the_steps():
+    """C1 takes 10 fC a cycle while settled and 5 fC a cycle after the steps,
+    and vctrl moves 30 mV over the steps. With 0.1 pF more at vctrl each step
+    moves 1 fC a cycle more."""
+    settled = blocks.SETTLE_CYCLES + blocks.MEASURED_CYCLES
+    ramp = [k * 1e-3 for k in range(settled + 1)]
+    ramp += [ramp[-1] + k * 0.5e-3 for k in range(1, blocks.STEP_CYCLES + 1)]
+    early = sampled_block(-30e-12, 0.0, [-value for value in ramp],
+                          [1.0] * (settled + 1) + [1.0 + 0.01 * k for k in range(1, blocks.STEP_CYCLES + 1)])
+    late = sampled_block(30e-12, 0.0, ramp,
+                         [1.0] * (settled + 1) + [1.0 - 0.01 * k for k in range(1, blocks.STEP_CYCLES + 1)])
+    gain = blocks.gain_figures(early, late) | {"blocks": (early, late)}
+    whole = blocks.whole_node_gain(gain, 10e-12, 0.3e-12)
+    assert whole["icp_settled"] == pytest.approx(gain["icp_settled"])
+    assert whole["icp"] - gain["icp"] == pytest.approx(1e-15 / 30e-12)
+
+
 def test_blocks_at_one_phase_fail():
     with pytest.raises(WaveformError):
         blocks.gain_figures(block(-5e-15, 4e-12), block(5e-15, 4e-12))
