@@ -779,6 +779,8 @@ def block_figures(time, ref, fb, vctrl, zero, drive_up, drive_down, fref, c1, c_
 
     zero_at = [float(np.interp(at, time, zero)) for at in samples]
     vctrl_at = [float(np.interp(at, time, vctrl)) for at in samples]
+    counted = range(SETTLE_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES)
+    stepped = range(SETTLE_CYCLES + MEASURED_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES + STEP_CYCLES)
 
     ref_edges = measure.crossings(time, ref, high12 / 2, "rise")
     fb_edges = measure.crossings(time, fb, high12 / 2, "rise")
