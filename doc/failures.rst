@@ -1563,17 +1563,25 @@ fallback (the planted faults' runs were not looked at).
    model_error_pct 29.66: the transistor loop still corrected its 30 ps step
    about 1.5 times as fast as the model. Runs of the PFD, pump and filter
    with fb stepped 30 ps from ref (Loop model, section 2) showed that the
-   pump remembers its pulse widths: the charge per cycle read 703, 644 and
-   583 uA a second of phase in the first three cycles after the step and
-   416 uA after twenty. Each out gate's on level is restored by a one-way
-   clamp against a 10 uA pull, so a wider pulse lets the clamp conduct for
-   longer and the gate's levels sink about 55 mV over some five cycles. The
-   model now reads icp from steps onto ref after its settled blocks, and
-   the offset from the mean of the two steps, which also removes the error
-   of extrapolating the offset from 30 ps away. The step gain is about 1.34
-   times the settled gain, so R1 is 1/1.34 of its 11.9 kohm (8.9 kohm,
-   rppd 1.34 um by 46 um), which keeps the bandwidth and adds 1 to 2
-   degrees of phase margin on the lock points of the trim table. A pump
-   whose gates keep their levels whatever the pulse width would need both
-   levels clamped or a restoring path much faster than a cycle, and was not
-   built.
+   pump remembers its pulse widths. Each out gate's on level is restored by
+   a one-way clamp against a 10 uA pull, so a wider pulse lets the clamp
+   conduct for longer and the gate's levels sink about 55 mV over some five
+   cycles. The model now reads icp from steps onto ref after its settled
+   blocks, and the offset from the mean of the two steps, which also
+   removes the error of extrapolating the offset from 30 ps away (it read
+   +10.17 ps at fast on 606413b against the transistor loop's +3.87 ps, and
+   model_error_pct 109.01 on a 5.51 ps step).
+
+   A behavioural step run on the lock point of the typ bench with 1.34
+   times its settled gain followed the transistor loop within 12.34% (a
+   scratch run, not kept), and R1 was first cut to 8.9 kohm for that ratio
+   (e6dc3b4). The trim table generated on it put typ and fast at code 15
+   and fast at 7.37 MHz, because the ratio there read 0.91 to 1.03: the
+   steps' charge counted only the capacitance outside the pump at vctrl,
+   and R1's drop moves vctrl by about 50 mV over the cycles after a step.
+   Read with the whole node, which the switching run measures, the ratio is
+   1.07 to 1.23 on the same points, and R1 is now 11.0 kohm (rppd 1.08 um
+   by 46 um). The scratch runs had read the steps with 0.45 pF at vctrl,
+   which overstated them. A pump whose gates keep their levels whatever the
+   pulse width would need both levels clamped or a restoring path much
+   faster than a cycle, and was not built.

@@ -115,19 +115,20 @@ The step gain is taken because the pump remembers its pulse widths. Each
 out gate is AC-coupled and its on level is restored by a one-way clamp
 against a 10 uA pull, so a wider pulse leaves the clamp more time to
 conduct and the gate's levels settle about 55 mV lower over some five
-cycles. In runs of the PFD, pump and filter at typ with fb stepped 30 ps
-early from ref after ten cycles (scratch decks made from the pfd_cp bench
-without mismatch, on the circuits of commit 2e30f9e, not kept), the charge
-per cycle over the step read 703, 644 and 583 uA in the first three cycles
-and 416 uA after twenty; with fb 30 ps late, 711, 662, 610 and 478 uA. The
-loop's step response is carried by its first cycles. The loop bench at typ
-on commit 1183e35 read model_error_pct 29.66 with the settled gain, and a
-behavioural step run on the lock point that it printed, with 1.34 times
-that gain, followed its transistor loop within 12.34% (Design failures,
-section 34, item 8). At the loop's crossover near 10 MHz a first-order lag of
-about four cycles leaves roughly 1.15 times the settled gain, so the
-bandwidth read with the step gain is high by up to about 15%, the side on
-which the row's upper limit is judged.
+cycles. The charge of a step is read with the whole capacitance at vctrl
+(section 2.1), pump included, because R1's drop changes by about 50 mV
+over the cycles after a step. On the nine lock points of the trim table
+generated on commit e6dc3b4, read again so, the step gain was 1.07 to 1.23
+times the settled gain (1.07 to 1.14 at typ, 1.10 to 1.15 at slow, 1.12 to
+1.23 at fast). Runs of the PFD, pump and filter at typ with fb stepped 30 ps
+from ref after ten cycles (scratch decks made from the pfd_cp bench without
+mismatch on the circuits of commit 2e30f9e, not kept) had shown the same
+lag, 703 uA in the first cycle after the step against 416 uA after twenty,
+but they read vctrl with the 0.45 pF of that bench's charge formula, which
+overstates the steps. At the loop's crossover near 10 MHz a lag of about
+four cycles leaves a gain between the two, so the bandwidth read with the
+step gain is high by up to about 10%, the side on which the row's upper
+limit is judged.
 
 The pump switches are found in the netlist as the MOS devices with one
 channel terminal on the pump's output and the other on a node inside the
