@@ -11,23 +11,23 @@
 // Bands that no point lands on (0, 15) take the code of the nearest band.
 //
 //   corner  GHz       band  trim   bw (MHz)  pm (deg)
-//   typ     15.60      6    12       9.90     65.06   measured
-//   typ     15.80      7    10      10.00     65.83   inferred
-//   typ     16.00      8     8      10.03     66.65   measured
-//   typ     16.13      9     8      10.03     66.25   inferred
-//   typ     16.27     10     6       9.43     66.65   inferred
-//   typ     16.40     11     5       9.13     66.67   measured
-//   slow    15.60     10     6      10.26     63.29   measured
-//   slow    15.80     11     5      10.57     62.99   inferred
-//   slow    16.00     12     2      10.12     64.03   measured
-//   slow    16.20     13     2      10.13     64.16   inferred
-//   slow    16.40     14     2      10.14     64.30   measured
-//   fast    15.60      1    15       8.80     67.61   measured
-//   fast    15.73      2    15       8.85     67.58   inferred
-//   fast    15.87      3    15       8.90     67.56   inferred
-//   fast    16.00      4    15       8.96     67.54   measured
-//   fast    16.20      5    15       9.83     66.83   inferred
-//   fast    16.40      6    12       9.92     66.96   measured
+//   typ     15.60      6     6       9.64     66.04   measured
+//   typ     15.80      7     6       9.97     66.76   inferred
+//   typ     16.00      8     5       9.97     67.86   measured
+//   typ     16.13      9     5      10.00     67.42   inferred
+//   typ     16.27     10     4       9.70     67.38   inferred
+//   typ     16.40     11     3       9.40     67.35   measured
+//   slow    15.60     10     4      10.39     63.54   measured
+//   slow    15.80     11     3      10.70     63.43   inferred
+//   slow    16.00     12     0      10.16     64.68   measured
+//   slow    16.20     13     0      10.10     64.94   inferred
+//   slow    16.40     14     0      10.05     65.19   measured
+//   fast    15.60      1    15       9.87     68.07   measured
+//   fast    15.73      2    15      10.01     67.33   inferred
+//   fast    15.87      3    14       9.89     66.83   inferred
+//   fast    16.00      4    14      10.03     66.12   measured
+//   fast    16.20      5     9      10.04     66.45   inferred
+//   fast    16.40      6     6      10.33     66.63   measured
 //
 // Runs: signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner typ
 //       signoff sim -j 1 build/trim_table/trim_points.toml trim_points --corner slow
@@ -42,20 +42,20 @@ module trim_table (
             4'd0:     trim = 4'd15;
             4'd1:     trim = 4'd15;
             4'd2:     trim = 4'd15;
-            4'd3:     trim = 4'd15;
-            4'd4:     trim = 4'd15;
-            4'd5:     trim = 4'd15;
-            4'd6:     trim = 4'd12;
-            4'd7:     trim = 4'd10;
-            4'd8:     trim = 4'd8;
-            4'd9:     trim = 4'd8;
-            4'd10:    trim = 4'd6;
-            4'd11:    trim = 4'd5;
-            4'd12:    trim = 4'd2;
-            4'd13:    trim = 4'd2;
-            4'd14:    trim = 4'd2;
-            4'd15:    trim = 4'd2;
-            default: trim = 4'd2;
+            4'd3:     trim = 4'd14;
+            4'd4:     trim = 4'd14;
+            4'd5:     trim = 4'd9;
+            4'd6:     trim = 4'd6;
+            4'd7:     trim = 4'd6;
+            4'd8:     trim = 4'd5;
+            4'd9:     trim = 4'd5;
+            4'd10:    trim = 4'd4;
+            4'd11:    trim = 4'd3;
+            4'd12:    trim = 4'd0;
+            4'd13:    trim = 4'd0;
+            4'd14:    trim = 4'd0;
+            4'd15:    trim = 4'd0;
+            default: trim = 4'd0;
         endcase
 
 endmodule
