@@ -1585,3 +1585,14 @@ fallback (the planted faults' runs were not looked at).
    which overstated them. A pump whose gates keep their levels whatever the
    pulse width would need both levels clamped or a restoring path much
    faster than a cycle, and was not built.
+
+9. The loop bench at fast on 174c667 passed its count and sign checks but
+   read model_error_pct 89.00. Its placed reference gave the pump a step of
+   5.57 ps, and the model took an offset of +8.02 ps from the mean of its
+   two steps onto ref, while the settling run locked at +3.82 ps, so the
+   model ran towards a point 4 ps away and 1 ps of offset is 18% of that
+   step. The UP and DN gates' lags differ (at fast the step from 30 ps late
+   left -7 fC a cycle on ref, the one from 30 ps early +0.6 fC), so their
+   mean is no settled charge. A third block now holds fb on ref throughout,
+   and the offset is its charge and phase over six cycles with the settled
+   gain.

@@ -819,7 +819,7 @@ def block_charges(figures, c1, c_vctrl):
             "step_charge": float(np.mean(step_cycle)), "step_per_cycle": step_cycle}
 
 
-def gain_figures(early, late):
+def gain_figures(early, late, centre):
     """Pump gain, static offset, reset overlap and PFD delay from the early and late blocks.
 
     Each block's phase is fb less ref at half swing of the PFD's inputs, as the
@@ -830,9 +830,11 @@ def gain_figures(early, late):
     cycles to the cycles after its step, the mean of the two blocks. The
     pump's AC-coupled gates follow the pulse widths over a few cycles, so a
     step moves more charge than the settled gain gives (Loop model, section
-    2). The two steps land on ref from either side, so that lag enters their
-    charges with opposite signs, and their mean charge and phase give the
-    offset with the settled gain.
+    2). The centre block holds fb on ref throughout, and its charge and
+    phase over its counted and stepped cycles give the offset with the
+    settled gain. The steps onto ref were tried for it, but the UP and DN
+    gates' lags differ, and at fast their mean put the offset 4 ps from the
+    transistor loop's (Design failures, section 34, item 9).
     """
     span = late["phase"] - early["phase"]
     if not span > 0:
@@ -853,22 +855,24 @@ def gain_figures(early, late):
             raise measure.WaveformError(f"the net charge moves {gained:.4g} C the wrong way at the {name} block's "
                                         "step onto ref, so the pump does not act")
         steps.append(gained / moved)
-    centre_phase = (early["step_phase"] + late["step_phase"]) / 2
-    centre_charge = (early["step_charge"] + late["step_charge"]) / 2
+    centre_phase = (centre["phase"] + centre["step_phase"]) / 2
+    centre_charge = (centre["charge"] + centre["step_charge"]) / 2
     return {"icp": float(np.mean(steps)), "icp_settled": settled, "icp_steps": steps,
             "offset": centre_phase - centre_charge / settled,
             "reset": float(np.mean(early["overlaps"] + late["overlaps"])),
             "pfd_delay": float(np.mean(early["delays"] + late["delays"])),
-            "q_early": early["charge"], "q_late": late["charge"],
-            "phase_early": early["phase"], "phase_late": late["phase"]}
+            "q_early": early["charge"], "q_late": late["charge"], "q_centre": centre_charge,
+            "phase_early": early["phase"], "phase_late": late["phase"], "phase_centre": centre_phase}
 
 
 def pump_gain(env, folder, parts, volts, trim, fref, side, filter_found, c_vctrl, current, name):
-    """Gain and offset of PFD and pump at the lock voltage, fb about 30 ps early and 30 ps late.
+    """Gain and offset of PFD and pump at the lock voltage, fb about 30 ps
+    early, 30 ps late and on ref.
 
     fb comes from the CMOS divider, whose delay is first guessed. Where the
     early block lands more than PLACE from its wanted phase, it runs again
-    with the delay that it showed, and the late block uses that delay too.
+    with the delay that it showed, and the late and centre blocks use that
+    delay too.
     """
     folder = Path(folder)
     gates = pump_switches(env)
@@ -888,7 +892,8 @@ def pump_gain(env, folder, parts, volts, trim, fref, side, filter_found, c_vctrl
 
     # the late block starts from what the early one moved, plus the DC current over 2 OFFSET
     late = block(f"{name}_late", OFFSET, delay, early["charge"] + current * 2 * OFFSET)
-    return gain_figures(early, late) | {"cmos_delay": delay, "blocks": (early, late)}
+    centre = block(f"{name}_centre", 0.0, delay, (early["charge"] + late["charge"]) / 2)
+    return gain_figures(early, late, centre) | {"cmos_delay": delay, "blocks": (early, late, centre)}
 
 
 def whole_node_gain(gain, c1, c_vctrl):
@@ -900,8 +905,8 @@ def whole_node_gain(gain, c1, c_vctrl):
     change of R1's drop, about 50 mV, so the steps are read again once the
     switching run has read the whole node.
     """
-    early, late = (block | block_charges(block, c1, c_vctrl) for block in gain["blocks"])
-    return gain | gain_figures(early, late) | {"blocks": (early, late)}
+    early, late, centre = (block | block_charges(block, c1, c_vctrl) for block in gain["blocks"])
+    return gain | gain_figures(early, late, centre) | {"blocks": (early, late, centre)}
 
 
 # ------------------------------------------------------------------------------

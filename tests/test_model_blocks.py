@@ -131,6 +131,10 @@ def block(charge, phase=-20e-12, step_charge=0.0, step_phase=0.0):
             "step_charge": step_charge, "step_phase": step_phase}
 
 
+def centre_block(icp, offset, phase=0.0):
+    return block(icp * (phase - offset), phase, icp * (phase - offset), phase)
+
+
 def linear_block(icp, offset, phase, step_phase=0.0, lag=0.0):
     """A block of a pump whose charge is icp (phase - offset), and whose
     charge after the step onto ref carries lag against the step's sign."""
@@ -139,7 +143,8 @@ def linear_block(icp, offset, phase, step_phase=0.0, lag=0.0):
 
 def test_gain_and_offset_from_two_blocks():
     icp, offset = 500e-6, 3e-12
-    found = blocks.gain_figures(linear_block(icp, offset, -20e-12), linear_block(icp, offset, 20e-12))
+    found = blocks.gain_figures(linear_block(icp, offset, -20e-12), linear_block(icp, offset, 20e-12),
+                                centre_block(icp, offset))
     assert found["icp"] == pytest.approx(icp)
     assert found["icp_settled"] == pytest.approx(icp)
     assert found["offset"] == pytest.approx(offset)
@@ -147,20 +152,21 @@ def test_gain_and_offset_from_two_blocks():
 
 def test_gain_and_offset_from_the_phases_read():
     icp, offset = 500e-6, -17e-12
-    found = blocks.gain_figures(linear_block(icp, offset, -31e-12, 1e-12), linear_block(icp, offset, 12e-12, -2e-12))
+    found = blocks.gain_figures(linear_block(icp, offset, -31e-12, 1e-12), linear_block(icp, offset, 12e-12, -2e-12),
+                                centre_block(icp, offset, 1.5e-12))
     assert found["icp"] == pytest.approx(icp)
     assert found["offset"] == pytest.approx(offset)
 
 
 def test_a_step_moves_more_than_the_settled_gain_and_keeps_the_offset():
-    """The gates' lag adds 200 uA to each step's gain and enters the two
-    steps' charges with opposite signs, so the offset stays."""
+    """The gates' lag adds 200 uA to one step's gain and 100 uA to the
+    other's, and the offset comes from the centre block alone."""
     icp, offset = 500e-6, 4e-12
     early = block(icp * (-30e-12 - offset), -30e-12, icp * (0 - offset) + 200e-6 * 30e-12, 0.0)
-    late = block(icp * (30e-12 - offset), 30e-12, icp * (0 - offset) - 200e-6 * 30e-12, 0.0)
-    found = blocks.gain_figures(early, late)
+    late = block(icp * (30e-12 - offset), 30e-12, icp * (0 - offset) - 100e-6 * 30e-12, 0.0)
+    found = blocks.gain_figures(early, late, centre_block(icp, offset))
     assert found["icp_settled"] == pytest.approx(icp)
-    assert found["icp"] == pytest.approx(700e-6)
+    assert found["icp"] == pytest.approx(650e-6)
     assert found["offset"] == pytest.approx(offset)
 
 
@@ -183,7 +189,8 @@ def test_the_whole_node_adds_the_charge_that_vctrl_takes_over_the_steps():
                           [1.0] * (settled + 1) + [1.0 + 0.01 * k for k in range(1, blocks.STEP_CYCLES + 1)])
     late = sampled_block(30e-12, 0.0, ramp,
                          [1.0] * (settled + 1) + [1.0 - 0.01 * k for k in range(1, blocks.STEP_CYCLES + 1)])
-    gain = blocks.gain_figures(early, late) | {"blocks": (early, late)}
+    centre = sampled_block(0.0, 0.0, [0.0] * len(ramp), [1.0] * len(ramp))
+    gain = blocks.gain_figures(early, late, centre) | {"blocks": (early, late, centre)}
     whole = blocks.whole_node_gain(gain, 10e-12, 0.3e-12)
     assert whole["icp_settled"] == pytest.approx(gain["icp_settled"])
     assert whole["icp"] - gain["icp"] == pytest.approx(1e-15 / 30e-12)
@@ -191,28 +198,28 @@ def test_the_whole_node_adds_the_charge_that_vctrl_takes_over_the_steps():
 
 def test_blocks_at_one_phase_fail():
     with pytest.raises(WaveformError):
-        blocks.gain_figures(block(-5e-15, 4e-12), block(5e-15, 4e-12))
+        blocks.gain_figures(block(-5e-15, 4e-12), block(5e-15, 4e-12), block(0.0, 0.0))
 
 
 def test_pump_that_does_not_act_fails():
     with pytest.raises(WaveformError):
-        blocks.gain_figures(block(1e-15), block(1e-15, 20e-12))
+        blocks.gain_figures(block(1e-15), block(1e-15, 20e-12), block(0.0, 0.0))
 
 
 def test_swapped_blocks_fail():
     with pytest.raises(WaveformError):
-        blocks.gain_figures(block(10e-15), block(-10e-15, 20e-12))
+        blocks.gain_figures(block(10e-15), block(-10e-15, 20e-12), block(0.0, 0.0))
 
 
 @pytest.mark.parametrize("early_step, late_step", [(-11e-15, 0.0), (0.0, 11e-15)])
 def test_a_step_that_moves_charge_the_wrong_way_fails(early_step, late_step):
     with pytest.raises(WaveformError, match="wrong way"):
-        blocks.gain_figures(block(-10e-15, -20e-12, early_step), block(10e-15, 20e-12, late_step))
+        blocks.gain_figures(block(-10e-15, -20e-12, early_step), block(10e-15, 20e-12, late_step), block(0.0, 0.0))
 
 
 def test_a_step_away_from_ref_fails():
     with pytest.raises(WaveformError, match="not towards it"):
-        blocks.gain_figures(block(-10e-15, -20e-12, 0.0, -25e-12), block(10e-15, 20e-12, 0.0, 0.0))
+        blocks.gain_figures(block(-10e-15, -20e-12, 0.0, -25e-12), block(10e-15, 20e-12, 0.0, 0.0), block(0.0, 0.0))
 
 
 def test_stage_delay_is_taken_from_the_latest_input_edge():
