@@ -77,7 +77,11 @@ sources' current. With 500 uA sources the gain at code 8 read 671 to
 731 uA at the loop bench's lock points (clean-clone CI run of e35d31f), and
 bandwidth stayed above 12 MHz at slow even at trim 0 (Design failures,
 section 34, item 6). The sources are therefore 3.5 times their references,
-350 uA, and the gain at code 8 is about 500 uA. The 4-bit trim sets
+350 uA, and the settled gain at code 8 is about 490 uA at typ. The out
+gates' levels follow the pulse widths over a few cycles, so in the cycles
+after a phase step the pump moves 1.07 to 1.23 times its settled gain, and
+the loop model takes that step gain (Loop model, section 2; Design
+failures, section 34, item 8). The 4-bit trim sets
 Icp = Inom x (1 + (trim - 8) / 32) through the
 reference mirror, from which the replicas and clamp references are taken as
 well. hold forces gu to vdd25 and gd to vss, ties both tails to the replica
