@@ -90,7 +90,7 @@ levels, and each passes through its own level_shift to 2.5 V.
      - in
      - 1.2 V static
      - Pump current trim, trim_in3 is the MSB,
-       Icp = 500 uA x (1 + (trim - 8) / 32)
+       Icp = Inom x (1 + (trim - 8) / 32), Inom the gain at code 8
    * - hold_in
      - in
      - 1.2 V static
@@ -298,9 +298,9 @@ references.
      - Always-on source and sink steered by switch pairs whose gates are
        AC-coupled from the PFD's drivers, 4-bit trim and hold switch
      - sg13_hv, rppd, cap_cmim
-     - 500 uA pump, 350 uA replica amplifiers, 200 uA reference (code 8),
+     - 350 uA pump, 350 uA replica amplifiers, 200 uA reference (code 8),
        plus the gate references and pulls
-     - Itrim = 3.125 uA x (24 + code), source 400u/2u, sink 360u/3u,
+     - Itrim = 3.125 uA x (24 + code), source 280u/2u, sink 252u/3u,
        switches 48u/0.4u PMOS and 40u/0.45u NMOS, 0.8 pF coupling to each
        gate, on levels restored by clamps referred to switch replicas,
        complementary replica amplifiers, hold switch to vmid of about
@@ -309,7 +309,7 @@ references.
      - Passive second-order filter
      - rppd, cap_cmim
      - none
-     - R1 rppd 1u x 46u, C1 three cap_cmim 58.3 um square, C2 cap_cmim
+     - R1 rppd 1.08u x 46u, C1 three cap_cmim 58.3 um square, C2 cap_cmim
        5 um square
    * - level_shift
      - Static 1.2 V to 2.5 V shifter, ten instances
