@@ -50,7 +50,11 @@ FILTER_ZERO     = "xtop.xlf.zero"
 TWO_RUN_CORNERS = ("fast",)   # whole loop over 30 min there (1971 s of CPU in CI)
 SETTLING_STEP   = 5e-12
 COUNTED         = 10
-LATE            = 10e-12
+# The reference is placed this late on the last copied edge, the step of the
+# whole-loop runs at typ and slow. Placed 10 ps late on the settling run's
+# locked offset, it made a step of about 5.5 ps, on which 1 ps of the model's
+# offset read as 18% (Design failures, section 34, item 9).
+PLACED          = 30e-12
 PERIOD_LIMIT    = 0.005
 
 # With the pump held off, ten cycles placed 10 ps late at fast moved vctrl by
@@ -879,9 +883,9 @@ def two_run(env, folder, settling_run, fref=FREF, alongside=None):
     vlock = running_lock_voltage(first, kvco, target)
     vcycles = vfirst + vlock - first["vctrl"]
 
-    # Ten cycles, the reference placed LATE past the locked offset
+    # Ten cycles, the reference placed PLACED past the last copied edge
     locked = settling["locked"]
-    delay = copy_error(folder / "settle.txt", env) - locked + LATE
+    delay = copy_error(folder / "settle.txt", env) + PLACED
     hints = hints_from(env, folder, band, "settle.ic")
     stop = SETTLE + (COUNTED + 3) / fref
     text = loop_deck(env, band, vcycles, placed_reference(env, fref, delay), stop, "cycles.txt", fref, top, hints,
@@ -973,7 +977,7 @@ def report_two_run(result):
     print(f"ten-cycle run: oscillator at {result['running'] / 1e9:.5f} GHz with vctrl {result['vrunning']:.4f} V "
           f"in the lock-voltage run, so lock voltage {result['vlock_loop']:.4f} V, vctrl start {result['vstart_cycles']:.4f} V")
     print(f"ten-cycle run: reference placed {result['delay'] * 1e12:.2f} ps after the copied edge, "
-          f"{LATE * 1e12:g} ps late on the locked offset")
+          f"{PLACED * 1e12:g} ps late on the copied edge")
     print(f"ten-cycle run: last copied edge phase error {cycles['copied_error'] * 1e12:8.2f} ps, "
           f"first placed edge {cycles['displacement'] * 1e12:.2f} ps later than a period after it")
     print(f"ten-cycle run: feedback period {cycles['period_before'] * 1e12:.2f} ps with vctrl "
