@@ -1596,3 +1596,17 @@ fallback (the planted faults' runs were not looked at).
    mean is no settled charge. A third block now holds fb on ref throughout,
    and the offset is its charge and phase over six cycles with the settled
    gain.
+
+10. The loop bench at slow on 4479076 read model_error_pct 52.25, with the
+    model's preset +59.84 mV from vctrl over the copied cycles. While the
+    reference is copied, the PFD sees no phase error, and its offset
+    (-13.70 ps at slow) makes the pump move about 7 fC a cycle; that mean
+    current holds vctrl about 43 mV above C1 across R1, in the transistor
+    loop as in the model. The preset put the whole 60 mV on the model's C1,
+    and the model then added its own drop, so it ran about 25 MHz fast and
+    its error grew to -38.8 ps where the transistors' stopped at -33.2 ps.
+    The model's step run now starts with a probe of its copied cycles, and
+    C1 starts that far below vlock + preset that vctrl over the model's own
+    copied cycles meets it. Run again on the lock points and transistor
+    errors of the benches (scratch runs, not kept), the model agreed within
+    6.15% at slow (loop bench on 4479076) and 7.35% at typ (on 174c667).

@@ -340,8 +340,9 @@ def reference_pwl(env, edges, fref):
 # Phase step
 # ------------------------------------------------------------------------------
 
-def step_deck(env, params, vstart, reference, stop, record, osdi):
+def step_deck(env, params, vstart, reference, stop, record, osdi, vctrl_record=None):
     """The loop on one band, f = fref n + kvco (v - vlock), from vctrl = vstart."""
+    vctrl_line = f"wrdata {vctrl_record} v(vctrl)\n" if vctrl_record else ""
     f0 = params["fref"] * params["n"]
     return f"""* behavioural loop, phase step, corner {env['CORNER']}
 .include {CELLS}
@@ -366,28 +367,53 @@ set num_threads=1
 pre_osdi {osdi}
 tran {STEP_MAX:g} {stop:.9e} 0 {STEP_MAX:g}
 eprvcd ref fb > {record}
-.endc
+{vctrl_line}.endc
 .end
 """
+
+
+def copied_vctrl(path, settle, fref):
+    """vctrl's mean over the BEFORE_STEP reference periods that end at settle."""
+    try:
+        if not Path(path).read_text().strip():
+            raise ModelError(f"{Path(path).name}: is empty")
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{Path(path).name}: cannot be read ({error})") from None
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise ModelError(f"{path.name}: holds no time and vctrl columns")
+    time, vctrl = data[:, 0], data[:, 1]
+    window = (time >= settle - BEFORE_STEP / fref) & (time <= settle)
+    if np.count_nonzero(window) < 10 or not np.all(np.isfinite(vctrl[window])):
+        raise ModelError(f"{path.name}: no vctrl over the {BEFORE_STEP} periods before {settle:g} s")
+    return float(np.trapezoid(vctrl[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
 def phase_step(env, folder, params, preset, step, cycles):
     """Phase errors (s) at the reference edges of the behavioural loop's step run.
 
-    The loop starts from vctrl = vlock + preset with the reference copied from
-    its feedback clock, as the loop bench settles, and the reference is then
-    stepped late by step and runs at fref. The first BEFORE_STEP errors are
-    those of the cycles before the step, and cycles errors follow it.
+    The loop starts with the reference copied from its feedback clock, as the
+    loop bench settles, and the reference is then stepped late by step and
+    runs at fref. preset is vctrl's mean over the last copied cycles, less
+    the lock voltage. With the reference copied, the PFD's offset makes the
+    pump move a net charge every cycle, whose mean current holds vctrl off
+    C1 by its drop across R1, in the model as in the transistor loop, so a
+    first settling run finds that drop, and the loop then starts with C1 that
+    far from vlock + preset. The first BEFORE_STEP errors are those of the
+    cycles before the step, and cycles errors follow it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     osdi = compile_model(folder, "vco_behav")
     fref = params["fref"]
-    vstart = params["vlock"] + preset
+    wanted = params["vlock"] + preset
     settle = loop_decks.SETTLE
 
-    # settling run, ref one bridge delay after fb, so the error reads zero
+    # settling runs, ref one bridge delay after fb, so the error reads zero
     copied = "Aref fb ref copy\n.model copy d_buffer(rise_delay=1p fall_delay=1p input_load=1f)\n"
+    ngspice(folder, "step_probe", step_deck(env, params, wanted, copied, settle + 2 / fref, "step_probe.vcd", osdi,
+                                            "step_probe.txt"))
+    vstart = wanted - (copied_vctrl(folder / "step_probe.txt", settle, fref) - wanted)
     ngspice(folder, "step_settle", step_deck(env, params, vstart, copied, settle + 2 / fref, "step_settle.vcd", osdi))
     signals, _ = read_vcd(folder / "step_settle.vcd")
     reaches(signals, "fb", settle + 2 / fref, 1 / fref)

@@ -425,3 +425,32 @@ def test_the_lock_voltage_run_tries_each_vdd33_start_before_the_next_offset(monk
     first, vstart, share = loop_decks.lock_voltage_run({}, tmp_path, 4, 1.1, FREF, None)
     assert tried == [(1.1, 0.75), (1.1, 0.9), (1.1, 0.6), (1.101, 0.75)]
     assert (vstart, share) == (pytest.approx(1.101), 0.75) and first == {"vctrl": vstart}
+
+
+# ------------------------------------------------------------------------------
+# vctrl over the model's copied cycles
+# ------------------------------------------------------------------------------
+
+def test_copied_vctrl_is_the_mean_over_the_periods_before_the_step(tmp_path):
+    """A ramp from 1.0 V, 1 mV a ns, has its mean over the two periods
+    (4 ns) before 16 ns at 14 ns."""
+    time = np.linspace(0, 20e-9, 2001)
+    path = tmp_path / "probe.txt"
+    np.savetxt(path, np.column_stack([time, 1.0 + 1e6 * time]))
+    assert behavioural.copied_vctrl(path, 16e-9, 500e6) == pytest.approx(1.014)
+
+
+@pytest.mark.parametrize("text", ["", "0 1\n1e-9 nan\n", "not numbers\n", "0\n1e-9\n"])
+def test_copied_vctrl_that_cannot_be_read_fails(tmp_path, text):
+    path = tmp_path / "probe.txt"
+    path.write_text(text)
+    with pytest.raises(behavioural.ModelError):
+        behavioural.copied_vctrl(path, 16e-9, 500e6)
+
+
+def test_copied_vctrl_needs_the_periods_before_the_step(tmp_path):
+    time = np.linspace(0, 10e-9, 1001)
+    path = tmp_path / "probe.txt"
+    np.savetxt(path, np.column_stack([time, np.ones_like(time)]))
+    with pytest.raises(behavioural.ModelError, match="no vctrl"):
+        behavioural.copied_vctrl(path, 16e-9, 500e6)
