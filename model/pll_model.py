@@ -220,10 +220,11 @@ def bench_loop(env, folder):
     describe(params)
     # The oscillator is still settling when the lock-voltage run reads the
     # lock voltage, so each preset is taken from the lock voltage that the
-    # compared run shows over its own cycles before the step. The model's
-    # vctrl stays where it starts while its reference is copied, and the
-    # transistor loop's does not, so the preset is vctrl's mean over those
-    # cycles, not its start (Design failures, section 34).
+    # compared run shows over its own cycles before the step. The preset is
+    # vctrl's mean over those cycles, not its start, since the transistor
+    # loop's vctrl moves while its reference is copied, and the model's step
+    # run meets it with vctrl over its own copied cycles (Design failures,
+    # section 34, items 7 and 10).
     if two_run:
         placed = transistor["cycles"]
         preset, step, cycles = placed["vctrl_before"] - transistor["vlock_step"], placed["displacement"], loop_decks.COUNTED
