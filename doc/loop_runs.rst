@@ -249,10 +249,12 @@ drifts by about 1 mV a cycle while it is copied.
 The reference is copied from fb until fb has risen and fallen after 16 ns.
 It is copied on through the next rising feedback crossing, and a quarter
 period later, with both high, it is handed over to a clock at the reference
-frequency. The clock's first rising edge is placed on fb at the locked offset
-with which the settling run ended, 10 ps late, so that the feedback leads
-its locked position by 10 ps. power_mw is the power of the three supplies
-over the ten cycles that follow.
+frequency. The clock's first rising edge is placed 30 ps late on the last
+copied edge, the step of the whole-loop runs at typ and slow, so that the
+feedback leads. Placed 10 ps late on the settling run's locked offset, it
+made a step of about 5.5 ps, on which 1 ps of the model's offset read as
+18% of model_error_pct (Design failures, section 34, item 9). power_mw is
+the power of the three supplies over the ten cycles that follow.
 
 5.3 Checks
 ^^^^^^^^^^
