@@ -29,9 +29,10 @@ def main():
     ref_edges = measure.crossings(time, wave["v(ref)"], half, "rise")
     fb_edges = measure.crossings(time, wave["v(fb)"], half, "rise")
 
-    # the step is where the reference edges turn periodic at 500 MHz
-    regular = [k for k in range(len(ref_edges) - CYCLES)
-               if abs(ref_edges[k + CYCLES] - ref_edges[k] - CYCLES / FREF) < 1e-12]
+    # the step is where the reference edges turn periodic at 500 MHz; the
+    # run ends a period after its last counted edge, so 40 edges span 39 periods
+    regular = [k for k in range(len(ref_edges) - CYCLES + 1)
+               if abs(ref_edges[k + CYCLES - 1] - ref_edges[k] - (CYCLES - 1) / FREF) < 1e-12]
     if not regular:
         sys.exit("plot_loop: no 40 regular reference cycles in the file")
     start = regular[0]

@@ -333,9 +333,11 @@ references.
 
 The loop parameters are listed below as planned and as measured by the loop
 model at its 16.0 GHz lock point of each corner after trim (the model bench
-in the clean-clone CI run of commit 43b0729, Loop model, section 4). Icp
-is the pump's gain, the charge per edge over the phase error, measured from
-the netlist.
+in the clean-clone CI run of commit 4315ef2, Loop model, section 2). Icp is
+the pump's gain, the charge per cycle over the phase error, measured from
+the netlist. The loop takes the gain of a step onto ref, because the pump's
+AC-coupled gates follow the pulse widths over a few cycles; the settled
+gain is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -346,47 +348,53 @@ the netlist.
      - As built
    * - Kvco
      - 330 MHz/V
-     - 397.4 MHz/V at typ (band 8, 1.322 V), 415.2 at slow (band 12,
-       1.266 V), 326.5 at fast (band 4, 1.066 V)
+     - 397.9 MHz/V at typ (band 8, 1.296 V), 421.1 at slow (band 12,
+       1.210 V), 326.1 at fast (band 4, 1.069 V)
    * - Icp
      - 500 uA at code 8
-     - 472.2 uA at typ (trim 1), 436.4 uA at slow (trim 0), 622.8 uA at fast
-       (trim 14), from the generated trim table
+     - 498.3 uA after a step at typ (trim 5; 431.1 settled), 419.7 at slow
+       (trim 0; 351.0 settled), 646.4 at fast (trim 14; 566.2 settled),
+       from the generated trim table
    * - R1
      - 12.9 kohm
-     - 11.89 kohm at typ (rppd 1u x 46u), 13.33 at slow, 10.61 at fast
+     - 11.02 kohm at typ (rppd 1.08u x 46u), 12.35 at slow, 9.83 at fast
    * - C1
      - 5.1 pF
      - 15.33 pF at typ (three cap_cmim 58.3 um square), 16.86 at slow,
        13.80 at fast
    * - C2
      - 0.32 pF total
-     - 487, 494 and 484 fF at typ, slow and fast with the pump switching
-       (426, 418 and 404 fF idle), of which the pump is 266 + 61, 261 + 77
-       and 228 + 80 fF (idle + switching share)
+     - 308, 305 and 317 fF at typ, slow and fast with the pump switching,
+       of which the pump is 145, 142 and 141 fF
    * - N
      - 32
      - 32, as four CML divide-by-2 stages and one CMOS divide-by-2
    * - loop delay
      - 1 ns sampling delay
-     - 1152, 1602 and 867 ps of tank-to-switch delay at typ, slow and fast,
+     - 833, 1121 and 685 ps of tank-to-switch delay at typ, slow and fast,
        plus half a reference period for the sampling
+   * - offset
+     - 0
+     - -0.59, -9.84 and +5.96 ps at typ, slow and fast (fb after ref
+       positive), from the block with fb on ref
    * - fc
      - 10 MHz
-     - 10.16, 10.74 and 9.96 MHz at typ, slow and fast
+     - 10.45, 10.40 and 9.97 MHz at typ, slow and fast (9.43 to 10.56 MHz
+       over the nine lock points)
    * - phase margin
      - 59 degrees
-     - 57.50, 52.81 and 59.83 degrees at typ, slow and fast (59.44, 55.44
-       and 62.22 with the idle C2); slow misses 55 degrees
+     - 65.64, 64.27 and 66.45 degrees at typ, slow and fast (63.35 to
+       66.96 over the nine lock points)
 
-Kvco is above the plan because the slope falls at both ends of the window and
-each band must still tune 400 MHz there. The Kvco row is from the varactor
-slices on fixed fractions of vdd25, which gave a spread of 10.5% at typ (band
-8), 4.7% at slow (band 12) and 20.4% at fast (band 4) over 0.9 to 1.5 V
-(``make kvco KVCO_BAND=B KVCO_CORNER=C`` on commit a77edcb). Gate biases
-that follow the slice threshold gave 3.91%, 4.99% and 4.88%, but stopped the
-bias block's start-up at typ and were not kept (Design failures, section 2,
-item 10).
+The step gain makes fc read high by up to about 10% against the gain that
+the loop has at its crossover (Loop model, section 2). Kvco is above the
+plan because the slope falls at both ends of the window and each band must
+still tune 400 MHz there. The Kvco row is from the varactor slices on fixed
+fractions of vdd25, which gave a spread of 10.5% at typ (band 8), 4.7% at
+slow (band 12) and 20.4% at fast (band 4) over 0.9 to 1.5 V (``make kvco
+KVCO_BAND=B KVCO_CORNER=C`` on commit a77edcb). Gate biases that follow the
+slice threshold gave 3.91%, 4.99% and 4.88%, but stopped the bias block's
+start-up at typ and were not kept (Design failures, section 2, item 10).
 
 6. Results
 ==========
