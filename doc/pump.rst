@@ -173,9 +173,17 @@ charge moved and returned within the cycle. The skew is the difference of
 the instants at which gu crosses gu_d and gd crosses gd_d after the ref
 edge, each placed by interpolation between time points.
 
-With the 350 uA sources (commit 2e30f9e) the bench was run at typ alone,
-``signoff sim -j 1 signoff/pll.toml pfd_cp --corner typ``. Its eight
-mismatch samples gave the ranges below.
+With the 350 uA sources, the figures below are ranges over the bench's
+eight mismatch samples at each corner, from the clean-clone CI run of
+commit 4315ef2 (the pfd_cp bench of ``signoff run signoff/pll.toml``). R1
+does not enter this bench. The gain at 1.2 V fell by about the sources'
+0.7 against the 500 uA figures further below. The gain against 1.2 V came
+closer at 0.6 V at typ and fast and stayed within 10% at 1.8 V there, but
+at slow it is -11.5 to -18.9% at 1.8 V. The static offset widened to
+-25.1 ps (slow, sample 2, 0.6 V) and +24.7 ps (fast, sample 5, 1.8 V),
+because the charge errors are now divided by a smaller current.
+
+The typical corner over 8 samples is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -192,30 +200,99 @@ mismatch samples gave the ranges below.
      - -8.3 to 9.2 ps
      - 5 ps at most
    * - Charge moved and returned
-     - 8.5 to 13.5 fC
+     - 8.6 to 13.5 fC
      - 7.5 to 16.0 fC
-     - 21.6 to 27.5 fC
+     - 21.5 to 27.6 fC
      - 12 fC at most
    * - Gain
-     - 432 to 467 uA
-     - 512 to 537 uA
-     - 464 to 503 uA
+     - 432 to 466 uA
+     - 508 to 533 uA
+     - 463 to 501 uA
      - within 10% of 1.2 V
    * - Static offset
      - -19.7 to 3.1 ps
      - -9.0 to 13.5 ps
-     - -4.9 to 17.1 ps
+     - -4.9 to 17.0 ps
      - within 15 ps
    * - Gain against 1.2 V
-     - -17.0 to -13.0 %
+     - -16.3 to -12.6 %
      - 
-     - -9.3 to -6.3 %
+     - -9.0 to -6.1 %
      - within 10%
 
-The gain at 1.2 V fell by the sources' 0.7, and the gain against 1.2 V came
-closer at 0.6 V (-17.7 to -21.6% before) and stayed within 10% at 1.8 V.
-Slow and fast were not run again on the 350 uA sources; their rows of the
-clean-clone CI run stand in the datasheet.
+The slow corner over 8 samples is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Quantity
+     - 0.6 V
+     - 1.2 V
+     - 1.8 V
+     - Target
+   * - Skew, UP minus DN
+     - -17.7 to 8.0 ps
+     - -15.7 to 10.5 ps
+     - -11.6 to 14.4 ps
+     - 5 ps at most
+   * - Charge moved and returned
+     - 6.9 to 11.8 fC
+     - 7.6 to 14.3 fC
+     - 30.2 to 33.8 fC
+     - 12 fC at most
+   * - Gain
+     - 414 to 449 uA
+     - 502 to 537 uA
+     - 415 to 475 uA
+     - within 10% of 1.2 V
+   * - Static offset
+     - -25.1 to 3.7 ps
+     - -20.6 to 7.9 ps
+     - -17.4 to 11.1 ps
+     - within 15 ps
+   * - Gain against 1.2 V
+     - -19.4 to -12.2 %
+     - 
+     - -18.9 to -11.5 %
+     - within 10%
+
+The fast corner over 8 samples is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Quantity
+     - 0.6 V
+     - 1.2 V
+     - 1.8 V
+     - Target
+   * - Skew, UP minus DN
+     - -6.4 to 5.4 ps
+     - -6.0 to 5.9 ps
+     - -5.6 to 6.2 ps
+     - 5 ps at most
+   * - Charge moved and returned
+     - 10.3 to 14.4 fC
+     - 12.2 to 20.4 fC
+     - 19.8 to 27.2 fC
+     - 12 fC at most
+   * - Gain
+     - 450 to 502 uA
+     - 539 to 563 uA
+     - 503 to 538 uA
+     - within 10% of 1.2 V
+   * - Static offset
+     - -14.3 to 2.6 ps
+     - 3.2 to 21.6 ps
+     - 6.5 to 24.7 ps
+     - within 15 ps
+   * - Gain against 1.2 V
+     - -18.1 to -10.8 %
+     - 
+     - -6.7 to -4.5 %
+     - within 10%
 
 The figures below, with the 500 uA sources, are ranges over the bench's
 eight mismatch samples at each corner, from ``signoff sim -j 1
