@@ -444,3 +444,29 @@ and it misses the 45 minutes by about 3. The spec check would need about
 2,400 s less CPU time across the benches. The pump's redesign can give it
 where it cuts the switching runs (roughly 2,000 s of CPU in the CI run, at
 six lock points a corner) or pfd_cp's 24 samples (2,230 s of job time).
+
+10. Clean-clone CI run of 4315ef2
+=================================
+
+The clean-clone CI run of 4315ef2 (``.ci/run`` on eight cores, empty HOME)
+took 52 minutes: the PLL's spec check 2,807 s, and its planted faults
+277 s, in which pump_mirror_half did not run because its patch no longer
+applied. With that fault run, about 540 s as in the run of e35d31f, CI
+would take about 57 minutes, 12 over the 45 that it is held to. The
+command benches printed the CPU times below in seconds.
+
+==========  =======  =======  =======
+Bench       typ      slow     fast
+==========  =======  =======  =======
+model       1974     1477     1643
+cold_start  999      906      1028
+loop        2112     2044     2117
+==========  =======  =======  =======
+
+The loop row adds the transistor loop (1839, 1796 and 1742 s, the last by
+the two-run method) and the model's part (274, 249 and 376 s). Against the
+run of e35d31f the model and cold-start benches grew by about 25 to 55%,
+because every lock point now has a third gain run with fb on ref and three
+more cycles after a step in each of the other two (Loop model, section 2),
+and the ten-cycle run at fast moves further with its 30 ps step. The cuts
+listed in section 9.5 were not made, so CI stays over its 45 minutes.

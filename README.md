@@ -28,27 +28,24 @@ connects them with the coil. `layout/div2_first.py` draws div2_first
 
 ## 2. Results
 
-The PFD and charge pump have since been redesigned (identical 1.2 V drivers,
-steered pairs with AC-coupled gates; doc/pump.rst). The clean-clone CI run
-of commit e35d31f on them ended in SIGNOFF FAIL for the PLL: bandwidth read
-13.453 MHz at slow (limit 12), the loop bench at fast stopped, so
-lock_corners and model_agreement have no fast figure, model_agreement read
-50.72% at typ and 70.94% at slow, and the planted pump_mirror_half fault
-could catch nothing while bandwidth failed. phase_margin (57.20 deg worst),
-ref_spur (-53.34 dBc), hold_pull (7.09 mV), lock_typ (4.631 ps), power
-(115.34 mW), cold_start (14.402 us) and the jitter estimate (0.1915 ps)
-were met in that run, and static_phase (-24.77 ps at slow sample 2) stays
-pending. The causes and the next steps are in doc/failures.rst, section 34.
-The table below is from the run on the first pump.
-
-Every figure below is from the clean-clone CI run of commit 209d2cf
+Every figure below is from the clean-clone CI run of commit 4315ef2
 (`.ci/run` with an empty HOME, which runs `signoff run` on
-signoff/div2_first.toml and signoff/pll.toml, each whole, in 53 minutes on
+signoff/div2_first.toml and signoff/pll.toml, each whole, in 52 minutes on
 8 cores). The drawn block's configuration ended in SIGNOFF PASS (0 DRC
 errors, LVS match, divide_alone and input_load met, its layout fault
-caught). The PLL's ended in SIGNOFF OPEN: 21 of 23 spec items met, and
-phase_margin and static_phase missed, both in `signoff/pending` with their
-reasons; its four planted faults were caught.
+caught). The PLL's spec check ended OPEN: 22 of 23 rows met, and
+static_phase missed, which stands in `signoff/pending` with its reason. In
+that run the planted fault pump_mirror_half could not be applied, because
+its patch still named the pump's 500 uA sources, so the PLL's run ended in
+SIGNOFF FAIL; the patch names the 350 uA sources from commit 220ac9d on.
+CI took 52 minutes, over the 45 that it is held to and the 30 that it aims
+at (Bench CPU time).
+
+The PFD and charge pump are the redesigned ones (identical 1.2 V drivers,
+steered pairs with AC-coupled gates; PFD and charge pump). Their sources carry
+350 uA, R1 is 11.0 kohm, and the loop model takes the pump's gain after a
+phase step, 1.0 to 1.2 times its settled gain, because the AC-coupled gates
+follow the pulse widths over a few cycles (Loop model, section 2).
 
 **Netlists.** div2_first is simulated from its extracted layout
 (capacitance with coupling, written by signoff from the GDS) in every bench
@@ -64,59 +61,46 @@ loop. At fast the whole loop takes over 30 minutes, so the bench takes the
 specification's two-run method: lock_error_ps comes from the settling run,
 whose oscillator and HBT dividers are behavioural, and power and
 model_error_pct from ten reference cycles of the whole transistor loop
-with the extracted divider. The model rows come from the loop model fitted
-to block simulations at the same corner (doc/model.rst), the logic rows
-from Icarus, and the flow rows from the stock OpenROAD flow (doc/flow.rst).
+with the extracted divider, placed 30 ps late on the last copied edge. The
+model rows come from the loop model fitted to block simulations at the
+same corner (Loop model), the logic rows from Icarus, and the flow rows
+from the stock OpenROAD flow (Logic flow).
 
 | Row | Worst figure | Limit | Where | Netlist | Status |
 |-----|--------------|-------|-------|---------|--------|
-| lock_typ | 0.888 ps | at most 25 ps | typ | div2_first extracted | met |
-| lock_corners | 11.884 ps (0.888 to 11.884) | at most 25 ps | slow | div2_first extracted | met |
-| model_agreement | 13.35 % (4.75 to 13.35) | at most 20 % | typ | div2_first extracted | met |
-| power | 117.66 mW | at most 150 mW | typ | div2_first extracted | met |
-| bandwidth | 8.916 MHz (8.916 to 10.886) | 8 to 12 MHz | typ | div2_first extracted | met |
-| phase_margin | 51.99 deg (51.99 to 59.39) | at least 55 deg | slow | div2_first extracted | pending |
-| jitter (estimate) | 0.1962 ps (0.1518 to 0.1962) | at most 1.5 ps | slow | div2_first extracted | met |
-| jitter_stretch (estimate) | 0.1962 ps (0.1518 to 0.1962) | at most 1.2 ps | slow | div2_first extracted | met (stretch) |
-| cold_start | 14.402 us (11.59 to 14.402) | at most 20 us | typ | div2_first extracted | met |
-| logic_bench | 0 | at most 0 | no corner | RTL | met |
-| logic_cases | 28 | at least 6 | no corner | RTL | met |
-| reset_unknowns | 0 | at most 0 | no corner | RTL | met |
-| setup_slack | 1.579 ns | at least 0 ns | flow's slow corner | routed logic | met |
-| hold_slack | 0.110 ns | at least 0 ns | flow's fast corner | routed logic | met |
-| route_violations | 0 | at most 0 | flow | routed logic | met |
-| bands_low | 15.322 GHz (13.934 to 15.322) | at most 15.6 GHz | fast | div2_first extracted | met |
-| bands_high | 16.755 GHz (16.755 to 18.076) | at least 16.4 GHz | slow | div2_first extracted | met |
-| bands_overlap | 55.391 % (55.391 to 60.512) | at least 30 % | slow | div2_first extracted | met |
-| output_swing | 710.73 mV (710.73 to 1236.4) | at least 400 mV | slow | div2_first extracted | met |
-| div2_range | 2 at every point | 1.99 to 2.01 | every point | div2_first extracted | met |
-| ref_spur | -44.60 dBc (-50.57 to -44.60) | at most -42 dBc | slow | div2_first extracted | met |
-| static_phase | -37.665 ps (-37.665 to 20.947) | -20 to 20 ps | fast sample 4 | schematics | pending |
-| hold_pull (project) | 9.5191 mV (7.6451 to 9.5191) | at most 10 mV | fast | schematics | met |
-| monitor_threshold (project) | 165.04 ps (165.04 to 233.4) | 140 to 260 ps | fast | schematics | met |
-| divide_alone (drawn block) | 2 at every point | 1.99 to 2.01 | every point | div2_first extracted | met |
-| input_load (drawn block, project) | 16.008 fF (14.285 to 16.008) | at most 26 fF | slow | div2_first extracted | met |
-
-Against the last runs on schematics alone (the clean-clone CI runs of
-2960505 and, for the model rows, 40efebc), the drawn divider moved
-lock_typ from 3.962 to 0.888 ps, lock_corners from 10.007 to 11.884 ps at
-slow, model_agreement from 16.90 % at slow to 13.35 % at typ, power from
-117.49 to 117.66 mW, bandwidth's low end from 9.284 to 8.916 MHz, phase
-margin at slow from 52.07 to 51.99 degrees, and ref_spur at slow from
--42.38 to -44.60 dBc and the jitter estimate from 0.1964 to 0.1962 ps;
-cold_start's worst stays 14.402 us, the band rows moved by less than
-0.2%, and the logic, flow, static_phase, hold and monitor rows are
-unchanged. At fast
-the decks that hold the oscillator with its four dividers found no
-operating point by Newton with the extracted block; they fall back to
-ngspice's ramped transient or to another start of vdd33 (Design failures,
-section 32).
+| lock_typ | 4.951 ps | at most 25 ps | typ | schematic (div2_first extracted) | met on the schematic |
+| lock_corners | 17.352 ps (3.821 to 17.352) | at most 25 ps | slow | schematic (div2_first extracted) | met on the schematic |
+| model_agreement | 15.4 % (1.52 to 15.4) | at most 20 % | typ | model against schematic (div2_first extracted) | met on the schematic |
+| power | 114.96 mW | at most 150 mW | typ | schematic (div2_first extracted) | met on the schematic |
+| bandwidth | 9.431 MHz (9.431 to 10.563) | 8 to 12 MHz | typ | model on schematic (div2_first extracted) blocks | met on the schematic |
+| phase_margin | 63.35 deg (63.35 to 66.96) | at least 55 deg | slow | model on schematic (div2_first extracted) blocks | met on the schematic |
+| jitter | 0.1673 ps (0.139 to 0.1673, estimate) | at most 1.5 ps | slow | model on schematic (div2_first extracted) blocks | met on the schematic |
+| jitter_stretch | 0.1673 ps (0.139 to 0.1673, estimate) | at most 1.2 ps | slow | model on schematic (div2_first extracted) blocks | met on the schematic (stretch) |
+| cold_start | 14.402 us (13.698 to 14.402) | at most 20 us | typ | model on schematic (div2_first extracted) blocks | met on the schematic |
+| logic_bench | 0 | at most 0 | typ | configured | met |
+| logic_cases | 28 | at least 6 | typ | configured | met |
+| reset_unknowns | 0 | at most 0 | typ | configured | met |
+| setup_slack | 1.575 ns | at least 0 ns | typ | configured | met |
+| hold_slack | 0.105 ns | at least 0 ns | typ | configured | met |
+| route_violations | 0 | at most 0 | typ | configured | met |
+| bands_low | 15.322 GHz (13.9342 to 15.3219) | at most 15.6 GHz | fast | schematic (div2_first extracted) | met on the schematic |
+| bands_high | 16.755 GHz (16.755 to 18.0762) | at least 16.4 GHz | slow | schematic (div2_first extracted) | met on the schematic |
+| bands_overlap | 55.391 % (55.3912 to 60.5121) | at least 30 % | slow | schematic (div2_first extracted) | met on the schematic |
+| output_swing | 710.73 mV (710.731 to 1236.38) | at least 400 mV | slow | schematic (div2_first extracted) | met on the schematic |
+| div2_range | 2 | 1.99 to 2.01 | typ fin=2000000000.0 temp=-40 | schematic (div2_first extracted) | met on the schematic |
+| ref_spur | -56.73 dBc (-66.51 to -56.73) | at most -42 dBc | slow | schematic (div2_first extracted) | met on the schematic |
+| static_phase | -25.067 ps (-25.0671 to 24.7261) | -20 to 20 ps | slow sample 2 | schematic | missed on the schematic |
+| hold_pull | 7.1248 mV (6.504 to 7.1248) | at most 10 mV | typ | schematic | met on the schematic |
+| monitor_threshold | 165.04 ps (165.039 to 233.398) | 140 to 260 ps | fast | schematic | met on the schematic |
+| divide_alone (drawn block) | 2 | 1.99 to 2.01 | typ fin=2000000000.0 temp=-40 | layout | met |
+| input_load (drawn block) | 16.008 fF (14.2846 to 16.0075) | at most 26 fF | slow | layout | met |
 
 The locked loop's offset comes mostly from the PFD and pump at the loop's
-own edges. fb is driven by a three-stage driver in div2_cmos, since a slow fb
-edge had added 9 to 18 ps (Design failures, section 14). static_phase is
-the pfd_cp bench with mismatch, where sample 4 misses at 0.6 V at every
-corner (PFD and charge pump, section 5).
+own edges. static_phase is the pfd_cp bench with mismatch, where sample 2
+misses at 0.6 V at slow and sample 5 at 1.8 V at fast (PFD and charge pump,
+section 3). It is a candidate for the specification's out_of_reach records:
+three recorded attempts of the redesign did not move it (Design failures,
+section 33).
 
 The jitter figures are estimates from .noise and the oscillator's impulse
 sensitivity, 10 kHz to 100 MHz with the reference left out; ngspice has no
@@ -126,9 +110,8 @@ feedback, wrong-way band search, fine compare on the wrong-side neighbour,
 halved pump output mirror) and the drawn block's open latch tail are
 checked by every `signoff run` of their configuration.
 The CPU time of every bench at every corner is in doc/cpu_time.rst, and the
-lock transient at typ in doc/plots/lock_typ.png (the loop bench at typ on
-0b95f41, whose transistor circuits are those of b6823f7, before the 0.25 pF
-replica reservoir; it was not drawn again).
+lock transient at typ in doc/plots/lock_typ.png (the loop bench at typ in
+the clean-clone CI run of 4315ef2, drawn by benches/plot_loop.py).
 
 ## 3. Set-up
 
