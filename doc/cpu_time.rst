@@ -465,8 +465,9 @@ loop        2112     2044     2117
 
 The loop row adds the transistor loop (1839, 1796 and 1742 s, the last by
 the two-run method) and the model's part (274, 249 and 376 s). Against the
-run of e35d31f the model and cold-start benches grew by about 25 to 55%,
-because every lock point now has a third gain run with fb on ref and three
-more cycles after a step in each of the other two (Loop model, section 2),
-and the ten-cycle run at fast moves further with its 30 ps step. The cuts
+run of e35d31f (model 1104, 940 and 1477 s; cold_start 784, 619 and
+799 s) the model bench grew by 11 to 79% and the cold-start bench by 27 to
+46%, because every lock point now has a third gain run with fb on ref and
+three more cycles after a step in each of the other two (Loop model,
+section 2). The cuts
 listed in section 9.5 were not made, so CI stays over its 45 minutes.
