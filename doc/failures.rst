@@ -1610,3 +1610,19 @@ fallback (the planted faults' runs were not looked at).
     copied cycles meets it. Run again on the lock points and transistor
     errors of the benches (scratch runs, not kept), the model agreed within
     6.15% at slow (loop bench on 4479076) and 7.35% at typ (on 174c667).
+
+11. The clean-clone CI run of 4315ef2 met every loop row on the 350 uA
+    sources, R1 of 11.0 kohm, the step gain and the matched preset:
+    lock_typ 4.951 ps, lock_corners 3.821 to 17.352 ps, model_agreement
+    1.52 to 15.40%, bandwidth 9.431 to 10.563 MHz, phase_margin 63.35 to
+    66.96 degrees, ref_spur -56.73 dBc, hold_pull 7.12 mV, cold_start
+    14.402 us and power 114.96 mW, and the jitter estimate 0.1673 ps.
+    static_phase stayed pending (-25.07 ps at slow sample 2, +24.73 ps at
+    fast sample 5). The planted fault pump_mirror_half could not be applied,
+    because its patch still named the 500 uA sources, so the PLL's run
+    ended in SIGNOFF FAIL; the patch was rewritten for the 350 uA sources.
+    At typ model_agreement's largest difference, 4.62 ps, fell at cycle 24,
+    where the model's error read -0.33 ps between -2.37 and -2.38 ps: one
+    edge of the behavioural loop out of line by about 2 ps. Without that
+    cycle the difference stays under about 2.5 ps (8%). Its cause was not
+    traced.
