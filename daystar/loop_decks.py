@@ -306,9 +306,9 @@ def initial_states(env, band, trim):
     # Left to the operating point, the pump's out gates start at their
     # restored on levels, where both out switches pass current, and vctrl
     # moved 70 to 170 mV in the first 10 ns while they settled. The dump
-    # gates sit at their restored levels in lock as at rest, and held below
-    # them they stopped the operating point at fast (Design failures,
-    # section 34), so only the out gates are set.
+    # gates sit at their restored levels in lock as at rest, and held past
+    # their clamps they stopped the operating point at fast (Design failures,
+    # section 34, item 7), so only the out gates are set.
     items += pump_idle(rail["io"], "xtop.xcp.", OUT_GATES)
     return ".ic " + "\n+ ".join(" ".join(items[k:k + 6]) for k in range(0, len(items), 6)) + "\n"
 

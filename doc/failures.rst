@@ -1595,7 +1595,13 @@ fallback (the planted faults' runs were not looked at).
    left -7 fC a cycle on ref, the one from 30 ps early +0.6 fC), so their
    mean is no settled charge. A third block now holds fb on ref throughout,
    and the offset is its charge and phase over six cycles with the settled
-   gain.
+   gain. At fast it read +11.34 ps (loop bench on 4479076), still 7.5 ps
+   from the settling run's locked offset, whose oscillator is behavioural
+   and leaves the varactors' load off vctrl; that gap was not traced. On the
+   ten-cycle run placed 30 ps late on the copied edge, with the preset of
+   item 10, the model agreed within 1.52% whichever of the two offsets it
+   took (scratch runs on the lock point of the loop bench at fast on
+   a352f4a, not kept), and 1.52% in the CI run of 4315ef2.
 
 10. The loop bench at slow on 4479076 read model_error_pct 52.25, with the
     model's preset +59.84 mV from vctrl over the copied cycles. While the

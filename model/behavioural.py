@@ -374,12 +374,13 @@ eprvcd ref fb > {record}
 
 def copied_vctrl(path, settle, fref):
     """vctrl's mean over the BEFORE_STEP reference periods that end at settle."""
+    path = Path(path)
     try:
-        if not Path(path).read_text().strip():
-            raise ModelError(f"{Path(path).name}: is empty")
+        if not path.read_text().strip():
+            raise ModelError(f"{path.name}: is empty")
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
-        raise ModelError(f"{Path(path).name}: cannot be read ({error})") from None
+        raise ModelError(f"{path.name}: cannot be read ({error})") from None
     if data.ndim != 2 or data.shape[1] < 2:
         raise ModelError(f"{path.name}: holds no time and vctrl columns")
     time, vctrl = data[:, 0], data[:, 1]

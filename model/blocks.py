@@ -820,7 +820,7 @@ def block_charges(figures, c1, c_vctrl):
 
 
 def gain_figures(early, late, centre):
-    """Pump gain, static offset, reset overlap and PFD delay from the early and late blocks.
+    """Pump gain, static offset, reset overlap and PFD delay from the early, late and centre blocks.
 
     Each block's phase is fb less ref at half swing of the PFD's inputs, as the
     loop bench reads its phase error, so the offset is the loop's. The
@@ -832,9 +832,9 @@ def gain_figures(early, late, centre):
     step moves more charge than the settled gain gives (Loop model, section
     2). The centre block holds fb on ref throughout, and its charge and
     phase over its counted and stepped cycles give the offset with the
-    settled gain. The steps onto ref were tried for it, but the UP and DN
-    gates' lags differ, and at fast their mean put the offset 4 ps from the
-    transistor loop's (Design failures, section 34, item 9).
+    settled gain. The mean of the steps onto ref was tried for it first,
+    but the UP and DN gates' lags differ, so that mean is no settled charge
+    (Design failures, section 34, item 9).
     """
     span = late["phase"] - early["phase"]
     if not span > 0:
