@@ -1599,9 +1599,10 @@ fallback (the planted faults' runs were not looked at).
    from the settling run's locked offset, whose oscillator is behavioural
    and leaves the varactors' load off vctrl; that gap was not traced. On the
    ten-cycle run placed 30 ps late on the copied edge, with the preset of
-   item 10, the model agreed within 1.52% whichever of the two offsets it
-   took (scratch runs on the lock point of the loop bench at fast on
-   a352f4a, not kept), and 1.52% in the CI run of 4315ef2.
+   item 10, the model agreed within 1.54% with the centre block's offset
+   and 1.09% with the settling run's (scratch runs on the lock point of the
+   loop bench at fast on a352f4a, not kept), and within 1.52% in the CI run
+   of 4315ef2.
 
 10. The loop bench at slow on 4479076 read model_error_pct 52.25, with the
     model's preset +59.84 mV from vctrl over the copied cycles. While the
