@@ -60,7 +60,11 @@ hold_pull (mV)            at most 10      6.83        8.00      6.65       6.62
 
 static_phase is one nominal run at each crossing, with no mismatch samples.
 The static_phase and hold_pull figures are those of the steered pump and
-the PFD of one supply, from the same calls on commit 15ef393.
+the PFD of one supply, from the same calls on commit 15ef393, with the
+pump's 500 uA sources. They were not run again on its 350 uA sources
+(commit 2e30f9e on), at which the corners' static offsets widened by up to
+about 5 ps in the clean-clone CI run of 4315ef2 (PFD and charge pump,
+section 3).
 
 The phase monitor printed the same threshold for fb late and for fb early at
 every crossing, because its two halves and the two bench sources are mirror
