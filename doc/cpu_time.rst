@@ -471,3 +471,9 @@ run of e35d31f (model 1104, 940 and 1477 s; cold_start 784, 619 and
 three more cycles after a step in each of the other two (Loop model,
 section 2). The cuts
 listed in section 9.5 were not made, so CI stays over its 45 minutes.
+
+The clean-clone CI run of 220ac9d, with the fault's patch moved to the
+350 uA sources, exited 0 in 50 minutes (12:47 to 13:37 UTC): spec check
+2,278 s, planted faults 689 s with all four caught. Its spec figures equal
+those of 4315ef2. Fewer other runs shared the cores than in the run of
+4315ef2, which took 2,807 s for the same spec check.

@@ -1633,3 +1633,5 @@ fallback (the planted faults' runs were not looked at).
     edge of the behavioural loop out of line by about 2 ps. Without that
     cycle the difference stays under about 2.5 ps (8%). Its cause was not
     traced.
+    The clean-clone CI run of 220ac9d, with the patch moved, exited 0 in
+    50 minutes with the same figures and all four planted faults caught.

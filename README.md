@@ -37,9 +37,12 @@ caught). The PLL's spec check ended OPEN: 22 of 23 rows met, and
 static_phase missed, which stands in `signoff/pending` with its reason. In
 that run the planted fault pump_mirror_half could not be applied, because
 its patch still named the pump's 500 uA sources, so the PLL's run ended in
-SIGNOFF FAIL; the patch names the 350 uA sources from commit 220ac9d on.
-CI took 52 minutes, over the 45 that it is held to and the 30 that it aims
-at (Bench CPU time).
+SIGNOFF FAIL. The patch names the 350 uA sources from commit 220ac9d on,
+and the clean-clone CI run of 220ac9d exited 0 in 50 minutes: the PLL's
+run ended in SIGNOFF OPEN with the same 22 of 23 rows met and the same
+figures, and all four planted faults caught; div2_first ended in SIGNOFF
+PASS. CI takes 50 minutes, over the 45 that it is held to and the 30 that
+it aims at (Bench CPU time).
 
 The PFD and charge pump are the redesigned ones (identical 1.2 V drivers,
 steered pairs with AC-coupled gates; PFD and charge pump). Their sources carry
