@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from daystar import loop_decks, spice  # noqa: E402
+from daystar import loop_decks, measure, spice  # noqa: E402
 from daystar.measure import WaveformError, phase_errors  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -342,7 +342,7 @@ def reference_pwl(env, edges, fref):
 
 def step_deck(env, params, vstart, reference, stop, record, osdi, vctrl_record=None):
     """The loop on one band, f = fref n + kvco (v - vlock), from vctrl = vstart."""
-    vctrl_line = f"wrdata {vctrl_record} v(vctrl)\n" if vctrl_record else ""
+    vctrl_line = f"set wr_singlescale\nset wr_vecnames\nwrdata {vctrl_record} v(vctrl)\n" if vctrl_record else ""
     f0 = params["fref"] * params["n"]
     return f"""* behavioural loop, phase step, corner {env['CORNER']}
 .include {CELLS}
@@ -374,20 +374,12 @@ eprvcd ref fb > {record}
 
 def copied_vctrl(path, settle, fref):
     """vctrl's mean over the BEFORE_STEP reference periods that end at settle."""
-    path = Path(path)
     try:
-        if not path.read_text().strip():
-            raise ModelError(f"{path.name}: is empty")
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as error:
-        raise ModelError(f"{path.name}: cannot be read ({error})") from None
-    if data.ndim != 2 or data.shape[1] < 2:
-        raise ModelError(f"{path.name}: holds no time and vctrl columns")
-    time, vctrl = data[:, 0], data[:, 1]
-    window = (time >= settle - BEFORE_STEP / fref) & (time <= settle)
-    if np.count_nonzero(window) < 10 or not np.all(np.isfinite(vctrl[window])):
-        raise ModelError(f"{path.name}: no vctrl over the {BEFORE_STEP} periods before {settle:g} s")
-    return float(np.trapezoid(vctrl[window], time[window]) / (time[window][-1] - time[window][0]))
+        wave = measure.read_wrdata(path, ["v(vctrl)"])
+        return loop_decks.window_mean(wave["time"], wave["v(vctrl)"], settle - BEFORE_STEP / fref, settle)
+    except WaveformError as error:
+        raise ModelError(f"{Path(path).name}: no vctrl over the {BEFORE_STEP} periods before {settle:g} s "
+                         f"({error})") from None
 
 
 def phase_step(env, folder, params, preset, step, cycles):

@@ -436,11 +436,12 @@ def test_copied_vctrl_is_the_mean_over_the_periods_before_the_step(tmp_path):
     (4 ns) before 16 ns at 14 ns."""
     time = np.linspace(0, 20e-9, 2001)
     path = tmp_path / "probe.txt"
-    np.savetxt(path, np.column_stack([time, 1.0 + 1e6 * time]))
+    np.savetxt(path, np.column_stack([time, 1.0 + 1e6 * time]), header="time v(vctrl)", comments="")
     assert behavioural.copied_vctrl(path, 16e-9, 500e6) == pytest.approx(1.014)
 
 
-@pytest.mark.parametrize("text", ["", "0 1\n1e-9 nan\n", "not numbers\n", "0\n1e-9\n"])
+@pytest.mark.parametrize("text", ["", "time v(vctrl)\n0 1\n1e-9 nan\n", "not numbers\n", "time v(vctrl)\n0\n1e-9\n",
+                                  "0 1\n2e-8 1\n"])
 def test_copied_vctrl_that_cannot_be_read_fails(tmp_path, text):
     path = tmp_path / "probe.txt"
     path.write_text(text)
@@ -451,6 +452,6 @@ def test_copied_vctrl_that_cannot_be_read_fails(tmp_path, text):
 def test_copied_vctrl_needs_the_periods_before_the_step(tmp_path):
     time = np.linspace(0, 10e-9, 1001)
     path = tmp_path / "probe.txt"
-    np.savetxt(path, np.column_stack([time, np.ones_like(time)]))
+    np.savetxt(path, np.column_stack([time, np.ones_like(time)]), header="time v(vctrl)", comments="")
     with pytest.raises(behavioural.ModelError, match="no vctrl"):
         behavioural.copied_vctrl(path, 16e-9, 500e6)
