@@ -47,6 +47,8 @@ PUMP_START = 1e-9
 SETTLE_CYCLES = 6         # the pump's gates settle in about 2 cycles a time constant
 MEASURED_CYCLES = 3
 STEP_CYCLES = 3           # cycles read after fb steps onto ref, as the loop's pump sees a step
+COUNTED = range(SETTLE_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES)
+STEPPED = range(SETTLE_CYCLES + MEASURED_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES + STEP_CYCLES)
 SAMPLE_BEFORE = 100e-12
 PUMP_STEP = 20e-12
 CMOS_DELAY = 200e-12      # first guess of the CMOS divider's delay; the pump run reads the true fb edges
@@ -779,15 +781,13 @@ def block_figures(time, ref, fb, vctrl, zero, drive_up, drive_down, fref, c1, c_
 
     zero_at = [float(np.interp(at, time, zero)) for at in samples]
     vctrl_at = [float(np.interp(at, time, vctrl)) for at in samples]
-    counted = range(SETTLE_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES)
-    stepped = range(SETTLE_CYCLES + MEASURED_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES + STEP_CYCLES)
 
     ref_edges = measure.crossings(time, ref, high12 / 2, "rise")
     fb_edges = measure.crossings(time, fb, high12 / 2, "rise")
     ups = pulses(time, drive_up)
     downs = pulses(time, drive_down)
     overlaps, delays, phases, step_phases = [], [], [], []
-    for cycle in [*counted, *stepped]:
+    for cycle in [*COUNTED, *STEPPED]:
         start, end = samples[cycle], samples[cycle + 1]
         up = [pulse for pulse in ups if start <= pulse[0] < end]
         down = [pulse for pulse in downs if start <= pulse[0] < end]
@@ -796,7 +796,7 @@ def block_figures(time, ref, fb, vctrl, zero, drive_up, drive_down, fref, c1, c_
         if len(up) != 1 or len(down) != 1 or ref_edge.size != 1 or fb_edge.size != 1:
             raise measure.WaveformError(f"cycle {cycle} of the pump run has {len(up)} UP and {len(down)} DN pulses, "
                                         f"{ref_edge.size} ref and {fb_edge.size} fb edges, one of each expected")
-        if cycle in stepped:
+        if cycle in STEPPED:
             step_phases.append(fb_edge[0] - ref_edge[0])
             continue
         overlaps.append(max(0.0, min(up[0][1], down[0][1]) - max(up[0][0], down[0][0])))
@@ -811,10 +811,8 @@ def block_charges(figures, c1, c_vctrl):
     """Charge a cycle of a block over its counted cycles and over those after
     its step, from C1 and the capacitance c_vctrl at vctrl."""
     charge = [c1 * zero + c_vctrl * vctrl for zero, vctrl in zip(figures["zero_at"], figures["vctrl_at"])]
-    counted = range(SETTLE_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES)
-    stepped = range(SETTLE_CYCLES + MEASURED_CYCLES, SETTLE_CYCLES + MEASURED_CYCLES + STEP_CYCLES)
-    per_cycle = [charge[cycle + 1] - charge[cycle] for cycle in counted]
-    step_cycle = [charge[cycle + 1] - charge[cycle] for cycle in stepped]
+    per_cycle = [charge[cycle + 1] - charge[cycle] for cycle in COUNTED]
+    step_cycle = [charge[cycle + 1] - charge[cycle] for cycle in STEPPED]
     return {"charge": float(np.mean(per_cycle)), "per_cycle": per_cycle,
             "step_charge": float(np.mean(step_cycle)), "step_per_cycle": step_cycle}
 
