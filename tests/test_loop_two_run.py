@@ -376,16 +376,17 @@ def test_a_failed_check_at_fast_ends_the_bench(monkeypatch, tmp_path):
         bench_with_stand_ins(monkeypatch, tmp_path, "fast", passed=False)
 
 
-def test_two_run_measures_beside_the_ten_cycles_at_the_loops_lock_voltage(monkeypatch, tmp_path):
-    """alongside gets the lock-voltage run's lock voltage, 3.3 MHz at
-    330 MHz/V below the 1.10 V it ran at, and runs after that run."""
+def two_run_with_stand_ins(monkeypatch, tmp_path, copied=0.0):
+    """two_run with every run replaced, the copied edge's error copied, and
+    the settling run locked at -1 ps; the order of the runs, what alongside
+    returned and the delays that placed the reference."""
     order = []
     target = FREF * loop_decks.DIVIDE
     tuned = {"bands": [], "curves": {}, "locks": {}, "runs": 0}
     monkeypatch.setattr(loop_decks, "tune", lambda env, folder, fref, record: record.update(tuned) or (4, 1.07, 330e6))
     monkeypatch.setattr(loop_decks, "locking_run", lambda *args: order.append("locking") or (
         {"vctrl": 1.10, "running": target + 3.3e6, "initial": 0.0}, 1.09, 0.75, 1.0))
-    monkeypatch.setattr(loop_decks, "copy_error", lambda path, env: 0.0)
+    monkeypatch.setattr(loop_decks, "copy_error", lambda path, env: copied)
     monkeypatch.setattr(loop_decks, "hints_from", lambda *args: "")
     monkeypatch.setattr(loop_decks, "loop_deck", lambda *args, **kwargs: "")
     monkeypatch.setattr(loop_decks, "ngspice", lambda *args: order.append("cycles") or ("", 5.0))
@@ -403,11 +404,26 @@ def test_two_run_measures_beside_the_ten_cycles_at_the_loops_lock_voltage(monkey
         return {"chain": {}, "source": {}, "vstart": 1.09, "step": 30e-12, "step_time": 1e-9, "locked": -1e-12,
                 "seconds": 1.0, "response": {"period": 2e-9, "errors": [], "lock_error": 1e-12}}
 
-    monkeypatch.setattr(loop_decks, "placed_reference", lambda *args: "")
+    placed = []
+    monkeypatch.setattr(loop_decks, "placed_reference", lambda env, fref, delay: placed.append(delay) or "")
     result = loop_decks.two_run({}, tmp_path, settling_run, FREF, alongside=alongside)
+    return order, result, placed
+
+
+def test_two_run_measures_beside_the_ten_cycles_at_the_loops_lock_voltage(monkeypatch, tmp_path):
+    """alongside gets the lock-voltage run's lock voltage, 3.3 MHz at
+    330 MHz/V below the 1.10 V it ran at, and runs after that run."""
+    order, result, _ = two_run_with_stand_ins(monkeypatch, tmp_path)
     assert result["alongside"] == pytest.approx((4, 1.09, FREF, loop_decks.TRIM))
     assert order.index("alongside") > order.index("locking")
     assert sorted(order[-2:]) == ["alongside", "cycles"]
+
+
+def test_the_ten_cycle_reference_is_placed_30_ps_late_on_the_copied_edge(monkeypatch, tmp_path):
+    """The settling run's locked offset of -1 ps does not move the placed
+    reference, which comes 30 ps after the copied edge's own error."""
+    _, _, placed = two_run_with_stand_ins(monkeypatch, tmp_path, copied=-0.6e-12)
+    assert placed == [pytest.approx(29.4e-12)]
 
 
 def test_the_lock_voltage_run_tries_each_vdd33_start_before_the_next_offset(monkeypatch, tmp_path):
