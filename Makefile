@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 DRAWN  := signoff/div2_first.toml
 
-.PHONY: all build layout test pytest signoff pending loop loop-whole kvco plots clean vco-table logic logic-synth flow crossings trim-table phase-noise-plot
+.PHONY: all build layout test pytest signoff pending loop loop-whole kvco plots clean vco-table logic logic-synth flow crossings trim-table drift phase-noise-plot
 
 all: build
 
@@ -152,6 +152,13 @@ crossings:
 # pump trim table from the loop model's lock points at typ, slow and fast (about 20 min)
 trim-table:
 	$(PYTHON) model/trim_table.py
+
+# bandwidth and phase margin with the band and trim of a cold start held at
+# the other end of -40 to 125 C, at ff and ss (sweeps/drift.toml)
+DRIFT_WORKERS ?= 2
+
+drift: build
+	DAYSTAR_WORKERS=$(DRIFT_WORKERS) signoff run sweeps/drift.toml
 
 # ------------------------------------------------------------------------------
 # Random-jitter estimate

@@ -375,7 +375,15 @@ def stopped_at(log):
 
 
 def frequency(env, folder, band, volts):
-    log, _ = ngspice(folder, f"tune_b{band}_v{volts:.3f}", tuning_deck(env, band, volts))
+    name, text = f"tune_b{band}_v{volts:.3f}", tuning_deck(env, band, volts)
+    log, code, _, failed = spice.run(folder, name, text)
+    for start, deck in spice.restarts(text).items():
+        if not (code or failed):
+            break
+        print(f"{name}: failed, run again as {name}_{start}")
+        log, code, _, failed = spice.run(folder, f"{name}_{start}", deck)
+    if code or failed:
+        sys.exit(f"loop: ngspice failed on {name} and on every other start; see {folder / (name + '.log')}")
     values = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("frequency")]
     if len(values) != 1:
         sys.exit(f"loop: no frequency at band {band}, vctrl {volts:g} V")

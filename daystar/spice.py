@@ -4,6 +4,7 @@
 
 import contextvars
 import os
+import re
 import resource
 import subprocess
 import threading
@@ -79,6 +80,25 @@ def run(folder, name, text, marks=()):
               if line.strip().lower().startswith(("error", "fatal")) or "aborted" in line
               or any(mark in line for mark in marks)]
     return log, code, seconds, failed
+
+
+# KLU stopped the operating point of tuning decks at ff and 125 C, and the
+# bias block's typical node hints stopped their first steps at ss and -40 C,
+# in the start-up sense transistor. Each deck ran on one of the other starts
+# below, and where two starts both ran they gave the same frequency to six
+# digits, so a failed deck is run again on them in turn.
+NODESETS = re.compile(r"^\.nodeset .*\n", re.MULTILINE)
+
+
+def restarts(text):
+    """The deck on other numerical starts, in the order tried: ngspice's own
+    sparse solver in place of KLU, no .nodeset hints, and both."""
+    sparse = text.replace(" klu\n", "\n")
+    found = {}
+    for name, deck in (("sparse", sparse), ("bare", NODESETS.sub("", text)), ("bare_sparse", NODESETS.sub("", sparse))):
+        if deck != text and deck not in found.values():
+            found[name] = deck
+    return found
 
 
 # Where Newton, gmin and source stepping find no operating point of the

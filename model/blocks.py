@@ -75,13 +75,28 @@ def cpu_seconds():
     return spice.cpu_seconds()
 
 
-def run(folder, name, text, runner=spice.run):
-    """Run one deck in folder and return its log. Any error line or exit code raises."""
+def run_once(folder, name, text, runner=spice.run):
     log, code, _, failed = runner(folder, name, text, ("Timestep too small", "failed -"))
     if code or failed:
         raise SimulationError(f"ngspice failed on {name}: {(failed or ['exit ' + str(code)])[0]}; "
                               f"see {Path(folder) / (name + '.log')}")
     return log
+
+
+def run(folder, name, text, runner=spice.run):
+    """Run one deck in folder and return its log. Any error line or exit code
+    raises, once the deck has failed on every other start too."""
+    try:
+        return run_once(folder, name, text, runner)
+    except SimulationError as error:
+        failure = error
+    for start, deck in spice.restarts(text).items():
+        print(f"{name}: failed, run again as {name}_{start}")
+        try:
+            return run_once(folder, f"{name}_{start}", deck, runner)
+        except SimulationError:
+            pass
+    raise failure
 
 
 def printed(log, name, count=1):
