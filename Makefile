@@ -149,7 +149,8 @@ crossings:
 # Loop model
 # ------------------------------------------------------------------------------
 
-# pump trim table from the loop model's lock points at typ, slow and fast (about 20 min)
+# pump trim table from the loop model at typ, slow and fast and the drift
+# bench at both ends of -40 to 125 C (about 40 min on 8 cores)
 trim-table:
 	$(PYTHON) model/trim_table.py
 
