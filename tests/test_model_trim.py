@@ -161,7 +161,7 @@ def test_both_tables_are_written_from_the_same_logs(tmp_path, monkeypatch):
     rtl, expected = tmp_path / "trim_table.sv", tmp_path / "trim_expected.svh"
     drift = CASES / "drift_hot_fast.log"
     monkeypatch.setattr("sys.argv", ["trim_table.py", "--logs", str(log), str(log), str(log),
-                                     "--drift-logs", str(drift), str(drift), str(drift), str(drift),
+                                     "--drift-logs", str(drift), str(drift), str(drift),
                                      "--output", str(rtl), "--expected", str(expected)])
     trim_table.main()
     assert expected_codes(expected.read_text()) == blocks.trim_table(rtl)
