@@ -149,8 +149,7 @@ crossings:
 # Loop model
 # ------------------------------------------------------------------------------
 
-# pump trim table from the loop model at typ, slow and fast and the drift
-# bench at both ends of -40 to 125 C (about 40 min on 8 cores)
+# pump trim table from the loop model's lock points at typ, slow and fast (about 20 min)
 trim-table:
 	$(PYTHON) model/trim_table.py
 

@@ -19,7 +19,7 @@ Xs1    tsum   trim1  t1     vss    sg13_hv_nmos w=1u   l=0.45u      $ 6 uA
 Xs2    tsum   trim2  t2     vss    sg13_hv_nmos w=2u   l=0.45u      $ 12.5 uA
 Xs3    tsum   trim3  t3     vss    sg13_hv_nmos w=4u   l=0.45u      $ 25 uA
 
-Xpr    tsum   tsum   vdd25  vdd25  sg13_hv_pmos w=80u  l=2u   ng=8  $ 1/3.36 of the UP source
+Xpr    tsum   tsum   vdd25  vdd25  sg13_hv_pmos w=80u  l=2u   ng=8  $ 1/3.5 of the UP source
 Xpc    nref   tsum   vdd25  vdd25  sg13_hv_pmos w=80u  l=2u   ng=8  $ copy of Xpr for the DN side
 Xnr    nref   nref   vss    vss    sg13_hv_nmos w=72u  l=3u   ng=8  $ 1/3.5 of the DN sink
 Xcpb   vdd25  tsum   cap_cmim w=20u l=20u                          $ 0.6 pF holds the source gate
@@ -30,10 +30,11 @@ Xcnb   nref   vss    cap_cmim w=20u l=20u                          $ 0.6 pF hold
 * ------------------------------------------------------------------------------
 
 * The pulses at the switches come out wider than the phase difference that
-* makes them, so the charge moved per second of phase is about 1.3 times
-* the current. Both pulses carry the PFD's reset time, and the source 4%
-* under the sink centres the static offset on it.
-Xpsrc  pu     tsum   vdd25  vdd25  sg13_hv_pmos w=268.8u l=2u ng=28 $ 336 uA, always on
+* makes them, so the charge moved per second of phase is about 1.4 times
+* the current (gain 671 to 731 uA at code 8 with 500 uA sources, CI run of
+* e35d31f). The sources are 3.5 times the references, so that the gain,
+* which is the loop's Icp, is near 500 uA at code 8.
+Xpsrc  pu     tsum   vdd25  vdd25  sg13_hv_pmos w=280u l=2u   ng=28 $ 350 uA, always on
 Xnsnk  nd     nref   vss    vss    sg13_hv_nmos w=252u l=3u   ng=28 $ 350 uA, always on
 
 * ------------------------------------------------------------------------------

@@ -10,9 +10,12 @@
 * C1 is three times the size that a 10 MHz loop with 0.4 pF at vctrl needs
 * for 55 degrees without delay, to buy back the 9 degrees that 2.5 ns of loop
 * delay and sampling cost at slow. R1 shorter than 46 um left the whole loop
-* with no initial solution at fast, so R1 is set by its width. R1 is sized
-* for the pump's gain after a phase step.
-Xr1    vctrl  zero   vss    rppd w=1.08u l=55.2u                   $ R1 13.2 kohm at typ
+* with no initial solution at fast, so R1 is set by its width. The pump moves
+* 1.07 to 1.23 times its settled gain in the cycles after a phase step,
+* because its AC-coupled gates follow the pulse widths over a few cycles, and
+* the loop is set by that step gain, so R1 is about 1/1.08 of the 11.9 kohm
+* that the settled gain was sized with.
+Xr1    vctrl  zero   vss    rppd w=1.08u l=46u                     $ R1 11.0 kohm at typ
 Xc1a   zero   vss    cap_cmim w=58.3u l=58.3u                      $ C1 15.3 pF, three 5.1 pF units
 Xc1b   zero   vss    cap_cmim w=58.3u l=58.3u
 Xc1c   zero   vss    cap_cmim w=58.3u l=58.3u

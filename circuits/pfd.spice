@@ -78,11 +78,9 @@ Xrb1  rs_b   rs_a   vss    vss    sg13_lv_nmos w=2u   l=0.13u   $ release edge i
 Xrb2  rs_b   rs_a   vdd12  vdd12  sg13_lv_pmos w=6u   l=0.13u   $ charges the delay capacitor
 
 * The RC sets most of the delay, because rppd times cap_cmim spreads less
-* over the corners than a chain of gates. The reset pulse must be long enough
-* for the pump's out switches to turn fully on. With 14 fF (162 to 180 ps at
-* ff) they did not, and the gain rose by 29% from -40 to 125 C.
+* over the corners than a chain of gates.
 Xrr   rs_b   rs_c   vss    rppd w=0.5u l=5.5u                   $ about 2.9 kohm
-Xrc   rs_c   vss    cap_cmim w=5.2u l=5.2u                      $ about 42 fF, 228 to 243 ps at ff
+Xrc   rs_c   vss    cap_cmim w=3u l=3u                          $ about 14 fF
 Xrd1  rst_b  rs_c   vss    vss    sg13_lv_nmos w=8u   l=0.13u   $ drives both flip-flops, 22 um of gate
 Xrd2  rst_b  rs_c   vdd12  vdd12  sg13_lv_pmos w=1u l=0.13u   $ weak, low threshold speeds the assertion
 

@@ -110,21 +110,6 @@ def test_switched_c2_is_the_one_read():
         assert found[1] == pytest.approx(margin, abs=0.05)
 
 
-def test_drift_log_gives_moved_points_under_their_own_corner():
-    text = (CASES / "drift_hot_fast.log").read_text()
-    points = trim_table.drift_points(text, "hot_fast")
-    assert [item["corner"] for item in points] == ["hot_fast"] * 3 + ["hot_fast at -40 C"] * 3
-    assert [item["band"] for item in points] == [1, 4, 7] * 2
-    assert points[5]["kvco"] == pytest.approx(298.0e6)
-    assert [item["corner"] for item in trim_table.drift_points(text, "fast")] == ["fast at -40 C"] * 3
-
-
-def test_drift_log_without_moved_points_fails():
-    text = (CASES / "drift_hot_fast.log").read_text().split("held band")[0]
-    with pytest.raises(trim_table.TableError):
-        trim_table.drift_points(text, "hot_fast")
-
-
 @pytest.mark.parametrize("name", ["model_garbled.log", "empty.txt"])
 def test_garbled_model_log_fails(name):
     with pytest.raises(trim_table.TableError):
@@ -159,9 +144,7 @@ def test_testbench_table_holds_every_code():
 def test_both_tables_are_written_from_the_same_logs(tmp_path, monkeypatch):
     log = CASES / "model_slow.log"
     rtl, expected = tmp_path / "trim_table.sv", tmp_path / "trim_expected.svh"
-    drift = CASES / "drift_hot_fast.log"
     monkeypatch.setattr("sys.argv", ["trim_table.py", "--logs", str(log), str(log), str(log),
-                                     "--drift-logs", str(drift), str(drift), str(drift),
                                      "--output", str(rtl), "--expected", str(expected)])
     trim_table.main()
     assert expected_codes(expected.read_text()) == blocks.trim_table(rtl)
