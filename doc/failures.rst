@@ -1635,3 +1635,107 @@ fallback (the planted faults' runs were not looked at).
     traced.
     The clean-clone CI run of 220ac9d, with the patch moved, exited 0 in
     50 minutes with the same figures and all four planted faults caught.
+
+35. Loop bandwidth over temperature after calibration
+=====================================================
+
+1. The band and trim are set once, by the cold start, and stay while the
+   chip warms or cools. No bench read the loop at a temperature other than
+   the one where its band and trim were found, and the trim table is fitted
+   to the nine lock points of typ, slow and fast only. The drift bench
+   (Loop model, section 5.1) reads bandwidth and phase margin at the cold
+   start's band and trim in place, and again at the other end of -40 to
+   125 C. It gave the bandwidths below at 15.6, 16.0 and 16.4 GHz (signoff
+   sim sweeps/drift.toml drift --corner C, on the circuits of commit
+   71fbd70, and the same figures from make drift on commit e2d17e1, which
+   carries the same circuits):
+
+   =========  ====================  ============================
+   Corner     In place (MHz)        Moved (MHz)
+   =========  ====================  ============================
+   fast       10.27, 10.10, 10.65   13.71, 14.42, 13.05 at 125 C
+   hot_fast   13.71, 14.42, 11.59   10.27, 10.10, 7.37 at -40 C
+   slow       10.60, 10.40, 10.39   8.99, 8.82, 9.52 at -40 C
+   =========  ====================  ============================
+
+   Phase margin stayed at 61.51 to 67.69 degrees. cold_slow gave no
+   figure, because the oscillator's tuning deck at band 7 and vmid stopped
+   in its first steps on each of its four starts (item 6).
+
+2. At ff the pump's gain after a step rose by 28 to 31% from -40 to 125 C
+   at the same band and code (band 4, code 14: 652.7 to 843.1 uA; the
+   settled gain by 20 to 25%), and by 20 to 23% at ss, while the bias
+   block's pump current stayed flat (111.6 to 109.1 uA, bias bench at fast
+   with the temperature stepped). The reset pulse at ff is 180 ps at -40 C
+   and 162 ps at 125 C, too short for the out switches to turn fully on,
+   so the charge per edge rests on their turn-on, which slows as they cool.
+   The lock voltage also moved by 0.18 to 0.23 V, and Kvco with it by -16%
+   (band 7, 355 to 298 MHz/V) to +13%. A table by band code alone cannot
+   hold both ends: fitted offline on these points, bands 6 and 7 at ff kept
+   7.84 and 12.64 MHz at their best codes.
+
+3. Attempt 1 made Kvco flatter over the window, on a branch of its own:
+   oscillator slices 1 to 3 on threshold-referred replicas (round g of
+   section 2, item 10) with the bias block's start-up node clamped. Kvco
+   flatness read 3.91, 4.52 and 4.57%, but the lock voltage of band 2 at ff
+   moved by 0.220 V over the range against 0.210 V before, because the MOS
+   replicas hold near zero temperature slope while the tank without its
+   slices still falls by 47 to 52 MHz. It was not taken.
+
+4. Attempt 2 lengthened the PFD's reset with its cap_cmim alone (ff, band 4,
+   code 14, at -40 and 125 C; static offset at slow, band 12):
+
+   ======  ===========  =================  =====  ===========
+   Cap     Reset (ps)   Gain after step    Ratio  Offset at
+   (fF)    -40 / 125 C  (uA) -40 / 125 C          slow (ps)
+   ======  ===========  =================  =====  ===========
+   14      180 / 162    652.7 / 843.1      1.29   -9.84
+   28      215 / 201    570.2 / 643.7      1.13   -18.60
+   42      243 / 228    537.3 / 562.7      1.05   -24.88
+   56      270 / 253    536.5 / 526.5      0.98
+   ======  ===========  =================  =====  ===========
+
+   At 42 fF the gain holds within 5%, but both pulses carry the longer reset
+   and the static offset at slow moved to -24.88 ps. It was not kept alone.
+
+5. Attempt 3 (commit 5b82678) took the 42 fF reset (228 to 408 ps over the
+   corners), drew the UP source 4% under the sink (336 against 350 uA),
+   which put the static offset at -8.85 ps at slow, +0.92 ps at typ and
+   +7.98 ps at fast, took R1 to 13.2 kohm for the lower gain, and fitted the
+   trim table over the drift bench's points as well as the nine lock
+   points. Fitted offline on the logs of make trim-table on 5b82678, the
+   table put every point of fast, hot_fast and slow, in place and moved, at
+   8.38 to 11.82 MHz with at least 62.17 degrees, and the nine lock points
+   at 9.18 to 11.12 MHz. It broke two rows that hold on the design now:
+
+   * model_agreement read 29.60% at typ and 29.90% at slow (loop bench at
+     each on 5b82678; 11.34% at fast). The transistor loop at slow settled
+     near -17 ps, as before, while the pump decks gave the model an offset
+     of -9.07 ps. The pump's AC-coupled gates follow the longer pulses to
+     levels 42 mV (gu) and 91 mV (gd) from those of the short reset over
+     about 25 cycles, and the centre block's charge rose from 2.6 fC a
+     cycle where the decks read it, after 6 cycles, to 4.35 fC (the centre
+     deck of the loop bench at slow run for 40 cycles, a hand run). With the
+     14 fF reset the gates stay within 5 mV of their start.
+   * static_phase at typ read +26.18 ps at sample 5, with the eight samples
+     at -6.16 to +26.18 ps (pfd_cp at typ on 5b82678), against -19.68 to
+     +17.04 ps on the design now. Centring typ would take most of the UP
+     skew away, and without it the loop at slow missed lock_corners with
+     35.53 ps and model_agreement with 34.72% (loop bench at slow on a copy
+     with the UP source at 350 uA).
+
+   A copy with a 28 fF reset, a 2% UP skew and R1 of 12.1 kohm held
+   lock_corners (21.65 ps) and model_agreement (18.86%) at slow, but was not
+   carried through the table, typ and the mismatch samples, being a fourth
+   attempt. The design went back to the 14 fF reset, the 350 uA sources,
+   R1 of 11.0 kohm and the table of the nine lock points, and the drift
+   rows stay unmet in signoff/pending with the figures of item 1.
+
+6. The KLU solver failed the operating point of every tuning deck at
+   hot_fast. Each deck now runs again on the sparse solver, then without
+   the bias hints, then with neither, and the sparse solver gave the same
+   frequency to seven digits (16.12148 GHz on one hot_fast deck). Gear
+   integration and xmu = 0.45 also ran but moved the frequency by 14 to
+   62 MHz and are not used. At cold_slow the tuning decks stop in their
+   first steps on every start, as the oscillator bench does at ss, -40 C
+   and low supplies (crossing_slow_cold), so that corner gives no figure.

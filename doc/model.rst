@@ -459,9 +459,47 @@ the generator and say so in their first lines. They are regenerated with
 make trim-table, which takes about 20 minutes, or from three logs of the
 model bench with --logs and --expected. They must be generated again
 whenever the pump or the filter changes. The committed files were generated
-by make trim-table on commit 957fbcd, on the steered pump, and put every
-measured and inferred point at 9.73 to 10.49 MHz with 63.28 to 67.92
-degrees of phase margin.
+by make trim-table on commit 174c667, on R1 of 11.0 kohm and the step gain,
+and put every measured and inferred point at 9.40 to 10.70 MHz with 63.43 to
+68.07 degrees of phase margin. The table is not fitted to the points of the
+drift bench (section 5.1), where the band and trim are held while the
+temperature moves.
+
+5.1 Drift bench
+---------------
+
+The logic searches the band and sets the trim once, and again only after a
+loss of lock (Control logic, section 5), so the chip may warm or cool
+anywhere in -40 to 125 C with both held. model/drift.py calibrates the loop
+model in place at its corner with the logic's own cold start on the
+behavioural loop at 487.5, 500 and 512.5 MHz, and reads bandwidth and phase
+margin there. It then reads them again with the same band and trim at the
+other end of the temperature range, the process, passives and supplies
+unchanged. Each lock point is found by secant steps along the band's own
+tuning curve (at most six, to within 5 mV), and Kvco is the slope over
++-50 mV about it. sweeps/drift.toml holds the bench and its four rows at four
+corners: fast and slow, and hot_fast (ff, bcs, 125 C, supplies +5%) and
+cold_slow (ss, wcs, -40 C, supplies -5%), their other ends. It is kept out of
+signoff/ so that CI does not run it, and make drift runs it.
+
+The bandwidths are listed below at 15.6, 16.0 and 16.4 GHz, from make drift
+on commit e2d17e1. Phase margin is 61.51 to 67.69 degrees at every
+point.
+
+=========  ====================  ============================
+Corner     In place (MHz)        Moved (MHz)
+=========  ====================  ============================
+fast       10.27, 10.10, 10.65   13.71, 14.42, 13.05 at 125 C
+hot_fast   13.71, 14.42, 11.59   10.27, 10.10, 7.37 at -40 C
+slow       10.60, 10.40, 10.39   8.99, 8.82, 9.52 at -40 C
+=========  ====================  ============================
+
+The bandwidth rows miss at hot_fast in place and at both ff ends moved, and
+cold_slow gives no figure, because the oscillator's tuning decks there stop
+in their first steps on every start. The rows stay in signoff/pending. The
+pump's gain at ff rises by 28 to 31% from -40 to 125 C at the same band and
+code, and the table, which is set by band code alone, cannot hold both ends
+(Design failures, section 35).
 
 6. Model agreement and cold start
 =================================
@@ -691,8 +729,11 @@ The model rests on the following approximations.
   a sweep could read, the ladder's ratio stood within 0.7% of the measured
   one at code 15 against code 0 (the model bench at typ in the clean-clone
   CI run of 209d2cf).
-* Kvco is the secant at the lock point, so the slope over the tuning range
-  of a drifting loop is not covered.
+* Kvco is the slope at the lock point: in the model bench a secant centred
+  on it and reaching as far either side as it lies from vmid (at least
+  50 mV), and in the drift bench the slope over +-50 mV (section 5.1).
+  Neither follows vctrl while the temperature moves, so the drift bench
+  reads only the two ends of the range.
 * The divider chain is timed at the lock point nearest 16 GHz only, and its
   delay is used at all three.
 * The pump's switching share of C2 is read at one frequency (fref/50) and

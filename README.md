@@ -144,7 +144,9 @@ python3 -m pip install -r requirements.txt && make test
 Longer runs are make targets whose results are recorded in doc/: `make
 crossings` (every block's shortest bench at the four crossings), `make
 trim-table` (regenerates rtl/trim_table.sv and the testbench's expected
-codes, about 30 minutes), `make phase-noise-plot`
+codes, about 30 minutes), `make drift` (bandwidth and phase margin with the
+band and trim held from the other end of -40 to 125 C, at ff and ss, about
+30 minutes on 8 cores), `make phase-noise-plot`
 (doc/plots/phase_noise_typ.png, about 5 minutes), `make vco-table` (the
 logic testbench's oscillator table) and `make flow` (the logic through the
 stock OpenROAD flow, with doc/plots/logic_routed.png).
