@@ -1731,11 +1731,13 @@ fallback (the planted faults' runs were not looked at).
    R1 of 11.0 kohm and the table of the nine lock points, and the drift
    rows stay unmet in signoff/pending with the figures of item 1.
 
-6. The KLU solver failed the operating point of every tuning deck at
-   hot_fast. Each deck now runs again on the sparse solver, then without
-   the bias hints, then with neither, and the sparse solver gave the same
-   frequency to seven digits (16.12148 GHz on one hot_fast deck). Gear
-   integration and xmu = 0.45 also ran but moved the frequency by 14 to
-   62 MHz and are not used. At cold_slow the tuning decks stop in their
-   first steps on every start, as the oscillator bench does at ss, -40 C
-   and low supplies (crossing_slow_cold), so that corner gives no figure.
+6. The KLU solver failed the operating point of many of the drift bench's
+   decks, most of them at ff: in make drift on commit e2d17e1, 31 decks at
+   hot_fast, 16 at fast and 5 at slow ran again on the sparse solver. Each
+   failed deck runs again on the sparse solver, then without the bias
+   hints, then with neither. Where two starts both ran, they gave the same
+   frequency to six digits. Gear integration and xmu = 0.45 also ran but
+   moved the frequency by 14 to 62 MHz and are not used. At cold_slow the
+   tuning decks stop in their first steps on every start, as the
+   oscillator bench does at ss, -40 C and low supplies
+   (crossing_slow_cold), so that corner gives no figure.

@@ -28,21 +28,19 @@ connects them with the coil. `layout/div2_first.py` draws div2_first
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit 4315ef2
+Every figure below is from the clean-clone CI run of commit 10266d8
 (`.ci/run` with an empty HOME, which runs `signoff run` on
-signoff/div2_first.toml and signoff/pll.toml, each whole, in 52 minutes on
-8 cores). The drawn block's configuration ended in SIGNOFF PASS (0 DRC
-errors, LVS match, divide_alone and input_load met, its layout fault
-caught). The PLL's spec check ended OPEN: 22 of 23 rows met, and
-static_phase missed, which stands in `signoff/pending` with its reason. In
-that run the planted fault pump_mirror_half could not be applied, because
-its patch still named the pump's 500 uA sources, so the PLL's run ended in
-SIGNOFF FAIL. The patch names the 350 uA sources from commit 220ac9d on,
-and the clean-clone CI run of 220ac9d exited 0 in 50 minutes: the PLL's
-run ended in SIGNOFF OPEN with the same 22 of 23 rows met and the same
-figures, and all four planted faults caught; div2_first ended in SIGNOFF
-PASS. CI takes 50 minutes, over the 45 that it is held to and the 30 that
-it aims at (Bench CPU time).
+signoff/div2_first.toml and signoff/pll.toml, each whole, and the tests;
+it exited 0 in 61 minutes on 8 cores). The drawn block's configuration
+ended in SIGNOFF PASS (0 DRC errors, LVS match, divide_alone and
+input_load met, its layout fault caught). The PLL's run ended in SIGNOFF
+OPEN: 22 of 23 rows met, static_phase missed, which stands in
+`signoff/pending` with its reason, and all four planted faults caught.
+Every figure equals that of the clean-clone CI run of 4315ef2, on the same
+circuits. CI takes 61 minutes, over the 45 that it is held to and the 30
+that it aims at (Bench CPU time). The drift bench, which CI does not run,
+misses bandwidth at ff when the temperature moves after calibration
+(Loop model, section 5.1), and its rows stand in `signoff/pending`.
 
 The PFD and charge pump are the redesigned ones (identical 1.2 V drivers,
 steered pairs with AC-coupled gates; PFD and charge pump). Their sources carry
