@@ -461,6 +461,14 @@ class Tuner:
     def middle(self, band):
         return self.frequency(band, VMID)
 
+    def slope(self, band, volts):
+        """Kvco over SPAN_FLOOR either side of volts, with the lower point that it was run from."""
+        (low, f_low), (high, f_high) = self.point(band, volts - SPAN_FLOOR), self.point(band, volts + SPAN_FLOOR)
+        kvco = (f_high - f_low) / (high - low)
+        if not kvco > 0:
+            raise SimulationError(f"band {band} does not tune up with vctrl about {volts:.3f} V")
+        return kvco, low, f_low
+
     def band(self, target):
         """The band whose frequency at vmid is nearest the target, as the search keeps it.
 
@@ -1373,11 +1381,7 @@ def measure_lock(env, folder, band, vlock, target, trim, clock=None):
     folder, clock = Path(folder), clock or Clock()
     parts, found = filter_and_wires(env, folder)
     clock.mark("filter")
-    tuner = Tuner(env, folder)
-    (low, f_low), (high, f_high) = tuner.point(band, vlock - SPAN_FLOOR), tuner.point(band, vlock + SPAN_FLOOR)
-    kvco = (f_high - f_low) / (high - low)
-    if not kvco > 0:
-        raise SimulationError(f"band {band} does not tune up with vctrl about {vlock:.3f} V")
+    kvco, _, _ = Tuner(env, folder).slope(band, vlock)
     clock.mark("tuning")
     point = measure_point(env, folder, parts, found, band, vlock, kvco, target, trim)
     clock.mark("lock point")

@@ -85,11 +85,7 @@ def lock_here(tuner, band, target):
     else:
         raise blocks.SimulationError(f"the lock voltage of band {band} at {target / 1e9:.3f} GHz did not settle "
                                      f"in {LOCK_STEPS} steps")
-    (low, f_low), (high, f_high) = (tuner.point(band, vlock - blocks.SPAN_FLOOR),
-                                    tuner.point(band, vlock + blocks.SPAN_FLOOR))
-    kvco = (f_high - f_low) / (high - low)
-    if not kvco > 0:
-        raise blocks.SimulationError(f"band {band} does not tune up with vctrl about {vlock:.3f} V")
+    kvco, low, f_low = tuner.slope(band, vlock)
     vlock = low + (target - f_low) / kvco
     if not blocks.WINDOW[0] <= vlock <= blocks.WINDOW[1]:
         raise blocks.SimulationError(f"band {band} needs vctrl {vlock:.3f} V for {target / 1e9:.3f} GHz, outside "
