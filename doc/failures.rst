@@ -1703,10 +1703,12 @@ fallback (the planted faults' runs were not looked at).
    which put the static offset at -8.85 ps at slow, +0.92 ps at typ and
    +7.98 ps at fast, took R1 to 13.2 kohm for the lower gain, and fitted the
    trim table over the drift bench's points as well as the nine lock
-   points. Fitted offline on the logs of make trim-table on 5b82678, the
-   table put every point of fast, hot_fast and slow, in place and moved, at
-   8.38 to 11.82 MHz with at least 62.17 degrees, and the nine lock points
-   at 9.18 to 11.12 MHz. It broke two rows that hold on the design now:
+   points. make trim-table on 5b82678 stopped after its runs, because
+   signoff sim exits 1 when a drift row misses and the generator took that
+   for a failed run, so the table was fitted from the saved logs (--logs
+   and --drift-logs). It put every point of fast, hot_fast and slow, in
+   place and moved, at 8.38 to 11.82 MHz with at least 62.17 degrees, and
+   the nine lock points at 9.18 to 11.12 MHz. It broke two rows that hold on the design now:
 
    * model_agreement read 29.60% at typ and 29.90% at slow (loop bench at
      each on 5b82678; 11.34% at fast). The transistor loop at slow settled
