@@ -448,9 +448,12 @@ signoff/pending, which CI prints after every sign-off run.
 Bandwidth is not held when the temperature moves after calibration. With
 the band and trim of a cold start held, the model gives 13.05 to 14.42 MHz
 at ff, bcs and +5% supplies calibrated at -40 C and read at 125 C, and
-7.37 MHz at 16.4 GHz calibrated at 125 C and read at -40 C. Calibrated in
-place at 125 C it gives 13.71 and 14.42 MHz at 15.6 and 16.0 GHz, against
-8 to 12 MHz. ss, wcs and -5% supplies hold from 125 C to -40 C, and ss
-calibrated at -40 C gives no figure (make drift on commit e2d17e1; Loop
-model, section 5.1). These rows of sweeps/drift.toml, which CI does not
+7.37 MHz at 16.4 GHz calibrated at 125 C and read at -40 C. These are the
+bands that the bench's search kept. At 15.6 GHz and 125 C the search can
+keep the next band up, and read at -40 C the loop then falls further below
+8 MHz. Calibrated in place at 125 C it gives 13.71 and 14.42 MHz at 15.6
+and 16.0 GHz, against 8 to 12 MHz. ss, wcs and -5% supplies hold from
+125 C to -40 C. Calibrated at -40 C and read at 125 C they fall below 8 MHz
+at 15.6 GHz, where the drift bench gives no figure (make drift on commit
+e2d17e1; Loop model, section 5.1). These rows of sweeps/drift.toml, which CI does not
 run, stand in signoff/pending.

@@ -396,8 +396,8 @@ its state.
      - Cases end_band0_14p4, end_band15_17p6 and end_band0_deadline, and
        the deadline of 718 to 722 cycles. Closed.
    * - T1
-     - Band and trim held while -40 to 125 C moves the loop: 7.37 to
-       14.42 MHz.
+     - Band and trim held while -40 to 125 C moves the loop: outside 8 to
+       12 MHz at ff, and below 8 MHz at ss calibrated at -40 C.
      - high
      - None kept; a 42 fF reset broke model_agreement and static_phase.
      - Drift bench rows, pending (Design failures, section 35). Open.

@@ -494,9 +494,13 @@ hot_fast   13.71, 14.42, 11.59   10.27, 10.10, 7.37 at -40 C
 slow       10.60, 10.40, 10.39   8.99, 8.82, 9.52 at -40 C
 =========  ====================  ============================
 
-The bandwidth rows miss at hot_fast in place and at both ff ends moved, and
-cold_slow gives no figure, because the oscillator's tuning decks there stop
-in their first steps on every start. The rows stay in signoff/pending. The
+The bandwidth rows miss at hot_fast in place and at both ff ends moved. The
+moved figures are those of the bands that the bench's search kept: at
+15.6 GHz and 125 C the search can keep the next band up, and read at -40 C
+the loop then falls further below 8 MHz. cold_slow gives no figure, because
+the oscillator's tuning decks there stop in their first steps on every
+start, and there ss, wcs and -5% supplies calibrated at -40 C and read at
+125 C fall below 8 MHz at 15.6 GHz. The rows stay in signoff/pending. The
 pump's gain at ff rises by 28 to 31% from -40 to 125 C at the same band and
 code, and the table, which is set by band code alone, cannot hold both ends
 (Design failures, section 35).

@@ -39,8 +39,9 @@ OPEN: 22 of 23 rows met, static_phase missed, which stands in
 Every figure equals that of the clean-clone CI run of 4315ef2, on the same
 circuits. CI takes 61 minutes, over the 45 that it is held to and the 30
 that it aims at (Bench CPU time). The drift bench, which CI does not run,
-misses bandwidth at ff when the temperature moves after calibration
-(Loop model, section 5.1), and its rows stand in `signoff/pending`.
+misses bandwidth at ff, and at ss calibrated at -40 C, when the temperature
+moves after calibration (Loop model, section 5.1), and its rows stand in
+`signoff/pending`.
 
 The PFD and charge pump are the redesigned ones (identical 1.2 V drivers,
 steered pairs with AC-coupled gates; PFD and charge pump). Their sources carry
